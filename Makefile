@@ -1,0 +1,39 @@
+# ------------------------------------------------------------------------
+# Makefile        netlists, layouts, sign-off and tests
+# ------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+PEMRING := tclsh bin/pemring
+CELLS   := rtwo_cell
+
+.PHONY: test unit netlists layouts signoff clean
+
+# ---------------------------------------------------------------- tests
+
+test:
+	tclsh tests/all.tcl
+
+unit:
+	tclsh tests/all.tcl -unit
+
+# ---------------------------------------------------------------- views
+
+netlists: $(CELLS:%=build/cells/%.spice)
+
+build/cells/%.spice: designs/%.json lib/pemring/*.tcl
+	$(PEMRING) netlist $* -o $@
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: designs/%.json klayout/%.py klayout/*.py
+	$(PEMRING) layout $*
+
+# ---------------------------------------------------------------- sign-off
+
+# The verdict is kept apart, because signoff exits 0 on an open run too
+signoff: netlists layouts
+	mkdir -p build/signoff
+	signoff run signoff/rtwo.toml 2>&1 | tee build/signoff/rtwo.last; test $${PIPESTATUS[0]} -eq 0
+
+clean:
+	rm -rf build

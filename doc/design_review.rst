@@ -1,0 +1,142 @@
+==============================
+pemring design review findings
+==============================
+
+1 Findings of the first review
+==============================
+
+The first review of the plan found nine cases, R1 to R9. The table below gives
+each failing case in brief, its severity, the fix taken into the design, and the
+test or run that covers it. Where the covering part is not built yet, the
+signoff/pending row that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Phase-select switches on the taps see the ring DC level, never turn on,
+       and overstress thin oxide when off.
+     - high
+     - An identical emitter follower on every tap (follower_a and follower_b in
+       rtwo_cell), so the switch channels sit one VBE lower.
+     - Not built yet: the tap bench with a switch on and the lv_peak_v check
+       (pending rows rtwo:spec:phase_error, pemring:cell:phase_select,
+       pemring:lv_peak).
+   * - R2
+     - Inner and outer conductors of unequal length give 6.1 degrees of phase
+       error with one cross-over.
+     - high
+     - Five real cross-overs and dummies, so every tap-to-tap run is half inner
+       and half outer.
+     - Not built yet (pemring:cell:rtwo_core, rtwo:spec:phase_error).
+   * - R3
+     - An even cross-over count latches the ring, and a spread read from noise
+       passes.
+     - high
+     - A ring without a travelling wave is a measured result with f_mid_ghz = 0,
+       phase_error_deg = 180 and spread_db = 99.
+     - Not built yet (pemring:fault:second_crossover:amplitude_spread,
+       pemring:fault:second_crossover:f_mid).
+   * - R4
+     - A folded-cascode output stage cannot reach 1.0 V at ss with enough gain.
+     - high
+     - Both buffer topologies end in a common-source output stage.
+     - Not built yet (tune_buffer:spec:out_low, tune_buffer:spec:out_high).
+   * - R5
+     - Long transients for pushing and phase noise overrun the CI time.
+     - high
+     - Quasi-static pushing, jitter-based phase noise, short benches, and a budget
+       in simulated ns.
+     - .ci/run prints the time of each step and tests/all.tcl prints the wall
+       time of every step. The benches are not built yet.
+   * - R6
+     - 30 to 100 fF of effective varactor per node gives 3.8 % to 9.6 % tuning at
+       ss.
+     - medium
+     - The start point couples sg13_lv_nmos varactors of 160 um by 0.13 um
+       through 25 um by 25 um cap_cmim. A probe at ss and 17.5 GHz gave
+       191 fF, 131 fF and 121 fF of effective capacitance at vtune of 0.2 V,
+       0.6 V and 1.0 V.
+     - Not built yet: the pre-layout tune bench at ss (pemring:size:rtwo).
+   * - R7
+     - The headroom stack at ss and ff was wrong, and a varactor gate at 1.15 V
+       exceeds 1.32 V with the swing.
+     - medium
+     - The tail (sg13_lv_nmos, 200 um by 0.3 um, 20 fingers) has a PSP
+       saturation voltage of 0.239 V at ss and 125 C for 3 mA at 0.25 V drain
+       voltage. The varactor gates are biased from vref, at most 1.0 V.
+     - Not built yet: the operating-point bench at every corner and the
+       lv_peak_v check (pemring:size:rtwo, pemring:lv_peak).
+   * - R8
+     - A doubled emitter area moves a phase step by about 0.7 degrees, under the
+       5 degree row.
+     - medium
+     - Two fault entries, one on spec:phase_error as a likely listed miss and one
+       on the systematic check at typ.
+     - Not built yet (pemring:fault:double_emitter:phase_error,
+       pemring:fault:double_emitter:systematic).
+   * - R9
+     - Inductance recovered from resistance is 2 % to 7 % long at each
+       cross-over.
+     - medium
+     - The own extraction writes a side table with layer, length and inductance
+       of each section.
+     - Not built yet (pemring:cell:rtwo_core).
+
+2 Cases of the second review
+============================
+
+A second reading of the plan gave four more cases, C1 to C4. Each was checked
+against the design as it stands, and the result is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Result and rule
+     - Covered by
+   * - C1
+     - The own extraction spreads the ring capacitance by length, so a local
+       80 fF load beside one segment (a 5 degree phase miss) disappears.
+     - high
+     - Not built yet. The own extraction must take each ring section's
+       capacitance from a Magic run on the ring cut into named sections, and
+       keep the check on the total.
+     - pemring:review:extraction_sections
+   * - C2
+     - Nothing fixes the direction of rotation, so a select code can give the
+       opposite phase after a restart.
+     - high
+     - Not built yet. One phase order of y0 to y7 is to be defined and forced,
+       and the no-kick startup bench must fail on any other order at every
+       corner and over mismatch.
+     - pemring:review:rotation_direction
+   * - C3
+     - The tap followers run out of headroom at the trough of the tap swing, and
+       no bench measures the selected output.
+     - high
+     - Still open. A probe of rtwo_cell with the taps driven at 17.5 GHz and
+       0.3 V amplitude about the ring DC level, and 30 fF on each follower
+       output, gave a follower VBE that falls to 0.51 V at ss (0.58 V at typ),
+       so the follower is cut off at the trough and its output, 0.18 V to
+       0.57 V at ss, is set by the sink's slew and not by the tap. The deck is
+       tests/cases/follower_headroom.spice. The follower bias and the phase and
+       amplitude at out for all eight codes are to be fixed and tested with the
+       phase-select bank.
+     - pemring:review:follower_headroom
+   * - C4
+     - Buffer PSRR and phase margin have no stated output level and can pass at
+       0.6 V only.
+     - medium
+     - Not built yet. The loop and psrr benches must run with the output at
+       vtune_min, 0.6 V and vtune_max at every corner, and report the worst.
+     - pemring:review:buffer_output_levels

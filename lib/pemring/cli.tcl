@@ -1,0 +1,140 @@
+# ------------------------------------------------------------------------
+# cli.tcl         command dispatcher and option parsing
+# ------------------------------------------------------------------------
+
+namespace eval ::pemring::cli {
+    variable commands {
+        help    {usage "pemring help"                                       options {}}
+        kit     {usage "pemring kit [-kit NAME] [-corner typ|ff|ss]"        options {kit ihp-sg13g2 corner typ}}
+        netlist {usage "pemring netlist CELL [-o FILE]"                     options {o ""}}
+        layout  {usage "pemring layout CELL [-kit NAME]"                    options {kit ihp-sg13g2}}
+        size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5}}
+    }
+}
+
+# ---------------------------------------------------------------- output
+
+proc ::pemring::cli::table {header rows} {
+    set widths {}
+    foreach word $header {
+        lappend widths [string length $word]
+    }
+    foreach row $rows {
+        set i 0
+        foreach word $row {
+            lset widths $i [expr {max([lindex $widths $i], [string length $word])}]
+            incr i
+        }
+    }
+    set format [join [lmap width $widths {string cat %- $width s}] "  "]
+    puts [string trimright [format $format {*}$header]]
+    puts [string repeat - [expr {[::tcl::mathop::+ {*}$widths] + 2 * ([llength $widths] - 1)}]]
+    foreach row $rows {
+        puts [string trimright [format $format {*}$row]]
+    }
+}
+
+# ---------------------------------------------------------------- options
+
+proc ::pemring::cli::options {command arguments} {
+    variable commands
+    set options [dict get $commands $command options]
+    set words {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {[string index $word 0] ne "-"} {
+            lappend words $word
+            continue
+        }
+        set key [string range $word 1 end]
+        if {![dict exists $options $key]} {
+            error "unknown option $word for '$command'; usage: [dict get $commands $command usage]" {} {PEMRING USAGE}
+        }
+        if {[llength $arguments] == 0} {
+            error "option $word needs a value" {} {PEMRING USAGE}
+        }
+        set arguments [lassign $arguments value]
+        dict set options $key $value
+    }
+    return [list $options $words]
+}
+
+proc ::pemring::cli::words {command words count} {
+    variable commands
+    if {[llength $words] != $count} {
+        error "usage: [dict get $commands $command usage]" {} {PEMRING USAGE}
+    }
+}
+
+# ---------------------------------------------------------------- commands
+
+proc ::pemring::cli::run_help {options words} {
+    variable commands
+    words help $words 0
+    set rows [lmap command [dict keys $commands] {list $command [dict get $commands $command usage]}]
+    table {command usage} $rows
+    puts "help: [dict size $commands] commands"
+}
+
+proc ::pemring::cli::run_kit {options words} {
+    words kit $words 0
+    set kit    [dict get $options kit]
+    set corner [dict get $options corner]
+    set root   [::pemring::kit::root $kit]
+    set entry  [::pemring::kit::corner $corner]
+    set rows {}
+    lappend rows [list kit $root]
+    foreach key {process temp vcc vbuf} {
+        lappend rows [list $key [dict get $entry $key]]
+    }
+    foreach line [::pemring::kit::library_lines $corner $kit] {
+        lappend rows [list library $line]
+    }
+    table {item value} $rows
+    puts "kit: $kit, corner $corner"
+}
+
+proc ::pemring::cli::run_netlist {options words} {
+    words netlist $words 1
+    set cell   [lindex $words 0]
+    set source [::pemring::design::path $cell]
+    set design [::pemring::design::read $source]
+    set target [dict get $options o]
+    if {$target eq ""} {
+        set target [file join cells $cell.spice]
+    }
+    ::pemring::netlist::write $design $source $target
+    table {cell devices ports} [list [list $cell [llength [dict get $design devices]] [llength [dict get $design ports]]]]
+    puts "netlist: wrote $target"
+}
+
+proc ::pemring::cli::run_layout {options words} {
+    words layout $words 1
+    set cell [lindex $words 0]
+    set start [clock milliseconds]
+    lassign [::pemring::layout::draw $cell [dict get $options kit]] target log
+    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    table {cell gds seconds} [list [list $cell $target $seconds]]
+    puts "layout: wrote $target"
+}
+
+proc ::pemring::cli::run_size {options words} {
+    words size $words 1
+    if {[lindex $words 0] ne "rtwo"} {
+        error "pemring size knows rtwo only, not [lindex $words 0]" {} {PEMRING USAGE}
+    }
+    set target [::pemring::size::rtwo $options]
+    puts "size rtwo: wrote $target"
+}
+
+# ---------------------------------------------------------------- entry
+
+proc ::pemring::cli::main {arguments} {
+    variable commands
+    set arguments [lassign $arguments command]
+    if {$command eq "" || ![dict exists $commands $command]} {
+        error "unknown command '$command'; the commands are [join [dict keys $commands] {, }]" {} {PEMRING USAGE}
+    }
+    lassign [options $command $arguments] options words
+    run_$command $options $words
+}

@@ -1,0 +1,10 @@
+# ------------------------------------------------------------------------
+# pkgIndex.tcl    package index for pemring
+# ------------------------------------------------------------------------
+
+package ifneeded pemring 0.1 [list apply {{dir} {
+    foreach file {kit design netlist layout size cli} {
+        source [file join $dir $file.tcl]
+    }
+    package provide pemring 0.1
+}} $dir]

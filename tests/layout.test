@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------
+# layout.test     layout generator and the layout check
+# ------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set ::env(KLAYOUT_PATH) [::pemring::kit::klayout_path]
+
+proc klayout {args} {
+    set status [catch {exec klayout -zz {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            set code "crash: $output"
+        }
+    }
+    return [list $code $output]
+}
+
+proc check {gds cell ports} {
+    klayout -rd gds=$gds -rd cell=$cell -rd ports=$ports -r klayout/check_layout.py
+}
+
+# ---------------------------------------------------------------- the check on small cases
+
+set cases [makeDirectory mirror_cases]
+klayout -rd folder=$cases -r tests/cases/mirror_cases.py
+
+test check-1 {a mirrored cell with labels on metal passes} -body {
+    lindex [check [file join $cases symmetric.gds] t "a b"] 0
+} -result 0
+
+test check-2 {one gate shifted by 5 nm breaks the mirror} -body {
+    lassign [check [file join $cases shifted.gds] t "a b"] code output
+    list $code [regexp {mirror_xor_um2 GatPoly = 0\.100000} $output]
+} -result {1 1}
+
+test check-3 {a port without a label fails} -body {
+    lassign [check [file join $cases unlabelled.gds] t "a b"] code output
+    list $code [regexp {label b = missing} $output]
+} -result {1 1}
+
+test check-4 {a label beside its metal fails} -body {
+    lassign [check [file join $cases off_metal.gds] t "a b"] code output
+    list $code [regexp {label b = missing} $output]
+} -result {1 1}
+
+test check-5 {a port that is not drawn at all fails} -body {
+    lassign [check [file join $cases symmetric.gds] t "a b vss"] code output
+    list $code [regexp {label vss = missing} $output]
+} -result {1 1}
+
+test check-6 {a cell without emitters cannot be judged} -body {
+    lindex [check [file join $cases no_emitter.gds] t "a b"] 0
+} -result 2
+
+test check-7 {a garbled GDS cannot be judged} -setup {
+    set path [makeFile "not a stream file" garbled.gds]
+} -body {
+    lindex [check $path t "a b"] 0
+} -result 2
+
+test check-8 {a missing GDS cannot be judged} -body {
+    lindex [check [file join $cases no_such.gds] t "a b"] 0
+} -result 2
+
+test check-9 {a missing cell cannot be judged} -body {
+    lindex [check [file join $cases symmetric.gds] rtwo_cell "a b"] 0
+} -result 2
+
+# ---------------------------------------------------------------- the gain cell generator
+
+test generator-1 {the gain cell is drawn, labelled and mirrored} -setup {
+    set folder [sandbox]
+} -body {
+    lassign [pemring $folder layout rtwo_cell] status output
+    set design [::pemring::design::read designs/rtwo_cell.json]
+    lassign [check [file join $folder build gds rtwo_cell.gds] rtwo_cell [dict get $design ports]] code report
+    list $status $code
+} -result {0 0}
+
+test generator-2 {a missing design point stops the generator} -body {
+    set target [file join [temporaryDirectory] missing.gds]
+    lassign [klayout -rd design=tests/cases/no_such_design.json -rd out=$target -r klayout/rtwo_cell.py] code output
+    list [expr {$code ne "0"}] [file exists $target]
+} -result {1 0}
+
+test generator-3 {a garbled design point stops the generator} -body {
+    set target [file join [temporaryDirectory] garbled.gds]
+    lassign [klayout -rd design=tests/cases/garbled.json -rd out=$target -r klayout/rtwo_cell.py] code output
+    list [expr {$code ne "0"}] [file exists $target]
+} -result {1 0}
+
+test generator-4 {a design point without a device stops the generator} -body {
+    set target [file join [temporaryDirectory] missing_device.gds]
+    lassign [klayout -rd design=tests/cases/pair_only.json -rd out=$target -r klayout/rtwo_cell.py] code output
+    list [expr {$code ne "0"}] [file exists $target]
+} -result {1 0}
+
+cleanupTests
