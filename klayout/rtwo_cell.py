@@ -1,0 +1,417 @@
+# ------------------------------------------------------------------------
+# rtwo_cell.py    gain cell layout from the design point
+# ------------------------------------------------------------------------
+
+import os
+import sys
+
+import pya
+
+# Put this folder on the path for drawing.py, since klayout -r does not, and
+# write no __pycache__ into the source tree.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.dont_write_bytecode = True
+
+from drawing import Canvas, DesignError, boxes, device, devices, fail, key, microns, read_design, snap  # noqa: E402
+
+# ---------------------------------------------------------------- plan (um)
+
+AXIS_GAP    = 0.6    # pair outline to the axis
+TAP_GAP     = 2.0    # pair outline to the follower's, a tie between
+NPN_GAP     = 0.6    # follower outline to the feed's
+MOS_GAP     = 1.5    # between transistor actives
+MOS_Y       = 4.0    # bottom of the transistor row
+BUS_TOP     = 3.8    # top of the vss bus
+STRAP       = 0.44   # gate poly strap
+BUS_GAP     = 0.8    # gate straps to the supply buses
+CLEAR       = 0.6    # via pads to the supply buses
+BASE_DROP   = 0.45   # base strip to its via
+RAIL_GAP    = 0.5    # device metal to the rails
+GATE_GAP    = 0.9    # varactor active to its gate via
+BIAS_GAP    = 1.3    # gate via to the bias resistor
+BIAS_Y      = 0.9    # transistor row to the bias resistor
+VREF_Y      = 0.5    # bottom of the vref bus
+CAP_GAP     = 1.5    # MIM edge to the axis
+CAP_RISE    = 2.2    # rail to the MIM
+RAIL        = 1.5    # a and b rails
+VCC         = 3.0    # vcc bus
+VCCBUF      = 2.0    # vccbuf bus
+DROP        = 3.0    # emitter drop to the tail
+WIRE        = 1.0    # other wires
+TIE         = 1.0    # substrate tie columns
+LANDING     = 10.0   # ring landing on TopMetal2
+LANDING_GAP = 5.0    # between the a and b landings
+PIN         = 0.6    # pin square under each label
+STACK       = 0.31   # half height of a 2 x 2 via_stack
+VSS_STEP    = 2.0    # vss bus via pitch
+CONT        = 0.16
+CONT_STEP   = 0.36
+CONT_INSET  = 0.15   # strap poly beyond its contacts
+VIA_INSET   = 0.4    # drain via columns to the active ends
+VIA_PITCH   = 0.41
+VIA_SPACE   = 0.22
+TV2         = 0.9
+TV2_PITCH   = 2.0
+
+SIDE_DEVICES = {
+    "pair":     ("npn13G2",      ["Nx"],            ["{x}", "{y}", "*emitter", "vss"]),
+    "feed":     ("rppd",         ["w", "l", "b"],   ["vcc", "{x}", "vss"]),
+    "coupling": ("cap_cmim",     ["w", "l"],        ["{x}", "*gate_{x}"]),
+    "varactor": ("sg13_lv_nmos", ["w", "l", "ng"],  ["vtune", "*gate_{x}", "vtune", "vss"]),
+    "bias":     ("rppd",         ["w", "l", "b"],   ["vref", "*gate_{x}", "vss"]),
+    "follower": ("npn13G2",      ["Nx"],            ["vccbuf", "{x}", "y{x}", "vss"]),
+    "sink":     ("sg13_lv_nmos", ["w", "l", "ng"],  ["y{x}", "vbias", "vss", "vss"]),
+}
+TAIL  = ("sg13_lv_nmos", ["w", "l", "ng"], ["*emitter", "vbias", "vss", "vss"])
+PORTS = ["a", "b", "vcc", "vccbuf", "vss", "vtune", "vbias", "vref", "ya", "yb"]
+
+
+# ---------------------------------------------------------------- design point
+
+def sizes(design, path):
+    """{role: params} of the a side, with the b side equal to it, and the tail's."""
+    found, chosen, inner = devices(design, path), {}, {}
+    for role, (model, params, nodes) in SIDE_DEVICES.items():
+        for x, y in (("a", "b"), ("b", "a")):
+            name = f"{role}_{x}"
+            values = device(found, name, model, params, path)
+            wired(found[name], [node.format(x=x, y=y) for node in nodes], inner, path)
+            if x == "b" and values != chosen[role]:
+                raise DesignError(f"{path}: {role}_a and {role}_b differ, but the halves are drawn as mirror images")
+            chosen[role] = values
+    model, params, nodes = TAIL
+    chosen["tail"] = device(found, "tail", model, params, path)
+    wired(found["tail"], nodes, inner, path)
+    if extra := sorted(set(found) - {f"{role}_{x}" for role in SIDE_DEVICES for x in "ab"} - {"tail"}):
+        raise DesignError(f"{path}: this layout draws no {', '.join(extra)}")
+    return chosen
+
+
+def wired(entry, nodes, inner, path):
+    """Check a device's nodes; a node marked * is an inner net, named alike wherever it recurs."""
+    given = entry["nodes"]
+    expected = [inner.setdefault(node, given[n]) if node.startswith("*") and n < len(given) else node
+                for n, node in enumerate(nodes)]
+    if given != expected:
+        raise DesignError(f"{path}: device {entry['name']} has nodes {' '.join(map(str, given))}; "
+                          f"this layout wires {' '.join(node.lstrip('*') for node in nodes)}")
+
+
+def pcell(canvas, role, params):
+    if role in ("pair", "follower"):
+        return canvas.pcell("npn13G2", {"Nx": int(params["Nx"])})
+    if role in ("feed", "bias"):
+        return canvas.pcell("rppd", {"w": microns(params["w"]), "l": microns(params["l"]), "b": int(params["b"])})
+    if role == "coupling":
+        return canvas.pcell("cmim", {"w": microns(params["w"]), "l": microns(params["l"])})
+    return canvas.pcell("nmos", {"w": microns(params["w"]), "l": microns(params["l"]), "ng": int(params["ng"])})
+
+
+def moved(found, x, y, mirror=False):
+    return pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, x, y) * found
+
+
+def stripes_of(cell):
+    return [found for found in boxes(cell, "Metal1") if found.height() > found.width()]
+
+
+def ends_of(cell):
+    return sorted(boxes(cell, "Metal1"), key=lambda found: found.bottom)
+
+
+# ---------------------------------------------------------------- nmos
+
+def transistor(canvas, cell, x, y, drains, sources):
+    """An nmos with its active's lower left at (x, y) and its gates strapped above.
+
+    Drain stripes get Via1 columns under one Metal2 plate; source stripes run
+    down on Metal1 to the vss bus.
+    """
+    active  = boxes(cell, "Activ")[0]
+    stripes = stripes_of(cell)
+    fingers = boxes(cell, "GatPoly")
+    dx, dy  = x - active.left, y - active.bottom
+    canvas.place(cell, dx, dy)
+    active = active.moved(dx, dy)
+
+    left     = fingers[0].left + dx
+    right    = max(fingers[-1].right + dx, left + 2 * CONT_INSET + CONT)
+    poly_top = fingers[0].top + dy
+    middle   = poly_top + STRAP / 2
+    canvas.box("GatPoly", left, poly_top, right, poly_top + STRAP)
+    count = int((right - left - 2 * CONT_INSET - CONT) / CONT_STEP) + 1
+    for n in range(count):
+        spot = left + CONT_INSET + CONT / 2 + n * CONT_STEP
+        canvas.box("Cont", spot - CONT / 2, middle - CONT / 2, spot + CONT / 2, middle + CONT / 2)
+    strap = pya.DBox(left, poly_top + 0.02, right, poly_top + STRAP - 0.02)
+    canvas.box("Metal1", strap.left, strap.bottom, strap.right, strap.top)
+
+    rows = max(1, int((active.height() - 2 * VIA_INSET + VIA_SPACE) / VIA_PITCH))
+    plate = pya.DBox()
+    for index in drains:
+        plate += canvas.stack("Metal1", "Metal2", stripes[index].center().x + dx, active.center().y, 1, rows)
+    plate = pya.DBox(active.left, plate.bottom, active.right, plate.top)
+    canvas.box("Metal2", plate.left, plate.bottom, plate.right, plate.top)
+    for index in sources:
+        stripe = stripes[index].moved(dx, dy)
+        canvas.box("Metal1", stripe.left, BUS_TOP - 0.1, stripe.right, active.bottom + 0.1)
+    return {"active": active, "strap": strap, "plate": plate}
+
+
+def odd(count):
+    return range(1, count, 2)
+
+
+def even(count):
+    return range(0, count, 2)
+
+
+def tie(canvas, x, bottom, top):
+    """A ptap1 column centred on x between bottom and top; returns its Metal1."""
+    length = int((top - bottom) / 0.01) * 0.01
+    cell = canvas.pcell("ptap1", {"w": microns(TIE * 1e-6), "l": microns(length * 1e-6)})
+    active = boxes(cell, "Activ")[0]
+    dx, dy = x - active.center().x, bottom - active.bottom
+    canvas.place(cell, dx, dy)
+    return boxes(cell, "Metal1")[0].moved(dx, dy)
+
+
+# ---------------------------------------------------------------- npn13G2
+
+def strips_of(cell):
+    """An npn13G2's base and collector strips on Metal1."""
+    strips = sorted((found for found in boxes(cell, "Metal1") if found.width() > 2 * found.height()),
+                    key=lambda found: found.bottom)
+    return strips[0], strips[-1]
+
+
+def bipolar(canvas, cell, x, y, mirror=False):
+    """An npn13G2 at (x, y): its collector, base and emitter metal and its outline."""
+    base, collector = strips_of(cell)
+    canvas.place(cell, x, y, mirror)
+    return {"c": moved(collector, x, y, mirror), "b": moved(base, x, y, mirror),
+            "e": moved(boxes(cell, "Metal2")[0], x, y, mirror), "outline": moved(cell.dbbox(), x, y, mirror)}
+
+
+# ---------------------------------------------------------------- layout
+
+def build(design_path):
+    design = read_design(design_path)
+    name   = key(design, "cell", design_path, str)
+    ports  = key(design, "ports", design_path, list)
+    if sorted(map(str, ports)) != sorted(PORTS):
+        raise DesignError(f"{design_path}: the ports are {' '.join(map(str, ports))}; this layout has {' '.join(PORTS)}")
+    chosen = sizes(design, design_path)
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    top   = Canvas(layout, layout.create_cell(name))
+    side  = Canvas(layout, layout.create_cell(f"{name}_side"))
+    cells = {role: pcell(side, role, params) for role, params in chosen.items()}
+
+    # -------------------------------------------------------- placement
+    pair_cell, follower_cell, feed_cell = cells["pair"], cells["follower"], cells["feed"]
+    tail_cell, sink_cell, varactor_cell = cells["tail"], cells["sink"], cells["varactor"]
+    tail_width     = boxes(tail_cell, "Activ")[0].width()
+    sink_width     = boxes(sink_cell, "Activ")[0].width()
+    varactor_width = boxes(varactor_cell, "Activ")[0].width()
+    pair_x = -AXIS_GAP - pair_cell.dbbox().right
+    tie_x  = min(pair_x + pair_cell.dbbox().left - TAP_GAP / 2, -tail_width / 2 - MOS_GAP - TIE / 2)
+
+    follower_offset = boxes(follower_cell, "Metal2")[0].center().x
+    follower_centre = min(tie_x - TAP_GAP / 2 - follower_cell.dbbox().right + follower_offset,
+                          tie_x - TIE / 2 - MOS_GAP - sink_width / 2)
+    follower_x    = follower_centre - follower_offset
+    feed_x        = follower_x + follower_cell.dbbox().left - NPN_GAP - feed_cell.dbbox().right
+    sink_left     = follower_centre - sink_width / 2
+    varactor_left = sink_left - MOS_GAP - varactor_width
+
+    # -------------------------------------------------------- transistor row
+    tail_stripes = len(stripes_of(tail_cell))
+    sink_stripes = len(stripes_of(sink_cell))
+    tail     = transistor(top, tail_cell, -tail_width / 2, MOS_Y, odd(tail_stripes), even(tail_stripes))
+    sink     = transistor(side, sink_cell, sink_left, MOS_Y, odd(sink_stripes), even(sink_stripes))
+    varactor = transistor(side, varactor_cell, varactor_left, MOS_Y, range(len(stripes_of(varactor_cell))), [])
+    row_top  = max(found["strap"].top for found in (tail, sink, varactor))
+
+    # -------------------------------------------------------- vbias
+    sink_strap, tail_strap = sink["strap"], tail["strap"]
+    side.box("Metal1", sink_strap.right - 0.1, sink_strap.bottom, tie_x + WIRE / 2, sink_strap.top)
+    side.box("Metal1", tie_x - WIRE / 2, min(sink_strap.bottom, tail_strap.bottom), tie_x + WIRE / 2,
+             max(sink_strap.top, tail_strap.top))
+    side.box("Metal1", tie_x - WIRE / 2, tail_strap.bottom, tail_strap.left + 0.1, tail_strap.top)
+
+    # -------------------------------------------------------- npn row
+    bus_bottom = row_top + BUS_GAP
+    bus_top    = bus_bottom + VCC
+    npn_y    = bus_top + CLEAR + STACK + BASE_DROP - strips_of(pair_cell)[0].bottom
+    pair     = bipolar(side, pair_cell, pair_x, npn_y)
+    follower = bipolar(side, follower_cell, follower_x, npn_y, mirror=True)
+    feed_y   = max(npn_y - boxes(feed_cell, "PolyRes")[0].center().y, bus_bottom - ends_of(feed_cell)[0].bottom)
+    side.place(feed_cell, feed_x, feed_y)
+    feed_ends   = [found.moved(feed_x, feed_y) for found in ends_of(feed_cell)]
+    feed_centre = feed_ends[0].center().x
+    pair_centre = pair["e"].center().x
+
+    # -------------------------------------------------------- substrate ties
+    low_top = min(tail["active"].top, sink["active"].top) - 0.5
+    low     = tie(side, tie_x, MOS_Y + 0.5, low_top)
+    high    = tie(side, tie_x, pair["outline"].bottom + 0.3, pair["c"].top)
+    side.box("Metal1", low.left, BUS_TOP - 0.1, low.right, low.bottom + 0.1)
+    bottom = side.stack("Metal1", "Metal2", tie_x, low.top - 0.4)
+    upper  = side.stack("Metal1", "Metal2", tie_x, high.bottom + 0.4)
+    side.box("Metal2", tie_x - WIRE / 2, bottom.bottom, tie_x + WIRE / 2, upper.top)
+
+    # -------------------------------------------------------- rail
+    rail_bottom = max(pair["c"].top, follower["b"].top, feed_ends[1].top) + RAIL_GAP
+    rail_y      = rail_bottom + RAIL / 2
+    side.box("Metal2", feed_centre - 0.8, rail_bottom, pair_centre + 0.8, rail_bottom + RAIL)
+    for x, found, columns in ((pair_centre, pair["c"], 4), (follower_centre, follower["b"], 2), (feed_centre, feed_ends[1], 4)):
+        pad = side.stack("Metal1", "Metal2", x, rail_y, columns, 2)
+        side.box("Metal1", pad.left, found.top - 0.1, pad.right, pad.top)
+
+    # -------------------------------------------------------- coupling cap and ring landing
+    cap_cell = cells["coupling"]
+    cap_x    = -CAP_GAP - boxes(cap_cell, "MIM")[0].right
+    # Raise the MIM CAP_RISE above the rail so that the drop's TopMetal1 clears it (MIM.e, TM1.b).
+    cap_y    = rail_y + CAP_RISE - boxes(cap_cell, "MIM")[0].bottom
+    side.place(cap_cell, cap_x, cap_y)
+    mim          = boxes(cap_cell, "MIM")[0].moved(cap_x, cap_y)
+    top_plate    = boxes(cap_cell, "TopMetal1")[0].moved(cap_x, cap_y)
+    bottom_plate = boxes(cap_cell, "Metal5")[0].moved(cap_x, cap_y)
+    drop    = side.stack("Metal2", "TopMetal2", (follower_centre + feed_centre) / 2, rail_y)
+    right   = min(mim.center().x + LANDING / 2, -LANDING_GAP / 2)
+    landing = pya.DBox(min(right - LANDING, drop.left), drop.bottom, max(right, drop.right), top_plate.top - 0.5)
+    side.box("TopMetal2", landing.left, landing.bottom, landing.right, landing.top)
+    vias    = (top_plate & landing).enlarged(-0.5, -0.5)
+    if vias.empty() or min(vias.width(), vias.height()) < TV2:
+        raise DesignError(f"{design_path}: coupling_a is too small to hold a TopVia2")
+    columns = int((vias.width() - TV2) / TV2_PITCH) + 1
+    rows    = int((vias.height() - TV2) / TV2_PITCH) + 1
+    first_x = snap(vias.center().x - (columns - 1) * TV2_PITCH / 2)
+    first_y = snap(vias.center().y - (rows - 1) * TV2_PITCH / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = first_x + column * TV2_PITCH, first_y + row * TV2_PITCH
+            side.box("TopVia2", x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2)
+
+    # -------------------------------------------------------- varactor gate and bias resistor
+    gate_x = varactor["active"].left - GATE_GAP
+    gate_y = varactor["strap"].center().y
+    side.stack("Metal1", "Metal5", gate_x, gate_y)
+    side.box("Metal1", gate_x, varactor["strap"].bottom, varactor["strap"].left + 0.1, varactor["strap"].top)
+    bias_cell = cells["bias"]
+    bias_body = boxes(bias_cell, "PolyRes")[0]
+    bias_x    = min(gate_x - BIAS_GAP - bias_body.center().x,
+                    feed_x + feed_cell.dbbox().left - NPN_GAP - bias_cell.dbbox().right)
+    bias_y    = MOS_Y + BIAS_Y - bias_body.bottom
+    side.place(bias_cell, bias_x, bias_y)
+    bias_ends   = [found.moved(bias_x, bias_y) for found in ends_of(bias_cell)]
+    bias_centre = bias_ends[0].center().x
+    upper = side.stack("Metal1", "Metal5", bias_centre, bias_ends[1].center().y)
+    side.box("Metal5", upper.left, upper.bottom, gate_x, upper.top)
+    column_bottom = min(gate_y, upper.center().y) - STACK
+    column_top    = max(bottom_plate.bottom + WIRE, upper.top)
+    side.box("Metal5", gate_x - WIRE / 2, column_bottom, gate_x + WIRE / 2, column_top)
+    side.box("Metal5", gate_x - WIRE / 2, bottom_plate.bottom, bottom_plate.left + WIRE, column_top)
+
+    # -------------------------------------------------------- vref
+    lower = side.stack("Metal1", "Metal3", bias_centre, bias_ends[0].center().y)
+    side.box("Metal3", lower.left, VREF_Y, lower.right, lower.top)
+    side.box("Metal3", lower.left, VREF_Y, 0.0, VREF_Y + WIRE)
+
+    # -------------------------------------------------------- vtune
+    vtune_y = varactor["active"].center().y
+    side.stack("Metal2", "Metal3", varactor["active"].center().x, vtune_y)
+    side.box("Metal3", varactor["active"].center().x, vtune_y - WIRE / 2, 0.0, vtune_y + WIRE / 2)
+
+    # -------------------------------------------------------- follower and sink
+    side.box("Metal2", follower_centre - WIRE / 2, sink["plate"].top - 0.5, follower_centre + WIRE / 2, follower["e"].top)
+    vccbuf_y = bus_bottom + VCCBUF / 2
+    pad = side.stack("Metal1", "Metal3", follower["c"].left - 0.5, vccbuf_y)
+    side.box("Metal1", pad.left, pad.bottom, follower["c"].left + 0.2, follower["c"].top)
+    side.box("Metal3", pad.left, bus_bottom, 0.0, bus_bottom + VCCBUF)
+
+    # -------------------------------------------------------- vcc
+    vcc_y = bus_bottom + VCC / 2
+    pad = side.stack("Metal1", "Metal4", feed_centre, vcc_y, 4, 2)
+    side.box("Metal1", pad.left, pad.bottom, pad.right, feed_ends[0].bottom + 0.1)
+    side.box("Metal4", pad.left, bus_bottom, 0.0, bus_top)
+
+    # -------------------------------------------------------- pair base
+    base_y = pair["b"].bottom - BASE_DROP
+    side.box("Metal1", pair_centre - 0.35, base_y - STACK, pair_centre + 0.35, pair["b"].bottom + 0.05)
+
+    # -------------------------------------------------------- vss bus
+    edge = round(min(bias_x + bias_cell.dbbox().left, bottom_plate.left) - 0.3, 2)
+    side.box("Metal1", edge, 0.0, 0.0, BUS_TOP)
+    side.box("Metal2", edge, 0.0, 0.0, BUS_TOP)
+    count = int((-edge - 1.5) / VSS_STEP) + 1
+    for n in range(count):
+        side.stack("Metal1", "Metal2", edge + 1.0 + VSS_STEP * n, BUS_TOP / 2, 2, 4)
+    strip = top.pcell("ptap1", {"w": microns((-2 * edge - 1.0) * 1e-6), "l": "1u"})
+    top.place(strip, -strip.dbbox().center().x, BUS_TOP / 2 - strip.dbbox().center().y)
+
+    # -------------------------------------------------------- mirror
+    top.cell.insert(pya.DCellInstArray(side.cell.cell_index(), pya.DTrans(pya.DTrans.R0, 0, 0)))
+    top.cell.insert(pya.DCellInstArray(side.cell.cell_index(), pya.DTrans(pya.DTrans.M90, 0, 0)))
+
+    # -------------------------------------------------------- emitters
+    emitter = pair["e"]
+    top.box("Metal2", emitter.right - 0.1, emitter.bottom, 0.1 - emitter.right, emitter.top)
+    top.box("Metal2", -DROP / 2, tail["plate"].top - 0.5, DROP / 2, emitter.bottom + 0.1)
+
+    # -------------------------------------------------------- cross-coupling
+    # a to pair_b on Metal3, b to pair_a on Metal4
+    for sign, layer in ((1, "Metal3"), (-1, "Metal4")):
+        near, far = sign * tie_x, -sign * pair_centre
+        top.stack("Metal2", layer, near, rail_y)
+        top.stack("Metal1", layer, far, base_y)
+        top.box(layer, min(near, far) - WIRE / 2, rail_y - WIRE / 2, max(near, far) + WIRE / 2, rail_y + WIRE / 2)
+        top.box(layer, far - WIRE / 2, base_y - 0.3, far + WIRE / 2, rail_y + WIRE / 2)
+
+    # -------------------------------------------------------- labels
+    output_y = (sink["plate"].top + follower["e"].bottom) / 2
+    places = {
+        "a":      ("TopMetal2", landing.center().x,  landing.center().y),
+        "b":      ("TopMetal2", -landing.center().x, landing.center().y),
+        "vcc":    ("Metal4",    0.0,                 vcc_y),
+        "vccbuf": ("Metal3",    0.0,                 vccbuf_y),
+        "vss":    ("Metal2",    0.0,                 BUS_TOP / 2),
+        "vtune":  ("Metal3",    0.0,                 vtune_y),
+        "vbias":  ("Metal1",    0.0,                 tail["strap"].center().y),
+        "vref":   ("Metal3",    0.0,                 VREF_Y + WIRE / 2),
+        "ya":     ("Metal2",    follower_centre,     output_y),
+        "yb":     ("Metal2",    -follower_centre,    output_y),
+    }
+    for port in PORTS:
+        layer, x, y = places[port]
+        size = min(PIN, tail["strap"].height()) if port == "vbias" else PIN
+        top.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, pin=True)
+        top.label(layer, port, x, y)
+    return layout
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    try:
+        out_path = globals().get("out")
+        if not out_path:
+            raise DesignError("no output file given: pass -rd out=PATH")
+        # Remove an earlier GDS first, so that a failed run leaves none behind.
+        if os.path.exists(out_path):
+            os.remove(out_path)
+        layout = build(globals().get("design"))
+        folder = os.path.dirname(out_path)
+        if folder:
+            os.makedirs(folder, exist_ok=True)
+        options = pya.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        layout.write(out_path, options)
+    except DesignError as error:
+        fail("rtwo_cell.py", error)
+
+
+main()
