@@ -60,9 +60,10 @@ signoff/pending row that holds it is named.
        ss.
      - medium
      - The start point couples sg13_lv_nmos varactors of 160 um by 0.13 um
-       through 25 um by 25 um cap_cmim. A probe at ss and 17.5 GHz gave
-       191 fF, 131 fF and 121 fF of effective capacitance at vtune of 0.2 V,
-       0.6 V and 1.0 V.
+       through 25 um by 25 um cap_cmim. The probe
+       tests/cases/varactor_probe.spice at ss and 17.5 GHz gave 191 fF,
+       131 fF and 121 fF of effective capacitance, with a Q of 59 to 71, at
+       vtune of 0.2 V, 0.6 V and 1.0 V.
      - Not built yet: the pre-layout tune bench at ss (pemring:size:rtwo).
    * - R7
      - The headroom stack at ss and ff was wrong, and a varactor gate at 1.15 V
@@ -70,7 +71,8 @@ signoff/pending row that holds it is named.
      - medium
      - The tail (sg13_lv_nmos, 200 um by 0.3 um, 20 fingers) has a PSP
        saturation voltage of 0.239 V at ss and 125 C for 3 mA at 0.25 V drain
-       voltage. The varactor gates are biased from vref, at most 1.0 V.
+       voltage, from the probe tests/cases/tail_probe.spice. The varactor
+       gates are biased from vref, at most 1.0 V.
      - Not built yet: the operating-point bench at every corner and the
        lv_peak_v check (pemring:size:rtwo, pemring:lv_peak).
    * - R8
@@ -126,9 +128,9 @@ against the design as it stands, and the result is given below.
      - high
      - Still open. A probe of rtwo_cell with the taps driven at 17.5 GHz and
        0.3 V amplitude about the ring DC level, and 30 fF on each follower
-       output, gave a follower VBE that falls to 0.51 V at ss (0.58 V at typ),
-       so the follower is cut off at the trough and its output, 0.18 V to
-       0.57 V at ss, is set by the sink's slew and not by the tap. The deck is
+       output, gave a follower VBE that falls to 0.51 V at ss, so the follower
+       is cut off at the trough and its output, 0.18 V to 0.57 V at ss, is set
+       by the sink's slew and not by the tap. The deck is
        tests/cases/follower_headroom.spice. The follower bias and the phase and
        amplitude at out for all eight codes are to be fixed and tested with the
        phase-select bank.

@@ -1,0 +1,45 @@
+======================
+pemring CI time budget
+======================
+
+1 Budget and measured times
+===========================
+
+The plan budgets 60 minutes for .ci/run on a machine of 2 cores. The table
+below gives the steps that exist now, with the wall time that tests/all.tcl
+printed for each in one run of .ci/run on a fresh clone of main, with an empty
+HOME, on a machine of 8 cores. The whole run took 116 s, of which 6 s were the
+package install.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Contents
+     - Wall time (s)
+   * - cli.test
+     - command line, errors and written files
+     - 2.3
+   * - kit.test
+     - kit root, corners and run folders
+     - 0.2
+   * - layout.test
+     - layout check cases and the gain-cell generator (15 KLayout runs)
+     - 80.7
+   * - netlist.test
+     - design points and the netlist writer
+     - 0.2
+   * - netlists
+     - cells/rtwo_cell.spice rebuilt into build/cells
+     - 0.1
+   * - layouts
+     - build/gds/rtwo_cell.gds
+     - 5.3
+   * - signoff
+     - signoff run signoff/rtwo.toml whole (drc 17 s, lvs 2 s, pex 2 s)
+     - 21.0
+
+The KLayout runs of layout.test and the layouts step run one at a time, because
+the kit's PCell library writes a fixed file under /tmp while it loads, and
+parallel generator runs were seen to fail on it. The time on 2 cores has not
+been measured yet.
