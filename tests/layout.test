@@ -98,4 +98,18 @@ test generator-4 {a design point without a device stops the generator} -body {
     list [expr {$code ne "0"}] [file exists $target]
 } -result {1 0}
 
+test generator-5 {other sizes are read from the design point} -body {
+    set target [file join [makeDirectory resized] rtwo_cell.gds]
+    lassign [klayout -rd design=tests/cases/rtwo_cell_resized.json -rd out=$target -r klayout/rtwo_cell.py] code output
+    set design [::pemring::design::read tests/cases/rtwo_cell_resized.json]
+    lassign [check $target rtwo_cell [dict get $design ports]] checked report
+    list $code $checked [regexp {mirror_xor_um2 GatPoly = 0\.000000} $report]
+} -result {0 0 1}
+
+test generator-6 {halves of unequal size are refused} -body {
+    set target [file join [temporaryDirectory] unequal.gds]
+    lassign [klayout -rd design=tests/cases/rtwo_cell_unequal.json -rd out=$target -r klayout/rtwo_cell.py] code output
+    list [expr {$code ne "0"}] [regexp {feed_a and feed_b differ} $output] [file exists $target]
+} -result {1 1 0}
+
 cleanupTests
