@@ -24,7 +24,7 @@ package install.
      - kit root, corners and run folders
      - 0.1
    * - layout.test
-     - layout check cases and the gain-cell generator (18 KLayout runs)
+     - layout check cases and the gain-cell generator (20 KLayout runs)
      - 93.2
    * - netlist.test
      - design points and the netlist writer

@@ -22,6 +22,22 @@ proc check {gds cell ports} {
     klayout -rd gds=$gds -rd cell=$cell -rd ports=$ports -r klayout/check_layout.py
 }
 
+# Emitter windows in a layout, one for each emitter of every npn13G2
+proc emitters {gds} {
+    set script [makeFile {
+import pya
+layout = pya.Layout()
+layout.read(gds)
+region = pya.Region(layout.top_cell().begin_shapes_rec(layout.layer(33, 0))).merged()
+print(f"emitters = {region.count()}")
+} count_emitters.py]
+    lassign [klayout -rd gds=$gds -r $script] code output
+    if {$code ne "0" || ![regexp {emitters = (\d+)} $output - count]} {
+        return "cannot count: $output"
+    }
+    return $count
+}
+
 # ---------------------------------------------------------------- the check on small cases
 
 set cases [makeDirectory mirror_cases]
@@ -76,9 +92,10 @@ test generator-1 {the gain cell is drawn, labelled and mirrored} -setup {
 } -body {
     lassign [pemring $folder layout rtwo_cell] status output
     set design [::pemring::design::read designs/rtwo_cell.json]
-    lassign [check [file join $folder build gds rtwo_cell.gds] rtwo_cell [dict get $design ports]] code report
-    list $status $code
-} -result {0 0}
+    set gds [file join $folder build gds rtwo_cell.gds]
+    lassign [check $gds rtwo_cell [dict get $design ports]] code report
+    list $status $code [emitters $gds]
+} -result {0 0 6}
 
 test generator-2 {a missing design point stops the generator} -body {
     set target [file join [temporaryDirectory] missing.gds]
@@ -103,8 +120,8 @@ test generator-5 {other sizes are read from the design point} -body {
     lassign [klayout -rd design=tests/cases/rtwo_cell_resized.json -rd out=$target -r klayout/rtwo_cell.py] code output
     set design [::pemring::design::read tests/cases/rtwo_cell_resized.json]
     lassign [check $target rtwo_cell [dict get $design ports]] checked report
-    list $code $checked [regexp {mirror_xor_um2 GatPoly = 0\.000000} $report]
-} -result {0 0 1}
+    list $code $checked [regexp {mirror_xor_um2 GatPoly = 0\.000000} $report] [emitters $target]
+} -result {0 0 1 8}
 
 test generator-6 {halves of unequal size are refused} -body {
     set target [file join [temporaryDirectory] unequal.gds]

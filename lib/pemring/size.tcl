@@ -51,6 +51,6 @@ proc ::pemring::size::rtwo {options} {
     }
     ::pemring::cli::table {quantity value unit source} $rows
     puts "status: [dict get $design status]"
-    puts "not built: the line model, Cn and the predictions (signoff/pending pemring:size:rtwo)"
+    puts "not built: the line model, Cn, the predictions and the VCC check at ss (signoff/pending pemring:size:rtwo)"
     return $target
 }
