@@ -9,6 +9,7 @@ namespace eval ::pemring::cli {
         netlist {usage "pemring netlist CELL [-o FILE]"                     options {o ""}}
         layout  {usage "pemring layout CELL [-kit NAME]"                    options {kit ihp-sg13g2}}
         size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5}}
+        bench   {usage "pemring bench follower [-corner typ,ff,ss] [-design FILE]" options {corner typ,ff,ss design designs/rtwo_cell.json}}
     }
 }
 
@@ -125,6 +126,56 @@ proc ::pemring::cli::run_size {options words} {
     }
     set target [::pemring::size::rtwo $options]
     puts "size rtwo: wrote $target"
+}
+
+proc ::pemring::cli::run_bench {options words} {
+    words bench $words 1
+    if {[lindex $words 0] ne "follower"} {
+        error "pemring bench knows follower only, not [lindex $words 0]" {} {PEMRING USAGE}
+    }
+    set corners [split [dict get $options corner] ,]
+    set rows [::pemring::bench::follower [dict get $options design] $corners]
+
+    set figures {}
+    set cells   {}
+    set limits  {}
+    foreach row $rows {
+        lassign $row corner figure value side limit verdict
+        if {$figure ni $figures} {
+            lappend figures $figure
+        }
+        set word [format %.4g $value]
+        if {$side ne ""} {
+            append word " ($side)"
+        }
+        if {$verdict eq "fail"} {
+            append word " FAIL"
+        }
+        dict set cells $figure $corner $word
+        if {$limit ne ""} {
+            dict set limits $figure $limit
+        }
+    }
+    set table {}
+    foreach figure $figures {
+        set line [list $figure]
+        foreach corner $corners {
+            lappend line [dict get $cells $figure $corner]
+        }
+        lappend line [expr {[dict exists $limits $figure] ? [dict get $limits $figure] : ""}]
+        lappend table $line
+    }
+    table [list figure {*}$corners limit] $table
+
+    set checked [lsearch -all -inline -index 5 -regexp $rows {^(pass|fail)$}]
+    set failed  [lsearch -all -inline -exact -index 5 $checked fail]
+    if {[llength $failed] == 0} {
+        puts "bench follower: [llength $checked] of [llength $checked] checks pass"
+        return
+    }
+    set names [join [lmap row $failed {string cat [lindex $row 1] " at " [lindex $row 0]}] {, }]
+    puts "bench follower: [expr {[llength $checked] - [llength $failed]}] of [llength $checked] checks pass; fail: $names"
+    error "the follower bench fails $names" {} {PEMRING CHECK}
 }
 
 # ---------------------------------------------------------------- entry
