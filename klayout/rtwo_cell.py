@@ -52,15 +52,30 @@ VIA_PITCH   = 0.41
 VIA_SPACE   = 0.22
 TV2         = 0.9
 TV2_PITCH   = 2.0
+RES_GAP     = 0.6    # resistor outline to its neighbours
+BAND_RISE   = 2.6    # rail centre to the follower MIMs (drop TopMetal1 to plate, TM1.b)
+BAND_GAP    = 1.2    # between the two follower MIMs
+LANDING_IN  = 0.5    # tap MIM edge inside the landing
+TM1_SPACE   = 1.64   # TM1.b
+M5_SPACE    = 0.3    # Mn.e with margin
+M5_ENCLOSE  = 0.6    # MIM.c
+SPINE       = 1.0    # vss riser on Metal5 at the axis
+SPINE_Y     = 3.0    # vss riser foot on the vss bus
+DROP_IN     = 2.0    # drop centre inside the landing's outer edge
 
 SIDE_DEVICES = {
-    "pair":     ("npn13G2",      ["Nx"],            ["{x}", "{y}", "*emitter", "vss"]),
-    "feed":     ("rppd",         ["w", "l", "b"],   ["vcc", "{x}", "vss"]),
-    "coupling": ("cap_cmim",     ["w", "l"],        ["{x}", "*gate_{x}"]),
-    "varactor": ("sg13_lv_nmos", ["w", "l", "ng"],  ["vtune", "*gate_{x}", "vtune", "vss"]),
-    "bias":     ("rppd",         ["w", "l", "b"],   ["vref", "*gate_{x}", "vss"]),
-    "follower": ("npn13G2",      ["Nx"],            ["vccbuf", "{x}", "y{x}", "vss"]),
-    "sink":     ("sg13_lv_nmos", ["w", "l", "ng"],  ["y{x}", "vbias", "vss", "vss"]),
+    "pair":           ("npn13G2",      ["Nx"],           ["{x}", "{y}", "*emitter", "vss"]),
+    "feed":           ("rppd",         ["w", "l", "b"],  ["vcc", "{x}", "vss"]),
+    "coupling":       ("cap_cmim",     ["w", "l"],       ["{x}", "*gate_{x}"]),
+    "varactor":       ("sg13_lv_nmos", ["w", "l", "ng"], ["vtune", "*gate_{x}", "vtune", "vss"]),
+    "bias":           ("rppd",         ["w", "l", "b"],  ["vref", "*gate_{x}", "vss"]),
+    "tap_coupling":   ("cap_cmim",     ["w", "l"],       ["{x}", "*follower_base_{x}"]),
+    "tap_shunt":      ("cap_cmim",     ["w", "l"],       ["vss", "*follower_base_{x}"]),
+    "follower_bias":  ("rppd",         ["w", "l", "b"],  ["vccbuf", "*follower_base_{x}", "vss"]),
+    "follower":       ("npn13G2",      ["Nx"],           ["vccbuf", "*follower_base_{x}", "y{x}", "vss"]),
+    "sink":           ("sg13_lv_nmos", ["w", "l", "ng"], ["y{x}", "*sink_gate_{x}", "vss", "vss"]),
+    "sink_reference": ("sg13_lv_nmos", ["w", "l", "ng"], ["*sink_gate_{x}", "*sink_gate_{x}", "vss", "vss"]),
+    "sink_feed":      ("rppd",         ["w", "l", "b"],  ["vccbuf", "*sink_gate_{x}", "vss"]),
 }
 TAIL  = ("sg13_lv_nmos", ["w", "l", "ng"], ["*emitter", "vbias", "vss", "vss"])
 PORTS = ["a", "b", "vcc", "vccbuf", "vss", "vtune", "vbias", "vref", "ya", "yb"]
@@ -100,9 +115,9 @@ def wired(entry, nodes, inner, path):
 def pcell(canvas, role, params):
     if role in ("pair", "follower"):
         return canvas.pcell("npn13G2", {"Nx": int(params["Nx"])})
-    if role in ("feed", "bias"):
+    if role in ("feed", "bias", "follower_bias", "sink_feed"):
         return canvas.pcell("rppd", {"w": microns(params["w"]), "l": microns(params["l"]), "b": int(params["b"])})
-    if role == "coupling":
+    if role in ("coupling", "tap_coupling", "tap_shunt"):
         return canvas.pcell("cmim", {"w": microns(params["w"]), "l": microns(params["l"])})
     return canvas.pcell("nmos", {"w": microns(params["w"]), "l": microns(params["l"]), "ng": int(params["ng"])})
 
@@ -212,38 +227,49 @@ def build(design_path):
     # -------------------------------------------------------- placement
     pair_cell, follower_cell, feed_cell = cells["pair"], cells["follower"], cells["feed"]
     tail_cell, sink_cell, varactor_cell = cells["tail"], cells["sink"], cells["varactor"]
-    tail_width     = boxes(tail_cell, "Activ")[0].width()
-    sink_width     = boxes(sink_cell, "Activ")[0].width()
-    varactor_width = boxes(varactor_cell, "Activ")[0].width()
+    reference_cell, sink_feed_cell, follower_bias_cell = cells["sink_reference"], cells["sink_feed"], cells["follower_bias"]
+    tail_width      = boxes(tail_cell, "Activ")[0].width()
+    sink_width      = boxes(sink_cell, "Activ")[0].width()
+    varactor_width  = boxes(varactor_cell, "Activ")[0].width()
+    reference_width = boxes(reference_cell, "Activ")[0].width()
     pair_x = -AXIS_GAP - pair_cell.dbbox().right
     tie_x  = min(pair_x + pair_cell.dbbox().left - TAP_GAP / 2, -tail_width / 2 - MOS_GAP - TIE / 2)
 
+    # npn row: tie, follower bias resistor, follower; transistor row: tie,
+    # sink feed resistor, sink reference, sink under the follower
+    follower_bias_x = tie_x - TAP_GAP / 2 - follower_bias_cell.dbbox().right
+    sink_feed_x     = tie_x - TIE / 2 - RES_GAP - sink_feed_cell.dbbox().right
+    reference_limit = sink_feed_x + sink_feed_cell.dbbox().left - RES_GAP
     follower_offset = boxes(follower_cell, "Metal2")[0].center().x
-    follower_centre = min(tie_x - TAP_GAP / 2 - follower_cell.dbbox().right + follower_offset,
-                          tie_x - TIE / 2 - MOS_GAP - sink_width / 2)
-    follower_x    = follower_centre - follower_offset
-    feed_x        = follower_x + follower_cell.dbbox().left - NPN_GAP - feed_cell.dbbox().right
-    sink_left     = follower_centre - sink_width / 2
-    varactor_left = sink_left - MOS_GAP - varactor_width
+    follower_centre = min(follower_bias_x + follower_bias_cell.dbbox().left - NPN_GAP - follower_cell.dbbox().right + follower_offset,
+                          reference_limit - reference_width - MOS_GAP - sink_width / 2)
+    follower_x     = follower_centre - follower_offset
+    feed_x         = follower_x + follower_cell.dbbox().left - NPN_GAP - feed_cell.dbbox().right
+    sink_left      = follower_centre - sink_width / 2
+    reference_left = sink_left + sink_width + MOS_GAP
+    varactor_left  = sink_left - MOS_GAP - varactor_width
 
     # -------------------------------------------------------- transistor row
     tail_stripes = len(stripes_of(tail_cell))
     sink_stripes = len(stripes_of(sink_cell))
-    tail     = transistor(top, tail_cell, -tail_width / 2, MOS_Y, odd(tail_stripes), even(tail_stripes))
-    sink     = transistor(side, sink_cell, sink_left, MOS_Y, odd(sink_stripes), even(sink_stripes))
-    varactor = transistor(side, varactor_cell, varactor_left, MOS_Y, range(len(stripes_of(varactor_cell))), [])
-    row_top  = max(found["strap"].top for found in (tail, sink, varactor))
+    reference_stripes = len(stripes_of(reference_cell))
+    tail      = transistor(top, tail_cell, -tail_width / 2, MOS_Y, odd(tail_stripes), even(tail_stripes))
+    sink      = transistor(side, sink_cell, sink_left, MOS_Y, odd(sink_stripes), even(sink_stripes))
+    reference = transistor(side, reference_cell, reference_left, MOS_Y, odd(reference_stripes), even(reference_stripes))
+    varactor  = transistor(side, varactor_cell, varactor_left, MOS_Y, range(len(stripes_of(varactor_cell))), [])
+    row_top   = max(found["strap"].top for found in (tail, sink, reference, varactor))
 
-    # -------------------------------------------------------- vbias
-    sink_strap, tail_strap = sink["strap"], tail["strap"]
-    side.box("Metal1", sink_strap.right - 0.1, sink_strap.bottom, tie_x + WIRE / 2, sink_strap.top)
-    side.box("Metal1", tie_x - WIRE / 2, min(sink_strap.bottom, tail_strap.bottom), tie_x + WIRE / 2,
-             max(sink_strap.top, tail_strap.top))
-    side.box("Metal1", tie_x - WIRE / 2, tail_strap.bottom, tail_strap.left + 0.1, tail_strap.top)
+    # -------------------------------------------------------- sink gate
+    # Sink strap to the reference strap, and the reference's drain to its gate
+    sink_strap, reference_strap = sink["strap"], reference["strap"]
+    gate_pad = side.stack("Metal1", "Metal2", reference["active"].center().x, reference_strap.center().y, 1, 1)
+    side.box("Metal1", sink_strap.right - 0.1, sink_strap.bottom, max(reference_strap.right, gate_pad.right), sink_strap.top)
+    side.box("Metal2", gate_pad.left, reference["plate"].top - 0.1, gate_pad.right, gate_pad.top)
 
     # -------------------------------------------------------- npn row
     bus_bottom = row_top + BUS_GAP
     bus_top    = bus_bottom + VCC
+    vccbuf_y   = bus_bottom + VCCBUF / 2
     npn_y    = bus_top + CLEAR + STACK + BASE_DROP - strips_of(pair_cell)[0].bottom
     pair     = bipolar(side, pair_cell, pair_x, npn_y)
     follower = bipolar(side, follower_cell, follower_x, npn_y, mirror=True)
@@ -252,6 +278,31 @@ def build(design_path):
     feed_ends   = [found.moved(feed_x, feed_y) for found in ends_of(feed_cell)]
     feed_centre = feed_ends[0].center().x
     pair_centre = pair["e"].center().x
+
+    # -------------------------------------------------------- sink feed resistor
+    # Upper end on the vccbuf bus, lower end across to the reference's drain
+    sink_feed_y = vccbuf_y - ends_of(sink_feed_cell)[1].center().y
+    side.place(sink_feed_cell, sink_feed_x, sink_feed_y)
+    sink_feed_ends   = [found.moved(sink_feed_x, sink_feed_y) for found in ends_of(sink_feed_cell)]
+    sink_feed_centre = sink_feed_ends[0].center().x
+    upper = side.stack("Metal1", "Metal3", sink_feed_centre, vccbuf_y)
+    side.box("Metal1", upper.left, sink_feed_ends[1].bottom, upper.right, upper.top)
+    lower = side.stack("Metal1", "Metal2", sink_feed_centre, sink_feed_ends[0].center().y)
+    side.box("Metal1", lower.left, lower.bottom, lower.right, sink_feed_ends[0].top)
+    side.box("Metal2", reference["plate"].right - 0.1, lower.bottom, lower.right, lower.top)
+
+    # -------------------------------------------------------- follower bias resistor
+    # Beside the follower, from its collector strip to its base strip
+    base_strip, collector_strip = follower["b"], follower["c"]
+    follower_bias_ends = ends_of(follower_bias_cell)
+    middle = (base_strip.center().y + collector_strip.center().y) / 2
+    follower_bias_y = middle - (follower_bias_ends[0].center().y + follower_bias_ends[1].center().y) / 2
+    side.place(follower_bias_cell, follower_bias_x, follower_bias_y)
+    follower_bias_ends   = [found.moved(follower_bias_x, follower_bias_y) for found in follower_bias_ends]
+    follower_bias_centre = follower_bias_ends[0].center().x
+    for strip, end in ((collector_strip, follower_bias_ends[0]), (base_strip, follower_bias_ends[1])):
+        side.box("Metal1", strip.right - 0.1, strip.bottom, end.right, strip.top)
+        side.box("Metal1", end.left, min(strip.bottom, end.bottom), end.right, max(strip.top, end.top))
 
     # -------------------------------------------------------- substrate ties
     low_top = min(tail["active"].top, sink["active"].top) - 0.5
@@ -263,37 +314,73 @@ def build(design_path):
     side.box("Metal2", tie_x - WIRE / 2, bottom.bottom, tie_x + WIRE / 2, upper.top)
 
     # -------------------------------------------------------- rail
-    rail_bottom = max(pair["c"].top, follower["b"].top, feed_ends[1].top) + RAIL_GAP
+    rail_bottom = max(pair["c"].top, base_strip.top, feed_ends[1].top, follower_bias_ends[1].top) + RAIL_GAP
     rail_y      = rail_bottom + RAIL / 2
     side.box("Metal2", feed_centre - 0.8, rail_bottom, pair_centre + 0.8, rail_bottom + RAIL)
-    for x, found, columns in ((pair_centre, pair["c"], 4), (follower_centre, follower["b"], 2), (feed_centre, feed_ends[1], 4)):
+    for x, found, columns in ((pair_centre, pair["c"], 4), (feed_centre, feed_ends[1], 4)):
         pad = side.stack("Metal1", "Metal2", x, rail_y, columns, 2)
         side.box("Metal1", pad.left, found.top - 0.1, pad.right, pad.top)
 
+    # -------------------------------------------------------- follower MIMs
+    # The tap MIM sits under the landing, its bottom plate shared with the
+    # shunt MIM beside it on the axis side; the shunt's top plate is vss.
+    cap_cell  = cells["coupling"]
+    cap_x     = -CAP_GAP - boxes(cap_cell, "MIM")[0].right
+    right     = min(cap_x + boxes(cap_cell, "MIM")[0].center().x + LANDING / 2, -LANDING_GAP / 2)
+    tap_cell, shunt_cell = cells["tap_coupling"], cells["tap_shunt"]
+    tap_mim, shunt_mim   = boxes(tap_cell, "MIM")[0], boxes(shunt_cell, "MIM")[0]
+    band_y  = rail_y + BAND_RISE
+    tap_x   = snap(right - LANDING_IN - tap_mim.right)
+    tap_plate   = boxes(tap_cell, "TopMetal1")[0].moved(tap_x, band_y - tap_mim.bottom)
+    shunt_plate = boxes(shunt_cell, "TopMetal1")[0]
+    shunt_x = snap(max(tap_x + tap_mim.right + BAND_GAP - shunt_mim.left,
+                       tap_plate.right + TM1_SPACE - shunt_plate.left))
+    shunt_plate = shunt_plate.moved(shunt_x, band_y - shunt_mim.bottom)
+    side.place(tap_cell, tap_x, band_y - tap_mim.bottom)
+    side.place(shunt_cell, shunt_x, band_y - shunt_mim.bottom)
+    plates = [found.moved(tap_x, band_y - tap_mim.bottom) for found in boxes(tap_cell, "Metal5")] + \
+             [found.moved(shunt_x, band_y - shunt_mim.bottom) for found in boxes(shunt_cell, "Metal5")]
+    band_m5  = pya.DBox()
+    for found in plates:
+        band_m5 += found
+    if band_m5.right > -SPINE / 2 - M5_SPACE or shunt_plate.left < right:
+        raise DesignError(f"{design_path}: tap_shunt does not fit between the landing and the vss riser at the axis")
+    side.box("Metal5", band_m5.left, band_m5.bottom, band_m5.right, band_m5.bottom + M5_ENCLOSE)
+    band_tm1 = max(tap_plate.top, shunt_plate.top)
+
+    # follower base: up from the bias resistor's upper end to the shared plate
+    riser = side.stack("Metal1", "Metal5", follower_bias_centre, band_m5.bottom + STACK)
+    side.box("Metal1", riser.left, follower_bias_ends[1].bottom, riser.right, riser.top)
+
+    # vss to the shunt's top plate: a strap on TopMetal1 to the axis
+    side.box("TopMetal1", shunt_plate.left, shunt_plate.bottom, 0.0, shunt_plate.top)
+
     # -------------------------------------------------------- coupling cap and ring landing
-    cap_cell = cells["coupling"]
-    cap_x    = -CAP_GAP - boxes(cap_cell, "MIM")[0].right
-    # Raise the MIM CAP_RISE above the rail so that the drop's TopMetal1 clears it (MIM.e, TM1.b).
-    cap_y    = rail_y + CAP_RISE - boxes(cap_cell, "MIM")[0].bottom
+    # The big MIM clears the band on TopMetal1 (TM1.b) and Metal5 (Mn.e)
+    big_mim   = boxes(cap_cell, "MIM")[0]
+    big_plate = boxes(cap_cell, "TopMetal1")[0]
+    mim_bottom = max(band_tm1 + TM1_SPACE + (big_plate.bottom - big_mim.bottom),
+                     band_m5.top + M5_SPACE + M5_ENCLOSE)
+    cap_y = mim_bottom - big_mim.bottom
     side.place(cap_cell, cap_x, cap_y)
-    mim          = boxes(cap_cell, "MIM")[0].moved(cap_x, cap_y)
-    top_plate    = boxes(cap_cell, "TopMetal1")[0].moved(cap_x, cap_y)
+    mim          = big_mim.moved(cap_x, cap_y)
+    top_plate    = big_plate.moved(cap_x, cap_y)
     bottom_plate = boxes(cap_cell, "Metal5")[0].moved(cap_x, cap_y)
-    drop    = side.stack("Metal2", "TopMetal2", (follower_centre + feed_centre) / 2, rail_y)
-    right   = min(mim.center().x + LANDING / 2, -LANDING_GAP / 2)
+    drop    = side.stack("Metal2", "TopMetal2", right - LANDING + DROP_IN, rail_y)
     landing = pya.DBox(min(right - LANDING, drop.left), drop.bottom, max(right, drop.right), top_plate.top - 0.5)
     side.box("TopMetal2", landing.left, landing.bottom, landing.right, landing.top)
-    vias    = (top_plate & landing).enlarged(-0.5, -0.5)
-    if vias.empty() or min(vias.width(), vias.height()) < TV2:
-        raise DesignError(f"{design_path}: coupling_a is too small to hold a TopVia2")
-    columns = int((vias.width() - TV2) / TV2_PITCH) + 1
-    rows    = int((vias.height() - TV2) / TV2_PITCH) + 1
-    first_x = snap(vias.center().x - (columns - 1) * TV2_PITCH / 2)
-    first_y = snap(vias.center().y - (rows - 1) * TV2_PITCH / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = first_x + column * TV2_PITCH, first_y + row * TV2_PITCH
-            side.box("TopVia2", x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2)
+    for plate in (top_plate, tap_plate):
+        vias = (plate & landing).enlarged(-0.5, -0.5)
+        if vias.empty() or min(vias.width(), vias.height()) < TV2:
+            raise DesignError(f"{design_path}: a MIM under the landing is too small to hold a TopVia2")
+        columns = int((vias.width() - TV2) / TV2_PITCH) + 1
+        rows    = int((vias.height() - TV2) / TV2_PITCH) + 1
+        first_x = snap(vias.center().x - (columns - 1) * TV2_PITCH / 2)
+        first_y = snap(vias.center().y - (rows - 1) * TV2_PITCH / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = first_x + column * TV2_PITCH, first_y + row * TV2_PITCH
+                side.box("TopVia2", x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2)
 
     # -------------------------------------------------------- varactor gate and bias resistor
     gate_x = varactor["active"].left - GATE_GAP
@@ -327,9 +414,8 @@ def build(design_path):
 
     # -------------------------------------------------------- follower and sink
     side.box("Metal2", follower_centre - WIRE / 2, sink["plate"].top - 0.5, follower_centre + WIRE / 2, follower["e"].top)
-    vccbuf_y = bus_bottom + VCCBUF / 2
-    pad = side.stack("Metal1", "Metal3", follower["c"].left - 0.5, vccbuf_y)
-    side.box("Metal1", pad.left, pad.bottom, follower["c"].left + 0.2, follower["c"].top)
+    pad = side.stack("Metal1", "Metal3", collector_strip.left - 0.5, vccbuf_y)
+    side.box("Metal1", pad.left, pad.bottom, collector_strip.left + 0.2, collector_strip.top)
     side.box("Metal3", pad.left, bus_bottom, 0.0, bus_bottom + VCCBUF)
 
     # -------------------------------------------------------- vcc
@@ -360,6 +446,12 @@ def build(design_path):
     emitter = pair["e"]
     top.box("Metal2", emitter.right - 0.1, emitter.bottom, 0.1 - emitter.right, emitter.top)
     top.box("Metal2", -DROP / 2, tail["plate"].top - 0.5, DROP / 2, emitter.bottom + 0.1)
+
+    # -------------------------------------------------------- vss riser
+    # Metal5 up the axis from the vss bus to the shunt MIMs' TopMetal1 strap
+    foot = top.stack("Metal2", "Metal5", 0.0, SPINE_Y)
+    head = top.stack("Metal5", "TopMetal1", 0.0, shunt_plate.center().y)
+    top.box("Metal5", -SPINE / 2, foot.bottom, SPINE / 2, head.top)
 
     # -------------------------------------------------------- cross-coupling
     # a to pair_b on Metal3, b to pair_a on Metal4

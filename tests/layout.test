@@ -38,6 +38,17 @@ print(f"emitters = {region.count()}")
     return $count
 }
 
+# Emitters that a design point asks for, one per unit of Nx
+proc emitters_wanted {design} {
+    set count 0
+    foreach device [dict get $design devices] {
+        if {[dict get $device model] eq "npn13G2"} {
+            incr count [dict get $device params Nx]
+        }
+    }
+    return $count
+}
+
 # ---------------------------------------------------------------- the check on small cases
 
 set cases [makeDirectory mirror_cases]
@@ -94,8 +105,8 @@ test generator-1 {the gain cell is drawn, labelled and mirrored} -setup {
     set design [::pemring::design::read designs/rtwo_cell.json]
     set gds [file join $folder build gds rtwo_cell.gds]
     lassign [check $gds rtwo_cell [dict get $design ports]] code report
-    list $status $code [emitters $gds]
-} -result {0 0 6}
+    list $status $code [emitters $gds] [emitters_wanted $design]
+} -result {0 0 12 12}
 
 test generator-2 {a missing design point stops the generator} -body {
     set target [file join [temporaryDirectory] missing.gds]
@@ -120,13 +131,19 @@ test generator-5 {other sizes are read from the design point} -body {
     lassign [klayout -rd design=tests/cases/rtwo_cell_resized.json -rd out=$target -r klayout/rtwo_cell.py] code output
     set design [::pemring::design::read tests/cases/rtwo_cell_resized.json]
     lassign [check $target rtwo_cell [dict get $design ports]] checked report
-    list $code $checked [regexp {mirror_xor_um2 GatPoly = 0\.000000} $report] [emitters $target]
-} -result {0 0 1 8}
+    list $code $checked [regexp {mirror_xor_um2 GatPoly = 0\.000000} $report] [emitters $target] [emitters_wanted $design]
+} -result {0 0 1 10 10}
 
 test generator-6 {halves of unequal size are refused} -body {
     set target [file join [temporaryDirectory] unequal.gds]
     lassign [klayout -rd design=tests/cases/rtwo_cell_unequal.json -rd out=$target -r klayout/rtwo_cell.py] code output
     list [expr {$code ne "0"}] [regexp {feed_a and feed_b differ} $output] [file exists $target]
+} -result {1 1 0}
+
+test generator-7 {a tap shunt that would meet the vss riser is refused} -body {
+    set target [file join [temporaryDirectory] crowded.gds]
+    lassign [klayout -rd design=tests/cases/rtwo_cell_crowded.json -rd out=$target -r klayout/rtwo_cell.py] code output
+    list [expr {$code ne "0"}] [regexp {tap_shunt does not fit} $output] [file exists $target]
 } -result {1 1 0}
 
 cleanupTests
