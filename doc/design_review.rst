@@ -126,15 +126,19 @@ against the design as it stands, and the result is given below.
      - The tap followers run out of headroom at the trough of the tap swing, and
        no bench measures the selected output.
      - high
-     - Still open. A probe of rtwo_cell with the taps driven at 17.5 GHz and
-       0.3 V amplitude about the ring DC level, and 30 fF on each follower
-       output, gave a follower VBE that falls to 0.51 V at ss, so the follower
-       is cut off at the trough and its output, 0.18 V to 0.57 V at ss, is set
-       by the sink's slew and not by the tap. The deck is
-       tests/cases/follower_headroom.spice. The follower bias and the phase and
-       amplitude at out for all eight codes are to be fixed and tested with the
-       phase-select bank.
-     - pemring:review:follower_headroom
+     - Fixed in rtwo_cell. Each follower base is coupled to its tap through a
+       4 um by 4 um cap_cmim, with a 4.5 um by 4.5 um cap_cmim to vss and a
+       0.5 um by 3 um rppd from vccbuf. An AC run of the typ follower bench deck
+       at 17.5 GHz gives a base swing of 0.357 of the tap swing. The follower
+       is an npn13G2 with Nx = 4 and its sink is mirrored
+       from a reference fed from vccbuf (D4). The first cell, with the follower
+       wired straight to its tap, is kept as tests/cases/follower_headroom.spice
+       (VBE down to 0.505 V at ss, output 0.192 V to 0.565 V) and as
+       tests/cases/rtwo_cell_direct.json, on which the follower bench measures
+       a least collector current below zero at every corner.
+     - The follower bench (pemring bench follower, held by tests/follower.test)
+       at typ, ff and ss. The phase and amplitude at out for all eight codes
+       wait for the phase-select bank (pemring:review:follower_headroom:out_codes).
    * - C4
      - Buffer PSRR and phase margin have no stated output level and can pass at
        0.6 V only.
@@ -142,3 +146,46 @@ against the design as it stands, and the result is given below.
      - Not built yet. The loop and psrr benches must run with the output at
        vtune_min, 0.6 V and vtune_max at every corner, and report the worst.
      - pemring:review:buffer_output_levels
+
+3 Case D4 of the third review
+=============================
+
+The third reading of the plan gave cases D1 to D4. D4 concerns the gain cell
+and is kept here. The others are held by the direction and start-up benches,
+which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Result and rule
+     - Covered by
+   * - D4
+     - The follower sink leaves saturation at the trough at ss, because a sink
+       at the tail's current density needs 0.239 V there.
+     - medium
+     - A sink that shares vbias with the tail runs at the tail's gate voltage,
+       so a wider sink draws more current at the same saturation voltage. Each
+       sink (80 um by 0.13 um, 8 fingers) is therefore mirrored from one finger
+       of its own (sink_reference, 10 um by 0.13 um) fed from vccbuf through a
+       0.5 um by 4.5 um rppd. The follower's Nx = 4 and its base bias put the
+       output at 0.357 V, 0.367 V and 0.372 V at typ, ff and ss (operating
+       points of the bench decks). The figures below are from pemring bench
+       follower on designs/rtwo_cell.json in ngspice 45 (0.36 V tap swing about
+       1.20 V, 1.31 V and 1.09 V, ya on a selected switch path into 125 fF, yb
+       on an unselected one). The sink's saturation voltage at the operating
+       point is 0.193 V, 0.192 V and 0.204 V, so the plan's 0.15 V at ss is not
+       met. PSP gives no less than about 0.145 V at 125 C at any current
+       density, and three attempts at ss gave 0.230 V (tail density, the first
+       cell), 0.204 V (own reference at 18 uA/um, the present cell) and 0.161 V
+       (400 um at 3.7 uA/um, where the sink's drain capacitance cut the least
+       collector current to 0.06 to 0.12 of its mean). The miss is listed as
+       pemring:follower:sink_vdsat_ss.
+     - The follower bench holds, at every corner: the sink's VDS above its
+       saturation voltage over the cycle (least margin 72 mV, 79 mV and 79 mV
+       at typ, ff and ss), the least collector current at least 0.2 of its mean
+       (0.257, 0.258 and 0.309), and the output between 0.15 V and 0.55 V
+       (0.248 V to 0.484 V over all corners).

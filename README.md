@@ -29,12 +29,15 @@ predicted figures are not built yet, and stand in signoff/pending.
 |---|---|
 | pemring size rtwo -f0 HZ -cells N -phases N -vcc V | checks the inputs, writes cells/rtwo_cell.spice, prints the design point |
 | pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
+| pemring bench follower [-corner typ,ff,ss] [-design FILE] | drives the gain cell's taps at the tap swing, judges the tap followers at each corner, writes build/bench/follower/results.csv |
 | pemring layout CELL | draws build/gds/CELL.gds with the KLayout layer |
 | pemring kit [-corner typ,ff,ss] | prints the kit folder and the corner's model sections |
 
 Bad input (an unknown command or option, a missing PDK_ROOT, a kit that is not
 installed, an unknown corner, a missing or garbled design point) gives a message,
-exit status 1, and no file written.
+exit status 1, and no file written. `pemring bench follower` also exits 1 when a
+check misses its limit or when ngspice fails or its output cannot be read; the
+last line of its table names every check that failed.
 
 ## Tools
 
@@ -51,7 +54,7 @@ failure listed in signoff/pending with its reason, and is not signed off.
 | Path | Contents |
 |---|---|
 | bin/pemring | launcher for tclsh |
-| lib/pemring/ | the Tcl package (kit, design, netlist, layout, size, cli) |
+| lib/pemring/ | the Tcl package (kit, design, netlist, layout, ngspice, measure, bench, size, cli) |
 | klayout/ | the KLayout Python layer |
 | designs/ | design points in JSON |
 | cells/ | schematic netlists written from the design points |
