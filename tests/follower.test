@@ -101,17 +101,17 @@ proc results {name} {
 # ---------------------------------------------------------------- limits
 
 foreach {table log corner figure result} {
-    ic_ratio_inside.txt operating.log     typ ic_min_ratio  {ic_min_ratio 0.21 {>= 0.2} pass}
-    ic_ratio_past.txt   operating.log     typ ic_min_ratio  {ic_min_ratio 0.19 {>= 0.2} fail}
-    out_min_inside.txt  operating.log     typ out_min_v     {out_min_v 0.151 {>= 0.15} pass}
-    out_min_past.txt    operating.log     typ out_min_v     {out_min_v 0.149 {>= 0.15} fail}
-    out_max_inside.txt  operating.log     typ out_max_v     {out_max_v 0.549 {<= 0.55} pass}
-    out_max_past.txt    operating.log     typ out_max_v     {out_max_v 0.551 {<= 0.55} fail}
-    margin_inside.txt   operating.log     typ sink_margin_v {sink_margin_v 0.001 {>= 0.0} pass}
-    margin_past.txt     operating.log     typ sink_margin_v {sink_margin_v -0.001 {>= 0.0} fail}
-    base.txt            vdsat_inside.log  ss  sink_vdsat_v  {sink_vdsat_v 0.149 {<= 0.15} pass}
-    base.txt            vdsat_past.log    ss  sink_vdsat_v  {sink_vdsat_v 0.151 {<= 0.15} fail}
-    base.txt            vdsat_past.log    typ sink_vdsat_v  {sink_vdsat_v 0.151 {} shown}
+    ic_ratio_inside.txt operating.out     typ ic_min_ratio  {ic_min_ratio 0.21 {>= 0.2} pass}
+    ic_ratio_past.txt   operating.out     typ ic_min_ratio  {ic_min_ratio 0.19 {>= 0.2} fail}
+    out_min_inside.txt  operating.out     typ out_min_v     {out_min_v 0.151 {>= 0.15} pass}
+    out_min_past.txt    operating.out     typ out_min_v     {out_min_v 0.149 {>= 0.15} fail}
+    out_max_inside.txt  operating.out     typ out_max_v     {out_max_v 0.549 {<= 0.55} pass}
+    out_max_past.txt    operating.out     typ out_max_v     {out_max_v 0.551 {<= 0.55} fail}
+    margin_inside.txt   operating.out     typ sink_margin_v {sink_margin_v 0.001 {>= 0.0} pass}
+    margin_past.txt     operating.out     typ sink_margin_v {sink_margin_v -0.001 {>= 0.0} fail}
+    base.txt            vdsat_inside.out  ss  sink_vdsat_v  {sink_vdsat_v 0.149 {<= 0.15} pass}
+    base.txt            vdsat_past.out    ss  sink_vdsat_v  {sink_vdsat_v 0.151 {<= 0.15} fail}
+    base.txt            vdsat_past.out    typ sink_vdsat_v  {sink_vdsat_v 0.151 {} shown}
 } {
     test follower-limit-[file rootname $table]-[file rootname $log]-$corner \
         "$figure from $table and $log at $corner: [lindex $result end]" -body {
@@ -124,18 +124,18 @@ foreach {table log corner figure result} {
 # The duty tables set 62.5 % against 50 % and 50 % against 37.5 %, so that
 # neither the lesser nor the greater duty picks the side furthest from 50 %
 foreach {table log figure result} {
-    worse_a_ic_ratio.txt operating.log     ic_min_ratio  {0.3 a}
-    worse_b_ic_ratio.txt operating.log     ic_min_ratio  {0.3 b}
-    worse_a_out_min.txt  operating.log     out_min_v     {0.18 a}
-    worse_b_out_min.txt  operating.log     out_min_v     {0.18 b}
-    worse_a_out_max.txt  operating.log     out_max_v     {0.45 a}
-    worse_b_out_max.txt  operating.log     out_max_v     {0.45 b}
-    worse_a_margin.txt   operating.log     sink_margin_v {0.05 a}
-    worse_b_margin.txt   operating.log     sink_margin_v {0.05 b}
-    worse_a_duty.txt     operating.log     duty_pct      {62.5 a}
-    worse_b_duty.txt     operating.log     duty_pct      {37.5 b}
-    base.txt             worse_a_vdsat.log sink_vdsat_v  {0.16 a}
-    base.txt             worse_b_vdsat.log sink_vdsat_v  {0.16 b}
+    worse_a_ic_ratio.txt operating.out     ic_min_ratio  {0.3 a}
+    worse_b_ic_ratio.txt operating.out     ic_min_ratio  {0.3 b}
+    worse_a_out_min.txt  operating.out     out_min_v     {0.18 a}
+    worse_b_out_min.txt  operating.out     out_min_v     {0.18 b}
+    worse_a_out_max.txt  operating.out     out_max_v     {0.45 a}
+    worse_b_out_max.txt  operating.out     out_max_v     {0.45 b}
+    worse_a_margin.txt   operating.out     sink_margin_v {0.05 a}
+    worse_b_margin.txt   operating.out     sink_margin_v {0.05 b}
+    worse_a_duty.txt     operating.out     duty_pct      {62.5 a}
+    worse_b_duty.txt     operating.out     duty_pct      {37.5 b}
+    base.txt             worse_a_vdsat.out sink_vdsat_v  {0.16 a}
+    base.txt             worse_b_vdsat.out sink_vdsat_v  {0.16 b}
 } {
     test follower-side-$figure-[lindex $result 1] "$figure reports side [lindex $result 1] when it is worse" -body {
         picked $table $log $figure
@@ -206,15 +206,15 @@ test follower-bad-6 {a table of one time point is an error} -body {
 } -result {tests/cases/follower/one_row.txt holds fewer than two time points}
 
 test follower-bad-7 {a printed value that is not a number is an error} -body {
-    measure_error {::pemring::ngspice::values [slurp [case value_not_number.log]] $operating log}
+    measure_error {::pemring::ngspice::values [slurp [case value_not_number.out]] $operating log}
 } -result {log: sink_vgs_b = '0.58x' is not a number}
 
 test follower-bad-8 {a value missing from the log is an error} -body {
-    measure_error {::pemring::ngspice::values [slurp [case name_missing.log]] $operating log}
+    measure_error {::pemring::ngspice::values [slurp [case name_missing.out]] $operating log}
 } -result {log: no value of sink_vdsat_b}
 
 test follower-bad-9 {a value printed twice is an error} -body {
-    measure_error {::pemring::ngspice::values [slurp [case name_twice.log]] $operating log}
+    measure_error {::pemring::ngspice::values [slurp [case name_twice.out]] $operating log}
 } -result {log: sink_vdsat_a is printed twice}
 
 test follower-bad-10 {a follower without collector current is an error} -body {
@@ -229,7 +229,7 @@ test follower-bad-12 {nan in a table is an error} -body {
     measure_error {::pemring::ngspice::table [case nan_value.txt] $vectors}
 } -result {tests/cases/follower/nan_value.txt line 3: 'nan' is not a number}
 
-foreach {name word} {value_nan.log -nan value_inf.log inf value_hex.log 0x10} {
+foreach {name word} {value_nan.out -nan value_inf.out inf value_hex.out 0x10} {
     test follower-bad-[file rootname $name] "a printed value of $word is an error" -body {
         measure_error {::pemring::ngspice::values [slurp [case $name]] $operating log}
     } -result "log: sink_vdsat_b = '$word' is not a number"
