@@ -32,7 +32,6 @@ BIAS_GAP    = 1.3    # gate via to the bias resistor
 BIAS_Y      = 0.9    # transistor row to the bias resistor
 VREF_Y      = 0.5    # bottom of the vref bus
 CAP_GAP     = 1.5    # MIM edge to the axis
-CAP_RISE    = 2.2    # rail to the MIM
 RAIL        = 1.5    # a and b rails
 VCC         = 3.0    # vcc bus
 VCCBUF      = 2.0    # vccbuf bus
@@ -363,7 +362,6 @@ def build(design_path):
                      band_m5.top + M5_SPACE + M5_ENCLOSE)
     cap_y = mim_bottom - big_mim.bottom
     side.place(cap_cell, cap_x, cap_y)
-    mim          = big_mim.moved(cap_x, cap_y)
     top_plate    = big_plate.moved(cap_x, cap_y)
     bottom_plate = boxes(cap_cell, "Metal5")[0].moved(cap_x, cap_y)
     drop    = side.stack("Metal2", "TopMetal2", right - LANDING + DROP_IN, rail_y)
