@@ -235,6 +235,24 @@ foreach {name word} {value_nan.out -nan value_inf.out inf value_hex.out 0x10} {
     } -result "log: sink_vdsat_b = '$word' is not a number"
 }
 
+test follower-run-1 {a deck that ngspice cannot run is an error} -body {
+    set folder [makeDirectory broken_run]
+    set status [catch {::pemring::ngspice::run $folder broken.spice "* broken deck\nX1 a b no_such_cell\n.end\n"} message options]
+    list $status [dict get $options -errorcode] [string match "ngspice failed on*" $message]
+} -result {1 {PEMRING TOOL} 1}
+
+test follower-run-2 {a run without ngspice on PATH is an error} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) /nonexistent
+    array unset ::auto_execs
+} -body {
+    set status [catch {::pemring::ngspice::run [makeDirectory no_ngspice_run] deck.spice "* deck\n.end\n"} message options]
+    list $status [dict get $options -errorcode] $message
+} -cleanup {
+    set ::env(PATH) $saved
+    array unset ::auto_execs
+} -result {1 {PEMRING TOOL} {ngspice is not on PATH}}
+
 # ---------------------------------------------------------------- bench at three corners
 
 foreach figure {ic_min_ratio out_min_v out_max_v sink_margin_v} {
