@@ -158,6 +158,13 @@ test follower-wave-2 {a square wave high for 3 of 5 units averages 0.6 and is hi
     list [::pemring::measure::average $times $values] [::pemring::measure::duty $times $values]
 } -result {0.6 60.0}
 
+test follower-wave-flat {time spent exactly at the mean counts as high} -body {
+    set data [::pemring::ngspice::table [case flat_at_mean.txt] {time wave}]
+    set times [dict get $data time]
+    set values [dict get $data wave]
+    list [::pemring::measure::average $times $values] [format %.2f [::pemring::measure::duty $times $values]]
+} -result {1.0 66.67}
+
 test follower-wave-3 {least and greatest of the base table} -body {
     set data [::pemring::ngspice::table [case base.txt] $vectors]
     list [::pemring::measure::least [dict get $data y_a]] [::pemring::measure::greatest [dict get $data y_a]]

@@ -16,6 +16,9 @@ namespace eval ::pemring::bench {
     variable select_level 1.2
     variable out_load     125f
 
+    # Vectors that the deck writes and the measurement reads
+    variable vectors {y_a y_b vdss_a vdss_b ic_a ic_b}
+
     # Transient: settle, then measure; the step bounds the point count
     variable settle  1e-9
     variable stop    2e-9
@@ -32,6 +35,7 @@ proc ::pemring::bench::follower_deck {design corner netlist} {
     variable out_load
     variable stop
     variable step
+    variable vectors
 
     set entry [::pemring::kit::corner $corner]
     set level [dict get $ring_level $corner]
@@ -97,7 +101,7 @@ proc ::pemring::bench::follower_deck {design corner netlist} {
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
     lappend lines "option numdgt=7"
-    lappend lines "wrdata follower.txt y_a y_b vdss_a vdss_b ic_a ic_b"
+    lappend lines "wrdata follower.txt [join $vectors]"
     lappend lines ".endc"
     lappend lines ".end"
     return "[join $lines \n]\n"
@@ -109,10 +113,10 @@ proc ::pemring::bench::follower_deck {design corner netlist} {
 proc ::pemring::bench::follower_corner {design source corner} {
     variable output
     variable settle
+    variable vectors
 
     set folder [file join $output follower $corner]
     file delete -force $folder
-    file mkdir $folder
     set netlist [file join $folder [dict get $design cell].spice]
     ::pemring::netlist::write $design $source $netlist
     set log [::pemring::ngspice::run $folder follower.spice \
@@ -123,8 +127,7 @@ proc ::pemring::bench::follower_corner {design source corner} {
         lappend names sink_vdsat_$side sink_vgs_$side sink_current_$side
     }
     set point [::pemring::ngspice::values $log $names "follower bench at $corner"]
-    set data [::pemring::ngspice::table [file join $folder follower.txt] \
-        {time y_a y_b vdss_a vdss_b ic_a ic_b}]
+    set data [::pemring::ngspice::table [file join $folder follower.txt] [list time {*}$vectors]]
     set data [::pemring::measure::window $data $settle]
     set vdsat [dict create a [dict get $point sink_vdsat_a] b [dict get $point sink_vdsat_b]]
     return [list [::pemring::measure::followers $data $vdsat] $point]

@@ -95,8 +95,7 @@ proc ::pemring::measure::follower {data side} {
 
 # The worst of both followers, each figure with the side that set it
 proc ::pemring::measure::followers {data vdsat} {
-    set a [follower $data a]
-    set b [follower $data b]
+    set sides [dict create a [follower $data a] b [follower $data b]]
     set worst [dict create]
     foreach {figure rule} {
         ic_mean_ma    least
@@ -106,14 +105,14 @@ proc ::pemring::measure::followers {data vdsat} {
         sink_margin_v least
         duty_pct      off_centre
     } {
-        set va [dict get $a $figure]
-        set vb [dict get $b $figure]
+        set va [dict get $sides a $figure]
+        set vb [dict get $sides b $figure]
         switch -- $rule {
             least      {set pick [expr {$vb < $va ? "b" : "a"}]}
             greatest   {set pick [expr {$vb > $va ? "b" : "a"}]}
             off_centre {set pick [expr {abs($vb - 50) > abs($va - 50) ? "b" : "a"}]}
         }
-        dict set worst $figure [list [dict get [set $pick] $figure] $pick]
+        dict set worst $figure [list [dict get $sides $pick $figure] $pick]
     }
     set va [dict get $vdsat a]
     set vb [dict get $vdsat b]

@@ -114,22 +114,22 @@ proc ::pemring::ngspice::table {path names} {
     foreach name $names {
         dict set data $name {}
     }
-    set number 1
+    set row 1
     foreach line [lrange $lines 1 end] {
-        incr number
+        incr row
         if {[catch {llength $line} width] || $width != $count} {
-            error "$path line $number: $width values where the header names $count" {} {PEMRING MEASURE}
+            error "$path line $row: $width values where the header names $count" {} {PEMRING MEASURE}
         }
         foreach word $line {
             if {![number $word]} {
-                error "$path line $number: '$word' is not a number" {} {PEMRING MEASURE}
+                error "$path line $row: '$word' is not a number" {} {PEMRING MEASURE}
             }
         }
         dict for {name index} $columns {
             dict lappend data $name [lindex $line $index]
         }
     }
-    if {$number < 3} {
+    if {$row < 3} {
         error "$path holds fewer than two time points" {} {PEMRING MEASURE}
     }
     return $data
