@@ -6,15 +6,19 @@ SHELL   := /bin/bash
 PEMRING := tclsh bin/pemring
 CELLS   := rtwo_cell
 
-.PHONY: test unit netlists layouts signoff clean
+.PHONY: test unit setup netlists layouts signoff clean
 
 # ---------------------------------------------------------------- tests
 
-test:
+test: setup
 	tclsh tests/all.tcl
 
-unit:
+unit: setup
 	tclsh tests/all.tcl -unit
+
+# scikit-rf is the second implementation of the line model, for the tests only
+setup:
+	python3 -c 'import skrf' 2>/dev/null || python3 -m pip install -q scikit-rf
 
 # ---------------------------------------------------------------- views
 
