@@ -7,24 +7,67 @@ namespace eval ::pemring::ngspice {}
 # ---------------------------------------------------------------- runs
 
 proc ::pemring::ngspice::run {folder deck text {kit ""}} {
+    return [lindex [run_many [list [list $folder $deck $text]] $kit] 0]
+}
+
+proc ::pemring::ngspice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Runs each job {folder deck text} as batch ngspice in its own folder, at
+# most one per core at a time, and returns the standard outputs in job
+# order. Notes on standard error would split printed lines, so they go to
+# a file of their own. Every job runs to its end before the first failure
+# is raised.
+proc ::pemring::ngspice::run_many {jobs {kit ""}} {
+    variable pending
+    variable finished
+
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH" {} {PEMRING TOOL}
     }
-    ::pemring::kit::prepare_run $folder $kit
-    set path [file join $folder $deck]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    set environment [::pemring::kit::ngspice_environment $kit]
+    set logs {}
+    foreach job $jobs {
+        lassign $job folder deck text
+        ::pemring::kit::prepare_run $folder $kit
+        set channel [open [file join $folder $deck] w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend logs [file join $folder [file rootname $deck].log]
+    }
 
     # ngspice reads .spiceinit from the working folder only
-    set log [file join $folder [file rootname $deck].log]
-    set environment [::pemring::kit::ngspice_environment $kit]
     set saved [array get ::env]
     array set ::env $environment
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck >& [file tail $log]} message]
-    cd $here
+    set limit [cores]
+    set next 0
+    set running 0
+    set pending 0
+    set finished [dict create]
+    set statuses [lrepeat [llength $jobs] {}]
+    while {$next < [llength $jobs] || $running > 0} {
+        while {$next < [llength $jobs] && $running < $limit} {
+            lassign [lindex $jobs $next] folder deck
+            set log [file tail [lindex $logs $next]]
+            set command [list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2> "$4"} sh \
+                $folder $deck $log [file rootname $log].err]
+            set pipe [open |$command r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list ::pemring::ngspice::drain $pipe $next]
+            incr next
+            incr running
+        }
+        vwait ::pemring::ngspice::pending
+        dict for {index status} $finished {
+            lset statuses $index $status
+            incr running -1
+        }
+        set finished [dict create]
+    }
     foreach key [dict keys $environment] {
         if {[dict exists $saved $key]} {
             set ::env($key) [dict get $saved $key]
@@ -33,21 +76,52 @@ proc ::pemring::ngspice::run {folder deck text {kit ""}} {
         }
     }
 
-    set output ""
-    if {[file readable $log]} {
-        set channel [open $log r]
-        set output [read $channel]
-        close $channel
+    set outputs {}
+    foreach job $jobs log $logs status $statuses {
+        set path [file join {*}[lrange $job 0 1]]
+        set output ""
+        set messages ""
+        if {[file readable $log]} {
+            set channel [open $log r]
+            set output [read $channel]
+            close $channel
+        }
+        set errors [file rootname $log].err
+        if {[file readable $errors]} {
+            set channel [open $errors r]
+            set messages [read $channel]
+            close $channel
+        }
+        if {$status ne ""} {
+            error "ngspice failed on $path ($status); see $log and $errors" {} {PEMRING TOOL}
+        }
+        foreach line [split "$output\n$messages" \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\M} $line]} {
+                error "ngspice reported '[string trim $line]' on $path; see $log" {} {PEMRING TOOL}
+            }
+        }
+        lappend outputs $output
     }
-    if {$status} {
-        error "ngspice failed on $path ($message); see $log" {} {PEMRING TOOL}
+    return $outputs
+}
+
+proc ::pemring::ngspice::drain {pipe index} {
+    variable pending
+    variable finished
+    read $pipe
+    if {![eof $pipe]} {
+        return
     }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line]} {
-            error "ngspice reported '[string trim $line]' on $path; see $log" {} {PEMRING TOOL}
+    fconfigure $pipe -blocking 1
+    set status ""
+    if {[catch {close $pipe} message]} {
+        set status $message
+        if {$status eq ""} {
+            set status "non-zero exit"
         }
     }
-    return $output
+    dict set finished $index $status
+    incr pending
 }
 
 # ---------------------------------------------------------------- numbers
