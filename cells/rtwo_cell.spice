@@ -8,8 +8,8 @@ Xfeed_a           vcc         a               vss         rppd         w=4u l=2.
 Xfeed_b           vcc         b               vss         rppd         w=4u l=2.8u b=0
 Xcoupling_a       a           gate_a                      cap_cmim     w=25u l=25u
 Xcoupling_b       b           gate_b                      cap_cmim     w=25u l=25u
-Xvaractor_a       vtune       gate_a          vtune   vss sg13_lv_nmos w=160u l=0.13u ng=16
-Xvaractor_b       vtune       gate_b          vtune   vss sg13_lv_nmos w=160u l=0.13u ng=16
+Xvaractor_a       vtune       gate_a          vtune   vss sg13_lv_nmos w=120u l=0.13u ng=12
+Xvaractor_b       vtune       gate_b          vtune   vss sg13_lv_nmos w=120u l=0.13u ng=12
 Xbias_a           vref        gate_a          vss         rppd         w=0.5u l=20u b=0
 Xbias_b           vref        gate_b          vss         rppd         w=0.5u l=20u b=0
 Xtap_coupling_a   a           follower_base_a             cap_cmim     w=4u l=4u

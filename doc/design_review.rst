@@ -41,7 +41,9 @@ signoff/pending row that holds it is named.
      - high
      - A ring without a travelling wave is a measured result with f_mid_ghz = 0,
        phase_error_deg = 180 and spread_db = 99.
-     - Not built yet (pemring:fault:second_crossover:amplitude_spread,
+     - The tap measurement returns these figures for a ring without a wave
+       (tests/rtwo.test ring-latched). The fault entries are not built yet
+       (pemring:fault:second_crossover:amplitude_spread,
        pemring:fault:second_crossover:f_mid).
    * - R4
      - A folded-cascode output stage cannot reach 1.0 V at ss with enough gain.
@@ -64,7 +66,12 @@ signoff/pending row that holds it is named.
        tests/cases/varactor_probe.spice at ss and 17.5 GHz gave 191 fF,
        131 fF and 121 fF of effective capacitance, with a Q of 59 to 71, at
        vtune of 0.2 V, 0.6 V and 1.0 V.
-     - Not built yet: the pre-layout tune bench at ss (pemring:size:rtwo).
+     - pemring size rtwo now sizes the varactor: the smallest of the ladder
+       that reaches 10 % at ss in the prediction, 12 fingers of 10 um
+       (doc/rtwo_sizing.rst, section 4). tests/rtwo.test holds the
+       prediction (size-prediction) and the pre-layout tune bench on the model
+       deck at ss (prelayout-tuning, 11.3 %), and the prediction within 25 %
+       of the bench (prelayout-tuning-prediction).
    * - R7
      - The headroom stack at ss and ff was wrong, and a varactor gate at 1.15 V
        exceeds 1.32 V with the swing.
@@ -73,8 +80,13 @@ signoff/pending row that holds it is named.
        saturation voltage of 0.239 V at ss and 125 C for 3 mA at 0.25 V drain
        voltage, from the probe tests/cases/tail_probe.spice. The varactor
        gates are biased from vref, at most 1.0 V.
-     - Not built yet: the operating-point bench at every corner and the
-       lv_peak_v check (pemring:size:rtwo, pemring:lv_peak).
+     - pemring size rtwo prints the stack per corner from ngspice operating
+       points and refuses a VCC that leaves the tails out of saturation at ss
+       (tests/rtwo.test size-vcc-past at 1.35 V, size-vcc-inside at 1.38 V).
+       pemring bench op holds every tail's VDS over its saturation voltage and
+       lv_peak_v at or below 1.32 V on the running model deck at typ, ff and ss
+       (prelayout-tail-*, prelayout-lv-*). Start-up and the extracted core
+       stand in pemring:lv_peak:startup.
    * - R8
      - A doubled emitter area moves a phase step by about 0.7 degrees, under the
        5 degree row.
@@ -189,3 +201,33 @@ which are not built yet.
        at typ, ff and ss), the least collector current at least 0.2 of its mean
        (0.257, 0.258 and 0.309), and the output between 0.15 V and 0.55 V
        (0.248 V to 0.484 V over all corners).
+
+4 Findings of the pre-layout model deck
+=======================================
+
+The model deck that pemring size rtwo writes gave one finding of its own. It is
+given below with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Result and rule
+     - Covered by
+   * - P1
+     - The symmetric ring at typ carries a 47 GHz oscillation beside the wanted
+       one, at -10.7 dBc on the taps (pemring bench tap on the model deck). It
+       moves the zero crossings, so the phase error from crossings reads
+       11.6 degrees while the fundamental's steps stay within 0.063 degrees.
+     - high
+     - Not fixed in this cell. It is the third mode of the plan's section
+       1.2.1, and the cell's negative conductance still reaches -18.7 mS at
+       46 GHz against -21.1 mS at f0 (an AC run of the cell probe). The base
+       offset of the direction circuit is expected to damp its reverse wave,
+       and the tap bench prints spur_dbc, the crossing frequency and both
+       phase errors so that the effect stays visible.
+     - pemring bench tap (tests/rtwo.test prints it; no limit at this stage)
+       and the pending row rtwo:spec:phase_error.

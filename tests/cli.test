@@ -102,7 +102,7 @@ foreach {name arguments} {
     } -body {
         lassign [pemring $folder size rtwo {*}$arguments] status output
         list $status [lindex [split [string trim $output] \n] end]
-    } -result {0 {size rtwo: wrote cells/rtwo_cell.spice}}
+    } -result {0 {size rtwo: wrote designs/rtwo.json, designs/rtwo_cell.json, cells/rtwo_cell.spice, cells/rtwo_core.spice, build/rtwo/rtwo_model.spice}}
 }
 
 # ---------------------------------------------------------------- normal use
@@ -125,6 +125,6 @@ test cli-10 {help lists every command} -setup {
 } -body {
     lassign [pemring $folder help] status output
     list $status [lindex [split [string trim $output] \n] end]
-} -result {0 {help: 6 commands}}
+} -result {0 {help: 7 commands}}
 
 cleanupTests

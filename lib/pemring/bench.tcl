@@ -25,14 +25,42 @@ namespace eval ::pemring::bench {
     variable step    0.5e-12
 }
 
+# ---------------------------------------------------------------- bank load
+
+# Series, shunt and series switches from each follower output to a shared
+# out; the first output is selected, the others are not
+proc ::pemring::bench::bank_lines {outputs} {
+    variable select_level
+    variable out_load
+
+    set lines {}
+    lappend lines "* bank load: [lindex $outputs 0] selected, [llength [lrange $outputs 1 end]] not"
+    lappend lines [format "%-8s %-8s %-4s %s" Vsel sel 0 $select_level]
+    set index 0
+    foreach output $outputs {
+        set path path_$output
+        if {$index == 0} {
+            lassign {sel 0 sel} series shunt last
+            set name on
+        } else {
+            lassign {0 sel 0} series shunt last
+            set name off_$output
+        }
+        lappend lines [format "X%-12s %-8s %-4s %-12s 0 sg13_lv_nmos w=16u l=0.13u ng=8" ${name}_in $output $series $path]
+        lappend lines [format "X%-12s %-8s %-4s %-12s 0 sg13_lv_nmos w=4u  l=0.13u ng=2" ${name}_sh $path $shunt 0]
+        lappend lines [format "X%-12s %-8s %-4s %-12s 0 sg13_lv_nmos w=16u l=0.13u ng=8" ${name}_out $path $last out]
+        incr index
+    }
+    lappend lines "Cout     out    0     $out_load"
+    return $lines
+}
+
 # ---------------------------------------------------------------- follower deck
 
 proc ::pemring::bench::follower_deck {design corner netlist} {
     variable ring_level
     variable tap_swing
     variable f0
-    variable select_level
-    variable out_load
     variable stop
     variable step
     variable vectors
@@ -62,15 +90,7 @@ proc ::pemring::bench::follower_deck {design corner netlist} {
     lappend lines [format "%-8s %-8s %-4s sin(%s %s %s 0 0 0)" Va a 0 $level $tap_swing $f0]
     lappend lines [format "%-8s %-8s %-4s sin(%s %s %s 0 0 180)" Vb b 0 $level $tap_swing $f0]
     lappend lines ""
-    lappend lines "* bank load: series, shunt and series switches, ya selected and yb not"
-    lappend lines [format "%-8s %-8s %-4s %s" Vsel sel 0 $select_level]
-    lappend lines "Xon_in   ya     sel   path_a 0 sg13_lv_nmos w=16u l=0.13u ng=8"
-    lappend lines "Xon_sh   path_a 0     0      0 sg13_lv_nmos w=4u  l=0.13u ng=2"
-    lappend lines "Xon_out  path_a sel   out    0 sg13_lv_nmos w=16u l=0.13u ng=8"
-    lappend lines "Xoff_in  yb     0     path_b 0 sg13_lv_nmos w=16u l=0.13u ng=8"
-    lappend lines "Xoff_sh  path_b sel   0      0 sg13_lv_nmos w=4u  l=0.13u ng=2"
-    lappend lines "Xoff_out path_b 0     out    0 sg13_lv_nmos w=16u l=0.13u ng=8"
-    lappend lines "Cout     out    0     $out_load"
+    lappend lines {*}[bank_lines {ya yb}]
     lappend lines ""
     lappend lines "Xcell [join $nodes] $cell"
     lappend lines ""
@@ -156,13 +176,360 @@ proc ::pemring::bench::follower {source corners} {
         }
     }
 
-    set target [file join $output follower results.csv]
+    write_csv [file join $output follower results.csv] "corner,figure,value,side,limit,verdict" $rows
+    return $rows
+}
+
+# ---------------------------------------------------------------- ring on the model deck
+
+namespace eval ::pemring::bench {
+    # Kick: damped antiphase-stepped currents at the taps that launch the
+    # forward wave; then settle and measure as the tap bench of signoff
+    variable kick_current 1e-3
+    variable kick_decay   5e9
+    variable ring_settle  4e-9
+    variable ring_stop    6e-9
+    variable ring_step    0.5e-12
+}
+
+# Title, models at the corner's temperature, the netlist and the supplies,
+# with the bias current into bias_node
+proc ::pemring::bench::deck_head {title generator corner supplies netlist vtune bias_node} {
+    set lines {}
+    lappend lines "* $title"
+    lappend lines "* written by $generator; rebuilt on every run"
+    lappend lines "* [string repeat - 72]"
+    lappend lines ""
+    lappend lines {*}[lrange [::pemring::kit::library_lines $corner] 0 end-1]
+    lappend lines ".temp [dict get $supplies temp]"
+    lappend lines ".include $netlist"
+    lappend lines ""
+    lappend lines "* supplies and bias"
+    lappend lines [format "%-8s %-8s %-4s %s" Vcc vcc 0 [dict get $supplies vcc]]
+    lappend lines [format "%-8s %-8s %-4s %s" Vbuf vccbuf 0 [dict get $supplies vbuf]]
+    lappend lines [format "%-8s %-8s %-4s %s" Vtune vtune 0 $vtune]
+    lappend lines [format "%-8s %-8s %-4s %s" Vref vref 0 $::pemring::size::vref]
+    lappend lines [format "%-8s %-8s %-4s %s" Ibias 0 $bias_node $::pemring::size::ibias]
+    return $lines
+}
+
+proc ::pemring::bench::write_csv {target header rows} {
+    file mkdir [file dirname $target]
     set channel [open $target.partial w]
-    puts $channel "corner,figure,value,side,limit,verdict"
+    puts $channel $header
     foreach row $rows {
         puts $channel [join $row ,]
     }
     close $channel
     file rename -force $target.partial $target
+}
+
+# Nets of every thin-oxide device of the core, as vectors of the deck
+proc ::pemring::bench::thin_oxide {cell cells} {
+    set devices {}
+    for {set k 0} {$k < $cells} {incr k} {
+        set ports [dict create a t$k b t[expr {$k + $cells}] vcc vcc vccbuf vccbuf vss 0 \
+            vtune vtune vbias ibias vref vref ya y$k yb y[expr {$k + $cells}]]
+        foreach device [dict get $cell devices] {
+            if {[dict get $device model] ne "sg13_lv_nmos"} {
+                continue
+            }
+            set nets [lmap net [dict get $device nodes] {
+                expr {[dict exists $ports $net] ? [dict get $ports $net] : "xcore.xcell$k.$net"}
+            }]
+            lappend devices [list xcell$k.[dict get $device name] $nets]
+        }
+    }
+    lappend devices [list xbias {ibias ibias 0 0}]
+    return $devices
+}
+
+proc ::pemring::bench::vector_name {net} {
+    return [string map {. _} $net]
+}
+
+proc ::pemring::bench::ring_deck {cell design corner vtune} {
+    variable kick_current
+    variable kick_decay
+    variable ring_stop
+    variable ring_step
+
+    set cells [dict get $design cells]
+    set f0 [dict get $design f0]
+    set supplies [::pemring::size::supplies $corner [dict get $design vcc]]
+    set outputs [::pemring::ring::outputs $cells]
+    set taps [lmap k [::pemring::ring::range [expr {2 * $cells}]] {string cat t $k}]
+
+    set lines [deck_head "rtwo model deck, $corner corner, vtune $vtune V, kicked forward" \
+        "pemring bench" $corner $supplies rtwo_model.spice $vtune ibias]
+    lappend lines ""
+    lappend lines {*}[bank_lines $outputs]
+    lappend lines ""
+    lappend lines "* forward kick"
+    set index 0
+    foreach tap $taps {
+        set phase [expr {-360.0 * $index / [llength $taps]}]
+        lappend lines [format "Ik%-6d 0        %-4s sin(0 %g %g 0 %g %g)" $index $tap $kick_current $f0 $kick_decay $phase]
+        incr index
+    }
+    lappend lines ""
+    lappend lines "Xcore vcc vccbuf 0 vtune ibias vref [join $outputs] [join $taps] rtwo_model"
+    lappend lines ""
+
+    # vectors: taps, emitters, supply current and thin-oxide nets
+    set vectors {}
+    foreach tap $taps {
+        lappend vectors $tap v($tap)
+    }
+    for {set k 0} {$k < $cells} {incr k} {
+        lappend vectors emitter$k v(xcore.xcell$k.emitter)
+    }
+    lappend vectors supply i(vcc)
+    set nets {}
+    foreach device [thin_oxide $cell $cells] {
+        foreach net [lindex $device 1] {
+            if {$net ne "0" && $net ni $nets && $net ni $taps} {
+                lappend nets $net
+            }
+        }
+    }
+    foreach net $nets {
+        lappend vectors [vector_name $net] v($net)
+    }
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "op"
+    for {set k 0} {$k < $cells} {incr k} {
+        foreach {name parameter} {tail_vds vds tail_vdsat vdss} {
+            lappend lines "let ${name}_$k = @n.xcore.xcell$k.xtail.nsg13_lv_nmos\[$parameter\]"
+            lappend lines "echo ${name}_$k = \$&${name}_$k"
+        }
+    }
+    lappend lines "tran $ring_step $ring_stop"
+    set names {}
+    foreach {name expression} $vectors {
+        lappend lines "let $name = $expression"
+        lappend names $name
+    }
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "option numdgt=7"
+    lappend lines "wrdata ring.txt [join $names]"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [list "[join $lines \n]\n" $names]
+}
+
+# Runs the model deck at each {corner vtune} and returns, per run, a dict
+# of figures
+proc ::pemring::bench::ring_runs {runs} {
+    variable output
+    variable ring_settle
+
+    set cell [::pemring::design::read designs/rtwo_cell.json]
+    set design [::pemring::bench::rtwo_design designs/rtwo.json]
+    set model build/rtwo/rtwo_model.spice
+    if {![file readable $model]} {
+        error "the model deck $model is missing; run pemring size rtwo first" {} {PEMRING USAGE}
+    }
+    set cells [dict get $design cells]
+    set taps [lmap k [::pemring::ring::range [expr {2 * $cells}]] {string cat t $k}]
+
+    set jobs {}
+    set folders {}
+    set vectors {}
+    foreach run $runs {
+        lassign $run corner vtune
+        set folder [file join $output model $corner-[format %.2f $vtune]]
+        file delete -force $folder
+        file mkdir $folder
+        file copy -force $model [file join $folder rtwo_model.spice]
+        file copy -force cells/rtwo_cell.spice [file join $folder rtwo_cell.spice]
+        lassign [ring_deck $cell $design $corner $vtune] text vectors
+        lappend jobs [list $folder ring.spice $text]
+        lappend folders $folder
+    }
+    set logs [::pemring::ngspice::run_many $jobs]
+
+    set results {}
+    set devices [thin_oxide $cell $cells]
+    set devices [lmap device $devices {
+        list [lindex $device 0] [lmap net [lindex $device 1] {
+            expr {$net eq "0" || $net in $taps ? $net : [vector_name $net]}
+        }]
+    }]
+    foreach run $runs folder $folders log $logs {
+        lassign $run corner vtune
+        set names {}
+        for {set k 0} {$k < $cells} {incr k} {
+            lappend names tail_vds_$k tail_vdsat_$k
+        }
+        set point [::pemring::ngspice::values $log $names "model deck at $corner"]
+        set data [::pemring::ngspice::table [file join $folder ring.txt] [list time {*}$vectors]]
+        lassign [::pemring::measure::terminal_peak $data $devices] lv_peak lv_device
+        set window [::pemring::measure::window $data $ring_settle]
+        set figures [::pemring::measure::ring $window $taps]
+
+        set margins {}
+        for {set k 0} {$k < $cells} {incr k} {
+            lappend margins $k [expr {[dict get $point tail_vds_$k] - [dict get $point tail_vdsat_$k]}]
+        }
+        lassign [::pemring::measure::extreme least $margins] margin tail
+        set vce 0.0
+        for {set k 0} {$k < $cells} {incr k} {
+            foreach tap [list t$k t[expr {$k + $cells}]] {
+                foreach x [dict get $window $tap] e [dict get $window emitter$k] {
+                    set vce [expr {max($vce, $x - $e)}]
+                }
+            }
+        }
+        set current [expr {-1e3 * [::pemring::measure::average [dict get $window time] [dict get $window supply]]}]
+        dict set figures tail_margin_v $margin
+        dict set figures tail_margin_cell $tail
+        dict set figures lv_peak_v $lv_peak
+        dict set figures lv_device $lv_device
+        dict set figures vce_peak_v $vce
+        dict set figures core_ma $current
+        dict set figures corner $corner
+        dict set figures vtune $vtune
+        lappend results $figures
+    }
+    return $results
+}
+
+# ---------------------------------------------------------------- design point of the ring
+
+proc ::pemring::bench::rtwo_design {path} {
+    if {![file readable $path]} {
+        error "design point $path is missing; run pemring size rtwo first" {} {PEMRING USAGE}
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {::json::json2dict $text} data]} {
+        error "design point $path is not valid JSON: $data" {} {PEMRING USAGE}
+    }
+    set design [dict create]
+    foreach {key path_in} {
+        f0       {inputs f0_hz}
+        cells    {inputs cells}
+        vcc      {inputs vcc_v}
+        length   {geometry segment_m}
+    } {
+        if {[catch {dict get $data {*}$path_in} value] || ![string is double -strict $value]} {
+            error "design point $path has no number at [join $path_in .]" {} {PEMRING USAGE}
+        }
+        dict set design $key $value
+    }
+    dict set design data $data
+    return $design
+}
+
+# ---------------------------------------------------------------- tap, tune and op benches
+
+namespace eval ::pemring::bench {
+    # Pre-layout checks: the plan's tuning target at the corner that
+    # binds it, the thin-oxide limit and the tails in saturation
+    variable ring_limits {
+        range_pct     {min 10.0}
+        lv_peak_v     {max 1.32}
+        tail_margin_v {min 0.0}
+    }
+    variable ring_defaults {tap typ tune ss op typ,ff,ss}
+}
+
+# Runs of a bench: {corner vtune} pairs
+proc ::pemring::bench::ring_plan {name corners} {
+    set tunings $::pemring::size::vtune
+    set runs {}
+    foreach corner $corners {
+        ::pemring::kit::corner $corner
+        if {$name eq "tune"} {
+            foreach key {min mid max} {
+                lappend runs [list $corner [dict get $tunings $key]]
+            }
+        } else {
+            lappend runs [list $corner [dict get $tunings mid]]
+        }
+    }
+    return $runs
+}
+
+# Figures of a bench from its runs; results already run for the same
+# corners and tunings can be passed in
+proc ::pemring::bench::ring_bench {name corners {results ""}} {
+    variable output
+    if {$name ni {tap tune op}} {
+        error "pemring bench knows follower, tap, tune and op, not $name" {} {PEMRING USAGE}
+    }
+    set tunings $::pemring::size::vtune
+    if {$results eq ""} {
+        set results [ring_runs [ring_plan $name $corners]]
+    }
+
+    set rows {}
+    foreach corner $corners {
+        set at [dict create]
+        foreach result $results {
+            if {[dict get $result corner] eq $corner} {
+                dict set at [dict get $result vtune] $result
+            }
+        }
+        set mid [dict get $at [dict get $tunings mid]]
+        switch -- $name {
+            tap {
+                set figures [dict create]
+                foreach {figure key} {
+                    f_mid_ghz                   f_ghz
+                    f_crossing_ghz              f_crossing_ghz
+                    phase_error_deg             phase_error_deg
+                    phase_error_fundamental_deg phase_error_fundamental_deg
+                    spread_db                   spread_db
+                    spur_dbc                    spur_dbc
+                    spur_ghz                    spur_ghz
+                    amplitude_min_v             amplitude_min_v
+                    vce_peak_v                  vce_peak_v
+                    core_ma                     core_ma
+                    direction                   direction
+                } {
+                    dict set figures $figure [dict get $mid $key]
+                }
+            }
+            tune {
+                set low  [dict get $at [dict get $tunings min] f_ghz]
+                set high [dict get $at [dict get $tunings max] f_ghz]
+                set centre [dict get $mid f_ghz]
+                if {$centre > 0} {
+                    set span [::pemring::rtwo::tuning_range $low $centre $high]
+                } else {
+                    set span 0.0
+                }
+                set kvco [expr {($high - $low) / ([dict get $tunings max] - [dict get $tunings min])}]
+                set figures [dict create range_pct $span f_min_ghz $low f_mid_ghz $centre f_max_ghz $high kvco_ghz_per_v $kvco]
+            }
+            op {
+                set peaks {}
+                foreach result [dict values $at] {
+                    lappend peaks [dict get $result lv_device] [dict get $result lv_peak_v]
+                }
+                lassign [::pemring::measure::extreme greatest $peaks] peak device
+                set figures [dict create tail_margin_v [dict get $mid tail_margin_v] lv_peak_v $peak]
+                dict set notes $corner lv_peak_v $device
+                dict set notes $corner tail_margin_v xcell[dict get $mid tail_margin_cell]
+            }
+        }
+        variable ring_limits
+        foreach row [::pemring::measure::judge $figures $ring_limits $corner] {
+            lassign $row figure value limit verdict
+            set where ""
+            if {[info exists notes] && [dict exists $notes $corner $figure]} {
+                set where [dict get $notes $corner $figure]
+            }
+            lappend rows [list $corner $figure $value $where $limit $verdict]
+        }
+    }
+
+    write_csv [file join $output model $name.csv] "corner,figure,value,where,limit,verdict" $rows
     return $rows
 }

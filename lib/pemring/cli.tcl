@@ -8,8 +8,9 @@ namespace eval ::pemring::cli {
         kit     {usage "pemring kit [-kit NAME] [-corner typ|ff|ss]"        options {kit ihp-sg13g2 corner typ}}
         netlist {usage "pemring netlist CELL [-o FILE]"                     options {o ""}}
         layout  {usage "pemring layout CELL [-kit NAME]"                    options {kit ihp-sg13g2}}
-        size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5}}
-        bench   {usage "pemring bench follower [-corner typ,ff,ss] [-design FILE]" options {corner typ,ff,ss design designs/rtwo_cell.json}}
+        size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE]" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5 itf ""}}
+        bench   {usage "pemring bench follower|tap|tune|op [-corner LIST] [-design FILE]" options {corner default design designs/rtwo_cell.json}}
+        compare {usage "pemring compare [-design FILE] [-simulated FILE]"      options {design designs/rtwo.json simulated build/bench/model/tap.csv}}
     }
 }
 
@@ -124,17 +125,30 @@ proc ::pemring::cli::run_size {options words} {
     if {[lindex $words 0] ne "rtwo"} {
         error "pemring size knows rtwo only, not [lindex $words 0]" {} {PEMRING USAGE}
     }
-    set target [::pemring::size::rtwo $options]
-    puts "size rtwo: wrote $target"
+    set targets [::pemring::size::rtwo $options]
+    puts "size rtwo: wrote [join $targets {, }]"
 }
 
 proc ::pemring::cli::run_bench {options words} {
     words bench $words 1
-    if {[lindex $words 0] ne "follower"} {
-        error "pemring bench knows follower only, not [lindex $words 0]" {} {PEMRING USAGE}
+    set name [lindex $words 0]
+    set defaults [dict merge {follower typ,ff,ss} $::pemring::bench::ring_defaults]
+    if {![dict exists $defaults $name]} {
+        error "pemring bench knows [join [dict keys $defaults] {, }], not $name" {} {PEMRING USAGE}
     }
-    set corners [split [dict get $options corner] ,]
-    set rows [::pemring::bench::follower [dict get $options design] $corners]
+    set corner [dict get $options corner]
+    if {$corner eq "default"} {
+        set corner [dict get $defaults $name]
+    }
+    set corners [split $corner ,]
+    if {$name eq "follower"} {
+        set rows [::pemring::bench::follower [dict get $options design] $corners]
+    } else {
+        if {[llength $corners] == 0 || "" in $corners} {
+            error "no corner given; the corners are [join [::pemring::kit::corner_names] {, }]" {} {PEMRING USAGE}
+        }
+        set rows [::pemring::bench::ring_bench $name $corners]
+    }
 
     set figures {}
     set cells   {}
@@ -166,16 +180,24 @@ proc ::pemring::cli::run_bench {options words} {
         lappend table $line
     }
     table [list figure {*}$corners limit] $table
+    if {$name ne "follower"} {
+        puts "bench $name: run on the pre-layout model deck build/rtwo/rtwo_model.spice"
+    }
 
     set checked [lsearch -all -inline -index 5 -regexp $rows {^(pass|fail)$}]
     set failed  [lsearch -all -inline -exact -index 5 $checked fail]
     if {[llength $failed] == 0} {
-        puts "bench follower: [llength $checked] of [llength $checked] checks pass"
+        puts "bench $name: [llength $checked] of [llength $checked] checks pass"
         return
     }
     set names [join [lmap row $failed {string cat [lindex $row 1] " at " [lindex $row 0]}] {, }]
-    puts "bench follower: [expr {[llength $checked] - [llength $failed]}] of [llength $checked] checks pass; fail: $names"
-    error "the follower bench fails $names" {} {PEMRING CHECK}
+    puts "bench $name: [expr {[llength $checked] - [llength $failed]}] of [llength $checked] checks pass; fail: $names"
+    error "the $name bench fails $names" {} {PEMRING CHECK}
+}
+
+proc ::pemring::cli::run_compare {options words} {
+    words compare $words 0
+    ::pemring::compare::run [dict get $options design] [dict get $options simulated]
 }
 
 # ---------------------------------------------------------------- entry

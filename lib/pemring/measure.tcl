@@ -121,6 +121,25 @@ proc ::pemring::measure::followers {data vdsat} {
     return $worst
 }
 
+# The least or greatest of key-value pairs as {value key}; the first of
+# equal values is kept
+proc ::pemring::measure::extreme {rule pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "no values to pick the $rule from" {} {PEMRING MEASURE}
+    }
+    set best ""
+    foreach {key value} $pairs {
+        if {![::pemring::ngspice::number $value]} {
+            error "$key = '$value' is not a number" {} {PEMRING MEASURE}
+        }
+        if {$best eq "" || ($rule eq "least" ? $value < $best : $value > $best)} {
+            set best $value
+            set which $key
+        }
+    }
+    return [list $best $which]
+}
+
 # ---------------------------------------------------------------- limits
 
 # Rows {figure value limit verdict} for one corner; a figure without a
@@ -149,4 +168,339 @@ proc ::pemring::measure::judge {figures limits corner} {
         lappend rows [list $figure $value $limit $verdict]
     }
     return $rows
+}
+
+# ---------------------------------------------------------------- spectral lines
+
+namespace eval ::pemring::measure {
+    variable sample_step 1e-12
+    variable spur_points 2048
+}
+
+# Samples at a fixed step from the first time, by linear interpolation
+proc ::pemring::measure::resample {times values step} {
+    set samples {}
+    set t [lindex $times 0]
+    set last [lindex $times end]
+    set i 0
+    set count [llength $times]
+    while {$t <= $last} {
+        while {$i < $count - 2 && [lindex $times [expr {$i + 1}]] < $t} {
+            incr i
+        }
+        set t0 [lindex $times $i]
+        set t1 [lindex $times [expr {$i + 1}]]
+        set v0 [lindex $values $i]
+        set v1 [lindex $values [expr {$i + 1}]]
+        lappend samples [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}]
+        set t [expr {$t + $step}]
+    }
+    return $samples
+}
+
+# A fixed count of samples over the record, each at the start of its
+# interval
+proc ::pemring::measure::resample_count {times values count} {
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set samples [resample $times $values [expr {$span / $count}]]
+    if {[llength $samples] < $count} {
+        lappend samples [lindex $values end]
+    }
+    return [lrange $samples 0 [expr {$count - 1}]]
+}
+
+# Amplitude and phase (degrees, cosine reference at the first sample) of
+# the line at one frequency, through a Hann window
+proc ::pemring::measure::line {samples step frequency} {
+    set count [llength $samples]
+    set mean [expr {[tcl::mathop::+ {*}$samples] / $count}]
+    set pi [expr {acos(-1)}]
+    set re 0.0
+    set im 0.0
+    set weight 0.0
+    set n 0
+    foreach v $samples {
+        set w [expr {0.5 - 0.5 * cos(2.0 * $pi * $n / ($count - 1))}]
+        set angle [expr {2.0 * $pi * $frequency * $n * $step}]
+        set re [expr {$re + $w * ($v - $mean) * cos($angle)}]
+        set im [expr {$im - $w * ($v - $mean) * sin($angle)}]
+        set weight [expr {$weight + $w}]
+        incr n
+    }
+    return [list [expr {2.0 * hypot($re, $im) / $weight}] [expr {atan2($im, $re) * 180.0 / $pi}]]
+}
+
+# Strongest line within half an octave of a first estimate, refined by a
+# golden-section search on the amplitude
+proc ::pemring::measure::fundamental {samples step estimate} {
+    set span [expr {[llength $samples] * $step}]
+    set resolution [expr {0.25 / $span}]
+    set best $estimate
+    set peak -1.0
+    for {set f [expr {0.6 * $estimate}]} {$f <= 1.5 * $estimate} {set f [expr {$f + $resolution}]} {
+        set amplitude [lindex [line $samples $step $f] 0]
+        if {$amplitude > $peak} {
+            set peak $amplitude
+            set best $f
+        }
+    }
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {$best - $resolution}]
+    set b [expr {$best + $resolution}]
+    for {set i 0} {$i < 30} {incr i} {
+        set c [expr {$b - $golden * ($b - $a)}]
+        set d [expr {$a + $golden * ($b - $a)}]
+        if {[lindex [line $samples $step $c] 0] > [lindex [line $samples $step $d] 0]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    return [expr {($a + $b) / 2.0}]
+}
+
+# Amplitude of each bin of a Hann-windowed record, from 0 to half the
+# length, by a radix-2 FFT; the length must be a power of two
+proc ::pemring::measure::spectrum {samples} {
+    set count [llength $samples]
+    if {$count < 4 || ($count & ($count - 1)) != 0} {
+        error "the record holds $count samples, not a power of two" {} {PEMRING MEASURE}
+    }
+    set pi [expr {acos(-1)}]
+    set mean [expr {[tcl::mathop::+ {*}$samples] / $count}]
+    set re {}
+    set weight 0.0
+    set n 0
+    foreach v $samples {
+        set w [expr {0.5 - 0.5 * cos(2.0 * $pi * $n / $count)}]
+        lappend re [expr {$w * ($v - $mean)}]
+        set weight [expr {$weight + $w}]
+        incr n
+    }
+    set im [lrepeat $count 0.0]
+
+    # bit reversal
+    set j 0
+    for {set i 0} {$i < $count - 1} {incr i} {
+        if {$i < $j} {
+            set swap [lindex $re $i]
+            lset re $i [lindex $re $j]
+            lset re $j $swap
+        }
+        set bit [expr {$count >> 1}]
+        while {$j & $bit} {
+            set j [expr {$j ^ $bit}]
+            set bit [expr {$bit >> 1}]
+        }
+        set j [expr {$j | $bit}]
+    }
+
+    # butterflies
+    for {set size 2} {$size <= $count} {set size [expr {$size * 2}]} {
+        set half [expr {$size / 2}]
+        set angle [expr {-2.0 * $pi / $size}]
+        for {set k 0} {$k < $half} {incr k} {
+            set wr [expr {cos($angle * $k)}]
+            set wi [expr {sin($angle * $k)}]
+            for {set start $k} {$start < $count} {incr start $size} {
+                set other [expr {$start + $half}]
+                set xr [lindex $re $other]
+                set xi [lindex $im $other]
+                set tr [expr {$wr * $xr - $wi * $xi}]
+                set ti [expr {$wr * $xi + $wi * $xr}]
+                set ur [lindex $re $start]
+                set ui [lindex $im $start]
+                lset re $start [expr {$ur + $tr}]
+                lset im $start [expr {$ui + $ti}]
+                lset re $other [expr {$ur - $tr}]
+                lset im $other [expr {$ui - $ti}]
+            }
+        }
+    }
+    set amplitudes {}
+    for {set i 0} {$i <= $count / 2} {incr i} {
+        lappend amplitudes [expr {2.0 * hypot([lindex $re $i], [lindex $im $i]) / $weight}]
+    }
+    return $amplitudes
+}
+
+# Strongest line from 1 GHz up to 100 GHz that lies more than three bins
+# from every harmonic of the fundamental, over all records, in dB below
+# the fundamental of its own record; returns {dBc hz}
+proc ::pemring::measure::spur {records span frequency} {
+    set strongest -999.0
+    set where 0.0
+    foreach samples $records {
+        set count [llength $samples]
+        set step [expr {$span / $count}]
+        set bin [expr {1.0 / $span}]
+        set reference [lindex [line $samples $step $frequency] 0]
+        set index 0
+        foreach amplitude [spectrum $samples] {
+            set f [expr {$index * $bin}]
+            incr index
+            if {$f < 1e9 || $f > 100e9} {
+                continue
+            }
+            set order [expr {round($f / $frequency)}]
+            if {$order >= 1 && abs($f - $order * $frequency) <= 3.0 * $bin} {
+                continue
+            }
+            if {$reference > 0 && $amplitude > 0} {
+                set level [expr {20.0 * log10($amplitude / $reference)}]
+                if {$level > $strongest} {
+                    set strongest $level
+                    set where $f
+                }
+            }
+        }
+    }
+    return [list $strongest $where]
+}
+
+# ---------------------------------------------------------------- ring taps
+
+# Rising crossings of a level, placed by linear interpolation
+proc ::pemring::measure::crossings {times values level} {
+    set found {}
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$v0 < $level && $v1 >= $level} {
+            lappend found [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        }
+    }
+    return $found
+}
+
+# Frequency, adjacent phase steps, amplitudes and direction of the taps
+# t0 .. t(2N-1); tap k+1 lags tap k by 360 / 2N in the forward direction.
+# Steps come from the zero crossings and from the phase of the
+# fundamental; a ring with fewer than three crossings on a tap has no wave.
+proc ::pemring::measure::ring {data taps} {
+    variable sample_step
+    variable spur_points
+    set times [dict get $data time]
+    set count [llength $taps]
+    set nominal [expr {360.0 / $count}]
+    set none [dict create f_ghz 0.0 f_crossing_ghz 0.0 phase_error_deg 180.0 phase_error_fundamental_deg 180.0 \
+        spread_db 99.0 spur_dbc -999.0 spur_ghz 0.0 direction 0 amplitude_min_v 0.0 amplitude_max_v 0.0 \
+        steps {} fundamental_steps {} wave 0]
+
+    set edges {}
+    foreach tap $taps {
+        set values [dict get $data $tap]
+        set mean [average $times $values]
+        set found [crossings $times $values $mean]
+        if {[llength $found] < 3} {
+            return $none
+        }
+        lappend edges $found
+    }
+    set first [lindex $edges 0]
+    set crossing_frequency [expr {([llength $first] - 1) / ([lindex $first end] - [lindex $first 0])}]
+
+    # zero crossings: from a crossing of one tap to the next crossing of
+    # the following tap, over the local period of the first tap
+    set steps {}
+    for {set k 0} {$k < $count} {incr k} {
+        set these [lindex $edges $k]
+        set those [lindex $edges [expr {($k + 1) % $count}]]
+        set sum 0.0
+        set used 0
+        foreach t [lrange $these 0 end-1] t_next [lrange $these 1 end] {
+            set index [lsearch -sorted -real -bisect $those $t]
+            incr index
+            if {$index >= [llength $those]} {
+                continue
+            }
+            set delay [expr {[lindex $those $index] - $t}]
+            set sum [expr {$sum + fmod(360.0 * $delay / ($t_next - $t), 360.0)}]
+            incr used
+        }
+        if {$used == 0} {
+            return $none
+        }
+        lappend steps [expr {$sum / $used}]
+    }
+
+    # fundamental: frequency from the differential of the first cell, then
+    # the amplitude and phase of each tap by projection
+    set half [expr {$count / 2}]
+    set samples {}
+    foreach tap $taps {
+        lappend samples [resample $times [dict get $data $tap] $sample_step]
+    }
+    set difference [lmap x [lindex $samples 0] y [lindex $samples $half] {expr {$x - $y}}]
+    set frequency [fundamental $difference $sample_step $crossing_frequency]
+    set amplitudes {}
+    set phases {}
+    foreach column $samples {
+        lassign [line $column $sample_step $frequency] amplitude phase
+        lappend amplitudes $amplitude
+        lappend phases $phase
+    }
+    set fundamental_steps {}
+    for {set k 0} {$k < $count} {incr k} {
+        set lag [expr {[lindex $phases $k] - [lindex $phases [expr {($k + 1) % $count}]]}]
+        lappend fundamental_steps [expr {fmod(fmod($lag, 360.0) + 360.0, 360.0)}]
+    }
+
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set records {}
+    foreach tap $taps {
+        lappend records [resample_count $times [dict get $data $tap] $spur_points]
+    }
+    lassign [spur $records $span $frequency] spur_dbc spur_frequency
+
+    set forward [tcl::mathfunc::max {*}[lmap step $fundamental_steps {expr {abs($step - $nominal)}}]]
+    set reverse [tcl::mathfunc::max {*}[lmap step $fundamental_steps {expr {abs($step - (360.0 - $nominal))}}]]
+    if {$forward < $nominal / 2.0} {
+        set direction 1
+        set expected $nominal
+    } elseif {$reverse < $nominal / 2.0} {
+        set direction -1
+        set expected [expr {360.0 - $nominal}]
+    } else {
+        set direction 0
+        set expected [expr {$forward <= $reverse ? $nominal : 360.0 - $nominal}]
+    }
+    set error_crossing [tcl::mathfunc::max {*}[lmap step $steps {expr {abs($step - $expected)}}]]
+    set error_fundamental [tcl::mathfunc::max {*}[lmap step $fundamental_steps {expr {abs($step - $expected)}}]]
+    set smallest [least $amplitudes]
+    set largest [greatest $amplitudes]
+    if {$smallest <= 0} {
+        return $none
+    }
+    return [dict create f_ghz [expr {$frequency / 1e9}] f_crossing_ghz [expr {$crossing_frequency / 1e9}] \
+        phase_error_deg $error_crossing phase_error_fundamental_deg $error_fundamental \
+        spread_db [expr {20.0 * log10($largest / $smallest)}] spur_dbc $spur_dbc \
+        spur_ghz [expr {$spur_frequency / 1e9}] direction $direction \
+        amplitude_min_v $smallest amplitude_max_v $largest steps $steps \
+        fundamental_steps $fundamental_steps wave 1]
+}
+
+# Largest voltage across two terminals of any device, with the device;
+# devices is a list of {name {vector ...}}, a vector 0 being ground
+proc ::pemring::measure::terminal_peak {data devices} {
+    set peak 0.0
+    set which ""
+    set length [llength [dict get $data time]]
+    foreach device $devices {
+        lassign $device name vectors
+        set columns [lmap vector $vectors {
+            expr {$vector eq "0" ? [lrepeat $length 0.0] : [dict get $data $vector]}
+        }]
+        set count [llength $columns]
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                foreach x [lindex $columns $i] y [lindex $columns $j] {
+                    set difference [expr {abs($x - $y)}]
+                    if {$difference > $peak} {
+                        set peak $difference
+                        set which $name
+                    }
+                }
+            }
+        }
+    }
+    return [list $peak $which]
 }

@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------
+# compare.tcl     predictions against simulated figures
+# ------------------------------------------------------------------------
+
+namespace eval ::pemring::compare {
+    # figure, prediction in designs/rtwo.json, simulated figure, scale of
+    # the prediction to the simulated unit, tolerance
+    variable frequency_tolerance 0.10
+}
+
+# ---------------------------------------------------------------- inputs
+
+proc ::pemring::compare::prediction {path corner} {
+    if {![file readable $path]} {
+        error "prediction file $path is missing; run pemring size rtwo first" {} {PEMRING USAGE}
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {::json::json2dict $text} data] || [catch {dict size $data}]} {
+        error "prediction file $path is not a JSON object" {} {PEMRING USAGE}
+    }
+    if {[catch {dict get $data corners $corner f_mid_hz} value] || ![::pemring::ngspice::number $value] || $value <= 0} {
+        error "prediction file $path has no f_mid_hz for $corner" {} {PEMRING USAGE}
+    }
+    return $value
+}
+
+# Rows corner,figure,value,... of a bench's results.csv
+proc ::pemring::compare::simulated {path corner figure} {
+    if {![file readable $path]} {
+        error "simulated figures $path are missing; run pemring bench tap first" {} {PEMRING USAGE}
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [split [lindex $lines 0] ,]
+    if {[lrange $header 0 2] ne {corner figure value}} {
+        error "$path: the header is not corner,figure,value,..." {} {PEMRING USAGE}
+    }
+    set found {}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "$path line $row: [llength $fields] fields where the header names [llength $header]" {} {PEMRING USAGE}
+        }
+        lassign $fields at name value
+        if {$at ne $corner || $name ne $figure} {
+            continue
+        }
+        if {![::pemring::ngspice::number $value]} {
+            error "$path line $row: $figure = '$value' is not a number" {} {PEMRING USAGE}
+        }
+        lappend found $value
+    }
+    if {[llength $found] != 1} {
+        error "$path holds [llength $found] rows of $figure at $corner, not one" {} {PEMRING USAGE}
+    }
+    return [lindex $found 0]
+}
+
+# ---------------------------------------------------------------- verdict
+
+# Ratio of simulation to prediction and the verdict within a tolerance
+proc ::pemring::compare::judge {predicted simulated tolerance} {
+    if {!($predicted > 0)} {
+        error "the prediction $predicted is not positive" {} {PEMRING USAGE}
+    }
+    set ratio [expr {double($simulated) / $predicted}]
+    set verdict [expr {abs($ratio - 1.0) <= $tolerance ? "pass" : "fail"}]
+    return [list $ratio $verdict]
+}
+
+proc ::pemring::compare::run {design results} {
+    variable frequency_tolerance
+    set predicted [expr {[prediction $design typ] / 1e9}]
+    set measured [simulated $results typ f_mid_ghz]
+    lassign [judge $predicted $measured $frequency_tolerance] ratio verdict
+
+    set rows [list [list "f0 at typ, mid-tune" [format %.4g $predicted] [format %.4g $measured] \
+        [format %.4f $ratio] [format "within %g %%" [expr {100 * $frequency_tolerance}]] $verdict]]
+    ::pemring::cli::table {figure prediction simulation ratio tolerance verdict} $rows
+    puts "compare: prediction from $design, simulation from $results (pre-layout model deck)"
+    if {$verdict ne "pass"} {
+        puts "compare: the frequency misses by [format %.1f [expr {100 * abs($ratio - 1)}]] %"
+        error "the predicted frequency misses the simulation" {} {PEMRING CHECK}
+    }
+    puts "compare: 1 of 1 figures within tolerance"
+}

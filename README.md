@@ -17,32 +17,46 @@ with a line "N passed, N failed":
     make test
 
 Both commands need PDK_ROOT pointing at the folder that holds ihp-sg13g2.
-`.ci/run` installs the Debian packages that they use (tcl, tcllib, make, rsync,
+`make test` installs scikit-rf from PyPI when python3 lacks it. `.ci/run`
+installs the Debian packages that both commands use (tcl, tcllib, make, rsync,
 patch, git) and checks that the tools below are present.
 
-In this first version `pemring size rtwo` checks its inputs, writes the gain-cell
-schematic cells/rtwo_cell.spice from the start point in designs/rtwo_cell.json and
-prints that point. The line model, the node capacitance from ngspice and the
-predicted figures are not built yet, and stand in signoff/pending.
+`pemring size rtwo` reads the kit's metal stack from its ITF file, computes the
+microstrip line model, measures the gain cell's node capacitance with ngspice at
+every corner for each varactor size, picks the smallest varactor that tunes 10 %
+at ss, sets the segment length from the round-trip equation, and prints every
+predicted figure (line RLGC, Cn, segment length, frequencies and tuning range
+per corner, harmonic count, Leeson estimate, headroom per corner) with its unit.
+It writes designs/rtwo.json, designs/rtwo_cell.json, cells/rtwo_cell.spice,
+cells/rtwo_core.spice and the pre-layout model deck build/rtwo/rtwo_model.spice.
+The line figures are a closed-form model, because no field solver is installed.
+doc/rtwo_sizing.rst describes the method and the figures.
 
 | Command | Action |
 |---|---|
-| pemring size rtwo -f0 HZ -cells N -phases N -vcc V | checks the inputs, writes cells/rtwo_cell.spice, prints the design point |
-| pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
+| pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE] | sizes the core, writes the design points, netlists and model deck, prints each predicted figure |
+| pemring bench tap [-corner typ] | kicks the model deck forward at mid-tune and prints frequency, phase steps, spread, spur, VCE peak and core current |
+| pemring bench tune [-corner ss] | runs the model deck at vtune of 0.2 V, 0.6 V and 1.0 V and holds the tuning range to 10 % |
+| pemring bench op [-corner typ,ff,ss] | holds every tail's VDS over its saturation voltage and every thin-oxide device under 1.32 V on the running model deck |
 | pemring bench follower [-corner typ,ff,ss] [-design FILE] | drives the gain cell's taps at the tap swing, judges the tap followers at each corner, writes build/bench/follower/results.csv |
+| pemring compare [-design FILE] [-simulated FILE] | holds the predicted f0 at typ within 10 % of the model deck's tap bench |
+| pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
 | pemring layout CELL | draws build/gds/CELL.gds with the KLayout layer |
 | pemring kit [-corner typ,ff,ss] | prints the kit folder and the corner's model sections |
 
 Bad input (an unknown command or option, a missing PDK_ROOT, a kit that is not
-installed, an unknown corner, a missing or garbled design point) gives a message,
-exit status 1, and no file written. `pemring bench follower` also exits 1 when a
-check misses its limit or when ngspice fails or its output cannot be read; the
-last line of its table names every check that failed.
+installed, an unknown corner, a missing or garbled design point or ITF file, f0
+outside 1 GHz to 100 GHz, fewer than 2 cells, a phase count that is not twice
+the cell count, a VCC that leaves the tails out of saturation at ss) gives a
+message, exit status 1, and no file written. Each bench also exits 1 when a check
+misses its limit or when ngspice fails or its output cannot be read; the last
+line of its table names every check that failed.
 
 ## Tools
 
 The project needs these tools on PATH: tclsh with tcllib, ngspice, KLayout (with
-the IHP PCell library under PDK_ROOT), Magic, Netgen and `signoff`.
+the IHP PCell library under PDK_ROOT), Magic, Netgen and `signoff`. The tests
+also need python3 with scikit-rf, the second implementation of the line model.
 
 `signoff` is the project's sign-off command. `make test` runs
 `signoff run signoff/rtwo.toml` whole on what it has just built. Only a run whose
@@ -54,10 +68,10 @@ failure listed in signoff/pending with its reason, and is not signed off.
 | Path | Contents |
 |---|---|
 | bin/pemring | launcher for tclsh |
-| lib/pemring/ | the Tcl package (kit, design, netlist, layout, ngspice, measure, bench, size, cli) |
+| lib/pemring/ | the Tcl package (kit, design, netlist, layout, ngspice, measure, line, rtwo, ring, bench, size, compare, cli) |
 | klayout/ | the KLayout Python layer |
 | designs/ | design points in JSON |
 | cells/ | schematic netlists written from the design points |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | tcltest files, tests/cases/ for inputs the project writes |
+| tests/ | tcltest files, tests/cases/ for inputs the project writes, tests/faults/ for planted patches |
 | doc/ | design review and method notes |
