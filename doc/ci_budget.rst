@@ -8,8 +8,9 @@ pemring CI time budget
 The plan budgets 60 minutes for .ci/run on a machine of 2 cores. The table
 below gives the steps that exist now, with the wall time that tests/all.tcl
 printed for each in one run of .ci/run on a fresh clone of main, with an empty
-HOME, on a machine of 8 cores. The whole run took 135 s, of which 6 s were the
-package install.
+HOME, held to 2 cores of an 8-core machine by ``taskset -c 0,1`` (nproc then
+reports 2, so the ngspice pool runs two jobs at a time). The whole run took
+313 s, of which 5 s were the package install.
 
 .. list-table::
    :header-rows: 1
@@ -18,32 +19,42 @@ package install.
      - Contents
      - Wall time (s)
    * - cli.test
-     - command line, errors and written files
-     - 2.3
+     - command line, errors and written files, with three runs of
+       pemring size rtwo
+     - 17.1
    * - follower.test
      - follower bench at three corners on the gain cell and on the
        direct-coupled case, the deck that showed the fault, measurement code
-     - 18.8
+     - 18.9
    * - kit.test
      - kit root, corners and run folders
      - 0.1
    * - layout.test
      - layout check cases and the gain-cell generator (21 KLayout runs)
-     - 94.1
+     - 84.9
+   * - line.test
+     - line model against hand calculations and scikit-rf
+     - 1.0
    * - netlist.test
      - design points and the netlist writer
-     - 0.1
+     - 0.2
+   * - rtwo.test
+     - equations, tap measurement, compare, twelve runs of pemring size rtwo
+       (eight of them refused), and
+       five 6 ns transients of the model deck (typ, ff and ss at mid-tune, ss
+       at both tuning ends)
+     - 162.9
    * - netlists
      - cells/rtwo_cell.spice rebuilt into build/cells
      - 0.1
    * - layouts
      - build/gds/rtwo_cell.gds
-     - 4.4
+     - 5.3
    * - signoff
-     - signoff run signoff/rtwo.toml whole (drc 9 s, lvs 1 s, pex 1 s)
-     - 9.8
+     - signoff run signoff/rtwo.toml whole
+     - 17.3
 
 The KLayout runs of layout.test and the layouts step run one at a time, because
 the kit's PCell library writes a fixed file under /tmp while it loads, and
-parallel generator runs were seen to fail on it. The time on 2 cores has not
-been measured yet.
+parallel generator runs were seen to fail on it. Each model-deck transient takes
+about 40 s of one core, and its measurement about 2 s of Tcl.
