@@ -1,17 +1,19 @@
 * rtwo_cell.spice    RTWO gain cell with tap followers
 * written by pemring netlist from designs/rtwo_cell.json; rebuild it, do not edit
-.subckt rtwo_cell a b vcc vccbuf vss vtune vbias vref ya yb
-Xpair_a           a           b               emitter vss npn13G2      Nx=2
-Xpair_b           b           a               emitter vss npn13G2      Nx=2
+.subckt rtwo_cell a b base_a base_b vcc vccbuf vss vtune vbias vref ya yb
+Xpair_a           a           pair_base_a     emitter vss npn13G2      Nx=2
+Xpair_b           b           pair_base_b     emitter vss npn13G2      Nx=2
+Xbase_resistor_a  base_a      pair_base_a     vss         rppd         w=1u l=1.3u b=0
+Xbase_resistor_b  base_b      pair_base_b     vss         rppd         w=1u l=1.3u b=0
 Xtail             emitter     vbias           vss     vss sg13_lv_nmos w=200u l=0.3u ng=20
 Xfeed_a           vcc         a               vss         rppd         w=4u l=2.8u b=0
 Xfeed_b           vcc         b               vss         rppd         w=4u l=2.8u b=0
 Xcoupling_a       a           gate_a                      cap_cmim     w=25u l=25u
 Xcoupling_b       b           gate_b                      cap_cmim     w=25u l=25u
-Xvaractor_a       vtune       gate_a          vtune   vss sg13_lv_nmos w=120u l=0.13u ng=12
-Xvaractor_b       vtune       gate_b          vtune   vss sg13_lv_nmos w=120u l=0.13u ng=12
-Xbias_a           vref        gate_a          vss         rppd         w=0.5u l=20u b=0
-Xbias_b           vref        gate_b          vss         rppd         w=0.5u l=20u b=0
+Xvaractor_a       vtune       gate_a          vtune   vss sg13_lv_nmos w=220u l=0.13u ng=22
+Xvaractor_b       vtune       gate_b          vtune   vss sg13_lv_nmos w=220u l=0.13u ng=22
+Xbias_a           vref        gate_a          vss         rppd         w=0.5u l=1.5u b=0
+Xbias_b           vref        gate_b          vss         rppd         w=0.5u l=1.5u b=0
 Xtap_coupling_a   a           follower_base_a             cap_cmim     w=4u l=4u
 Xtap_shunt_a      vss         follower_base_a             cap_cmim     w=4.5u l=4.5u
 Xfollower_bias_a  vccbuf      follower_base_a vss         rppd         w=0.5u l=3u b=0

@@ -130,10 +130,13 @@ against the design as it stands, and the result is given below.
      - Nothing fixes the direction of rotation, so a select code can give the
        opposite phase after a restart.
      - high
-     - Not built yet. One phase order of y0 to y7 is to be defined and forced,
-       and the no-kick startup bench must fail on any other order at every
-       corner and over mismatch.
-     - pemring:review:rotation_direction
+     - Fixed in rtwo_cell and the model deck: each pair's base is reached
+       through 400 ohm at the cell and a Metal5 stub landed one tap step
+       upstream on the opposite conductor (doc/direction_study.rst).
+     - pemring bench direction and pemring bench startup on the model deck
+       (tests/rtwo.test prelayout-direction and prelayout-startup-ff); the
+       project rows direction_margin and startup_direction of
+       signoff/rtwo.toml wait for the extracted core.
    * - C3
      - The tap followers run out of headroom at the trough of the tap swing, and
        no bench measures the selected output.
@@ -163,8 +166,8 @@ against the design as it stands, and the result is given below.
 =============================
 
 The third reading of the plan gave cases D1 to D4. D4 concerns the gain cell
-and is kept here. The others are held by the direction and start-up benches,
-which are not built yet.
+and is kept here. D1 to D3 are kept in section 5 with the direction and
+start-up benches.
 
 .. list-table::
    :header-rows: 1
@@ -223,11 +226,85 @@ given below with the run that shows it.
        moves the zero crossings, so the phase error from crossings reads
        11.6 degrees while the fundamental's steps stay within 0.063 degrees.
      - high
-     - Not fixed in this cell. It is the third mode of the plan's section
-       1.2.1, and the cell's negative conductance still reaches -18.7 mS at
-       46 GHz against -21.1 mS at f0 (an AC run of the cell probe). The base
-       offset of the direction circuit is expected to damp its reverse wave,
-       and the tap bench prints spur_dbc, the crossing frequency and both
-       phase errors so that the effect stays visible.
-     - pemring bench tap (tests/rtwo.test prints it; no limit at this stage)
-       and the pending row rtwo:spec:phase_error.
+     - It is the third mode of the plan's section 1.2.1. The cell without the
+       direction circuit still had -18.7 mS of negative conductance at 46 GHz
+       against -21.1 mS at f0 (an AC sweep of the size probe deck). With the
+       base offset of the direction circuit the mode no longer lives: the tap
+       bench at typ shows the strongest non-harmonic line at -48.5 dBc and the
+       phase errors from crossings and from the fundamental at 0.35 and
+       0.04 degrees. The tap bench prints spur_dbc, the crossing frequency and
+       both phase errors, and the tune bench the strongest line at each tuning.
+     - pemring bench tap and tune (tests/rtwo.test prelayout-steps); the
+       extracted core stands in rtwo:spec:phase_error.
+
+5 Direction of rotation and start-up
+====================================
+
+The direction circuit and the direction and start-up benches answer the cases
+below, from the reviews of the plan. Each row names the run that covers it.
+The figures are from doc/direction_study.rst, on the pre-layout model deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Result and rule
+     - Covered by
+   * - D1
+     - A noise-started direction row passes a ring that starts backwards
+       half the time.
+     - high
+     - The figure is the margin m from a pure forward and a pure reverse
+       launch. The symmetric ring gives m = 0 and its noise starts end in both
+       directions; the chosen circuit gives m of 8.1 to 25.0 at three corners.
+     - pemring bench direction (tests/rtwo.test prelayout-direction at typ,
+       tests/direction.test for the measurement); project row
+       direction_margin, pending on the extracted core.
+   * - D2
+     - A start-up with VCC ramped alone kicks the varactor gate over 1.32 V.
+     - high
+     - Kept as a case: pemring bench startup -ramp vcc. Every bench ramps all
+       supplies and references together.
+     - pemring bench startup; the VCC-alone run is recorded in
+       doc/direction_study.rst.
+   * - D3
+     - The CI budget left out the fault rebuilds.
+     - medium
+     - Not built yet: the core faults come with the extracted core.
+     - pemring:fault:second_crossover:amplitude_spread and
+       pemring:fault:second_crossover:f_mid.
+   * - E6
+     - The offset wire decides where the base resistor goes.
+     - high
+     - The resistor is at the cell and the wire is a stub of the ring, drawn
+       as a ladder from the line model of 2 um Metal5.
+     - pemring bench direction; the landing check waits for the core layout.
+   * - F2
+     - The direction circuit had no place in the cell, LVS or extraction.
+     - high
+     - rtwo_cell has the ports base_a and base_b and its layout passes drc,
+       lvs and pex in signoff; the landings enter ring.json with the core
+       layout.
+     - signoff run signoff/rtwo.toml (drc, lvs, pex); the landing records
+       wait for pemring:cell:rtwo_core.
+   * - F3
+     - Start-up overstresses the varactor gate at ff.
+     - high
+     - The gate's bias resistor gives a time constant near 0.9 ns and vref is
+       0.85 V. A shorter time constant alone was not enough, because the ring
+       DC overshoots towards VCC while the tail mirror charges (section 4 of
+       doc/direction_study.rst). lv_peak_v through start-up is 1.293 V at ff
+       and vtune_max.
+     - pemring bench startup at typ, ff and ss (tests/rtwo.test
+       prelayout-startup-ff); pemring:lv_peak:extracted.
+   * - G1
+     - The frequency prediction left out the stubs.
+     - high
+     - Cn counts the stub from the line model of its layer, the base load and
+       the cross-over plates; the prediction lies 4.2 % over the model deck at
+       typ.
+     - pemring compare (tests/rtwo.test prelayout-frequency and
+       prelayout-compare).

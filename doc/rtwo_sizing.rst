@@ -8,8 +8,9 @@ RTWO core sizing and pre-layout model
 ``pemring size rtwo -f0 17.5e9 -cells 4 -phases 8 -vcc 1.5`` sizes the core in
 about 3 s on 8 cores. It reads the metal stack from the kit's ITF file, computes
 the line model, runs the gain cell in ngspice at typ, ff and ss for each varactor
-size of the ladder, picks the smallest varactor that tunes 10 % at ss, and sets
-the segment length from the round-trip equation at typ and mid-tune. All output
+size of the ladder, picks the smallest varactor whose predicted tuning range at
+ss reaches the sizing target, and sets the segment length from the round-trip
+equation at typ and mid-tune. All output
 is built under build/rtwo first, so a refused input writes nothing. The files
 below are written on success.
 
@@ -26,15 +27,16 @@ below are written on success.
    * - cells/rtwo_cell.spice
      - the gain cell's schematic
    * - cells/rtwo_core.spice
-     - the LVS schematic of the core: four rtwo_cell with a and b on the one
-       net ring, the tail bias mirror on ibias, y0 to y7
+     - the LVS schematic of the core: four rtwo_cell with a, b, base_a and
+       base_b on the one net ring, the tail bias mirror on ibias, y0 to y7
    * - build/rtwo/rtwo_model.spice
      - the pre-layout model deck, subcircuit rtwo_model with the ports of
        rtwo_core and the tap nodes t0 to t7
 
 Every figure in this document comes from that command, and from
 ``pemring bench tap``, ``pemring bench tune``, ``pemring bench op`` and
-``pemring compare`` run after it, with ngspice 45 and the kit's models.
+``pemring compare`` run after it, with ngspice 45 and the kit's models. The
+direction circuit and its benches are described in doc/direction_study.rst.
 
 2 Line model
 ============
@@ -103,13 +105,17 @@ the single line at 400 um).
 3 Node capacitance
 ==================
 
-Cn is the gain cell's differential node capacitance at f0. The cell is run at
-its operating point with the tail mirror fed 300 uA, vref at 1.0 V and the
-followers on the bank load of the follower bench, and antiphase AC currents go
-into a and b. The admittance Y = I / V(a) gives Cn = Im(Y) / (2 pi f0) and the
-cell's conductance Re(Y), which is negative. Cn thus holds the pair, the coupled
-varactor, the followers' tap capacitors, the feeds and their Miller terms. The
-figures of the chosen cell (12 fingers) are given below.
+Cn is the gain cell's node capacitance at f0 in the forward wave. The cell is
+run at its operating point with the tail mirror fed 300 uA, vref at 0.85 V and
+the followers on the bank load of the follower bench. Antiphase AC currents go
+into a and b, and ideal sources of the probe bench drive the base ports with
+the phases that the forward wave gives them at their landings (base_a is b
+advanced by one tap step, base_b is a delayed by it), returning the base
+currents to ground. The admittance Y = I / V(a) gives the collector side,
+Im(Y) / (2 pi f0), with the Miller terms of the pair, the coupled varactor, the
+followers' tap capacitors and the feeds. The base port's own admittance gives
+the base load that the stub carries to its landing tap, and Cn is the sum. The
+figures of the chosen cell (22 fingers) are given below.
 
 .. list-table::
    :header-rows: 1
@@ -118,36 +124,43 @@ figures of the chosen cell (12 fingers) are given below.
      - Cn at vtune 0.2 V
      - Cn at 0.6 V
      - Cn at 1.0 V
+     - Base load at 0.6 V
    * - typ
-     - 223.1 fF
-     - 172.5 fF
-     - 164.6 fF
+     - 278.6 fF
+     - 203.9 fF
+     - 197.1 fF
+     - 10.4 fF, 1.16 mS
    * - ff
-     - 221.6 fF
-     - 172.0 fF
-     - 161.3 fF
+     - 254.6 fF
+     - 177.9 fF
+     - 170.4 fF
+     - 11.0 fF, 1.01 mS
    * - ss
-     - 225.6 fF
-     - 177.7 fF
-     - 169.2 fF
+     - 289.0 fF
+     - 216.6 fF
+     - 210.3 fF
+     - 9.4 fF, 1.32 mS
 
 Outside the cell, each segment carries three cross-over structures. Each passes
 a 10 um TopMetal1 under-pass 2.8 um beneath the other conductor, taken as a plate
 widened by the gap on each side (2.12 fF), and each conductor sees it twice in
-the odd mode, so every segment adds 12.7 fF. The direction circuit's base stub
-is not in rtwo_cell yet and is left out of Cn (pending row
-pemring:size:rtwo:stub).
+the odd mode, so every segment adds 12.7 fF. Each base stub runs one segment of
+2 um Metal5 (0.063 pF/mm from the line model, 31.8 fF), and its capacitance is
+added to C' in the round trip.
 
 4 Frequency, varactor and segment length
 ========================================
 
 A wave passes all 2N segments once per period, so
-f0 = 1 / (2 N sqrt(L' s (C' s + Cn))), equation (2.19) of the thesis. The segment
-length s solves this equation at typ and mid-tune, and the same s then gives the
-frequency at every corner and tuning. The varactor ladder runs from 8 to 24
-fingers of 10 um at L = 0.13 um, and the smallest size that reaches 10 % tuning
-at ss over vtune of 0.2 V to 1.0 V is chosen. The predicted range at ss of each
-size tried is given below.
+f0 = 1 / (2 N sqrt(L' s ((C' + C'stub) s + Cn))), equation (2.19) of the thesis
+with the stub running beside each segment. The segment length s solves this
+equation at typ and mid-tune, and the same s then gives the frequency at every
+corner and tuning. The tuning range is the span over the centre of the two
+ends, (f_max - f_min) / ((f_max + f_min) / 2), as the specification defines it.
+The plan asks 10 % at ss from the pre-layout tune bench. With 12 fingers the
+prediction gave 10.12 % where the tune bench gave 9.36 %, so the varactor is
+sized for 11.5 % predicted. The ladder runs from 8 to 24 fingers of 10 um at
+L = 0.13 um, and the predicted range at ss of each size tried is given below.
 
 .. list-table::
    :header-rows: 1
@@ -155,13 +168,23 @@ size tried is given below.
    * - Fingers
      - Tuning range at ss
    * - 8
-     - 8.46 %
+     - 7.35 %
    * - 10
-     - 9.52 %
+     - 8.41 %
    * - 12
-     - 10.36 %
+     - 9.26 %
+   * - 14
+     - 9.97 %
+   * - 16
+     - 10.54 %
+   * - 18
+     - 11.00 %
+   * - 20
+     - 11.38 %
+   * - 22
+     - 11.69 %
 
-With 12 fingers the segment is 0.616 mm and the loop 2.464 mm. The predicted
+With 22 fingers the segment is 0.503 mm and the loop 2.013 mm. The predicted
 frequencies are given below.
 
 .. list-table::
@@ -173,20 +196,24 @@ frequencies are given below.
      - f at 1.0 V
      - Tuning range
    * - typ
-     - 15.90 GHz
+     - 15.62 GHz
      - 17.50 GHz
-     - 17.80 GHz
-     - 10.9 %
+     - 17.71 GHz
+     - 12.6 %
    * - ff
-     - 15.94 GHz
-     - 17.52 GHz
-     - 17.93 GHz
-     - 11.4 %
+     - 16.15 GHz
+     - 18.34 GHz
+     - 18.60 GHz
+     - 14.1 %
    * - ss
-     - 15.83 GHz
+     - 15.40 GHz
+     - 17.13 GHz
      - 17.31 GHz
-     - 17.62 GHz
-     - 10.4 %
+     - 11.7 %
+
+Far below about 12 GHz the base offset of one tap step makes the pair's current
+lead the node voltage, so the cell reads as a negative capacitance, and
+`pemring size rtwo` refuses such an f0 with that reason.
 
 5 Harmonics and phase noise
 ===========================
@@ -206,12 +233,14 @@ the harmonics steepen the zero crossing. So F = 1 + (rb Itail / (4 VT) + 1/2) /
 amplitude.
 
 The terms are taken from the sized ring as follows. Each tap node loses the
-line loss of one segment, s (R' / Z0^2 + G') with the odd-mode Z0, and its feed
-resistor. The cell's amplitude is current-limited, V0 = 4 / pi Itail / g_node,
+line loss of one segment, s (R' / Z0^2 + G') with the odd-mode Z0, its feed
+resistor, the base load that its stub carries, and the varactor gate's bias
+resistor, which the coupling capacitor's small reactance puts almost directly
+on the node. The cell's amplitude is current-limited, V0 = 4 / pi Itail / g_node,
 and the whole ring acts as N cells in parallel, Rp = 2 / (N g_node), with
-Q = 2 pi f0 (C' s + Cn) / g_node. rb is 1 / gx of the pair at typ. The varactor's
-and the followers' losses and the tail's noise are left out, as the thesis
-leaves out the tail. The figures at typ are given below.
+Q = 2 pi f0 ((C' + C'stub) s + Cn) / g_node. rb is 1 / gx of the pair at typ. The
+varactor's own and the followers' losses and the tail's noise are left out, as
+the thesis leaves out the tail. The figures at typ are given below.
 
 .. list-table::
    :header-rows: 1
@@ -222,16 +251,18 @@ leaves out the tail. The figures at typ are given below.
      - 28.5 ohm
    * - feed resistance
      - 199 ohm
+   * - gate bias resistance
+     - 902 ohm
    * - node resistance 1 / g_node
-     - 176.7 ohm
+     - 127.8 ohm
    * - loaded Q
-     - 4.63
+     - 4.10
    * - tap amplitude V0 / 2
-     - 0.319 V
+     - 0.231 V
    * - noise factor F
      - 2.28
    * - phase noise at 1 MHz
-     - -108.4 dBc/Hz
+     - -105.9 dBc/Hz
 
 tests/rtwo.test holds the frequency equation (tight enough that dropping the
 factor 2 of the round trip fails, which tests/faults/no_round_trip.patch plants
@@ -265,23 +296,23 @@ their saturation voltage at ss is refused. The edge lies between 1.36 V and
      - 0.840 V
      - 0.358 V
      - 0.185 V
-     - 0.173 V
+     - 0.172 V
    * - ff
      - 1.575 V
-     - 0.267 V
-     - 1.308 V
+     - 0.266 V
+     - 1.309 V
      - 0.885 V
      - 0.406 V
      - 0.159 V
      - 0.248 V
    * - ss
      - 1.425 V
-     - 0.304 V
-     - 1.121 V
+     - 0.303 V
+     - 1.122 V
      - 0.769 V
-     - 0.329 V
+     - 0.328 V
      - 0.230 V
-     - 0.099 V
+     - 0.098 V
 
 7 Pre-layout model deck
 =======================
@@ -292,11 +323,12 @@ so that the section's resistance matches the line model at f0 and 3 f0, then
 the self inductance, and C' to vss with G'. Facing sections of the two
 conductors share the mutual capacitance and a coupling K, and each cross-over
 structure adds its plate between the facing nodes at the quarter points and the
-middle of every segment. Cell k drives tap k and tap k + N. The benches feed
-ibias from a 300 uA source, set vref to 1.0 V, load y0 with a selected bank path
-and y1 to y7 with unselected ones into a shared 125 fF, and kick the ring with
-damped currents at the taps in the forward phase order. They settle 4 ns and
-measure from 4 ns to 6 ns. The figures are given below.
+middle of every segment. Cell k drives tap k and tap k + N, and its base stubs
+run as ladders from their landings. The benches feed ibias from a 300 uA
+source, set vref to 0.85 V, load y0 with a selected bank path and y1 to y7
+with unselected ones into a shared 125 fF, and kick the ring with damped
+currents at the taps in the forward phase order. They settle 4 ns and measure
+from 4 ns to 6 ns. The figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -306,32 +338,34 @@ measure from 4 ns to 6 ns. The figures are given below.
      - Figures
    * - tap
      - typ, 0.6 V
-     - f of the fundamental 17.21 GHz, steps of the fundamental within
-       0.063 degrees of 45, spread 0.010 dB, tap amplitude 0.268 V, peak VCE
-       1.002 V, core current 12.1 mA, direction 1
+     - f of the fundamental 16.77 GHz, steps of the fundamental within
+       0.039 degrees of 45 and of the zero crossings within 0.35 degrees,
+       spread 0.006 dB, strongest non-harmonic line -48.5 dBc at 19 GHz,
+       tap amplitude 0.193 V, peak VCE 0.991 V, core current 11.7 mA,
+       direction 1
    * - tune
      - ss, 0.2 V to 1.0 V
-     - 15.74 GHz to 17.67 GHz about 17.00 GHz, range 11.3 %
+     - 14.73 GHz to 16.43 GHz, range 10.96 %
    * - op
      - typ, ff, ss, 0.6 V
-     - least tail margin 0.172 V, 0.247 V and 0.098 V; highest thin-oxide
-       voltage 1.249 V, 1.256 V and 1.215 V, each on a varactor
+     - least tail margin 0.171 V, 0.247 V and 0.096 V; highest thin-oxide
+       voltage 1.008 V, 1.000 V and 1.000 V, each on a varactor
    * - compare
      - typ, 0.6 V
-     - prediction 17.50 GHz against 17.21 GHz, ratio 0.983, within 10 %
+     - prediction 17.50 GHz against 16.77 GHz, ratio 0.958, within 10 %
 
-The tuning range at ss exceeds its prediction (11.3 % against 10.4 %), and the
-frequency at typ lies 1.7 % under it. The predicted tap amplitude of 0.319 V is
-19 % over the simulated 0.268 V, because the estimate leaves out the varactor and
-follower losses.
+The tuning range at ss is 0.7 points under its prediction (10.96 % against
+11.69 %), and the frequency at typ lies 4.2 % under it. The predicted tap
+amplitude of 0.231 V is 19 % over the simulated 0.193 V, because the estimate
+leaves out the varactor's own loss and the followers.
 
-The ring at typ carries a second oscillation at 47 GHz, -10.7 dBc at the taps,
-which is the third mode of section 1.2.1 of the plan. It moves the zero
-crossings, so the crossing frequency reads 18.18 GHz and the phase error from
-zero crossings 11.6 degrees, while the fundamental's steps stay within
-0.063 degrees. The symmetric ring has no direction circuit yet, and the plan
-expects the base offset to damp the reverse wave of this mode. The miss is
-written in the reason of the pending row rtwo:spec:phase_error.
+Before the direction circuit, the symmetric ring at typ carried a second
+oscillation at 47 GHz, -10.7 dBc at the taps, the third mode of section 1.2.1 of
+the plan. It moved the zero crossings, so the phase error from zero crossings
+read 11.6 degrees while the fundamental's steps stayed within 0.063 degrees
+(case P1 of doc/design_review.rst). With the base offset of the direction
+circuit the mode no longer lives, and the two phase errors agree within
+0.31 degrees.
 
 The model deck's own checks are held by tests/rtwo.test: one segment holds the
 odd-mode L' s and C' s of the line model within 0.1 %, and the deck has 64

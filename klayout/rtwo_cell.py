@@ -25,7 +25,7 @@ BUS_TOP     = 3.8    # top of the vss bus
 STRAP       = 0.44   # gate poly strap
 BUS_GAP     = 0.8    # gate straps to the supply buses
 CLEAR       = 0.6    # via pads to the supply buses
-BASE_DROP   = 0.45   # base strip to its via
+BASE_RISE   = 1.36   # vcc bus to the pair's base strip
 RAIL_GAP    = 0.5    # device metal to the rails
 GATE_GAP    = 0.9    # varactor active to its gate via
 BIAS_GAP    = 1.3    # gate via to the bias resistor
@@ -61,9 +61,11 @@ M5_ENCLOSE  = 0.6    # MIM.c
 SPINE       = 1.0    # vss riser on Metal5 at the axis
 SPINE_Y     = 3.0    # vss riser foot on the vss bus
 DROP_IN     = 2.0    # drop centre inside the landing's outer edge
+STUB        = 2.0    # base stub on Metal5
 
 SIDE_DEVICES = {
-    "pair":           ("npn13G2",      ["Nx"],           ["{x}", "{y}", "*emitter", "vss"]),
+    "pair":           ("npn13G2",      ["Nx"],           ["{x}", "*pair_base_{x}", "*emitter", "vss"]),
+    "base_resistor":  ("rppd",         ["w", "l", "b"],  ["base_{x}", "*pair_base_{x}", "vss"]),
     "feed":           ("rppd",         ["w", "l", "b"],  ["vcc", "{x}", "vss"]),
     "coupling":       ("cap_cmim",     ["w", "l"],       ["{x}", "*gate_{x}"]),
     "varactor":       ("sg13_lv_nmos", ["w", "l", "ng"], ["vtune", "*gate_{x}", "vtune", "vss"]),
@@ -77,7 +79,7 @@ SIDE_DEVICES = {
     "sink_feed":      ("rppd",         ["w", "l", "b"],  ["vccbuf", "*sink_gate_{x}", "vss"]),
 }
 TAIL  = ("sg13_lv_nmos", ["w", "l", "ng"], ["*emitter", "vbias", "vss", "vss"])
-PORTS = ["a", "b", "vcc", "vccbuf", "vss", "vtune", "vbias", "vref", "ya", "yb"]
+PORTS = ["a", "b", "base_a", "base_b", "vcc", "vccbuf", "vss", "vtune", "vbias", "vref", "ya", "yb"]
 
 
 # ---------------------------------------------------------------- design point
@@ -86,10 +88,10 @@ def sizes(design, path):
     """{role: params} of the a side, with the b side equal to it, and the tail's."""
     found, chosen, inner = devices(design, path), {}, {}
     for role, (model, params, nodes) in SIDE_DEVICES.items():
-        for x, y in (("a", "b"), ("b", "a")):
+        for x in "ab":
             name = f"{role}_{x}"
             values = device(found, name, model, params, path)
-            wired(found[name], [node.format(x=x, y=y) for node in nodes], inner, path)
+            wired(found[name], [node.format(x=x) for node in nodes], inner, path)
             if x == "b" and values != chosen[role]:
                 raise DesignError(f"{path}: {role}_a and {role}_b differ, but the halves are drawn as mirror images")
             chosen[role] = values
@@ -114,7 +116,7 @@ def wired(entry, nodes, inner, path):
 def pcell(canvas, role, params):
     if role in ("pair", "follower"):
         return canvas.pcell("npn13G2", {"Nx": int(params["Nx"])})
-    if role in ("feed", "bias", "follower_bias", "sink_feed"):
+    if role in ("feed", "base_resistor", "bias", "follower_bias", "sink_feed"):
         return canvas.pcell("rppd", {"w": microns(params["w"]), "l": microns(params["l"]), "b": int(params["b"])})
     if role in ("coupling", "tap_coupling", "tap_shunt"):
         return canvas.pcell("cmim", {"w": microns(params["w"]), "l": microns(params["l"])})
@@ -227,15 +229,19 @@ def build(design_path):
     pair_cell, follower_cell, feed_cell = cells["pair"], cells["follower"], cells["feed"]
     tail_cell, sink_cell, varactor_cell = cells["tail"], cells["sink"], cells["varactor"]
     reference_cell, sink_feed_cell, follower_bias_cell = cells["sink_reference"], cells["sink_feed"], cells["follower_bias"]
+    base_cell       = cells["base_resistor"]
     tail_width      = boxes(tail_cell, "Activ")[0].width()
     sink_width      = boxes(sink_cell, "Activ")[0].width()
     varactor_width  = boxes(varactor_cell, "Activ")[0].width()
     reference_width = boxes(reference_cell, "Activ")[0].width()
-    pair_x = -AXIS_GAP - pair_cell.dbbox().right
-    tie_x  = min(pair_x + pair_cell.dbbox().left - TAP_GAP / 2, -tail_width / 2 - MOS_GAP - TIE / 2)
+    tail_left = -tail_width / 2 + tail_cell.dbbox().left - boxes(tail_cell, "Activ")[0].left
+    pair_x    = -AXIS_GAP - pair_cell.dbbox().right
+    tie_x     = min(pair_x + pair_cell.dbbox().left - TAP_GAP / 2,
+                    tail_left - 2 * RES_GAP - base_cell.dbbox().width() - TIE / 2)
+    base_x    = snap((tie_x + TIE / 2 + tail_left) / 2 - base_cell.dbbox().center().x)
 
-    # npn row: tie, follower bias resistor, follower; transistor row: tie,
-    # sink feed resistor, sink reference, sink under the follower
+    # npn row: tie, follower bias resistor, follower; transistor row: base
+    # resistor, tie, sink feed resistor, sink reference, sink under the follower
     follower_bias_x = tie_x - TAP_GAP / 2 - follower_bias_cell.dbbox().right
     sink_feed_x     = tie_x - TIE / 2 - RES_GAP - sink_feed_cell.dbbox().right
     reference_limit = sink_feed_x + sink_feed_cell.dbbox().left - RES_GAP
@@ -269,7 +275,7 @@ def build(design_path):
     bus_bottom = row_top + BUS_GAP
     bus_top    = bus_bottom + VCC
     vccbuf_y   = bus_bottom + VCCBUF / 2
-    npn_y    = bus_top + CLEAR + STACK + BASE_DROP - strips_of(pair_cell)[0].bottom
+    npn_y    = bus_top + BASE_RISE - strips_of(pair_cell)[0].bottom
     pair     = bipolar(side, pair_cell, pair_x, npn_y)
     follower = bipolar(side, follower_cell, follower_x, npn_y, mirror=True)
     feed_y   = max(npn_y - boxes(feed_cell, "PolyRes")[0].center().y, bus_bottom - ends_of(feed_cell)[0].bottom)
@@ -422,9 +428,25 @@ def build(design_path):
     side.box("Metal1", pad.left, pad.bottom, pad.right, feed_ends[0].bottom + 0.1)
     side.box("Metal4", pad.left, bus_bottom, 0.0, bus_top)
 
-    # -------------------------------------------------------- pair base
-    base_y = pair["b"].bottom - BASE_DROP
-    side.box("Metal1", pair_centre - 0.35, base_y - STACK, pair_centre + 0.35, pair["b"].bottom + 0.05)
+    # -------------------------------------------------------- base resistor
+    # Between the tie and the tail, its lower end clear of vtune
+    base_ends = ends_of(base_cell)
+    base_y    = snap(vtune_y + WIRE / 2 + CLEAR + STACK - base_ends[0].center().y)
+    if base_y + base_cell.dbbox().top + RES_GAP > pair["outline"].bottom:
+        raise DesignError(f"{design_path}: base_resistor does not fit between the vtune bus and the pair")
+    side.place(base_cell, base_x, base_y)
+    base_ends   = [found.moved(base_x, base_y) for found in base_ends]
+    base_centre = base_ends[0].center().x
+    pair_base   = pair["b"]
+
+    # upper end to the pair's base strip
+    side.box("Metal1", base_ends[1].left, base_ends[1].bottom, base_ends[1].right, pair_base.top)
+    side.box("Metal1", base_ends[1].left, pair_base.top - WIRE / 2, pair_base.left + 0.1, pair_base.top)
+
+    # Run the base port down on Metal5 to the cell's lower edge, so that the
+    # stub reaches it clear of the MIM plates, the vss riser and the rails.
+    base_stack = side.stack("Metal1", "Metal5", base_centre, base_ends[0].center().y)
+    side.box("Metal5", base_centre - STUB / 2, 0.0, base_centre + STUB / 2, base_stack.top)
 
     # -------------------------------------------------------- vss bus
     edge = round(min(bias_x + bias_cell.dbbox().left, bottom_plate.left) - 0.3, 2)
@@ -451,20 +473,13 @@ def build(design_path):
     head = top.stack("Metal5", "TopMetal1", 0.0, shunt_plate.center().y)
     top.box("Metal5", -SPINE / 2, foot.bottom, SPINE / 2, head.top)
 
-    # -------------------------------------------------------- cross-coupling
-    # a to pair_b on Metal3, b to pair_a on Metal4
-    for sign, layer in ((1, "Metal3"), (-1, "Metal4")):
-        near, far = sign * tie_x, -sign * pair_centre
-        top.stack("Metal2", layer, near, rail_y)
-        top.stack("Metal1", layer, far, base_y)
-        top.box(layer, min(near, far) - WIRE / 2, rail_y - WIRE / 2, max(near, far) + WIRE / 2, rail_y + WIRE / 2)
-        top.box(layer, far - WIRE / 2, base_y - 0.3, far + WIRE / 2, rail_y + WIRE / 2)
-
     # -------------------------------------------------------- labels
     output_y = (sink["plate"].top + follower["e"].bottom) / 2
     places = {
         "a":      ("TopMetal2", landing.center().x,  landing.center().y),
         "b":      ("TopMetal2", -landing.center().x, landing.center().y),
+        "base_a": ("Metal5",    base_centre,         STUB / 2),
+        "base_b": ("Metal5",    -base_centre,        STUB / 2),
         "vcc":    ("Metal4",    0.0,                 vcc_y),
         "vccbuf": ("Metal3",    0.0,                 vccbuf_y),
         "vss":    ("Metal2",    0.0,                 BUS_TOP / 2),

@@ -92,8 +92,17 @@ foreach {name arguments pattern} {
     } -result {1 1 1}
 }
 
+# At 1 GHz the range check passes, and the cell with its base offset reads
+# a negative Cn, which is refused with its own reason
+test cli-size-f0-lowest "size rtwo -f0 1e9 passes the range check and is refused for its negative Cn" -setup {
+    set folder [sandbox]
+} -body {
+    lassign [pemring $folder size rtwo -f0 1e9] status output
+    list $status [regexp {at f0 1 GHz the cell with its base offset of one tap step reads Cn = -[0-9.]+ fF} $output] \
+        [regexp {outside 1 GHz to 100 GHz} $output]
+} -result {1 1 0}
+
 foreach {name arguments} {
-    f0-lowest  {-f0 1e9}
     f0-highest {-f0 100e9}
     cells-two  {-cells 2 -phases 4}
 } {

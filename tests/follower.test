@@ -353,7 +353,7 @@ test follower-direct-deck {tests/cases/follower_headroom.spice gives the figures
 set garbled [file join $::project tests cases garbled.json]
 foreach {name title arguments pattern} [list \
     no-word        "without a word"        {}                                              {*usage: pemring bench follower*} \
-    unknown-word   "with an unknown word"  {oscillator}                                    {*bench knows follower, tap, tune, op, not oscillator*} \
+    unknown-word   "with an unknown word"  {oscillator}                                    {*bench knows follower, tap, tune, op, direction, startup, not oscillator*} \
     unknown-corner "at an unknown corner"  {follower -corner typ,tt}                       {*unknown corner tt*} \
     empty-corner   "with no corner"        {follower -corner {}}                           {*no corner given*} \
     missing-design "on a missing design"   {follower -design designs/no_such_design.json} {*design point designs/no_such_design.json is missing*} \

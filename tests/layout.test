@@ -146,4 +146,10 @@ test generator-7 {a tap shunt that would meet the vss riser is refused} -body {
     list [expr {$code ne "0"}] [regexp {tap_shunt does not fit} $output] [file exists $target]
 } -result {1 1 0}
 
+test generator-8 {a base resistor that would meet the pair is refused} -body {
+    set target [file join [temporaryDirectory] long_base.gds]
+    lassign [klayout -rd design=tests/cases/rtwo_cell_long_base.json -rd out=$target -r klayout/rtwo_cell.py] code output
+    list [expr {$code ne "0"}] [regexp {base_resistor does not fit} $output] [file exists $target]
+} -result {1 1 0}
+
 cleanupTests

@@ -26,17 +26,17 @@ test netlist-2 {the gain cell has every port of its schematic} -body {
     set design [::pemring::design::read designs/rtwo_cell.json]
     set lines [split [::pemring::netlist::text $design designs/rtwo_cell.json] \n]
     lindex $lines 2
-} -result {.subckt rtwo_cell a b vcc vccbuf vss vtune vbias vref ya yb}
+} -result {.subckt rtwo_cell a b base_a base_b vcc vccbuf vss vtune vbias vref ya yb}
 
 test netlist-3 {the gain cell uses kit devices only} -body {
     set design [::pemring::design::read designs/rtwo_cell.json]
     lsort -unique [lmap device [dict get $design devices] {dict get $device model}]
 } -result {cap_cmim npn13G2 rppd sg13_lv_nmos}
 
-test netlist-4 {the cross-coupled pair ties each base to the other collector} -body {
+test netlist-4 {each pair base reaches its own base port through a base resistor} -body {
     set design [::pemring::design::read designs/rtwo_cell.json]
-    list [dict get [::pemring::design::device $design pair_a] nodes] [dict get [::pemring::design::device $design pair_b] nodes]
-} -result {{a b emitter vss} {b a emitter vss}}
+    lmap name {pair_a pair_b base_resistor_a base_resistor_b} {dict get [::pemring::design::device $design $name] nodes}
+} -result {{a pair_base_a emitter vss} {b pair_base_b emitter vss} {base_a pair_base_a vss} {base_b pair_base_b vss}}
 
 test netlist-5 {lengths print in microns without rounding noise} -body {
     list [::pemring::netlist::microns 0.3e-6] [::pemring::netlist::microns 2.8e-6] [::pemring::netlist::microns 200e-6]

@@ -73,10 +73,15 @@ test frequency-no-round-trip "the hand calculation catches a dropped round trip"
     list [near $f 17.571e9 0.001] [near $f [expr {2 * 17.571e9}] 0.001]
 } -result {0 1}
 
-test tuning-range-orders "the tuning range takes the span in either order" -body {
-    list [format %.4f [::pemring::rtwo::tuning_range 16.0 17.0 18.0]] \
-        [format %.4f [::pemring::rtwo::tuning_range 18.0 17.0 16.0]]
+# 2 GHz over a centre of 17 GHz is 11.7647 %
+test tuning-range-orders "the tuning range takes the span over the centre in either order" -body {
+    list [format %.4f [::pemring::rtwo::tuning_range 16.0 18.0]] \
+        [format %.4f [::pemring::rtwo::tuning_range 18.0 16.0]]
 } -result {11.7647 11.7647}
+
+test tuning-range-bad "a zero end fails" -body {
+    lindex [error_code {::pemring::rtwo::tuning_range 0 18.0}] 0
+} -result {PEMRING USAGE}
 
 # ---------------------------------------------------------------- harmonics
 
@@ -349,13 +354,14 @@ test size-varactor-order "Cn falls as vtune rises at every corner" -body {
     }
 } -result {1 1 1}
 
-# At 1 GHz the line holds most of the capacitance, so no varactor of the
-# ladder reaches the goal; the widest is kept and the miss is printed
+# At 12 GHz the segment is longer and the line holds more of the
+# capacitance, so no varactor of the ladder reaches the goal; the widest is
+# kept and the miss is printed
 test size-goal-missed "a tuning goal out of reach is printed with the widest varactor" -body {
     set folder [sandbox]
-    lassign [tool $folder size rtwo -f0 1e9] status output
+    lassign [tool $folder size rtwo -f0 12e9] status output
     set data [::json::json2dict [slurp [file join $folder designs rtwo.json]]]
-    list $status [regexp {no varactor of [0-9/]+ fingers reaches 10.0 % tuning at ss; 24 fingers give the widest} $output] \
+    list $status [regexp {no varactor of [0-9/]+ fingers reaches 11.5 % tuning at ss; 24 fingers give the widest} $output] \
         [dict get $data geometry varactor_fingers]
 } -result {0 1 24}
 
@@ -413,6 +419,11 @@ test size-itf-garbled "a garbled ITF file is refused" -body {
     lrange [refused [list size rtwo -itf [file join $::project tests cases line thickness_word.itf]]] 0 1
 } -result {1 0}
 
+test size-negative-cn "an f0 where the offset base makes Cn negative is refused and writes nothing" -body {
+    lassign [refused {size rtwo -f0 5e9}] status written message
+    list $status $written [regexp {reads Cn = -[0-9.]+ fF at typ, not a capacitance} $message]
+} -result {1 0 1}
+
 # ---------------------------------------------------------------- schematic and model deck
 
 test core-schematic "rtwo_core ties every cell to the one ring net" -body {
@@ -468,6 +479,8 @@ set ::results [::pemring::bench::ring_runs $::runs]
 set ::tap  [::pemring::bench::ring_bench tap typ $::results]
 set ::tune [::pemring::bench::ring_bench tune ss $::results]
 set ::op   [::pemring::bench::ring_bench op {typ ff ss} $::results]
+set ::launches [::pemring::bench::direction_runs {{typ 0}} 0.6]
+set ::started  [lindex [::pemring::bench::startup_runs [list [list ff 1.0 1 $::pemring::bench::all_sources 0]]] 0]
 cd $::here
 
 proc figure {rows corner name} {
@@ -513,6 +526,18 @@ foreach corner {typ ff ss} {
     } -result pass
 }
 
+test prelayout-direction "the forward wave leads the reverse one by a margin of at least 4 at typ" -body {
+    set entry [dict get $::launches {typ 0}]
+    list [dict get $entry started] [expr {[dict get $entry direction_margin] >= 4.0}] [expr {[dict get $entry sigma_r] < [dict get $entry sigma_f]}]
+} -result {1 1 1}
+
+# The varactor gate follows the ring through its coupling capacitor while
+# its bias settles, worst at ff and vtune_max
+test prelayout-startup-ff "a noise start at ff and vtune_max runs forward and keeps thin oxide under 1.32 V" -body {
+    list [dict get $::started direction] [expr {[dict get $::started lv_peak_v] <= 1.32}] \
+        [expr {[dict get $::started t_start_ns] > 0 && [dict get $::started t_start_ns] <= 20.0}]
+} -result {1 1 1}
+
 test prelayout-compare "pemring compare passes on the model deck's results" -body {
     lassign [tool $::sized compare] status output
     list $status [lindex [split [string trim $output] \n] end]
@@ -546,7 +571,7 @@ test prelayout-compare-inside "pemring compare passes a simulation 9.9 % over th
 test bench-unknown "an unknown bench is refused" -body {
     lassign [tool $::sized bench ring] status output
     list $status [string trim $output]
-} -result {1 {pemring: pemring bench knows follower, tap, tune, op, not ring}}
+} -result {1 {pemring: pemring bench knows follower, tap, tune, op, direction, startup, not ring}}
 
 test bench-no-model "a bench without the model deck is refused" -body {
     set folder [sandbox]

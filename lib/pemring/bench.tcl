@@ -68,7 +68,10 @@ proc ::pemring::bench::follower_deck {design corner netlist} {
     set entry [::pemring::kit::corner $corner]
     set level [dict get $ring_level $corner]
     set cell  [dict get $design cell]
-    set nodes [lmap port [dict get $design ports] {expr {$port eq "vss" ? "0" : $port}}]
+    # bases on the opposite tap, as in a cell without its stubs
+    set nodes [lmap port [dict get $design ports] {
+        string map {vss 0 base_a b base_b a} $port
+    }]
 
     set lines {}
     lappend lines "* $cell followers driven at the tap swing, $corner corner"
@@ -82,7 +85,7 @@ proc ::pemring::bench::follower_deck {design corner netlist} {
     lappend lines [format "%-8s %-8s %-4s %s" Vcc vcc 0 [dict get $entry vcc]]
     lappend lines [format "%-8s %-8s %-4s %s" Vbuf vccbuf 0 [dict get $entry vbuf]]
     lappend lines [format "%-8s %-8s %-4s %s" Vtune vtune 0 0.6]
-    lappend lines [format "%-8s %-8s %-4s %s" Vref vref 0 1.0]
+    lappend lines [format "%-8s %-8s %-4s %s" Vref vref 0 $::pemring::size::vref]
     lappend lines [format "%-8s %-8s %-4s %s" Ibias 0 vbias 300u]
     lappend lines "Xmirror  vbias    vbias 0 0 sg13_lv_nmos w=20u l=0.3u ng=2"
     lappend lines ""
@@ -194,22 +197,28 @@ namespace eval ::pemring::bench {
 
 # Title, models at the corner's temperature, the netlist and the supplies,
 # with the bias current into bias_node
-proc ::pemring::bench::deck_head {title generator corner supplies netlist vtune bias_node} {
+proc ::pemring::bench::deck_head {title generator corner supplies netlist vtune bias_node {ramp 0} {ramped {}} {sample 0}} {
     set lines {}
     lappend lines "* $title"
     lappend lines "* written by $generator; rebuilt on every run"
     lappend lines "* [string repeat - 72]"
     lappend lines ""
-    lappend lines {*}[lrange [::pemring::kit::library_lines $corner] 0 end-1]
+    lappend lines {*}[lrange [::pemring::kit::library_lines $corner "" $sample] 0 end-1]
     lappend lines ".temp [dict get $supplies temp]"
     lappend lines ".include $netlist"
     lappend lines ""
     lappend lines "* supplies and bias"
-    lappend lines [format "%-8s %-8s %-4s %s" Vcc vcc 0 [dict get $supplies vcc]]
-    lappend lines [format "%-8s %-8s %-4s %s" Vbuf vccbuf 0 [dict get $supplies vbuf]]
-    lappend lines [format "%-8s %-8s %-4s %s" Vtune vtune 0 $vtune]
-    lappend lines [format "%-8s %-8s %-4s %s" Vref vref 0 $::pemring::size::vref]
-    lappend lines [format "%-8s %-8s %-4s %s" Ibias 0 $bias_node $::pemring::size::ibias]
+    foreach {name plus minus value} [list \
+        Vcc   vcc        0          [dict get $supplies vcc] \
+        Vbuf  vccbuf     0          [dict get $supplies vbuf] \
+        Vtune vtune      0          $vtune \
+        Vref  vref       0          $::pemring::size::vref \
+        Ibias 0          $bias_node $::pemring::size::ibias] {
+        if {$ramp > 0 && $name in $ramped} {
+            set value "pwl(0 0 $ramp $value)"
+        }
+        lappend lines [format "%-8s %-8s %-4s %s" $name $plus $minus $value]
+    }
     return $lines
 }
 
@@ -248,11 +257,43 @@ proc ::pemring::bench::vector_name {net} {
     return [string map {. _} $net]
 }
 
-proc ::pemring::bench::ring_deck {cell design corner vtune} {
+# Damped current bursts at the taps with phases drawn from a seeded
+# generator, so that both directions start from random weights
+proc ::pemring::bench::bursts {taps current f0 delay seed} {
+    variable kick_decay
+    expr {srand($seed)}
+    set lines {}
+    set index 0
+    foreach tap $taps {
+        set phase [expr {360.0 * rand()}]
+        lappend lines [format "Ik%-6d 0        %-4s sin(0 %g %g %g %g %.3f)" $index $tap $current $f0 $delay $kick_decay $phase]
+        incr index
+    }
+    return $lines
+}
+
+# Options: kick (current amplitude), sense (1 forward, -1 reverse), stop;
+# ramp (seconds), ramped (sources) and seed start the ring from a supply
+# ramp with random bursts instead of a kick
+proc ::pemring::bench::ring_deck {cell design corner vtune {options {}}} {
     variable kick_current
     variable kick_decay
     variable ring_stop
     variable ring_step
+
+    set options [dict merge [dict create kick $kick_current sense 1 stop $ring_stop ramp 0 ramped {} seed 0 sample 0] $options]
+    set sense [dict get $options sense]
+    set kick [dict get $options kick]
+    set stop [dict get $options stop]
+    set ramp [dict get $options ramp]
+    set name [expr {$sense > 0 ? "forward" : "reverse"}]
+    set title "kicked $name"
+    if {$ramp > 0} {
+        set title "[join [dict get $options ramped] {, }] ramped in [format %g [expr {$ramp * 1e12}]] ps, bursts of seed [dict get $options seed]"
+    }
+    if {[dict get $options sample] > 0} {
+        append title ", mismatch sample [dict get $options sample]"
+    }
 
     set cells [dict get $design cells]
     set f0 [dict get $design f0]
@@ -260,17 +301,35 @@ proc ::pemring::bench::ring_deck {cell design corner vtune} {
     set outputs [::pemring::ring::outputs $cells]
     set taps [lmap k [::pemring::ring::range [expr {2 * $cells}]] {string cat t $k}]
 
-    set lines [deck_head "rtwo model deck, $corner corner, vtune $vtune V, kicked forward" \
-        "pemring bench" $corner $supplies rtwo_model.spice $vtune ibias]
+    set lines [deck_head "rtwo model deck, $corner corner, vtune $vtune V, $title" \
+        "pemring bench" $corner $supplies rtwo_model.spice $vtune ibias $ramp [dict get $options ramped] [dict get $options sample]]
     lappend lines ""
     lappend lines {*}[bank_lines $outputs]
     lappend lines ""
-    lappend lines "* forward kick"
-    set index 0
-    foreach tap $taps {
-        set phase [expr {-360.0 * $index / [llength $taps]}]
-        lappend lines [format "Ik%-6d 0        %-4s sin(0 %g %g 0 %g %g)" $index $tap $kick_current $f0 $kick_decay $phase]
-        incr index
+    if {$ramp > 0} {
+        lappend lines "* bursts of random phase at the end of the ramp"
+        lappend lines {*}[bursts $taps $kick $f0 $ramp [dict get $options seed]]
+    } elseif {[dict exists $options launch]} {
+        # A Gaussian envelope starts and ends smoothly, so that no step
+        # excites the other direction
+        set width [dict get $options launch]
+        set centre [expr {3.0 * $width}]
+        lappend lines "* $name launch, Gaussian envelope of [format %g [expr {$width * 1e12}]] ps"
+        set index 0
+        foreach tap $taps {
+            set phase [expr {-2.0 * acos(-1) * $sense * $index / [llength $taps]}]
+            lappend lines [format "Bk%-6d 0        %-4s I = %g * exp(-pow((time - %g) / %g, 2)) * sin(%.9g * time + %.9g)" \
+                $index $tap $kick $centre $width [expr {2.0 * acos(-1) * $f0}] $phase]
+            incr index
+        }
+    } else {
+        lappend lines "* $name kick"
+        set index 0
+        foreach tap $taps {
+            set phase [expr {-360.0 * $sense * $index / [llength $taps]}]
+            lappend lines [format "Ik%-6d 0        %-4s sin(0 %g %g 0 %g %g)" $index $tap $kick $f0 $kick_decay $phase]
+            incr index
+        }
     }
     lappend lines ""
     lappend lines "Xcore vcc vccbuf 0 vtune ibias vref [join $outputs] [join $taps] rtwo_model"
@@ -306,7 +365,7 @@ proc ::pemring::bench::ring_deck {cell design corner vtune} {
             lappend lines "echo ${name}_$k = \$&${name}_$k"
         }
     }
-    lappend lines "tran $ring_step $ring_stop"
+    lappend lines "tran $ring_step $stop"
     set names {}
     foreach {name expression} $vectors {
         lappend lines "let $name = $expression"
@@ -436,7 +495,7 @@ namespace eval ::pemring::bench {
         lv_peak_v     {max 1.32}
         tail_margin_v {min 0.0}
     }
-    variable ring_defaults {tap typ tune ss op typ,ff,ss}
+    variable ring_defaults {tap typ tune ss op typ,ff,ss direction typ,ff,ss startup typ}
 }
 
 # Runs of a bench: {corner vtune} pairs
@@ -500,13 +559,21 @@ proc ::pemring::bench::ring_bench {name corners {results ""}} {
                 set low  [dict get $at [dict get $tunings min] f_ghz]
                 set high [dict get $at [dict get $tunings max] f_ghz]
                 set centre [dict get $mid f_ghz]
-                if {$centre > 0} {
-                    set span [::pemring::rtwo::tuning_range $low $centre $high]
+                if {$low > 0 && $high > 0} {
+                    set span [::pemring::rtwo::tuning_range $low $high]
                 } else {
                     set span 0.0
                 }
                 set kvco [expr {($high - $low) / ([dict get $tunings max] - [dict get $tunings min])}]
-                set figures [dict create range_pct $span f_min_ghz $low f_mid_ghz $centre f_max_ghz $high kvco_ghz_per_v $kvco]
+                set spurs {}
+                foreach key {min mid max} {
+                    set result [dict get $at [dict get $tunings $key]]
+                    lappend spurs "vtune [dict get $tunings $key] at [format %.1f [dict get $result spur_ghz]] GHz" [dict get $result spur_dbc]
+                }
+                lassign [::pemring::measure::extreme greatest $spurs] spur spur_where
+                set figures [dict create range_pct $span f_min_ghz $low f_mid_ghz $centre f_max_ghz $high \
+                    kvco_ghz_per_v $kvco spur_dbc $spur]
+                dict set notes $corner spur_dbc $spur_where
             }
             op {
                 set peaks {}
@@ -531,5 +598,323 @@ proc ::pemring::bench::ring_bench {name corners {results ""}} {
     }
 
     write_csv [file join $output model $name.csv] "corner,figure,value,where,limit,verdict" $rows
+    return $rows
+}
+
+# ---------------------------------------------------------------- direction bench
+
+namespace eval ::pemring::bench {
+    # Launch: a wave of about 1 mV in one direction; growth is fitted over
+    # at most fit_span while the envelope stays under a tenth of its final
+    variable launch_current 1.5e-6
+    variable launch_width   30e-12
+    variable direction_stop 2e-9
+    variable fit_span       0.4e-9
+}
+
+# Node capacitance of one tap at a corner, from the design point: the
+# line over one segment, the cell's Cn at mid-tune and the loads outside
+proc ::pemring::bench::node_capacitance {design corner} {
+    set data [dict get $design data]
+    set length [dict get $data geometry segment_m]
+    set line [dict get $data line]
+    return [expr {[dict get $line c_odd] * $length + [dict get $data corners $corner cn_cell_mid_f]
+        + [dict get $line crossover_load_per_segment_f] + [dict get $line stub_f]}]
+}
+
+# Runs a forward and a reverse launch for each case {corner sample}
+# (sample 0 is the nominal device); returns a dict per case of sigma_f,
+# sigma_r, final amplitude, noise amplitude and margin
+proc ::pemring::bench::direction_runs {cases vtune} {
+    variable output
+    variable launch_current
+    variable launch_width
+    variable direction_stop
+    variable fit_span
+
+    set cell [::pemring::design::read designs/rtwo_cell.json]
+    set design [rtwo_design designs/rtwo.json]
+    set model build/rtwo/rtwo_model.spice
+    if {![file readable $model]} {
+        error "the model deck $model is missing; run pemring size rtwo first" {} {PEMRING USAGE}
+    }
+    set cells [dict get $design cells]
+    set taps [lmap k [::pemring::ring::range [expr {2 * $cells}]] {string cat t $k}]
+
+    set jobs {}
+    set keys {}
+    foreach case $cases {
+        lassign $case corner sample
+        ::pemring::kit::corner $corner
+        foreach sense {1 -1} {
+            set name [expr {$sense > 0 ? "forward" : "reverse"}]
+            set folder [file join $output direction $corner-s$sample-$name]
+            file delete -force $folder
+            file mkdir $folder
+            file copy -force $model [file join $folder rtwo_model.spice]
+            file copy -force cells/rtwo_cell.spice [file join $folder rtwo_cell.spice]
+            lassign [ring_deck $cell $design $corner $vtune [dict create kick $launch_current sense $sense \
+                stop $direction_stop launch $launch_width sample $sample]] text vectors
+            lappend jobs [list $folder ring.spice $text]
+            lappend keys [list $case $name $folder]
+        }
+    }
+    ::pemring::ngspice::run_many $jobs
+
+    set result [dict create]
+    foreach key $keys {
+        lassign $key case name folder
+        set data [::pemring::ngspice::table [file join $folder ring.txt] [list time {*}$taps]]
+        lassign [::pemring::measure::waves $data $taps [dict get $design f0]] times forward reverse
+        dict set result $case $name [list $times $forward $reverse]
+    }
+
+    set figures [dict create]
+    foreach case $cases {
+        set corner [lindex $case 0]
+        lassign [dict get $result $case forward] times forward reverse
+        lassign [dict get $result $case reverse] times_r forward_r reverse_r
+        set kelvin [expr {[dict get [::pemring::kit::corner $corner] temp] + 273.15}]
+        set noise [expr {sqrt(1.380649e-23 * $kelvin / [node_capacitance $design $corner])}]
+        set final [lindex [::pemring::measure::start_time $times $forward 0.9] 1]
+
+        # a ring that does not reach ten times the noise has not started:
+        # its rates are fitted over the whole span and its margin is zero
+        set start [expr {5.0 * $launch_width}]
+        if {$final < 10.0 * $noise} {
+            set sigma_f [::pemring::measure::growth $times $forward $start $fit_span Inf]
+            set sigma_r [::pemring::measure::growth $times_r $reverse_r $start $fit_span Inf]
+            set margin 0.0
+            set started 0
+        } else {
+            set limit [expr {$final / 10.0}]
+            set sigma_f [::pemring::measure::growth $times $forward $start $fit_span $limit $reverse]
+            set sigma_r [::pemring::measure::growth $times_r $reverse_r $start $fit_span $limit $forward_r]
+            set margin [::pemring::measure::direction_margin $sigma_f $sigma_r $final $noise]
+            set started 1
+        }
+        dict set figures $case [dict create sigma_f $sigma_f sigma_r $sigma_r a_final_v $final \
+            a_noise_v $noise direction_margin $margin started $started]
+    }
+    return $figures
+}
+
+# ---------------------------------------------------------------- startup bench
+
+namespace eval ::pemring::bench {
+    # Supplies and references ramped together, random bursts of about the
+    # noise level at the taps, and a fixed stop
+    variable ramp_time     100e-12
+    variable burst_current 0.2e-6
+    variable startup_stop  8e-9
+    variable startup_tail  1e-9
+    variable all_sources   {Vcc Vbuf Vtune Vref Ibias}
+}
+
+# Runs {corner vtune seed ramped ?sample?} and returns per run a dict of t_start_ns,
+# direction, the final forward and reverse amplitudes, lv_peak_v with its
+# device, and the highest varactor gate voltage
+proc ::pemring::bench::startup_runs {runs} {
+    variable output
+    variable ramp_time
+    variable burst_current
+    variable startup_stop
+    variable startup_tail
+
+    set cell [::pemring::design::read designs/rtwo_cell.json]
+    set design [rtwo_design designs/rtwo.json]
+    set model build/rtwo/rtwo_model.spice
+    if {![file readable $model]} {
+        error "the model deck $model is missing; run pemring size rtwo first" {} {PEMRING USAGE}
+    }
+    set cells [dict get $design cells]
+    set taps [lmap k [::pemring::ring::range [expr {2 * $cells}]] {string cat t $k}]
+
+    set jobs {}
+    set folders {}
+    set vectors {}
+    foreach run $runs {
+        lassign $run corner vtune seed ramped sample
+        if {$sample eq ""} {
+            set sample 0
+        }
+        ::pemring::kit::corner $corner
+        set folder [file join $output startup $corner-[format %.2f $vtune]-$seed-s$sample-[string tolower [join $ramped _]]]
+        file delete -force $folder
+        file mkdir $folder
+        file copy -force $model [file join $folder rtwo_model.spice]
+        file copy -force cells/rtwo_cell.spice [file join $folder rtwo_cell.spice]
+        lassign [ring_deck $cell $design $corner $vtune [dict create kick $burst_current stop $startup_stop \
+            ramp $ramp_time ramped $ramped seed $seed sample $sample]] text vectors
+        lappend jobs [list $folder ring.spice $text]
+        lappend folders $folder
+    }
+    ::pemring::ngspice::run_many $jobs
+
+    set devices [lmap device [thin_oxide $cell $cells] {
+        list [lindex $device 0] [lmap net [lindex $device 1] {
+            expr {$net eq "0" || $net in $taps ? $net : [vector_name $net]}
+        }]
+    }]
+    set gates [lmap k [::pemring::ring::range $cells] {vector_name xcore.xcell$k.gate_a}]
+    set results {}
+    foreach run $runs folder $folders {
+        set data [::pemring::ngspice::table [file join $folder ring.txt] [list time {*}$vectors]]
+        lassign [::pemring::measure::terminal_peak $data $devices] lv_peak lv_device
+        set gate 0.0
+        foreach name $gates {
+            set gate [expr {max($gate, [::pemring::measure::greatest [dict get $data $name]])}]
+        }
+        lassign [::pemring::measure::waves $data $taps [dict get $design f0]] times forward reverse
+        set envelope [lmap f $forward r $reverse {expr {max($f, $r)}}]
+        set kelvin [expr {[dict get [::pemring::kit::corner [lindex $run 0]] temp] + 273.15}]
+        set floor [expr {10.0 * sqrt(1.380649e-23 * $kelvin / [node_capacitance $design [lindex $run 0]])}]
+        lassign [::pemring::measure::start_time $times $envelope 0.9 $floor] start final
+        set window [::pemring::measure::window $data [expr {$startup_stop - $startup_tail}]]
+        set figures [::pemring::measure::ring $window $taps]
+        set count [llength $forward]
+        set last [expr {$count - max(1, $count / 10)}]
+        lappend results [dict create run $run folder $folder \
+            t_start_ns [expr {$start < 0 ? -1 : 1e9 * $start}] direction [dict get $figures direction] \
+            forward_v [::pemring::measure::average [lrange $times $last end] [lrange $forward $last end]] \
+            reverse_v [::pemring::measure::average [lrange $times $last end] [lrange $reverse $last end]] \
+            lv_peak_v $lv_peak lv_device $lv_device gate_peak_v $gate f_ghz [dict get $figures f_ghz]]
+    }
+    return $results
+}
+
+# ---------------------------------------------------------------- direction and startup rows
+
+namespace eval ::pemring::bench {
+    # The margin of the plan's section 1.1.1, the startup row of the
+    # specification, the forward order and the thin-oxide limit
+    variable direction_limits {
+        direction_margin {min 4.0}
+    }
+    variable startup_limits {
+        t_start_ns {max 20.0}
+        direction  {min 1}
+        lv_peak_v  {max 1.32}
+    }
+    variable startup_seed 1
+}
+
+# Samples above 0 run that many mismatch samples, seeds 1 to N, at each
+# corner; a corner's row holds the least margin of its samples
+proc ::pemring::bench::direction_bench {corners {samples 0}} {
+    variable output
+    variable direction_limits
+    if {![string is integer -strict $samples] || $samples < 0} {
+        error "-mc $samples is not a whole number" {} {PEMRING USAGE}
+    }
+    set cases {}
+    foreach corner $corners {
+        if {$samples > 0} {
+            for {set n 1} {$n <= $samples} {incr n} {
+                lappend cases [list $corner $n]
+            }
+        } else {
+            lappend cases [list $corner 0]
+        }
+    }
+    set figures [direction_runs $cases [dict get $::pemring::size::vtune mid]]
+    set rows {}
+    foreach corner $corners {
+        set margins {}
+        foreach case $cases {
+            if {[lindex $case 0] eq $corner} {
+                lappend margins $case [dict get $figures $case direction_margin]
+            }
+        }
+        lassign [::pemring::measure::extreme least $margins] least case
+        set entry [dict get $figures $case]
+        set shown [dict create direction_margin [dict get $entry direction_margin] \
+            sigma_f [dict get $entry sigma_f] sigma_r [dict get $entry sigma_r] \
+            a_final_v [dict get $entry a_final_v] a_noise_v [dict get $entry a_noise_v]]
+        foreach row [::pemring::measure::judge $shown $direction_limits $corner] {
+            lassign $row figure value limit verdict
+            set where [expr {[lindex $case 1] > 0 ? "sample [lindex $case 1]" : ""}]
+            if {$figure eq "direction_margin" && ![dict get $entry started]} {
+                append where " no start"
+            }
+            lappend rows [list $corner $figure $value $where $limit $verdict]
+        }
+    }
+    write_csv [file join $output direction results.csv] "corner,figure,value,where,limit,verdict" $rows
+    return $rows
+}
+
+# Noise-started runs at both tuning ends; the row of a corner holds the
+# latest start, the least direction and the greatest thin-oxide voltage
+proc ::pemring::bench::startup_bench {corners {seed ""} {samples 0} {ramped all}} {
+    variable output
+    variable startup_limits
+    variable startup_seed
+    variable all_sources
+    if {$seed eq ""} {
+        set seed $startup_seed
+    }
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "-seed $seed is not a whole number of at least 1" {} {PEMRING USAGE}
+    }
+    if {![string is integer -strict $samples] || $samples < 0} {
+        error "-mc $samples is not a whole number" {} {PEMRING USAGE}
+    }
+    set sources $all_sources
+    if {$ramped ne "all"} {
+        set sources {}
+        foreach name [split $ramped ,] {
+            set found [lsearch -inline -nocase $all_sources $name]
+            if {$found eq ""} {
+                error "-ramp $name is not one of [join $all_sources {, }] or all" {} {PEMRING USAGE}
+            }
+            lappend sources $found
+        }
+    }
+    set runs {}
+    foreach corner $corners {
+        foreach key {min max} {
+            if {$samples > 0} {
+                for {set n 1} {$n <= $samples} {incr n} {
+                    lappend runs [list $corner [dict get $::pemring::size::vtune $key] $n $sources $n]
+                }
+            } else {
+                lappend runs [list $corner [dict get $::pemring::size::vtune $key] $seed $sources 0]
+            }
+        }
+    }
+    set results [startup_runs $runs]
+    set rows {}
+    foreach corner $corners {
+        set starts {}
+        set directions {}
+        set peaks {}
+        foreach result $results {
+            lassign [dict get $result run] at vtune
+            if {$at ne $corner} {
+                continue
+            }
+            set at_run "vtune $vtune"
+            if {[lindex [dict get $result run] 4] > 0} {
+                append at_run " sample [lindex [dict get $result run] 4]"
+            }
+            set start [dict get $result t_start_ns]
+            lappend starts $at_run [expr {$start < 0 ? 1e9 : $start}]
+            lappend directions $at_run [dict get $result direction]
+            lappend peaks "[dict get $result lv_device] at $at_run" [dict get $result lv_peak_v]
+        }
+        set shown [dict create]
+        set notes [dict create]
+        foreach {figure rule pairs} [list t_start_ns greatest $starts direction least $directions lv_peak_v greatest $peaks] {
+            lassign [::pemring::measure::extreme $rule $pairs] value where
+            dict set shown $figure $value
+            dict set notes $figure $where
+        }
+        foreach row [::pemring::measure::judge $shown $startup_limits $corner] {
+            lassign $row figure value limit verdict
+            lappend rows [list $corner $figure $value [dict get $notes $figure] $limit $verdict]
+        }
+    }
+    write_csv [file join $output startup results.csv] "corner,figure,value,where,limit,verdict" $rows
     return $rows
 }

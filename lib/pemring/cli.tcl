@@ -9,7 +9,7 @@ namespace eval ::pemring::cli {
         netlist {usage "pemring netlist CELL [-o FILE]"                     options {o ""}}
         layout  {usage "pemring layout CELL [-kit NAME]"                    options {kit ihp-sg13g2}}
         size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE]" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5 itf ""}}
-        bench   {usage "pemring bench follower|tap|tune|op [-corner LIST] [-design FILE]" options {corner default design designs/rtwo_cell.json}}
+        bench   {usage "pemring bench follower|tap|tune|op|direction|startup [-corner LIST] [-design FILE] [-seed N] [-mc N] [-ramp all|LIST]" options {corner default design designs/rtwo_cell.json seed "" mc 0 ramp all}}
         compare {usage "pemring compare [-design FILE] [-simulated FILE]"      options {design designs/rtwo.json simulated build/bench/model/tap.csv}}
     }
 }
@@ -147,7 +147,11 @@ proc ::pemring::cli::run_bench {options words} {
         if {[llength $corners] == 0 || "" in $corners} {
             error "no corner given; the corners are [join [::pemring::kit::corner_names] {, }]" {} {PEMRING USAGE}
         }
-        set rows [::pemring::bench::ring_bench $name $corners]
+        switch -- $name {
+            direction {set rows [::pemring::bench::direction_bench $corners [dict get $options mc]]}
+            startup   {set rows [::pemring::bench::startup_bench $corners [dict get $options seed] [dict get $options mc] [dict get $options ramp]]}
+            default   {set rows [::pemring::bench::ring_bench $name $corners]}
+        }
     }
 
     set figures {}

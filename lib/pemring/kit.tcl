@@ -64,12 +64,19 @@ proc ::pemring::kit::corner {name} {
     return [dict get $corners $name]
 }
 
-proc ::pemring::kit::library_lines {name {kit ""}} {
+# A sample above 0 takes the mismatch sections and draws with that seed
+proc ::pemring::kit::library_lines {name {kit ""} {sample 0}} {
     set entry  [corner $name]
     set folder [models $kit]
     set lines {}
+    set suffix ""
+    if {$sample > 0} {
+        lappend lines ".param mm_ok=1"
+        lappend lines ".options seed=$sample"
+        set suffix _mismatch
+    }
     foreach {file key} {cornerMOSlv mos cornerRES res cornerCAP cap cornerHBT hbt} {
-        lappend lines ".lib $folder/$file.lib [dict get $entry $key]"
+        lappend lines ".lib $folder/$file.lib [dict get $entry $key]$suffix"
     }
     lappend lines ".temp [dict get $entry temp]"
     return $lines

@@ -204,12 +204,18 @@ proc ::pemring::line::gap {itf levels low high what} {
     return [list [expr {$h * 1e-6}] [expr {$h / $sum}]]
 }
 
-proc ::pemring::line::stack {itf} {
+# The strip is TopMetal2 unless another conductor is named; the gap of
+# the cross-over stays the one from TopMetal1 to TopMetal2
+proc ::pemring::line::stack {itf {layer TopMetal2}} {
     set levels [levels $itf]
     set layers [dict get $itf layers]
-    set top    [conductor $itf TopMetal2]
+    set top    [conductor $itf $layer]
+    set over   [conductor $itf TopMetal2]
     set under  [conductor $itf TopMetal1]
     set plane  [conductor $itf Metal1]
+    if {$top == $plane} {
+        error "the strip cannot be the plane's own layer Metal1" {} {PEMRING USAGE}
+    }
 
     set bottom_top   [lindex $levels $top 0]
     set t            [expr {[dict get [lindex $layers $top] thickness] * 1e-6}]
@@ -217,8 +223,8 @@ proc ::pemring::line::stack {itf} {
     set t_plane      [expr {[dict get [lindex $layers $plane] thickness] * 1e-6}]
     set rpsq_plane   [dict get [lindex $layers $plane] rpsq]
 
-    lassign [gap $itf $levels [lindex $levels $plane 1] $bottom_top "the gap from Metal1 to TopMetal2"] h er
-    lassign [gap $itf $levels [lindex $levels $under 1] $bottom_top "the gap from TopMetal1 to TopMetal2"] h_under er_under
+    lassign [gap $itf $levels [lindex $levels $plane 1] $bottom_top "the gap from Metal1 to $layer"] h er
+    lassign [gap $itf $levels [lindex $levels $under 1] [lindex $levels $over 0] "the gap from TopMetal1 to TopMetal2"] h_under er_under
 
     return [dict create \
         t          $t \

@@ -324,7 +324,7 @@ proc ::pemring::measure::spectrum {samples} {
     return $amplitudes
 }
 
-# Strongest line from 1 GHz up to 100 GHz that lies more than three bins
+# Strongest line from 1 GHz up to 100 GHz that lies more than four bins
 # from every harmonic of the fundamental, over all records, in dB below
 # the fundamental of its own record; returns {dBc hz}
 proc ::pemring::measure::spur {records span frequency} {
@@ -343,7 +343,7 @@ proc ::pemring::measure::spur {records span frequency} {
                 continue
             }
             set order [expr {round($f / $frequency)}]
-            if {$order >= 1 && abs($f - $order * $frequency) <= 3.0 * $bin} {
+            if {$order >= 1 && abs($f - $order * $frequency) <= 4.0 * $bin} {
                 continue
             }
             if {$reference > 0 && $amplitude > 0} {
@@ -503,4 +503,146 @@ proc ::pemring::measure::terminal_peak {data devices} {
         }
     }
     return [list $peak $which]
+}
+
+# ---------------------------------------------------------------- travelling waves
+
+# Complex envelope of every tap at one frequency: samples at a 64th of the
+# period, mixed down and averaged over one period. Returns {times
+# forward reverse}, the magnitudes of the wave travelling in the order of
+# the taps and against it, each from the first whole period on.
+proc ::pemring::measure::waves {data taps frequency} {
+    set times [dict get $data time]
+    set period [expr {1.0 / $frequency}]
+    set step [expr {$period / 64.0}]
+    set pi [expr {acos(-1)}]
+    set count [llength $taps]
+    set theta [expr {2.0 * $pi / $count}]
+    if {[lindex $times end] - [lindex $times 0] < 2.0 * $period} {
+        error "the record is shorter than two periods" {} {PEMRING MEASURE}
+    }
+
+    set envelopes {}
+    foreach tap $taps {
+        set samples [resample $times [dict get $data $tap] $step]
+        set re {}
+        set im {}
+        set n 0
+        foreach v $samples {
+            set angle [expr {2.0 * $pi * $n / 64.0}]
+            lappend re [expr {$v * cos($angle)}]
+            lappend im [expr {-$v * sin($angle)}]
+            incr n
+        }
+        set sum_re [tcl::mathop::+ {*}[lrange $re 0 63]]
+        set sum_im [tcl::mathop::+ {*}[lrange $im 0 63]]
+        set envelope [list [list [expr {$sum_re / 32.0}] [expr {$sum_im / 32.0}]]]
+        for {set i 64} {$i < [llength $samples]} {incr i} {
+            set sum_re [expr {$sum_re + [lindex $re $i] - [lindex $re [expr {$i - 64}]]}]
+            set sum_im [expr {$sum_im + [lindex $im $i] - [lindex $im [expr {$i - 64}]]}]
+            lappend envelope [list [expr {$sum_re / 32.0}] [expr {$sum_im / 32.0}]]
+        }
+        lappend envelopes $envelope
+    }
+
+    # each envelope point stands at the middle of its period, and the
+    # mixing phase runs from the first sample, so the tap's own phase is
+    # kept relative to the others
+    set start [lindex $times 0]
+    set points [llength [lindex $envelopes 0]]
+    set at {}
+    set forward {}
+    set reverse {}
+    for {set i 0} {$i < $points} {incr i} {
+        lappend at [expr {$start + ($i + 31.5) * $step}]
+        set fr 0.0
+        set fi 0.0
+        set rr 0.0
+        set ri 0.0
+        for {set k 0} {$k < $count} {incr k} {
+            lassign [lindex $envelopes $k $i] zr zi
+            set c [expr {cos($k * $theta)}]
+            set s [expr {sin($k * $theta)}]
+            set fr [expr {$fr + $zr * $c - $zi * $s}]
+            set fi [expr {$fi + $zr * $s + $zi * $c}]
+            set rr [expr {$rr + $zr * $c + $zi * $s}]
+            set ri [expr {$ri - $zr * $s + $zi * $c}]
+        }
+        lappend forward [expr {hypot($fr, $fi) / $count}]
+        lappend reverse [expr {hypot($rr, $ri) / $count}]
+    }
+    return [list $at $forward $reverse]
+}
+
+# Growth rate (1/s) of an envelope: the least-squares slope of its log
+# from the first point at or after start, over at most span seconds,
+# stopping where it passes the small-signal limit or, where the other
+# direction's envelope is given, where it no longer leads that one; at
+# least four points are needed
+proc ::pemring::measure::growth {times amplitudes start span limit {others {}}} {
+    if {[llength $others] == 0} {
+        set others [lrepeat [llength $amplitudes] 0.0]
+    }
+    set xs {}
+    set ys {}
+    foreach t $times a $amplitudes o $others {
+        if {$t < $start} {
+            continue
+        }
+        if {$t - $start > $span || $a > $limit || $a < $o} {
+            break
+        }
+        if {$a <= 0} {
+            error "the envelope reaches zero at [format %g $t] s" {} {PEMRING MEASURE}
+        }
+        lappend xs $t
+        lappend ys [expr {log($a)}]
+    }
+    set n [llength $xs]
+    if {$n < 4} {
+        error "fewer than four envelope points from [format %g $start] s below [format %g $limit] V" {} {PEMRING MEASURE}
+    }
+    set mx [expr {[tcl::mathop::+ {*}$xs] / $n}]
+    set my [expr {[tcl::mathop::+ {*}$ys] / $n}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+        set sxx [expr {$sxx + ($x - $mx) * ($x - $mx)}]
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# Direction margin: the reverse wave wins only from more than exp(m) times
+# the forward one, m = (sigma_f - sigma_r) / sigma_f ln(A_final / A_noise)
+proc ::pemring::measure::direction_margin {forward reverse final noise} {
+    if {!($forward > 0)} {
+        error "the forward wave does not grow (sigma_f = [format %g $forward] /s)" {} {PEMRING MEASURE}
+    }
+    if {!($final > $noise && $noise > 0)} {
+        error "the final amplitude [format %g $final] V is not above the noise [format %g $noise] V" {} {PEMRING MEASURE}
+    }
+    return [expr {($forward - $reverse) / $forward * log($final / $noise)}]
+}
+
+# First time an envelope reaches a share of its final value (the mean of
+# its last tenth), with that value; -1 when it never does or when the final
+# value stays at or under the floor
+proc ::pemring::measure::start_time {times envelope share {floor 0.0}} {
+    set count [llength $envelope]
+    if {$count == 0} {
+        error "the envelope is empty" {} {PEMRING MEASURE}
+    }
+    set tail [lrange $envelope [expr {$count - max(1, $count / 10)}] end]
+    set final [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
+    if {$final <= $floor} {
+        return [list -1 $final]
+    }
+    set level [expr {$share * $final}]
+    foreach t $times a $envelope {
+        if {$a >= $level} {
+            return [list $t $final]
+        }
+    }
+    return [list -1 $final]
 }

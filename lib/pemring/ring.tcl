@@ -22,10 +22,18 @@ proc ::pemring::ring::range {count} {
     return $values
 }
 
-proc ::pemring::ring::cell_line {name a b k cells mirror} {
+proc ::pemring::ring::cell_line {name a b base_a base_b k cells mirror} {
     set ya y$k
     set yb y[expr {$k + $cells}]
-    return [format "%-8s %-6s %-6s vcc vccbuf vss vtune %s vref %-4s %-4s rtwo_cell" $name $a $b $mirror $ya $yb]
+    return [format "%-8s %-6s %-6s %-6s %-6s vcc vccbuf vss vtune %s vref %-4s %-4s rtwo_cell" \
+        $name $a $b $base_a $base_b $mirror $ya $yb]
+}
+
+# Landing of each base stub: pair_a's base at the tap offset segments
+# upstream of b, pair_b's at the tap offset segments upstream of a
+proc ::pemring::ring::landings {k cells {offset 1}} {
+    set count [expr {2 * $cells}]
+    return [list [expr {($k + $cells - $offset + $count) % $count}] [expr {($k - $offset + $count) % $count}]]
 }
 
 # ---------------------------------------------------------------- LVS schematic
@@ -42,7 +50,7 @@ proc ::pemring::ring::core_text {cell design} {
     lappend lines ""
     lappend lines ".subckt rtwo_core [join $core_ports] [join [outputs $cells]]"
     for {set k 0} {$k < $cells} {incr k} {
-        lappend lines [cell_line Xcell$k ring ring $k $cells ibias]
+        lappend lines [cell_line Xcell$k ring ring ring ring $k $cells ibias]
     }
     lappend lines "Xbias    ibias  ibias  vss vss sg13_lv_nmos $reference"
     lappend lines ".ends rtwo_core"
@@ -100,9 +108,11 @@ proc ::pemring::ring::model_text {cell design} {
     lappend lines ""
     lappend lines "* gain cells and tail mirror"
     for {set k 0} {$k < $cells} {incr k} {
-        lappend lines [cell_line Xcell$k t$k t[expr {$k + $cells}] $k $cells ibias]
+        lappend lines [cell_line Xcell$k t$k t[expr {$k + $cells}] sa$k sb$k $k $cells ibias]
     }
     lappend lines "Xbias    ibias  ibias  vss vss sg13_lv_nmos $reference"
+    lappend lines ""
+    lappend lines {*}[stub_lines $design]
     lappend lines ""
     lappend lines "* ring sections"
     for {set p 0} {$p < $total} {incr p} {
@@ -151,4 +161,30 @@ proc ::pemring::ring::node {p per} {
         return t[expr {$p / $per}]
     }
     return r$p
+}
+
+# Each base stub as a ladder of R, L and C to vss from its landing tap to
+# the cell's base port, at the stub's R' at f0
+proc ::pemring::ring::stub_lines {design} {
+    set cells [dict get $design cells]
+    set stub [dict get $design stub]
+    set per [dict get $design stub_sections]
+    set piece [expr {[dict get $design length] / $per}]
+    set lines {}
+    lappend lines [format "* base stubs: %s %g um, L' %.4g nH/mm, C' %.4g pF/mm, R' %.4g ohm/mm, %d sections" \
+        [dict get $design stub_layer] [expr {[dict get $design stub_width] * 1e6}] [expr {[dict get $stub l] * 1e6}] \
+        [expr {[dict get $stub c] * 1e9}] [expr {[dict get $stub r] * 1e-3}] $per]
+    for {set k 0} {$k < $cells} {incr k} {
+        foreach side {a b} landing [landings $k $cells [dict get $design landing_offset]] {
+            set name s$side$k
+            for {set i 0} {$i < $per} {incr i} {
+                set from [expr {$i == 0 ? "t$landing" : "${name}_$i"}]
+                set to [expr {$i == $per - 1 ? $name : "${name}_[expr {$i + 1}]"}]
+                lappend lines [format "R%s_%-3d %-8s %sm%-3d %.6g" $name $i $from $name $i [expr {[dict get $stub r] * $piece}]]
+                lappend lines [format "L%s_%-3d %sm%-3d %-8s %.6g" $name $i $name $i $to [expr {[dict get $stub l] * $piece}]]
+                lappend lines [format "C%s_%-3d %-8s vss %.6g" $name $i $to [expr {[dict get $stub c] * $piece}]]
+            }
+        }
+    }
+    return $lines
 }

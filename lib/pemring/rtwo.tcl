@@ -38,8 +38,12 @@ proc ::pemring::rtwo::segment_length {inductance capacitance cn cells f0} {
     return [expr {(-$b + sqrt($b * $b + 4.0 * $a * $product)) / (2.0 * $a)}]
 }
 
-proc ::pemring::rtwo::tuning_range {low middle high} {
-    return [expr {100.0 * (max($low, $high) - min($low, $high)) / $middle}]
+# Span over the centre of the two ends, as the specification's row reads
+proc ::pemring::rtwo::tuning_range {low high} {
+    if {!($low > 0 && $high > 0)} {
+        error "tuning ends $low and $high are not both positive" {} {PEMRING USAGE}
+    }
+    return [expr {200.0 * abs($high - $low) / ($high + $low)}]
 }
 
 # ---------------------------------------------------------------- harmonics

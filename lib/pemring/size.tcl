@@ -16,12 +16,22 @@ namespace eval ::pemring::size {
     # Cross-over structures per segment (both quarter points and the middle)
     variable structures   3
 
+    # Base stubs of the direction circuit: one segment of Metal5 from the
+    # landing to the cell, as a ladder, and the base resistor at the cell
+    variable stub_layer    Metal5
+    variable stub_width    2e-6
+    variable stub_sections 8
+    variable landing_offset 1
+
     # Bias and tuning
     variable vtune        {min 0.2 mid 0.6 max 1.0}
-    variable vref         1.0
+    variable vref         0.85
     variable ibias        300e-6
     variable reference    {w 20e-6 l 0.3e-6 ng 2}
-    variable tuning_goal  10.0
+    # The plan asks 10 % at ss from the pre-layout tune bench; the small-
+    # signal prediction ran 0.8 points over that bench, so the varactor is
+    # sized for 11.5 % predicted
+    variable tuning_goal  11.5
     variable offset       1e6
 
     # Varactor per side: fingers of 10 um at L = 0.13 um
@@ -30,10 +40,12 @@ namespace eval ::pemring::size {
 
     # Gain cell sizes that the tail, follower and varactor probes set; the
     # varactor's finger count is filled in by the sizing
-    variable cell_ports {a b vcc vccbuf vss vtune vbias vref ya yb}
+    variable cell_ports {a b base_a base_b vcc vccbuf vss vtune vbias vref ya yb}
     variable cell_devices {
-        pair_a           npn13G2      {a b emitter vss}                  {Nx 2}
-        pair_b           npn13G2      {b a emitter vss}                  {Nx 2}
+        pair_a           npn13G2      {a pair_base_a emitter vss}        {Nx 2}
+        pair_b           npn13G2      {b pair_base_b emitter vss}        {Nx 2}
+        base_resistor_a  rppd         {base_a pair_base_a vss}           {w 1e-6 l 1.3e-6 b 0}
+        base_resistor_b  rppd         {base_b pair_base_b vss}           {w 1e-6 l 1.3e-6 b 0}
         tail             sg13_lv_nmos {emitter vbias vss vss}            {w 200e-6 l 0.3e-6 ng 20}
         feed_a           rppd         {vcc a vss}                        {w 4e-6 l 2.8e-6 b 0}
         feed_b           rppd         {vcc b vss}                        {w 4e-6 l 2.8e-6 b 0}
@@ -41,8 +53,8 @@ namespace eval ::pemring::size {
         coupling_b       cap_cmim     {b gate_b}                         {w 25e-6 l 25e-6}
         varactor_a       sg13_lv_nmos {vtune gate_a vtune vss}           varactor
         varactor_b       sg13_lv_nmos {vtune gate_b vtune vss}           varactor
-        bias_a           rppd         {vref gate_a vss}                  {w 0.5e-6 l 20e-6 b 0}
-        bias_b           rppd         {vref gate_b vss}                  {w 0.5e-6 l 20e-6 b 0}
+        bias_a           rppd         {vref gate_a vss}                  {w 0.5e-6 l 1.5e-6 b 0}
+        bias_b           rppd         {vref gate_b vss}                  {w 0.5e-6 l 1.5e-6 b 0}
         tap_coupling_a   cap_cmim     {a follower_base_a}                {w 4e-6 l 4e-6}
         tap_shunt_a      cap_cmim     {vss follower_base_a}              {w 4.5e-6 l 4.5e-6}
         follower_bias_a  rppd         {vccbuf follower_base_a vss}       {w 0.5e-6 l 3e-6 b 0}
@@ -178,13 +190,35 @@ proc ::pemring::size::probe_deck {corner supplies netlist f0} {
         "pemring size rtwo" $corner $supplies $netlist [dict get $vtune mid] vbias]
     lappend lines "Xmirror  vbias    vbias 0 0 sg13_lv_nmos [reference_words]"
     lappend lines ""
+    lappend lines "* the varactor gate's bias resistor alone, for its resistance"
+    lappend lines "Vbias_r  bias_r   0    0.1"
+    lappend lines "Xbias_r  bias_r   0    0 rppd [bias_words]"
+    lappend lines ""
     lappend lines {*}[::pemring::bench::bank_lines {ya yb}]
     lappend lines ""
     lappend lines "* antiphase probe currents"
     lappend lines "Ia       0        a    dc 0 ac 1 0"
     lappend lines "Ib       0        b    dc 0 ac 1 180"
     lappend lines ""
-    lappend lines "Xcell a b vcc vccbuf 0 vtune vbias vref ya yb rtwo_cell"
+    # The bases see the forward wave at their landings: base_a at b advanced
+    # by one tap step, base_b at a delayed by it. Ideal sources of this bench
+    # build the two phases from a and b and a quadrature node q = -j v(a), and
+    # return the base currents to ground, not to a or b.
+    set step [expr {acos(-1) / 4.0}]
+    set in_phase [expr {(1.0 - cos($step)) / 2.0}]
+    set quadrature [expr {sin($step)}]
+    lappend lines "* forward-wave drive of the base ports"
+    lappend lines [format "Gq       0        q    a b %.6g" [expr {acos(-1) * $f0 * 1e-12}]]
+    lappend lines "Cq       q        0    1p"
+    lappend lines "Rq       q        0    1g"
+    lappend lines "Ebc      bc       0    b 0 1"
+    lappend lines [format "Ea1      na1      bc   a b %.6f" $in_phase]
+    lappend lines [format "Ea2      base_a   na1  q 0 %.6f" $quadrature]
+    lappend lines "Eac      ac       0    a 0 1"
+    lappend lines [format "Eb1      nb1      ac   a b %.6f" [expr {-$in_phase}]]
+    lappend lines [format "Eb2      base_b   nb1  q 0 %.6f" [expr {-$quadrature}]]
+    lappend lines ""
+    lappend lines "Xcell a b base_a base_b vcc vccbuf 0 vtune vbias vref ya yb rtwo_cell"
     lappend lines ""
     lappend lines ".control"
     lappend lines "set num_threads=1"
@@ -200,6 +234,7 @@ proc ::pemring::size::probe_deck {corner supplies netlist f0} {
         tail_vdsat   @n.xcell.xtail.nsg13_lv_nmos[vdss]
         tail_current @n.xcell.xtail.nsg13_lv_nmos[ids]
         feed_current i(vcc)
+        bias_resistance 0.1/abs(i(vbias_r))
     } {
         lappend lines "let $name = $expression"
         lappend lines "echo $name = \$&$name"
@@ -210,6 +245,11 @@ proc ::pemring::size::probe_deck {corner supplies netlist f0} {
         lappend lines "let admittance = 1 / v(a)"
         lappend lines "let cn_$key = imag(admittance) / (2 * pi * $f0)"
         lappend lines "let g_$key = real(admittance)"
+        lappend lines "let base = -i(ea2) / v(base_a)"
+        lappend lines "let cb_$key = imag(base) / (2 * pi * $f0)"
+        lappend lines "let gb_$key = real(base)"
+        lappend lines "echo cb_$key = \$&cb_$key"
+        lappend lines "echo gb_$key = \$&gb_$key"
         lappend lines "echo cn_$key = \$&cn_$key"
         lappend lines "echo g_$key = \$&g_$key"
         lappend lines "destroy ac1"
@@ -219,14 +259,34 @@ proc ::pemring::size::probe_deck {corner supplies netlist f0} {
     return "[join $lines \n]\n"
 }
 
+proc ::pemring::size::base_resistor {} {
+    variable cell_devices
+    foreach {name model nodes params} $cell_devices {
+        if {$name eq "base_resistor_a"} {
+            return "$model [::pemring::netlist::parameters $model $params]"
+        }
+    }
+    error "the cell has no base resistor" {} {PEMRING USAGE}
+}
+
+proc ::pemring::size::bias_words {} {
+    variable cell_devices
+    foreach {name model nodes params} $cell_devices {
+        if {$name eq "bias_a"} {
+            return [::pemring::netlist::parameters $model $params]
+        }
+    }
+    error "the cell has no varactor bias resistor" {} {PEMRING USAGE}
+}
+
 proc ::pemring::size::reference_words {} {
     variable reference
     return [::pemring::netlist::parameters sg13_lv_nmos $reference]
 }
 
 variable ::pemring::size::probe_names {
-    ring_dc emitter gate vbe ic_pair gx_pair tail_vds tail_vdsat tail_current feed_current
-    cn_min g_min cn_mid g_mid cn_max g_max
+    ring_dc emitter gate vbe ic_pair gx_pair tail_vds tail_vdsat tail_current feed_current bias_resistance
+    cn_min g_min cn_mid g_mid cn_max g_max cb_min gb_min cb_mid gb_mid cb_max gb_max
 }
 
 # Runs the probe for every finger count at every corner; returns a dict
@@ -254,6 +314,13 @@ proc ::pemring::size::probe {fingers_list vcc f0 generator} {
     foreach key $keys log $logs {
         lassign $key fingers corner
         set figures [::pemring::ngspice::values $log $probe_names "cell probe ng$fingers at $corner"]
+
+        # each tap carries its own collector side and, through a stub, the
+        # base of the next cell downstream
+        foreach key {min mid max} {
+            dict set figures cn_collector_$key [dict get $figures cn_$key]
+            dict set figures cn_$key [expr {[dict get $figures cn_$key] + [dict get $figures cb_$key]}]
+        }
         dict set result $fingers $corner $figures
     }
     return $result
@@ -270,23 +337,34 @@ proc ::pemring::size::crossover_load {stack} {
     return [list $single [expr {2.0 * $structures * $single}]]
 }
 
-proc ::pemring::size::ring_figures {line cn_cell crossover cells length} {
+# The base stub runs one segment, so its capacitance adds to C' of the
+# line in the round trip
+proc ::pemring::size::ring_figures {line stub cn_cell crossover cells length} {
     set cn [expr {$cn_cell + $crossover}]
-    return [::pemring::rtwo::frequency [dict get $line l_odd] [dict get $line c_odd] $length $cn $cells]
+    set capacitance [expr {[dict get $line c_odd] + [dict get $stub c]}]
+    return [::pemring::rtwo::frequency [dict get $line l_odd] $capacitance $length $cn $cells]
 }
 
 # Predictions of one finger count: segment length from f0 at typ
 # mid-tune, then the frequencies of every corner at the three tunings
-proc ::pemring::size::predict {line probe crossover cells f0} {
+proc ::pemring::size::predict {line stub probe crossover cells f0} {
     set cn_typ [expr {[dict get $probe typ cn_mid] + $crossover}]
-    set length [::pemring::rtwo::segment_length [dict get $line l_odd] [dict get $line c_odd] $cn_typ $cells $f0]
+
+    # The base lands one tap step upstream, so far below the f0 that the
+    # base resistor's lag was chosen for, the pair's current leads the node
+    # voltage and the cell reads as a negative capacitance
+    if {$cn_typ <= 0} {
+        error [format "at f0 %.4g GHz the cell with its base offset of one tap step reads Cn = %.4g fF at typ, not a capacitance; the direction circuit (base resistor and stub) is drawn for f0 near 17.5 GHz" \
+            [expr {$f0 / 1e9}] [expr {$cn_typ * 1e15}]] {} {PEMRING USAGE}
+    }
+    set capacitance [expr {[dict get $line c_odd] + [dict get $stub c]}]
+    set length [::pemring::rtwo::segment_length [dict get $line l_odd] $capacitance $cn_typ $cells $f0]
     set result [dict create length $length]
     foreach corner {typ ff ss} {
         foreach key {min mid max} {
-            dict set result $corner f_$key [ring_figures $line [dict get $probe $corner cn_$key] $crossover $cells $length]
+            dict set result $corner f_$key [ring_figures $line $stub [dict get $probe $corner cn_$key] $crossover $cells $length]
         }
-        set span [::pemring::rtwo::tuning_range [dict get $result $corner f_min] \
-            [dict get $result $corner f_mid] [dict get $result $corner f_max]]
+        set span [::pemring::rtwo::tuning_range [dict get $result $corner f_min] [dict get $result $corner f_max]]
         dict set result $corner range $span
     }
     return $result
@@ -309,6 +387,10 @@ proc ::pemring::size::rtwo {options} {
     variable vtune
     variable sections
     variable structures
+    variable stub_layer
+    variable stub_width
+    variable stub_sections
+    variable landing_offset
 
     check_rtwo $options
     set kit   [::pemring::kit::root [dict get $options kit]]
@@ -326,6 +408,8 @@ proc ::pemring::size::rtwo {options} {
     set stack [::pemring::line::stack $itf]
     set line  [::pemring::line::model $stack $width $spacing $f0 $loss_tangent]
     lassign [crossover_load $stack] crossover_single crossover
+    set stub_stack [::pemring::line::stack $itf $stub_layer]
+    set stub [::pemring::line::model $stub_stack $stub_width $spacing $f0 $loss_tangent]
 
     # cell probes at every corner for each varactor size
     set probes [probe $fingers $vcc $f0 $generator]
@@ -342,7 +426,7 @@ proc ::pemring::size::rtwo {options} {
     set chosen ""
     set attempts {}
     foreach count $fingers {
-        set prediction [predict $line [dict get $probes $count] $crossover $cells $f0]
+        set prediction [predict $line $stub [dict get $probes $count] $crossover $cells $f0]
         lappend attempts [list $count [dict get $prediction ss range]]
         if {[dict get $prediction ss range] >= $tuning_goal} {
             set chosen $count
@@ -354,7 +438,7 @@ proc ::pemring::size::rtwo {options} {
     set shortfall ""
     if {$chosen eq ""} {
         set chosen [lindex [lsort -real -decreasing -index 1 $attempts] 0 0]
-        set prediction [predict $line [dict get $probes $chosen] $crossover $cells $f0]
+        set prediction [predict $line $stub [dict get $probes $chosen] $crossover $cells $f0]
         set shortfall [format "no varactor of %s fingers reaches %.1f %% tuning at ss; %d fingers give the widest, %.2f %%" \
             [join $fingers /] $tuning_goal $chosen [dict get $prediction ss range]]
     }
@@ -368,9 +452,11 @@ proc ::pemring::size::rtwo {options} {
     set tail [dict get $typ tail_current]
     set base_resistance [expr {1.0 / [dict get $typ gx_pair]}]
     set feed [expr {([dict get [supplies typ $vcc] vcc] - [dict get $typ ring_dc]) / ($tail / 2.0)}]
-    set node [::pemring::rtwo::node_conductance [dict get $line r] [dict get $line g] \
-        [dict get $line z0_odd] $length $feed]
-    set capacitance [expr {[dict get $line c_odd] * $length + [dict get $typ cn_mid] + $crossover}]
+    # the varactor gate's bias resistor loads the node almost directly,
+    # because the coupling capacitor's reactance is small beside it
+    set node [expr {[::pemring::rtwo::node_conductance [dict get $line r] [dict get $line g] \
+        [dict get $line z0_odd] $length $feed] + [dict get $typ gb_mid] + 1.0 / [dict get $typ bias_resistance]}]
+    set capacitance [expr {([dict get $line c_odd] + [dict get $stub c]) * $length + [dict get $typ cn_mid] + $crossover}]
     set quality [expr {2.0 * acos(-1) * $f0 * $capacitance / $node}]
     set amplitude [::pemring::rtwo::amplitude $tail $node]
     set resistance [expr {2.0 / ($cells * $node)}]
@@ -383,6 +469,9 @@ proc ::pemring::size::rtwo {options} {
         loss_tangent $loss_tangent fingers $chosen attempts $attempts \
         stack $stack line $line crossover_single $crossover_single crossover $crossover \
         probe $probe prediction $prediction harmonics $nh \
+        stub $stub stub_layer $stub_layer stub_width $stub_width stub_sections $stub_sections \
+        landing_offset $landing_offset \
+        base_resistor [base_resistor] \
         noise [dict create factor $factor base_resistance $base_resistance feed $feed node $node \
             quality $quality amplitude $amplitude resistance $resistance offset $offset dbc $noise] \
         generator $generator]
@@ -449,6 +538,8 @@ proc ::pemring::size::design_json {design} {
             f_min_hz [dict get $predicted f_min] f_mid_hz [dict get $predicted f_mid] \
             f_max_hz [dict get $predicted f_max] tuning_range_pct [dict get $predicted range] \
             cn_cell_mid_f [dict get $figures cn_mid] cn_cell_min_f [dict get $figures cn_min] \
+            cn_collector_mid_f [dict get $figures cn_collector_mid] cn_base_mid_f [dict get $figures cb_mid] \
+            base_conductance_s [dict get $figures gb_mid] \
             cn_cell_max_f [dict get $figures cn_max] ring_dc_v [dict get $figures ring_dc] \
             vbe_v [dict get $figures vbe] tail_vds_v [dict get $figures tail_vds] \
             tail_vdsat_v [dict get $figures tail_vdsat] \
@@ -466,10 +557,17 @@ proc ::pemring::size::design_json {design} {
     }]]
     set model [json_object [dict merge [dict create note "closed-form microstrip model; no field solver is installed" \
         loss_tangent [dict get $design loss_tangent] crossover_f [dict get $design crossover_single] \
-        crossover_load_per_segment_f [dict get $design crossover] stub_f 0] $line]]
+        crossover_load_per_segment_f [dict get $design crossover] \
+        stub_f [expr {[dict get $design stub c] * [dict get $design length]}]] $line]]
+    set stub [json_object [dict create layer [dict get $design stub_layer] width_m [dict get $design stub_width] \
+        length_m [dict get $design length] sections [dict get $design stub_sections] \
+        l [dict get $design stub l] c [dict get $design stub c] r [dict get $design stub r] r_dc [dict get $design stub r_dc] \
+        z0 [dict get $design stub z0] resistor [dict get $design base_resistor] \
+        landing_offset_segments [dict get $design landing_offset] \
+        landing "each pair's base at the tap one segment upstream on the opposite conductor"]]
     set noise [json_object [dict merge [dict create harmonics [dict get $design harmonics]] [dict get $design noise]]]
     return "[json::write object generator [json::write string [dict get $design generator]] \
-        inputs $inputs geometry $geometry varactor_attempts $tried line $model \
+        inputs $inputs geometry $geometry varactor_attempts $tried line $model stub $stub \
         stack [json_object [dict get $design stack]] \
         corners [json::write object {*}$corners] phase_noise $noise]\n"
 }
@@ -510,8 +608,12 @@ proc ::pemring::size::report {design} {
     }
     lappend rows [list "cross-over, one"        [format %.3g [expr {[dict get $design crossover_single] * 1e15}]] fF "plate over [format %.3g [expr {[dict get $design stack h_under] * 1e6}]] um"]
     lappend rows [list "cross-over load"        [format %.3g [expr {[dict get $design crossover] * 1e15}]] fF "per segment and conductor"]
-    lappend rows [list "base stub"              0 fF "rtwo_cell has no direction circuit"]
-    lappend rows [list "varactor fingers"       [dict get $design fingers] "" "10 % tuning at ss"]
+    set stub [dict get $design stub]
+    lappend rows [list "stub L'"                [format %.4g [expr {[dict get $stub l] * 1e6}]] nH/mm "line model, [dict get $design stub_layer] [format %g [expr {[dict get $design stub_width] * 1e6}]] um"]
+    lappend rows [list "stub C'"                [format %.4g [expr {[dict get $stub c] * 1e9}]] pF/mm "line model"]
+    lappend rows [list "stub R' at f0"          [format %.4g [expr {[dict get $stub r] * 1e-3}]] ohm/mm "line model"]
+    lappend rows [list "base stub"              [format %.4g [expr {[dict get $stub c] * [dict get $design length] * 1e15}]] fF "one segment, on each tap"]
+    lappend rows [list "varactor fingers"       [dict get $design fingers] "" "11.5 % predicted tuning at ss"]
     foreach corner {typ ff ss} {
         lappend rows [list "Cn cell $corner mid-tune" [format %.4g [expr {[dict get $probe $corner cn_mid] * 1e15}]] fF "ngspice AC at f0"]
     }
@@ -521,12 +623,13 @@ proc ::pemring::size::report {design} {
         foreach key {min mid max} {
             lappend rows [list "f $key $corner" [format %.4g [expr {[dict get $prediction $corner f_$key] / 1e9}]] GHz "(2.19)"]
         }
-        lappend rows [list "tuning range $corner" [format %.3g [dict get $prediction $corner range]] % "vtune 0.2 V to 1.0 V"]
+        lappend rows [list "tuning range $corner" [format %.3g [dict get $prediction $corner range]] % "span over centre, vtune 0.2 V to 1.0 V"]
     }
     lappend rows [list "harmonics nh"           [dict get $design harmonics] "" "(2.20)"]
     lappend rows [list "base resistance"        [format %.3g [dict get $noise base_resistance]] ohm "1 / gx at typ"]
     lappend rows [list "feed resistance"        [format %.4g [dict get $noise feed]] ohm "drop / half tail at typ"]
-    lappend rows [list "node Rp"                [format %.4g [expr {1.0 / [dict get $noise node]}]] ohm "segment loss and feed"]
+    lappend rows [list "gate bias resistance"   [format %.4g [dict get $probe typ bias_resistance]] ohm "ngspice at typ"]
+    lappend rows [list "node Rp"                [format %.4g [expr {1.0 / [dict get $noise node]}]] ohm "segment loss, feed, base and gate bias"]
     lappend rows [list "loaded Q"               [format %.3g [dict get $noise quality]] "" "at f0"]
     lappend rows [list "tap amplitude"          [format %.3g [expr {[dict get $noise amplitude] / 2.0}]] V "current limited"]
     lappend rows [list "noise factor F"         [format %.3g [dict get $noise factor]] "" "(3.16), shot term 0.5"]

@@ -30,14 +30,17 @@ per corner, harmonic count, Leeson estimate, headroom per corner) with its unit.
 It writes designs/rtwo.json, designs/rtwo_cell.json, cells/rtwo_cell.spice,
 cells/rtwo_core.spice and the pre-layout model deck build/rtwo/rtwo_model.spice.
 The line figures are a closed-form model, because no field solver is installed.
-doc/rtwo_sizing.rst describes the method and the figures.
+doc/rtwo_sizing.rst describes the method and the figures, and
+doc/direction_study.rst the direction circuit and its benches.
 
 | Command | Action |
 |---|---|
 | pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE] | sizes the core, writes the design points, netlists and model deck, prints each predicted figure |
 | pemring bench tap [-corner typ] | kicks the model deck forward at mid-tune and prints frequency, phase steps, spread, spur, VCE peak and core current |
-| pemring bench tune [-corner ss] | runs the model deck at vtune of 0.2 V, 0.6 V and 1.0 V and holds the tuning range to 10 % |
+| pemring bench tune [-corner ss] | runs the model deck at vtune of 0.2 V, 0.6 V and 1.0 V, holds the tuning range to 10 % and prints the strongest non-harmonic line |
 | pemring bench op [-corner typ,ff,ss] | holds every tail's VDS over its saturation voltage and every thin-oxide device under 1.32 V on the running model deck |
+| pemring bench direction [-corner typ,ff,ss] [-mc N] | launches a forward and a reverse wave of about 1 mV and holds the direction margin to 4 |
+| pemring bench startup [-corner typ] [-seed N] [-mc N] [-ramp all\|LIST] | ramps the supplies, starts the ring from seeded bursts at vtune_min and vtune_max, and holds the start time, the forward order and 1.32 V |
 | pemring bench follower [-corner typ,ff,ss] [-design FILE] | drives the gain cell's taps at the tap swing, judges the tap followers at each corner, writes build/bench/follower/results.csv |
 | pemring compare [-design FILE] [-simulated FILE] | holds the predicted f0 at typ within 10 % of the model deck's tap bench |
 | pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
