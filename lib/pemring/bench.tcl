@@ -380,20 +380,34 @@ proc ::pemring::bench::ring_deck {cell design corner vtune {options {}}} {
     return [list "[join $lines \n]\n" $names]
 }
 
+# The gain cell, the ring's design point, its cell count and tap names;
+# the model deck must have been written
+proc ::pemring::bench::model_inputs {} {
+    set model build/rtwo/rtwo_model.spice
+    if {![file readable $model]} {
+        error "the model deck $model is missing; run pemring size rtwo first" {} {PEMRING USAGE}
+    }
+    set cell [::pemring::design::read designs/rtwo_cell.json]
+    set design [rtwo_design designs/rtwo.json]
+    set cells [dict get $design cells]
+    return [list $cell $design $cells [lmap k [::pemring::ring::range [expr {2 * $cells}]] {string cat t $k}]]
+}
+
+# A fresh run folder holding the model deck and the cell it includes
+proc ::pemring::bench::model_folder {folder} {
+    file delete -force $folder
+    file mkdir $folder
+    file copy -force build/rtwo/rtwo_model.spice [file join $folder rtwo_model.spice]
+    file copy -force cells/rtwo_cell.spice [file join $folder rtwo_cell.spice]
+}
+
 # Runs the model deck at each {corner vtune} and returns, per run, a dict
 # of figures
 proc ::pemring::bench::ring_runs {runs} {
     variable output
     variable ring_settle
 
-    set cell [::pemring::design::read designs/rtwo_cell.json]
-    set design [::pemring::bench::rtwo_design designs/rtwo.json]
-    set model build/rtwo/rtwo_model.spice
-    if {![file readable $model]} {
-        error "the model deck $model is missing; run pemring size rtwo first" {} {PEMRING USAGE}
-    }
-    set cells [dict get $design cells]
-    set taps [lmap k [::pemring::ring::range [expr {2 * $cells}]] {string cat t $k}]
+    lassign [model_inputs] cell design cells taps
 
     set jobs {}
     set folders {}
@@ -401,10 +415,7 @@ proc ::pemring::bench::ring_runs {runs} {
     foreach run $runs {
         lassign $run corner vtune
         set folder [file join $output model $corner-[format %.2f $vtune]]
-        file delete -force $folder
-        file mkdir $folder
-        file copy -force $model [file join $folder rtwo_model.spice]
-        file copy -force cells/rtwo_cell.spice [file join $folder rtwo_cell.spice]
+        model_folder $folder
         lassign [ring_deck $cell $design $corner $vtune] text vectors
         lappend jobs [list $folder ring.spice $text]
         lappend folders $folder
@@ -632,14 +643,7 @@ proc ::pemring::bench::direction_runs {cases vtune} {
     variable direction_stop
     variable fit_span
 
-    set cell [::pemring::design::read designs/rtwo_cell.json]
-    set design [rtwo_design designs/rtwo.json]
-    set model build/rtwo/rtwo_model.spice
-    if {![file readable $model]} {
-        error "the model deck $model is missing; run pemring size rtwo first" {} {PEMRING USAGE}
-    }
-    set cells [dict get $design cells]
-    set taps [lmap k [::pemring::ring::range [expr {2 * $cells}]] {string cat t $k}]
+    lassign [model_inputs] cell design cells taps
 
     set jobs {}
     set keys {}
@@ -649,10 +653,7 @@ proc ::pemring::bench::direction_runs {cases vtune} {
         foreach sense {1 -1} {
             set name [expr {$sense > 0 ? "forward" : "reverse"}]
             set folder [file join $output direction $corner-s$sample-$name]
-            file delete -force $folder
-            file mkdir $folder
-            file copy -force $model [file join $folder rtwo_model.spice]
-            file copy -force cells/rtwo_cell.spice [file join $folder rtwo_cell.spice]
+            model_folder $folder
             lassign [ring_deck $cell $design $corner $vtune [dict create kick $launch_current sense $sense \
                 stop $direction_stop launch $launch_width sample $sample]] text vectors
             lappend jobs [list $folder ring.spice $text]
@@ -721,14 +722,7 @@ proc ::pemring::bench::startup_runs {runs} {
     variable startup_stop
     variable startup_tail
 
-    set cell [::pemring::design::read designs/rtwo_cell.json]
-    set design [rtwo_design designs/rtwo.json]
-    set model build/rtwo/rtwo_model.spice
-    if {![file readable $model]} {
-        error "the model deck $model is missing; run pemring size rtwo first" {} {PEMRING USAGE}
-    }
-    set cells [dict get $design cells]
-    set taps [lmap k [::pemring::ring::range [expr {2 * $cells}]] {string cat t $k}]
+    lassign [model_inputs] cell design cells taps
 
     set jobs {}
     set folders {}
@@ -740,10 +734,7 @@ proc ::pemring::bench::startup_runs {runs} {
         }
         ::pemring::kit::corner $corner
         set folder [file join $output startup $corner-[format %.2f $vtune]-$seed-s$sample-[string tolower [join $ramped _]]]
-        file delete -force $folder
-        file mkdir $folder
-        file copy -force $model [file join $folder rtwo_model.spice]
-        file copy -force cells/rtwo_cell.spice [file join $folder rtwo_cell.spice]
+        model_folder $folder
         lassign [ring_deck $cell $design $corner $vtune [dict create kick $burst_current stop $startup_stop \
             ramp $ramp_time ramped $ramped seed $seed sample $sample]] text vectors
         lappend jobs [list $folder ring.spice $text]
