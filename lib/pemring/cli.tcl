@@ -9,6 +9,7 @@ namespace eval ::pemring::cli {
         netlist {usage "pemring netlist CELL [-o FILE]"                     options {o ""}}
         layout  {usage "pemring layout CELL [-kit NAME]"                    options {kit ihp-sg13g2}}
         size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE]" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5 itf ""}}
+        gmid    {usage "pemring gmid [-corner LIST] | pemring gmid benchmark [-corner NAME] [-device NAME]" options {corner default device ""}}
         bench   {usage "pemring bench follower|tap|tune|op [-corner LIST] [-design FILE]" options {corner default design designs/rtwo_cell.json}}
         compare {usage "pemring compare [-design FILE] [-simulated FILE]"      options {design designs/rtwo.json simulated build/bench/model/tap.csv}}
     }
@@ -127,6 +128,61 @@ proc ::pemring::cli::run_size {options words} {
     }
     set targets [::pemring::size::rtwo $options]
     puts "size rtwo: wrote [join $targets {, }]"
+}
+
+proc ::pemring::cli::run_gmid {options words} {
+    if {[llength $words] > 1 || ([llength $words] == 1 && [lindex $words 0] ne "benchmark")} {
+        error "usage: [dict get $::pemring::cli::commands gmid usage]" {} {PEMRING USAGE}
+    }
+    set corner [dict get $options corner]
+    set device [dict get $options device]
+    if {[llength $words] == 0} {
+        if {$device ne ""} {
+            error "option -device belongs to pemring gmid benchmark; the tables cover both devices" {} {PEMRING USAGE}
+        }
+        if {$corner eq "default"} {
+            set corner typ,ff,ss
+        }
+        set corners [split $corner ,]
+        if {[llength $corners] == 0 || "" in $corners} {
+            error "no corner given; the corners are [join [::pemring::kit::corner_names] {, }]" {} {PEMRING USAGE}
+        }
+        set start [clock milliseconds]
+        set written [::pemring::gmid::build $corners]
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        table {device corner points table} $written
+        set grid $::pemring::gmid::grid
+        puts [format "gmid: grid of %d lengths (%s um), %d drain and %d body voltages, %d gate voltages from %s V to %s V" \
+            [llength [dict get $grid l]] [join [lmap l [dict get $grid l] {format %.3g [expr {$l * 1e6}]}] {, }] \
+            [llength [dict get $grid vds]] [llength [dict get $grid vsb]] \
+            [llength [::pemring::gmid::gate_values $grid]] {*}[lrange [dict get $grid vgs] 0 1]]
+        puts [format "gmid: wrote %d tables in %.1f s, one ngspice run per device and corner" [llength $written] $seconds]
+        return
+    }
+    if {$corner eq "default"} {
+        set corner typ
+    }
+    if {$device eq ""} {
+        set device sg13_lv_nmos
+    }
+    if {[llength [split $corner ,]] != 1} {
+        error "pemring gmid benchmark runs at one corner, not $corner" {} {PEMRING USAGE}
+    }
+    set result [::pemring::gmid::benchmark $device $corner]
+    set rows {}
+    set subset $::pemring::gmid::benchmark
+    lappend rows [list "points" [dict get $result points] "" [format "%d lengths, %d gate voltages, vds %s V, vsb %s V" \
+        [llength [dict get $subset l]] [llength [::pemring::gmid::gate_values $subset]] [dict get $subset vds] [dict get $subset vsb]]]
+    lappend rows [list "one sweep" [format %.2f [dict get $result sweep_s]] s "one ngspice run, one model load"]
+    lappend rows [list "one run per point" [format %.2f [dict get $result point_s]] s "[dict get $result points] ngspice runs, one at a time"]
+    lappend rows [list "ratio" [format %.1f [dict get $result ratio]] "" "runs per point over one sweep"]
+    set full [::pemring::gmid::point_count $::pemring::gmid::grid]
+    lappend rows [list "full grid, one run per point" [format %.0f [expr {$full * [dict get $result point_s] / [dict get $result points]}]] s \
+        "estimate for the $full points of one table"]
+    lappend rows [list "largest gm difference" [format %.2g [expr {100 * [dict get $result gm_difference]}]] % "sweep against single runs"]
+    table {quantity value unit note} $rows
+    puts [format "gmid benchmark: %s at %s, one run per point takes %.1f times as long as one sweep" \
+        $device $corner [dict get $result ratio]]
 }
 
 proc ::pemring::cli::run_bench {options words} {
