@@ -8,10 +8,10 @@ namespace eval ::pemring::cli {
         kit     {usage "pemring kit [-kit NAME] [-corner typ|ff|ss]"        options {kit ihp-sg13g2 corner typ}}
         netlist {usage "pemring netlist CELL [-o FILE]"                     options {o ""}}
         layout  {usage "pemring layout CELL [-kit NAME]"                    options {kit ihp-sg13g2}}
-        size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE]" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5 itf ""}}
+        size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE] | pemring size amp -topology twostage|foldedcascode -load varactor" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5 itf "" topology "" load varactor}}
         gmid    {usage "pemring gmid [-corner LIST] | pemring gmid benchmark [-corner NAME] [-device NAME]" options {corner default device ""}}
         bench   {usage "pemring bench follower|tap|tune|op [-corner LIST] [-design FILE]" options {corner default design designs/rtwo_cell.json}}
-        compare {usage "pemring compare [-design FILE] [-simulated FILE]"      options {design designs/rtwo.json simulated build/bench/model/tap.csv}}
+        compare {usage "pemring compare [-design FILE] [-simulated FILE] | pemring compare gbw [-topology twostage|foldedcascode] [-corner typ] [-design FILE] [-simulated FILE]" options {design designs/rtwo.json simulated build/bench/model/tap.csv topology "" corner typ}}
     }
 }
 
@@ -39,8 +39,12 @@ proc ::pemring::cli::table {header rows} {
 
 # ---------------------------------------------------------------- options
 
+# Also keeps the options given, so that a command can refuse one that
+# belongs to another of its words
 proc ::pemring::cli::options {command arguments} {
     variable commands
+    variable given
+    set given {}
     set options [dict get $commands $command options]
     set words {}
     while {[llength $arguments] > 0} {
@@ -58,6 +62,7 @@ proc ::pemring::cli::options {command arguments} {
         }
         set arguments [lassign $arguments value]
         dict set options $key $value
+        lappend given $key
     }
     return [list $options $words]
 }
@@ -123,11 +128,31 @@ proc ::pemring::cli::run_layout {options words} {
 
 proc ::pemring::cli::run_size {options words} {
     words size $words 1
-    if {[lindex $words 0] ne "rtwo"} {
-        error "pemring size knows rtwo only, not [lindex $words 0]" {} {PEMRING USAGE}
+    variable given
+    set word [lindex $words 0]
+    switch -- $word {
+        rtwo {
+            foreach key {topology load} {
+                if {$key in $given} {
+                    error "option -$key belongs to pemring size amp, not to size rtwo" {} {PEMRING USAGE}
+                }
+            }
+            set targets [::pemring::size::rtwo $options]
+            puts "size rtwo: wrote [join $targets {, }]"
+        }
+        amp {
+            foreach key {f0 cells phases vcc itf} {
+                if {$key in $given} {
+                    error "option -$key belongs to pemring size rtwo, not to size amp" {} {PEMRING USAGE}
+                }
+            }
+            set targets [::pemring::amp::size [dict get $options topology] [dict get $options load]]
+            puts "size amp: wrote [join $targets {, }]"
+        }
+        default {
+            error "pemring size knows rtwo and amp, not $word" {} {PEMRING USAGE}
+        }
     }
-    set targets [::pemring::size::rtwo $options]
-    puts "size rtwo: wrote [join $targets {, }]"
 }
 
 proc ::pemring::cli::run_gmid {options words} {
@@ -252,8 +277,34 @@ proc ::pemring::cli::run_bench {options words} {
 }
 
 proc ::pemring::cli::run_compare {options words} {
-    words compare $words 0
-    ::pemring::compare::run [dict get $options design] [dict get $options simulated]
+    variable given
+    if {[llength $words] == 0} {
+        foreach key {topology corner} {
+            if {$key in $given} {
+                error "option -$key belongs to pemring compare gbw" {} {PEMRING USAGE}
+            }
+        }
+        ::pemring::compare::run [dict get $options design] [dict get $options simulated]
+        return
+    }
+    if {$words ne "gbw"} {
+        error "usage: [dict get $::pemring::cli::commands compare usage]" {} {PEMRING USAGE}
+    }
+    set topologies $::pemring::amp::topologies
+    if {"topology" in $given} {
+        set topologies [dict get $options topology]
+        if {$topologies ni $::pemring::amp::topologies} {
+            error "-topology '$topologies': give [join $::pemring::amp::topologies { or }]" {} {PEMRING USAGE}
+        }
+    }
+    set design [expr {"design" in $given ? [dict get $options design] : ""}]
+    set simulated [expr {"simulated" in $given ? [dict get $options simulated] : ""}]
+    if {($design ne "" || $simulated ne "") && [llength $topologies] != 1} {
+        error "-design and -simulated need one -topology" {} {PEMRING USAGE}
+    }
+    set corner [dict get $options corner]
+    ::pemring::kit::corner $corner
+    ::pemring::compare::buffers $topologies $design $simulated $corner
 }
 
 # ---------------------------------------------------------------- entry

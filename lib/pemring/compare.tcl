@@ -6,6 +6,10 @@ namespace eval ::pemring::compare {
     # figure, prediction in designs/rtwo.json, simulated figure, scale of
     # the prediction to the simulated unit, tolerance
     variable frequency_tolerance 0.10
+
+    # the buffer's GBW at typ and 0.6 V out
+    variable gbw_tolerance 0.20
+    variable gbw_level     0.6
 }
 
 # ---------------------------------------------------------------- inputs
@@ -88,4 +92,76 @@ proc ::pemring::compare::run {design results} {
         error "the predicted frequency misses the simulation" {} {PEMRING CHECK}
     }
     puts "compare: 1 of 1 figures within tolerance"
+}
+
+# ---------------------------------------------------------------- buffer GBW
+
+# Predicted GBW and phase margin of a buffer design point at a corner
+proc ::pemring::compare::buffer_prediction {path corner level} {
+    if {![file readable $path]} {
+        error "prediction file $path is missing; run pemring size amp first" {} {PEMRING USAGE}
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {::json::json2dict $text} data] || [catch {dict size $data}]} {
+        error "prediction file $path is not a JSON object" {} {PEMRING USAGE}
+    }
+    set result [dict create]
+    foreach key {gbw_hz phase_margin_deg} {
+        if {[catch {dict get $data prediction $corner $level $key} value] || ![::pemring::ngspice::number $value] || $value <= 0} {
+            error "prediction file $path has no $key for $corner at $level V" {} {PEMRING USAGE}
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+# Predicted GBW against the AC run of the buffer at a corner, with the
+# phase margins beside it; rows {topology figure prediction simulation
+# ratio tolerance verdict}
+proc ::pemring::compare::gbw {topology design results corner} {
+    variable gbw_tolerance
+    variable gbw_level
+    set predicted [buffer_prediction $design $corner $gbw_level]
+    set gbw [expr {[dict get $predicted gbw_hz] / 1e6}]
+    set measured [simulated $results $corner gbw_mhz_$gbw_level]
+    set margin [simulated $results $corner pm_deg_$gbw_level]
+    lassign [judge $gbw $measured $gbw_tolerance] ratio verdict
+    return [list \
+        [list $topology "GBW at $corner, $gbw_level V (MHz)" [format %.4g $gbw] [format %.4g $measured] [format %.4f $ratio] \
+            [format "within %g %%" [expr {100 * $gbw_tolerance}]] $verdict] \
+        [list $topology "phase margin at $corner, $gbw_level V (deg)" [format %.4g [dict get $predicted phase_margin_deg]] \
+            [format %.4g $margin] [format %.4f [expr {$margin / [dict get $predicted phase_margin_deg]}]] "" shown]]
+}
+
+proc ::pemring::compare::buffers {topologies design simulated {corner typ}} {
+    set rows {}
+    set failed {}
+    foreach topology $topologies {
+        set path $design
+        if {$path eq ""} {
+            set path designs/tune_buffer_$topology.json
+        }
+        set results $simulated
+        if {$results eq ""} {
+            if {![file readable $path]} {
+                error "prediction file $path is missing; run pemring size amp -topology $topology -load varactor first" {} {PEMRING USAGE}
+            }
+            set results [::pemring::amp::simulate $topology $corner]
+        }
+        foreach row [gbw $topology $path $results $corner] {
+            lappend rows $row
+            if {[lindex $row end] eq "fail"} {
+                lappend failed $topology
+            }
+        }
+        puts "compare: $topology prediction from $path, simulation from $results"
+    }
+    ::pemring::cli::table {topology figure prediction simulation ratio tolerance verdict} $rows
+    if {[llength $failed] > 0} {
+        puts "compare: the GBW of [join $failed {, }] misses its simulation"
+        error "the predicted GBW misses the simulation" {} {PEMRING CHECK}
+    }
+    puts "compare: [llength $topologies] of [llength $topologies] GBW figures within tolerance"
 }

@@ -11,6 +11,7 @@ namespace eval ::pemring::design {
     variable devices {
         npn13G2      {pins {c b e bn}   integer {Nx}   length {}    }
         sg13_lv_nmos {pins {d g s b}    integer {ng}   length {w l} }
+        sg13_lv_pmos {pins {d g s b}    integer {ng}   length {w l} }
         rppd         {pins {1 2 bn}     integer {b}    length {w l} }
         cap_cmim     {pins {plus minus} integer {}     length {w l} }
     }

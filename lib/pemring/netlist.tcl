@@ -4,7 +4,9 @@
 
 namespace eval ::pemring::netlist {
     variable descriptions {
-        rtwo_cell "RTWO gain cell with tap followers"
+        rtwo_cell                 "RTWO gain cell with tap followers"
+        tune_buffer_twostage      "two-stage tuning buffer, gain 2"
+        tune_buffer_foldedcascode "folded-cascode tuning buffer, gain 2"
     }
 }
 
