@@ -48,8 +48,19 @@ signoff/pending row that holds it is named.
    * - R4
      - A folded-cascode output stage cannot reach 1.0 V at ss with enough gain.
      - high
-     - Both buffer topologies end in a common-source output stage.
-     - Not built yet (tune_buffer:spec:out_low, tune_buffer:spec:out_high).
+     - Both buffer topologies end in a common-source output stage: an nMOS
+       common source with a pMOS current-source load, Miller capacitor and
+       nulling resistor (designs/tune_buffer_twostage.json and
+       designs/tune_buffer_foldedcascode.json, doc/tune_buffer_sizing.rst).
+     - pemring size amp predicts the output range at typ, ff and ss from the
+       gm/ID tables: 0.138 V to at least 1.089 V (twostage) and 0.133 V to at
+       least 1.052 V (foldedcascode) at the worst corner. tests/amp.test holds
+       the structure (size-structure-twostage, size-structure-foldedcascode),
+       the predicted range against the limits (size-limits-twostage,
+       size-limits-foldedcascode) and against a slow input ramp of the sized
+       cell at typ (compare-figures-twostage, compare-figures-foldedcascode).
+       The swing bench at every corner is not built yet
+       (tune_buffer:spec:out_low, tune_buffer:spec:out_high).
    * - R5
      - Long transients for pushing and phase noise overrun the CI time.
      - high
@@ -155,9 +166,17 @@ against the design as it stands, and the result is given below.
      - Buffer PSRR and phase margin have no stated output level and can pass at
        0.6 V only.
      - medium
-     - Not built yet. The loop and psrr benches must run with the output at
-       vtune_min, 0.6 V and vtune_max at every corner, and report the worst.
-     - pemring:review:buffer_output_levels
+     - pemring size amp predicts the phase margin and PSRR with the output at
+       vtune_min, 0.6 V and vtune_max at typ, ff and ss, and sizes on the
+       worst. PSRR binds at ss and 1.0 V (47.2 dB twostage, 43.0 dB
+       foldedcascode), the phase margin at ff and 1.0 V (66.1 degrees for
+       both). The loop and psrr benches must still run at the three levels at
+       every corner and report the worst.
+     - tests/amp.test holds the predictions at all nine points against the
+       limits (size-limits-twostage, size-limits-foldedcascode) and against
+       an AC run of the sized cell at typ at the three levels
+       (compare-figures-twostage, compare-figures-foldedcascode). The loop and
+       psrr benches are not built yet (pemring:review:buffer_output_levels).
 
 3 Case D4 of the third review
 =============================

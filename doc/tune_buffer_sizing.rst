@@ -1,0 +1,486 @@
+======================================
+Tuning buffer sizing from gm/ID tables
+======================================
+
+1 Design
+========
+
+The tuning buffer drives the varactor bank of the RTWO core from vbuf. It is a
+non-inverting amplifier with a gain of 2, set by two equal rppd resistors from
+out to vss, and its input spans 0.1 V to 0.5 V for an output of 0.2 V to
+1.0 V. Both topologies use a pMOS input pair with its body at vbuf and end in
+an nMOS common-source output stage with a pMOS current-source load. A Miller
+capacitor (cap_cmim) in series with a nulling resistor (rppd) runs from the
+output device's gate to out, so that the compensation and the first-stage
+mirror refer to vss. A cap_cmim across the upper feedback resistor equals the
+feedback node's own capacitance at typ, which keeps the divider flat.
+
+The ports of both cells are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - in
+     - input, 0.1 V to 0.5 V
+   * - out
+     - tuning voltage, 0.2 V to 1.0 V, to the varactor bank
+   * - vbuf
+     - supply, 1.2 V at typ
+   * - vss
+     - ground
+   * - ibias
+     - bias current of 10 uA drawn out of the cell into the bench's source,
+       through a pMOS diode from vbuf
+
+In the two-stage version the pair works into an nMOS mirror, whose output node
+drives the output device. The folded-cascode version folds the pair
+into nMOS sinks with nMOS cascodes. Two equal pMOS current sources from vbuf
+feed the cascodes, and the sinks are mirrored from the cascode drain on the
+pair's inverting side, so that a ripple current of the top sources reaches both
+sides of the fold alike. Every pMOS current source is made of units of one
+finger group that carries 5 uA, mirrored from the bias diode.
+
+The sizes that ``pemring size amp -topology twostage -load varactor`` and
+``pemring size amp -topology foldedcascode -load varactor`` wrote are given
+below, width over length in um with the finger count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - twostage
+     - foldedcascode
+   * - bias (pMOS diode)
+     - 96.2 / 0.5, 20
+     - 96.2 / 0.5, 20
+   * - tail (pMOS)
+     - 144.3 / 0.5, 30
+     - 144.3 / 0.5, 30
+   * - input pair (pMOS)
+     - 21.4 / 0.5, 4
+     - 21.4 / 0.5, 4
+   * - mirror (nMOS)
+     - 3.37 / 2, 1
+     -
+   * - sinks (nMOS)
+     -
+     - 2.48 / 1, 1
+   * - cascodes (nMOS)
+     -
+     - 1.55 / 0.5, 1
+   * - top sources (pMOS)
+     -
+     - 48.1 / 0.5, 10
+   * - cascode bias (pMOS source, nMOS diode)
+     -
+     - 48.1 / 0.5, 10 and 0.37 / 2, 1
+   * - output (nMOS)
+     - 13.29 / 0.5, 3
+     - 7.04 / 0.5, 1
+   * - load (pMOS)
+     - 577.2 / 0.5, 120
+     - 625.3 / 0.5, 130
+   * - tail current
+     - 15 uA
+     - 15 uA
+   * - output current
+     - 60 uA
+     - 65 uA
+   * - Miller capacitor
+     - 574.7 fF
+     - 574.7 fF
+   * - nulling resistor
+     - 1709 ohm
+     - 1999 ohm
+   * - feedback resistors
+     - 20.0 kohm each
+     - 20.0 kohm each
+   * - feedback capacitor
+     - 75.7 fF
+     - 75.0 fF
+
+The design points are designs/tune_buffer_twostage.json and
+designs/tune_buffer_foldedcascode.json, and their netlists are
+cells/tune_buffer_twostage.spice and cells/tune_buffer_foldedcascode.spice.
+Each design point also holds the designer's choices, the targets, the binding
+corner of every choice, the candidates tried, the load and every predicted
+figure. The cells are sized and not drawn.
+
+2 gm/ID tables
+==============
+
+``pemring gmid`` sweeps sg13_lv_nmos and sg13_lv_pmos at typ, ff and ss, with
+one ngspice run and so one model load per device and corner. Each run holds one
+instance per length, drain voltage and body voltage, all on one gate source
+that a DC sweep steps, and writes PSP's operating-point values of every instance
+into a binary rawfile. The pMOS deck mirrors every voltage, so that both tables
+hold magnitudes. Every instance is 10 um wide in 2 fingers, the reference
+device of the tables. The grid is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Values
+   * - L
+     - 0.13, 0.2, 0.3, 0.5, 0.7, 1, 1.5 and 2 um
+   * - VDS
+     - 0.05, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0
+       and 1.3 V
+   * - VSB
+     - 0, 0.2, 0.4, 0.6 and 0.8 V
+   * - VGS
+     - 0.14 V to 1.3 V in steps of 20 mV, 59 values
+
+Each table holds 33040 points in build/gmid/DEVICE_CORNER.csv. Its columns are
+L, VGS, VDS, VSB, ID/W, gm/ID, gm/gds, fT, Cgg/W, Cdd/W, gds/W, VTH, VDSAT,
+gmb/gm, Cgs/W, Cgd/W and Csb/W. The capacitances add PSP's overlap and
+junction parts to its intrinsic values, which leave them out. The drain
+voltages are dense below 0.2 V because the output's headroom at ss lies
+there. The gate axis starts at 0.14 V, because the pMOS at ff with 0.8 V of
+body voltage gives a negative gm at 0.12 V. Far below threshold gm can still
+be negative at 0.14 V for the largest body voltage, and the table keeps it.
+
+``pemring gmid`` wrote the six tables in 49.6 s on 2 cores
+(``taskset -c 0,1 tclsh bin/pemring gmid``). One run alone took 5.5 s of one
+core (the pMOS at ss), and the reading and writing of the tables takes the
+rest.
+
+The interpolation is multilinear over the four axes. ID/W is interpolated in
+its logarithm, because it is exponential below threshold. A point outside any
+axis fails, and so does a missing or garbled table (a word where a number
+stands, a short row, a missing row, rows out of grid order, a wrong header or a
+current that is not positive). The gate voltage for a current density or a
+gm/ID is found by bisection over the gate axis, and a target that the grid does
+not reach fails. The checks of the tables against ngspice are given below,
+each from tests/gmid.test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Test
+     - Tolerance
+   * - ID/W, gm/ID and gm/gds of a grid point against a direct operating point
+       (sg13_lv_nmos at typ, sg13_lv_pmos at ss)
+     - ``table-direct-*``
+     - 2 %
+   * - Cgg/W and Cdd/W against an AC run of the same device
+     - ``table-capacitance-*``
+     - 5 %
+   * - gm/ID against the slope of ln ID between the currents 20 mV either side
+     - ``table-gm-id-hand``
+     - 3 %
+   * - fT against gm / (2 pi Cgg)
+     - ``table-ft-hand``
+     - 0.1 %
+
+3 Benchmark
+===========
+
+``pemring gmid benchmark`` times one sweep of a subset of 60 points (3 lengths,
+20 gate voltages, VDS of 0.6 V, VSB of 0 V) against one ngspice run per point
+of the same subset, one run at a time on one core. It also holds the gm of
+every point of both against each other. The command
+``taskset -c 0 tclsh bin/pemring gmid benchmark`` gave the figures below for
+sg13_lv_nmos at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - one sweep of the 60 points
+     - 0.31 s
+   * - 60 runs, one per point
+     - 16.24 s
+   * - ratio
+     - 51.9
+   * - one table point by point, estimated
+     - 8943 s
+   * - largest gm difference between the two
+     - 0.00033 %
+
+The model load dominates a single run, so the ratio grows with the number of
+points swept in one run.
+
+4 Load
+======
+
+The load is the varactor bank as seen at the tuning net. ``pemring size amp``
+runs the gain cell of designs/rtwo_cell.json with its two ring nodes on one
+node, as the ring conductor is at the buffer's frequencies, and reads the
+capacitance at vtune from an AC run at 1 MHz with vtune at 0.2 V, 0.6 V and
+1.0 V. The bank is that capacitance times the 4 cells of designs/rtwo.json,
+plus 0.3 pF of wiring. The wiring figure is an assumption for the loop and
+0.5 mm of route at about 0.1 fF/um, kept until the core is extracted. The bank
+is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - One cell at 0.2 V, 0.6 V, 1.0 V
+     - Bank with wiring at 0.2 V, 0.6 V, 1.0 V
+   * - typ
+     - 487, 317, 288 fF
+     - 2.248, 1.567, 1.450 pF
+   * - ff
+     - 500, 327, 290 fF
+     - 2.298, 1.608, 1.459 pF
+   * - ss
+     - 480, 319, 287 fF
+     - 2.219, 1.576, 1.448 pF
+
+The same runs probe rppd at 0.5 um width and two lengths, which gives its
+sheet and head resistance per corner (253.9, 226.3 and 285.0 ohm per square
+and 140, 149 and 127 ohm at typ, ff and ss), and two square cap_cmim, which
+give 1.50, 1.35 and 1.65 fF/um2 and 0.04 fF/um of edge. tests/amp.test holds
+these against the kit's model values by hand (``load-passives``) and the cell's
+reading at 0.2 V against two gates in series with their coupling capacitors
+(``load-hand``).
+
+5 Sizing
+========
+
+The sizing evaluates every candidate at typ, ff and ss and at 0.2 V, 0.6 V and
+1.0 V out. The operating point of each device comes from the tables at its own
+terminal voltages, solved with the bias current, the feedback current and the
+node voltages of the cell. The predicted figures come from the cell's
+small-signal network, built from the tables' gm, gds, gmb and capacitances of
+every device with the measured passives and the load, and solved as complex
+node voltages. The figures are taken as below.
+
+- DC gain and GBW: the open-loop gain with the loop broken at the inverting
+  input, GBW being the DC gain times the -3 dB frequency.
+- Loop unity-gain frequency and phase margin: the loop gain of the gain-2 loop.
+- PSRR at 1 MHz: the closed loop with its input held and vbuf driven.
+- Output range: the static error of the closed loop, the differential input
+  that holds the output over the feedback factor, from the balance of the first
+  stage. The range ends where the error reaches 1 % of the output, the
+  accuracy that the out_low and out_high rows name. Where the tables end
+  (a drain voltage under 0.05 V) the range is given as at least that level.
+
+The limits are those of signoff/tune_buffer.limits.toml. The sizing has two
+targets of its own: a phase margin of 65 degrees and a PSRR of 42 dB. The
+designer's choices and the corner that binds each are given below, as
+``pemring size amp`` printed them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - Value
+     - Binding corner
+   * - pMOS sources (bias, tail, load, top sources)
+     - L = 0.5 um, gm/ID = 20 at ss
+     - ss, the lowest headroom of the load at 1.0 V out
+   * - input pair
+     - L = 0.5 um, gm/ID = 20
+     - typ, where GBW is compared
+   * - two-stage mirror and output device
+     - L = 2 um and 0.5 um, widths that keep the pair 30 mV above its
+       saturation voltage at 0.2 V out
+     - ss
+   * - folded-cascode sinks and cascodes
+     - gm/ID = 10 and 15, cascode gate between the two margins
+     - typ
+   * - folded-cascode output device
+     - L = 0.5 um, gate at the mirror node, no systematic offset at 0.6 V
+     - typ
+   * - Miller capacitor
+     - 0.25 of the largest load
+     - ff, 0.2 V out
+   * - nulling resistor
+     - 1 / gm of the output device at 0.6 V
+     - ss
+   * - tail current
+     - least number of 5 uA units whose least PSRR meets 42 dB
+     - ss, 1.0 V out
+   * - output current
+     - least number of 5 uA units whose least phase margin meets 65 degrees
+     - ff, 1.0 V out
+
+For each tail current from 5 uA up, the output current grows until the least
+phase margin over all corners and levels meets its target. The first tail whose
+least PSRR then meets its target is kept. Both topologies stopped at 15 uA of
+tail, where the two-stage version needed 60 uA of output current and the
+folded-cascode version 65 uA (the tried candidates are in the design points).
+
+6 Predicted figures
+===================
+
+The figures that ``pemring size amp`` predicted for the two-stage version are
+given below, at typ, ff and ss and at 0.2 V, 0.6 V and 1.0 V out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - ff
+     - ss
+   * - DC gain (dB)
+     - 48.2, 52.7, 52.0
+     - 49.3, 53.5, 53.2
+     - 42.9, 51.1, 46.0
+   * - GBW (MHz)
+     - 34.9, 36.6, 35.7
+     - 47.0, 49.2, 48.5
+     - 24.0, 26.3, 24.1
+   * - loop UGF (MHz)
+     - 15.5, 15.9, 15.1
+     - 20.4, 21.0, 19.9
+     - 10.8, 11.6, 10.6
+   * - phase margin (deg)
+     - 71.1, 70.9, 67.8
+     - 69.8, 69.7, 66.1
+     - 72.3, 70.9, 69.7
+   * - PSRR at 1 MHz (dB)
+     - 53.0, 53.0, 57.7
+     - 54.5, 54.5, 57.1
+     - 51.2, 51.2, 47.2
+   * - output range (V)
+     - 0.137 to at least 1.148
+     - 0.138 to at least 1.209
+     - 0.138 to at least 1.089
+
+The figures for the folded-cascode version are given below in the same form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - ff
+     - ss
+   * - DC gain (dB)
+     - 61.3, 64.6, 61.2
+     - 64.2, 66.3, 64.6
+     - 51.9, 56.0, 45.1
+   * - GBW (MHz)
+     - 33.0, 34.8, 33.7
+     - 45.5, 47.1, 46.1
+     - 21.5, 25.0, 22.2
+   * - loop UGF (MHz)
+     - 14.1, 14.6, 13.8
+     - 19.0, 19.3, 18.3
+     - 9.5, 10.7, 9.5
+   * - phase margin (deg)
+     - 69.7, 70.3, 67.7
+     - 68.3, 69.2, 66.1
+     - 71.1, 70.2, 70.2
+   * - PSRR at 1 MHz (dB)
+     - 52.9, 53.3, 57.1
+     - 54.8, 55.0, 58.1
+     - 50.5, 50.5, 43.0
+   * - output range (V)
+     - 0.092 to at least 1.148
+     - 0.077 to at least 1.209
+     - 0.133 to at least 1.052
+
+The worst figure of each row against its limit is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - twostage
+     - foldedcascode
+   * - psrr
+     - at least 40 dB
+     - 47.2 dB at ss, 1.0 V
+     - 43.0 dB at ss, 1.0 V
+   * - phase_margin
+     - at least 60 deg
+     - 66.1 deg at ff, 1.0 V
+     - 66.1 deg at ff, 1.0 V
+   * - out_low
+     - at most 0.2 V
+     - 0.138 V at ff
+     - 0.133 V at ss
+   * - out_high
+     - at least 1.0 V
+     - at least 1.089 V at ss
+     - at least 1.052 V at ss
+
+PSRR binds at ss and 1.0 V out, where the load's 140 mV of headroom lies just
+under its saturation voltage of 143 mV. At 0.2 V and 0.6 V out the pair's body
+at vbuf sets it, because the body moves the tail node with the supply. The
+bench deck of section 7 for the two-stage version at typ, edited by hand to tie
+the pair's body to its source, gave 60.6 dB and 61.4 dB at 0.2 V and 0.6 V in
+place of 53.0 dB and 53.7 dB, and 56.5 dB in place of 60.5 dB at 1.0 V. The body
+stays at vbuf because it raises the pair's gate-source voltage at the lowest
+input, which the pair's headroom at 0.2 V out needs. The folded-cascode version
+has the higher DC gain and the lower PSRR at ss and 1.0 V. Its output device
+runs at a gm/ID of 9.4 there against 12.2 in the two-stage version (operating
+points of the sizing), and its GBW at ss is lower.
+
+7 Check against simulation
+==========================
+
+``pemring compare gbw`` runs one ngspice deck per topology at typ. It holds two
+copies of the cell, each driving four gain cells of designs/rtwo_cell.json at
+their vtune port with the 0.3 pF of wiring. One copy has its loop broken at the
+inverting input through 1 TH to the feedback node and 1 F to ground. The other
+is closed, with AC on its vbuf and a slow ramp of its input. The bench netlist
+of the broken copy is written from the same design point, with only the
+inverting gate taken out to a port. The comparison of GBW at 0.6 V is given
+below, with the phase margins beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Topology
+     - GBW predicted
+     - GBW simulated
+     - Ratio
+     - Phase margin predicted
+     - Phase margin simulated
+   * - twostage
+     - 36.57 MHz
+     - 36.41 MHz
+     - 0.996
+     - 70.9 deg
+     - 71.1 deg
+   * - foldedcascode
+     - 34.75 MHz
+     - 34.84 MHz
+     - 1.002
+     - 70.3 deg
+     - 70.6 deg
+
+Both lie within the 20 % that pemring compare allows. The other figures of the
+same runs are held in tests/amp.test (``compare-figures-twostage`` and
+``compare-figures-foldedcascode``), within 2 dB for the DC gain, 20 % for the
+loop unity-gain frequency, 5 degrees for the phase margin, 4 dB for the PSRR
+and 30 mV for each end of the output range. The largest differences were
+0.7 dB of DC gain, 2.7 dB of PSRR (the two-stage version at 1.0 V, 57.7 dB
+predicted and 60.5 dB simulated) and 15 mV at the low end of the output range.
+
+``pemring compare gbw -corner ff`` and ``pemring compare gbw -corner ss`` gave
+ratios of 0.995 and 0.996 for the two-stage version and 0.993 and 0.998 for the
+folded-cascode version. The same runs simulated the binding points: a phase
+margin at ff and 1.0 V of 66.3 and 66.4 degrees (66.1 and 66.1 predicted), and
+a PSRR at ss and 1.0 V of 48.6 dB and 44.4 dB (47.2 dB and 43.0 dB predicted).
+These runs are not part of the tests.
+
+8 Limits of the method
+======================
+
+- The wiring of the tuning net is an assumed 0.3 pF until the core is
+  extracted.
+- The tables are for fingers of 5 um. The folded-cascode's cascode bias diode
+  is 0.37 um wide and its sinks and cascodes are single fingers of 1.5 um to
+  2.5 um, where narrow-width effects of PSP are not in the tables. The
+  agreement of section 7 includes these devices.
+- The output range holds the static error of a design without mismatch. A
+  random offset adds to it.
+- The predictions are checked against simulation at typ in the tests, and at ff
+  and ss once. The loop, psrr, step and swing benches with the output at three
+  levels at every corner are not built yet.
+- The tests take 86 s (tests/amp.test, with the tables made afresh) and 21 s
+  (tests/gmid.test) on 2 cores, timed with ``taskset -c 0,1``.

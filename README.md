@@ -32,6 +32,20 @@ cells/rtwo_core.spice and the pre-layout model deck build/rtwo/rtwo_model.spice.
 The line figures are a closed-form model, because no field solver is installed.
 doc/rtwo_sizing.rst describes the method and the figures.
 
+The tuning buffer is sized from gm/ID tables, which `pemring gmid` makes first:
+
+    bin/pemring gmid
+    bin/pemring size amp -topology twostage -load varactor
+    bin/pemring size amp -topology foldedcascode -load varactor
+    bin/pemring compare gbw
+
+`pemring size amp` reads the tables, measures the varactor bank at the tuning
+net and the rppd and cap_cmim passives with ngspice, sizes the buffer at the
+corner that binds each choice, prints every predicted figure at typ, ff and ss
+and at 0.2 V, 0.6 V and 1.0 V out, and writes designs/tune_buffer_TOPOLOGY.json
+and cells/tune_buffer_TOPOLOGY.spice. doc/tune_buffer_sizing.rst describes the
+method, the benchmark of the sweep and the figures.
+
 | Command | Action |
 |---|---|
 | pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE] | sizes the core, writes the design points, netlists and model deck, prints each predicted figure |
@@ -40,6 +54,10 @@ doc/rtwo_sizing.rst describes the method and the figures.
 | pemring bench op [-corner typ,ff,ss] | holds every tail's VDS over its saturation voltage and every thin-oxide device under 1.32 V on the running model deck |
 | pemring bench follower [-corner typ,ff,ss] [-design FILE] | drives the gain cell's taps at the tap swing, judges the tap followers at each corner, writes build/bench/follower/results.csv |
 | pemring compare [-design FILE] [-simulated FILE] | holds the predicted f0 at typ within 10 % of the model deck's tap bench |
+| pemring gmid [-corner typ,ff,ss] | sweeps sg13_lv_nmos and sg13_lv_pmos with one ngspice run per device and corner and writes the gm/ID tables to build/gmid |
+| pemring gmid benchmark [-corner typ] [-device sg13_lv_nmos] | times one sweep of 60 points against one ngspice run per point and prints the ratio |
+| pemring size amp -topology twostage\|foldedcascode -load varactor | sizes the tuning buffer from the gm/ID tables, writes its design point and netlist, prints each predicted figure |
+| pemring compare gbw [-topology NAME] [-corner typ] [-design FILE] [-simulated FILE] | holds the buffer's predicted GBW within 20 % of an AC run of the sized cell, with the phase margin beside it |
 | pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
 | pemring layout CELL | draws build/gds/CELL.gds with the KLayout layer |
 | pemring kit [-corner typ,ff,ss] | prints the kit folder and the corner's model sections |
@@ -47,10 +65,11 @@ doc/rtwo_sizing.rst describes the method and the figures.
 Bad input (an unknown command or option, a missing PDK_ROOT, a kit that is not
 installed, an unknown corner, a missing or garbled design point or ITF file, f0
 outside 1 GHz to 100 GHz, fewer than 2 cells, a phase count that is not twice
-the cell count, a VCC that leaves the tails out of saturation at ss) gives a
-message, exit status 1, and no file written. Each bench also exits 1 when a check
-misses its limit or when ngspice fails or its output cannot be read; the last
-line of its table names every check that failed.
+the cell count, a VCC that leaves the tails out of saturation at ss, an unknown
+buffer topology or load, a missing or garbled gm/ID table, a buffer that the
+tables cannot reach) gives a message, exit status 1, and no file written. Each
+bench also exits 1 when a check misses its limit or when ngspice fails or its
+output cannot be read; the last line of its table names every check that failed.
 
 ## Tools
 
@@ -68,7 +87,7 @@ failure listed in signoff/pending with its reason, and is not signed off.
 | Path | Contents |
 |---|---|
 | bin/pemring | launcher for tclsh |
-| lib/pemring/ | the Tcl package (kit, design, netlist, layout, ngspice, measure, line, rtwo, ring, bench, size, compare, cli) |
+| lib/pemring/ | the Tcl package (kit, design, netlist, layout, ngspice, measure, line, rtwo, ring, bench, size, gmid, amp, compare, cli) |
 | klayout/ | the KLayout Python layer |
 | designs/ | design points in JSON |
 | cells/ | schematic netlists written from the design points |
