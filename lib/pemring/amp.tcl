@@ -113,7 +113,7 @@ proc ::pemring::amp::load_deck {corner supplies netlist} {
     lappend lines "Xmirror  vbias    vbias 0 0 sg13_lv_nmos [::pemring::size::reference_words]"
     lappend lines ""
     lappend lines "* the ring conductor is one node at the buffer's frequencies"
-    lappend lines "Xcell ring ring vcc vccbuf 0 vtune vbias vref ya yb rtwo_cell"
+    lappend lines "Xcell ring ring ring ring vcc vccbuf 0 vtune vbias vref ya yb rtwo_cell"
     lappend lines ""
     lappend lines "* rppd probes: two lengths at 0.1 V, and one with both ends driven"
     set index 0
@@ -1493,8 +1493,8 @@ proc ::pemring::amp::bench_deck {cell corner ring} {
     foreach {copy output} {open out_open closed out_closed} {
         lappend lines "* $copy loop: $cells cells on one ring node, wiring [format %g $wiring] F"
         for {set k 0} {$k < $cells} {incr k} {
-            lappend lines [format "Xcell_%s%d ring_%s ring_%s vcc vccbuf 0 %s vbias vref y%s%d z%s%d rtwo_cell" \
-                $copy $k $copy $copy $output $copy $k $copy $k]
+            lappend lines [format "Xcell_%s%d ring_%s ring_%s ring_%s ring_%s vcc vccbuf 0 %s vbias vref y%s%d z%s%d rtwo_cell" \
+                $copy $k $copy $copy $copy $copy $output $copy $k $copy $k]
         }
         lappend lines [format "Cwire_%s %s 0 %g" $copy $output $wiring]
         lappend lines [format "Ibias_%s ibias_%s 0 %g" $copy $copy [dict get $choices ibias]]
