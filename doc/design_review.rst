@@ -53,8 +53,8 @@ signoff/pending row that holds it is named.
        nulling resistor (designs/tune_buffer_twostage.json and
        designs/tune_buffer_foldedcascode.json, doc/tune_buffer_sizing.rst).
      - pemring size amp predicts the output range at typ, ff and ss from the
-       gm/ID tables: 0.138 V to at least 1.089 V (twostage) and 0.133 V to at
-       least 1.052 V (foldedcascode) at the worst corner. tests/amp.test holds
+       gm/ID tables: 0.137 V to at least 1.089 V (twostage) and 0.142 V to at
+       least 1.055 V (foldedcascode) at the worst corner. tests/amp.test holds
        the structure (size-structure-twostage, size-structure-foldedcascode),
        the predicted range against the limits (size-limits-twostage,
        size-limits-foldedcascode) and against a slow input ramp of the sized
@@ -171,10 +171,10 @@ against the design as it stands, and the result is given below.
      - medium
      - pemring size amp predicts the phase margin and PSRR with the output at
        vtune_min, 0.6 V and vtune_max at typ, ff and ss, and sizes on the
-       worst. PSRR binds at ss and 1.0 V (47.2 dB twostage, 43.0 dB
-       foldedcascode), the phase margin at ff and 1.0 V (66.1 degrees for
-       both). The loop and psrr benches must still run at the three levels at
-       every corner and report the worst.
+       worst. PSRR binds at ss and 1.0 V (47.3 dB twostage, 42.2 dB
+       foldedcascode), the phase margin at ff and 1.0 V (66.6 degrees
+       twostage, 66.3 degrees foldedcascode). The loop and psrr benches must
+       still run at the three levels at every corner and report the worst.
      - tests/amp.test holds the predictions at all nine points against the
        limits (size-limits-twostage, size-limits-foldedcascode) and against
        an AC run of the sized cell at typ at the three levels

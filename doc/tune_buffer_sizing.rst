@@ -56,50 +56,50 @@ below, width over length in um with the finger count.
      - 96.2 / 0.5, 20
      - 96.2 / 0.5, 20
    * - tail (pMOS)
-     - 144.3 / 0.5, 30
-     - 144.3 / 0.5, 30
+     - 192.4 / 0.5, 40
+     - 192.4 / 0.5, 40
    * - input pair (pMOS)
-     - 21.4 / 0.5, 4
-     - 21.4 / 0.5, 4
+     - 28.5 / 0.5, 6
+     - 28.5 / 0.5, 6
    * - mirror (nMOS)
-     - 3.37 / 2, 1
+     - 4.49 / 2, 1
      -
    * - sinks (nMOS)
      -
-     - 2.48 / 1, 1
+     - 3.97 / 1, 1
    * - cascodes (nMOS)
      -
-     - 1.55 / 0.5, 1
+     - 3.1 / 0.5, 1
    * - top sources (pMOS)
      -
-     - 48.1 / 0.5, 10
+     - 96.2 / 0.5, 20
    * - cascode bias (pMOS source, nMOS diode)
      -
      - 48.1 / 0.5, 10 and 0.37 / 2, 1
    * - output (nMOS)
-     - 13.29 / 0.5, 3
-     - 7.04 / 0.5, 1
+     - 14.49 / 0.5, 3
+     - 7.74 / 0.5, 2
    * - load (pMOS)
-     - 577.2 / 0.5, 120
      - 625.3 / 0.5, 130
+     - 673.4 / 0.5, 140
    * - tail current
-     - 15 uA
-     - 15 uA
+     - 20 uA
+     - 20 uA
    * - output current
-     - 60 uA
      - 65 uA
+     - 70 uA
    * - Miller capacitor
-     - 574.7 fF
-     - 574.7 fF
+     - 952.1 fF
+     - 952.1 fF
    * - nulling resistor
-     - 1709 ohm
-     - 1999 ohm
+     - 1557 ohm
+     - 1826 ohm
    * - feedback resistors
      - 20.0 kohm each
      - 20.0 kohm each
    * - feedback capacitor
-     - 75.7 fF
-     - 75.0 fF
+     - 99.5 fF
+     - 98.7 fF
 
 The design points are designs/tune_buffer_twostage.json and
 designs/tune_buffer_foldedcascode.json, and their netlists are
@@ -143,9 +143,10 @@ there. The gate axis starts at 0.14 V, because the pMOS at ff with 0.8 V of
 body voltage gives a negative gm at 0.12 V. Far below threshold gm can still
 be negative at 0.14 V for the largest body voltage, and the table keeps it.
 
-``pemring gmid`` wrote the six tables in 49.6 s on 2 cores
-(``taskset -c 0,1 tclsh bin/pemring gmid``). One run alone took 5.5 s of one
-core (the pMOS at ss), and the reading and writing of the tables takes the
+``pemring gmid`` wrote the six tables in 61.3 s on 2 cores
+(``taskset -c 0,1 tclsh bin/pemring gmid``). One run alone took 5.3 s to 5.6 s
+of one core (the pMOS at ss, ``taskset -c 0 ngspice -b sweep.spice`` twice on a
+copy of its run folder), and the reading and writing of the tables takes the
 rest.
 
 The interpolation is multilinear over the four axes. ID/W is interpolated in
@@ -210,13 +211,14 @@ points swept in one run.
 ======
 
 The load is the varactor bank as seen at the tuning net. ``pemring size amp``
-runs the gain cell of designs/rtwo_cell.json with its two ring nodes on one
-node, as the ring conductor is at the buffer's frequencies, and reads the
-capacitance at vtune from an AC run at 1 MHz with vtune at 0.2 V, 0.6 V and
-1.0 V. The bank is that capacitance times the 4 cells of designs/rtwo.json,
+runs the gain cell of designs/rtwo_cell.json with its two ring nodes and its
+two base ports on one node, as the ring conductor is at the buffer's
+frequencies, and reads the capacitance at vtune from an AC run at 1 MHz with
+vtune at 0.2 V, 0.6 V and 1.0 V. The bank is that capacitance times the 4 cells of designs/rtwo.json,
 plus 0.3 pF of wiring. The wiring figure is an assumption for the loop and
 0.5 mm of route at about 0.1 fF/um, kept until the core is extracted. The bank
-is given below.
+is given below, as the runs of both ``pemring size amp`` commands of section 1
+read it.
 
 .. list-table::
    :header-rows: 1
@@ -225,22 +227,30 @@ is given below.
      - One cell at 0.2 V, 0.6 V, 1.0 V
      - Bank with wiring at 0.2 V, 0.6 V, 1.0 V
    * - typ
-     - 487, 317, 288 fF
-     - 2.248, 1.567, 1.450 pF
+     - 847, 542, 508 fF
+     - 3.687, 2.467, 2.333 pF
    * - ff
-     - 500, 327, 290 fF
-     - 2.298, 1.608, 1.459 pF
+     - 877, 546, 511 fF
+     - 3.807, 2.484, 2.345 pF
    * - ss
-     - 480, 319, 287 fF
-     - 2.219, 1.576, 1.448 pF
+     - 830, 542, 508 fF
+     - 3.621, 2.468, 2.331 pF
 
 The same runs probe rppd at 0.5 um width and two lengths, which gives its
 sheet and head resistance per corner (253.9, 226.3 and 285.0 ohm per square
 and 140, 149 and 127 ohm at typ, ff and ss), and two square cap_cmim, which
 give 1.50, 1.35 and 1.65 fF/um2 and 0.04 fF/um of edge. tests/amp.test holds
-these against the kit's model values by hand (``load-passives``) and the cell's
-reading at 0.2 V against two gates in series with their coupling capacitors
-(``load-hand``).
+these against the kit's model values by hand (``load-passives``).
+
+tests/amp.test also holds the cell's reading at 0.2 V and typ between 1 and 1.6
+times an estimate of two gates in series with their coupling capacitors
+(``load-hand``). With the varactors of 22 fingers and vref at 0.85 V the
+estimate is 519 fF and the reading of 847 fF is 1.63 times that, so
+``load-hand`` fails. In a copy of the load deck at typ that prints the
+varactor's gate node, the AC voltage there is 0.18 % of that at vtune at
+1 MHz. The bias resistor of 0.5 um by 1.5 um holds the gate node at vref, and
+each cell loads vtune with nearly its two full gates (717 fF from the typ
+table's Cgg/W at a gate-source voltage of 0.65 V) and their junctions.
 
 5 Sizing
 ========
@@ -305,9 +315,9 @@ designer's choices and the corner that binds each are given below, as
 
 For each tail current from 5 uA up, the output current grows until the least
 phase margin over all corners and levels meets its target. The first tail whose
-least PSRR then meets its target is kept. Both topologies stopped at 15 uA of
-tail, where the two-stage version needed 60 uA of output current and the
-folded-cascode version 65 uA (the tried candidates are in the design points).
+least PSRR then meets its target is kept. Both topologies stopped at 20 uA of
+tail, where the two-stage version needed 65 uA of output current and the
+folded-cascode version 70 uA (the tried candidates are in the design points).
 
 6 Predicted figures
 ===================
@@ -323,29 +333,29 @@ given below, at typ, ff and ss and at 0.2 V, 0.6 V and 1.0 V out.
      - ff
      - ss
    * - DC gain (dB)
-     - 48.2, 52.7, 52.0
-     - 49.3, 53.5, 53.2
-     - 42.9, 51.1, 46.0
+     - 48.5, 53.1, 52.5
+     - 49.6, 53.9, 53.8
+     - 43.1, 51.4, 46.5
    * - GBW (MHz)
-     - 34.9, 36.6, 35.7
-     - 47.0, 49.2, 48.5
-     - 24.0, 26.3, 24.1
+     - 28.2, 29.6, 29.0
+     - 38.0, 39.9, 39.4
+     - 19.4, 21.3, 19.6
    * - loop UGF (MHz)
-     - 15.5, 15.9, 15.1
-     - 20.4, 21.0, 19.9
-     - 10.8, 11.6, 10.6
+     - 12.5, 13.0, 12.5
+     - 16.5, 17.2, 16.4
+     - 8.8, 9.5, 8.7
    * - phase margin (deg)
-     - 71.1, 70.9, 67.8
-     - 69.8, 69.7, 66.1
-     - 72.3, 70.9, 69.7
+     - 70.6, 71.4, 68.1
+     - 69.3, 70.5, 66.6
+     - 71.7, 71.2, 69.8
    * - PSRR at 1 MHz (dB)
-     - 53.0, 53.0, 57.7
-     - 54.5, 54.5, 57.1
-     - 51.2, 51.2, 47.2
+     - 50.5, 50.5, 54.0
+     - 52.0, 51.9, 53.8
+     - 48.8, 48.7, 47.3
    * - output range (V)
-     - 0.137 to at least 1.148
-     - 0.138 to at least 1.209
-     - 0.138 to at least 1.089
+     - 0.136 to at least 1.148
+     - 0.137 to at least 1.209
+     - 0.137 to at least 1.089
 
 The figures for the folded-cascode version are given below in the same form.
 
@@ -357,29 +367,29 @@ The figures for the folded-cascode version are given below in the same form.
      - ff
      - ss
    * - DC gain (dB)
-     - 61.3, 64.6, 61.2
-     - 64.2, 66.3, 64.6
-     - 51.9, 56.0, 45.1
+     - 59.3, 62.7, 59.6
+     - 62.0, 64.2, 62.7
+     - 50.1, 54.6, 44.0
    * - GBW (MHz)
-     - 33.0, 34.8, 33.7
-     - 45.5, 47.1, 46.1
-     - 21.5, 25.0, 22.2
+     - 27.2, 28.6, 27.8
+     - 37.5, 38.7, 38.0
+     - 17.8, 20.5, 18.2
    * - loop UGF (MHz)
-     - 14.1, 14.6, 13.8
-     - 19.0, 19.3, 18.3
-     - 9.5, 10.7, 9.5
+     - 11.6, 12.2, 11.5
+     - 15.6, 16.1, 15.3
+     - 7.9, 8.8, 7.9
    * - phase margin (deg)
-     - 69.7, 70.3, 67.7
-     - 68.3, 69.2, 66.1
-     - 71.1, 70.2, 70.2
+     - 68.7, 70.5, 67.7
+     - 67.2, 69.7, 66.3
+     - 70.1, 70.3, 70.3
    * - PSRR at 1 MHz (dB)
-     - 52.9, 53.3, 57.1
-     - 54.8, 55.0, 58.1
-     - 50.5, 50.5, 43.0
+     - 50.3, 50.6, 54.0
+     - 52.2, 52.3, 54.8
+     - 47.7, 47.7, 42.2
    * - output range (V)
-     - 0.092 to at least 1.148
-     - 0.077 to at least 1.209
-     - 0.133 to at least 1.052
+     - 0.099 to at least 1.148
+     - 0.085 to at least 1.209
+     - 0.142 to at least 1.055
 
 The worst figure of each row against its limit is given below.
 
@@ -392,31 +402,31 @@ The worst figure of each row against its limit is given below.
      - foldedcascode
    * - psrr
      - at least 40 dB
-     - 47.2 dB at ss, 1.0 V
-     - 43.0 dB at ss, 1.0 V
+     - 47.3 dB at ss, 1.0 V
+     - 42.2 dB at ss, 1.0 V
    * - phase_margin
      - at least 60 deg
-     - 66.1 deg at ff, 1.0 V
-     - 66.1 deg at ff, 1.0 V
+     - 66.6 deg at ff, 1.0 V
+     - 66.3 deg at ff, 1.0 V
    * - out_low
      - at most 0.2 V
-     - 0.138 V at ff
-     - 0.133 V at ss
+     - 0.137 V at ff
+     - 0.142 V at ss
    * - out_high
      - at least 1.0 V
      - at least 1.089 V at ss
-     - at least 1.052 V at ss
+     - at least 1.055 V at ss
 
 PSRR binds at ss and 1.0 V out, where the load's 140 mV of headroom lies just
 under its saturation voltage of 143 mV. At 0.2 V and 0.6 V out the pair's body
 at vbuf sets it, because the body moves the tail node with the supply. The
 bench deck of section 7 for the two-stage version at typ, edited by hand to tie
-the pair's body to its source, gave 60.6 dB and 61.4 dB at 0.2 V and 0.6 V in
-place of 53.0 dB and 53.7 dB, and 56.5 dB in place of 60.5 dB at 1.0 V. The body
+the pair's body to its source, gave 59.2 dB and 59.1 dB at 0.2 V and 0.6 V in
+place of 50.5 dB and 51.1 dB, and 55.0 dB in place of 55.9 dB at 1.0 V. The body
 stays at vbuf because it raises the pair's gate-source voltage at the lowest
 input, which the pair's headroom at 0.2 V out needs. The folded-cascode version
 has the higher DC gain and the lower PSRR at ss and 1.0 V. Its output device
-runs at a gm/ID of 9.4 there against 12.2 in the two-stage version (operating
+runs at a gm/ID of 9.3 there against 12.1 in the two-stage version (operating
 points of the sizing), and its GBW at ss is lower.
 
 7 Check against simulation
@@ -441,31 +451,31 @@ below, with the phase margins beside it.
      - Phase margin predicted
      - Phase margin simulated
    * - twostage
-     - 36.57 MHz
-     - 36.41 MHz
-     - 0.996
-     - 70.9 deg
-     - 71.1 deg
+     - 29.62 MHz
+     - 29.57 MHz
+     - 0.998
+     - 71.4 deg
+     - 71.2 deg
    * - foldedcascode
-     - 34.75 MHz
-     - 34.84 MHz
-     - 1.002
+     - 28.60 MHz
+     - 28.79 MHz
+     - 1.006
+     - 70.5 deg
      - 70.3 deg
-     - 70.6 deg
 
 Both lie within the 20 % that pemring compare allows. The other figures of the
 same runs are held in tests/amp.test (``compare-figures-twostage`` and
 ``compare-figures-foldedcascode``), within 2 dB for the DC gain, 20 % for the
 loop unity-gain frequency, 5 degrees for the phase margin, 4 dB for the PSRR
 and 30 mV for each end of the output range. The largest differences were
-0.7 dB of DC gain, 2.7 dB of PSRR (the two-stage version at 1.0 V, 57.7 dB
-predicted and 60.5 dB simulated) and 15 mV at the low end of the output range.
+0.7 dB of DC gain, 1.9 dB of PSRR (the two-stage version at 1.0 V, 54.0 dB
+predicted and 55.9 dB simulated) and 7 mV at the low end of the output range.
 
 ``pemring compare gbw -corner ff`` and ``pemring compare gbw -corner ss`` gave
-ratios of 0.995 and 0.996 for the two-stage version and 0.993 and 0.998 for the
+ratios of 0.997 and 0.998 for the two-stage version and 0.999 and 1.000 for the
 folded-cascode version. The same runs simulated the binding points: a phase
-margin at ff and 1.0 V of 66.3 and 66.4 degrees (66.1 and 66.1 predicted), and
-a PSRR at ss and 1.0 V of 48.6 dB and 44.4 dB (47.2 dB and 43.0 dB predicted).
+margin at ff and 1.0 V of 66.5 and 65.9 degrees (66.6 and 66.3 predicted), and
+a PSRR at ss and 1.0 V of 49.0 dB and 43.6 dB (47.3 dB and 42.2 dB predicted).
 These runs are not part of the tests.
 
 8 Limits of the method
@@ -474,13 +484,13 @@ These runs are not part of the tests.
 - The wiring of the tuning net is an assumed 0.3 pF until the core is
   extracted.
 - The tables are for fingers of 5 um. The folded-cascode's cascode bias diode
-  is 0.37 um wide and its sinks and cascodes are single fingers of 1.5 um to
-  2.5 um, where narrow-width effects of PSP are not in the tables. The
+  is 0.37 um wide and its sinks and cascodes are single fingers of 3.1 um to
+  4.0 um, where narrow-width effects of PSP are not in the tables. The
   agreement of section 7 includes these devices.
 - The output range holds the static error of a design without mismatch. A
   random offset adds to it.
 - The predictions are checked against simulation at typ in the tests, and at ff
   and ss once. The loop, psrr, step and swing benches with the output at three
   levels at every corner are not built yet.
-- The tests take 86 s (tests/amp.test, with the tables made afresh) and 21 s
+- The tests take 142 s (tests/amp.test, with the tables made afresh) and 39 s
   (tests/gmid.test) on 2 cores, timed with ``taskset -c 0,1``.

@@ -291,14 +291,14 @@ test load-order "the bank's capacitance falls as vtune rises at every corner" -b
     }
 } -result {1 1 1}
 
-# Each varactor at vtune 0.2 V is in inversion: 120 um by 0.13 um of gate
-# (the table's cgg_w at vgs 0.8 V) in series with the 25 um square
+# Each varactor at vtune 0.2 V is in inversion: 220 um by 0.13 um of gate
+# (the table's cgg_w at vgs 0.65 V) in series with the 25 um square
 # cap_cmim (1.5 fF/um2 and 0.04 fF/um of edge), two per cell; the
 # junctions add to this, so the cell's reading lies above it and within
 # 60 % of it
 test load-hand "the cell's load at 0.2 V against two gates in series with their coupling" -body {
     set table [::pemring::gmid::table sg13_lv_nmos typ]
-    set gate [expr {[::pemring::gmid::lookup $table cgg_w 0.13e-6 0.8 0.05 0] * 120e-6}]
+    set gate [expr {[::pemring::gmid::lookup $table cgg_w 0.13e-6 0.65 0.05 0] * 220e-6}]
     set coupling [expr {1.5e-3 * 25e-6 * 25e-6 + 40e-12 * 4 * 25e-6}]
     set hand [expr {2 * $gate * $coupling / ($gate + $coupling)}]
     set cell [dict get [dict get $::load typ cell] 0.2]
