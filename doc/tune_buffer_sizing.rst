@@ -242,15 +242,16 @@ and 140, 149 and 127 ohm at typ, ff and ss), and two square cap_cmim, which
 give 1.50, 1.35 and 1.65 fF/um2 and 0.04 fF/um of edge. tests/amp.test holds
 these against the kit's model values by hand (``load-passives``).
 
-tests/amp.test also holds the cell's reading at 0.2 V and typ between 1 and 1.6
-times an estimate of two gates in series with their coupling capacitors
-(``load-hand``). With the varactors of 22 fingers and vref at 0.85 V the
-estimate is 519 fF and the reading of 847 fF is 1.63 times that, so
-``load-hand`` fails. In a copy of the load deck at typ that prints the
-varactor's gate node, the AC voltage there is 0.18 % of that at vtune at
-1 MHz. The bias resistor of 0.5 um by 1.5 um holds the gate node at vref, and
-each cell loads vtune with nearly its two full gates (717 fF from the typ
-table's Cgg/W at a gate-source voltage of 0.65 V) and their junctions.
+tests/amp.test also holds the cell's reading at 0.2 V and typ between 1 and 1.3
+times its two gates held at vref (``load-hand``). At the buffer's frequencies
+the gate's bias resistor of 0.5 um by 1.5 um holds the gate node at vref, far
+below the coupling capacitor's reactance: in a copy of the load deck at typ
+that prints the gate node, its AC voltage is 0.18 % of that at vtune at
+1 MHz. Each cell thus loads vtune with its two full gates (717 fF from the typ
+table's Cgg/W at a gate-source voltage of 0.65 V) and their junctions, and the
+reading of 847 fF is 1.18 times the gates. An earlier form of the test took
+each gate in series with its coupling capacitor, which is wrong at these
+frequencies, and failed once the cell changed.
 
 5 Sizing
 ========

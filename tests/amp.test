@@ -292,17 +292,17 @@ test load-order "the bank's capacitance falls as vtune rises at every corner" -b
 } -result {1 1 1}
 
 # Each varactor at vtune 0.2 V is in inversion: 220 um by 0.13 um of gate
-# (the table's cgg_w at vgs 0.65 V) in series with the 25 um square
-# cap_cmim (1.5 fF/um2 and 0.04 fF/um of edge), two per cell; the
-# junctions add to this, so the cell's reading lies above it and within
-# 60 % of it
-test load-hand "the cell's load at 0.2 V against two gates in series with their coupling" -body {
+# (the table's cgg_w at vgs 0.65 V), two per cell. At the buffer's
+# frequencies the gate's bias resistor (0.9 kohm) holds it at vref, far
+# below the coupling capacitor's reactance, so each gate loads vtune in
+# full; the junctions add to this, so the cell's reading lies above it and
+# within 30 % of it
+test load-hand "the cell's load at 0.2 V against its two gates held at vref" -body {
     set table [::pemring::gmid::table sg13_lv_nmos typ]
     set gate [expr {[::pemring::gmid::lookup $table cgg_w 0.13e-6 0.65 0.05 0] * 220e-6}]
-    set coupling [expr {1.5e-3 * 25e-6 * 25e-6 + 40e-12 * 4 * 25e-6}]
-    set hand [expr {2 * $gate * $coupling / ($gate + $coupling)}]
+    set hand [expr {2 * $gate}]
     set cell [dict get [dict get $::load typ cell] 0.2]
-    list [expr {$cell > $hand}] [expr {$cell < 1.6 * $hand}]
+    list [expr {$cell > $hand}] [expr {$cell < 1.3 * $hand}]
 } -result {1 1}
 
 # rppd: 260 ohm per square over w + 6 nm, and two heads of 35e-6 / w,
