@@ -23,8 +23,9 @@ patch, git) and checks that the tools below are present.
 
 `pemring size rtwo` reads the kit's metal stack from its ITF file, computes the
 microstrip line model, measures the gain cell's node capacitance with ngspice at
-every corner for each varactor size, picks the smallest varactor that tunes 10 %
-at ss, sets the segment length from the round-trip equation, and prints every
+every corner for each varactor size, picks the smallest varactor whose predicted
+tuning range at ss reaches 11.5 % (the pre-layout tune bench must show 10 %),
+sets the segment length from the round-trip equation, and prints every
 predicted figure (line RLGC, Cn, segment length, frequencies and tuning range
 per corner, harmonic count, Leeson estimate, headroom per corner) with its unit.
 It writes designs/rtwo.json, designs/rtwo_cell.json, cells/rtwo_cell.spice,
