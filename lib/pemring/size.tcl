@@ -23,16 +23,20 @@ namespace eval ::pemring::size {
     variable stub_sections 8
     variable landing_offset 1
 
-    # Bias and tuning
+    # Bias and tuning; vref stays at 0.85 V so that the varactor gate keeps
+    # under 1.32 V while the ring overshoots during start-up
     variable vtune        {min 0.2 mid 0.6 max 1.0}
     variable vref         0.85
     variable ibias        300e-6
     variable reference    {w 20e-6 l 0.3e-6 ng 2}
+
     # The plan asks 10 % at ss from the pre-layout tune bench; the small-
     # signal prediction ran 0.8 points over that bench, so the varactor is
     # sized for 11.5 % predicted
     variable tuning_goal  11.5
-    variable offset       1e6
+
+    # Offset of the phase-noise estimate
+    variable noise_offset 1e6
 
     # Varactor per side: fingers of 10 um at L = 0.13 um
     variable finger_width 10e-6
@@ -284,9 +288,11 @@ proc ::pemring::size::reference_words {} {
     return [::pemring::netlist::parameters sg13_lv_nmos $reference]
 }
 
-variable ::pemring::size::probe_names {
-    ring_dc emitter gate vbe ic_pair gx_pair tail_vds tail_vdsat tail_current feed_current bias_resistance
-    cn_min g_min cn_mid g_mid cn_max g_max cb_min gb_min cb_mid gb_mid cb_max gb_max
+namespace eval ::pemring::size {
+    variable probe_names {
+        ring_dc emitter gate vbe ic_pair gx_pair tail_vds tail_vdsat tail_current feed_current bias_resistance
+        cn_min g_min cn_mid g_mid cn_max g_max cb_min gb_min cb_mid gb_mid cb_max gb_max
+    }
 }
 
 # Runs the probe for every finger count at every corner; returns a dict
@@ -383,8 +389,7 @@ proc ::pemring::size::rtwo {options} {
     variable loss_tangent
     variable fingers
     variable tuning_goal
-    variable offset
-    variable vtune
+    variable noise_offset
     variable sections
     variable structures
     variable stub_layer
@@ -461,7 +466,7 @@ proc ::pemring::size::rtwo {options} {
     set amplitude [::pemring::rtwo::amplitude $tail $node]
     set resistance [expr {2.0 / ($cells * $node)}]
     set factor [::pemring::rtwo::noise_factor $base_resistance $tail $nh $kelvin]
-    set noise [::pemring::rtwo::leeson $factor $kelvin $resistance $amplitude $f0 $quality $offset]
+    set noise [::pemring::rtwo::leeson $factor $kelvin $resistance $amplitude $f0 $quality $noise_offset]
 
     set design [dict create \
         f0 $f0 cells $cells phases [dict get $options phases] vcc $vcc \
@@ -473,7 +478,7 @@ proc ::pemring::size::rtwo {options} {
         landing_offset $landing_offset \
         base_resistor [base_resistor] \
         noise [dict create factor $factor base_resistance $base_resistance feed $feed node $node \
-            quality $quality amplitude $amplitude resistance $resistance offset $offset dbc $noise] \
+            quality $quality amplitude $amplitude resistance $resistance offset $noise_offset dbc $noise] \
         generator $generator]
 
     # every output is built in build/ first, so that a failure writes nothing
