@@ -11,6 +11,7 @@ namespace eval ::pemring::cli {
         size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE] | pemring size amp -topology twostage|foldedcascode -load varactor" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5 itf "" topology "" load varactor}}
         gmid    {usage "pemring gmid [-corner LIST] | pemring gmid benchmark [-corner NAME] [-device NAME]" options {corner default device ""}}
         bench   {usage "pemring bench follower|tap|tune|op|direction|startup [-corner LIST] [-design FILE] [-seed N] [-mc N] [-ramp all|LIST]" options {corner default design designs/rtwo_cell.json seed "" mc 0 ramp all}}
+        buffer  {usage "pemring buffer loop|psrr|step|swing|break, as a signoff command bench" options {}}
         compare {usage "pemring compare [-design FILE] [-simulated FILE] | pemring compare gbw [-topology twostage|foldedcascode] [-corner typ] [-design FILE] [-simulated FILE]" options {design designs/rtwo.json simulated build/bench/model/tap.csv topology "" corner typ}}
     }
 }
@@ -278,6 +279,13 @@ proc ::pemring::cli::run_bench {options words} {
     set names [join [lmap row $failed {string cat [lindex $row 1] " at " [lindex $row 0]}] {, }]
     puts "bench $name: [expr {[llength $checked] - [llength $failed]}] of [llength $checked] checks pass; fail: $names"
     error "the $name bench fails $names" {} {PEMRING CHECK}
+}
+
+proc ::pemring::cli::run_buffer {options words} {
+    words buffer $words 1
+    foreach {name value} [::pemring::loop::bench [lindex $words 0] [::pemring::loop::environment]] {
+        puts [format "%s = %.6g" $name $value]
+    }
 }
 
 proc ::pemring::cli::run_compare {options words} {
