@@ -5,8 +5,9 @@
 SHELL   := /bin/bash
 PEMRING := tclsh bin/pemring
 CELLS   := rtwo_cell
+BUFFERS := twostage foldedcascode
 
-.PHONY: test unit setup netlists layouts signoff clean
+.PHONY: test unit setup netlists layouts signoff signoff-buffer clean
 
 # ---------------------------------------------------------------- tests
 
@@ -38,6 +39,14 @@ build/gds/%.gds: designs/%.json klayout/%.py klayout/*.py
 signoff: netlists layouts
 	mkdir -p build/signoff
 	signoff run signoff/rtwo.toml 2>&1 | tee build/signoff/rtwo.last; test $${PIPESTATUS[0]} -eq 0
+
+# The buffer is signed off on its schematic, so this target runs no KLayout
+signoff-buffer:
+	mkdir -p build/signoff
+	for topology in $(BUFFERS); do \
+	    signoff run signoff/tune_buffer.toml -D topology=$$topology 2>&1 | tee build/signoff/tune_buffer-$$topology.last; \
+	    test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done
 
 clean:
 	rm -rf build

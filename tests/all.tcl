@@ -64,23 +64,30 @@ proc step {name command {accept {}}} {
     puts "==== $name: $result, [elapsed $start] s"
 }
 
-proc verdict_accepted {} {
-    set report build/signoff/rtwo/report.json
-    if {![file exists $report]} {
-        puts "==== signoff left no report"
-        return 0
+proc verdict_accepted {{names rtwo}} {
+    foreach name $names {
+        set report build/signoff/$name/report.json
+        if {![file exists $report] || ![file exists build/signoff/$name.last]} {
+            puts "==== signoff $name left no report"
+            return 0
+        }
+        set channel [open build/signoff/$name.last]
+        set text [read $channel]
+        close $channel
+        set last [lindex [split [string trim $text] \n] end]
+        if {![regexp {^SIGNOFF (PASS|OPEN)\M} $last]} {
+            puts "==== signoff $name: $last"
+            return 0
+        }
     }
-    set channel [open build/signoff/rtwo.last]
-    set text [read $channel]
-    close $channel
-    set last [lindex [split [string trim $text] \n] end]
-    return [regexp {^SIGNOFF (PASS|OPEN)\M} $last]
+    return 1
 }
 
 if {$mode eq "all"} {
     step netlists   {make netlists}
     step layouts    {make layouts}
     step signoff    {make signoff} verdict_accepted
+    step buffer     {make signoff-buffer} {verdict_accepted {tune_buffer-twostage tune_buffer-foldedcascode}}
     puts "==== signoff/pending"
     set channel [open signoff/pending]
     puts -nonewline [read $channel]
