@@ -163,22 +163,31 @@ proc ::pemring::loop::loop_deck {cell header netlist levels} {
     lappend lines {*}[control_head]
     foreach level $levels {
         lappend lines "alter vin dc = [expr {$level / $::pemring::amp::gain}]"
-        foreach {injection voltage current} {voltage 1 0 current 0 1} {
-            lappend lines "alter @vprobe\[acmag\] = $voltage"
-            lappend lines "alter @iprobe\[acmag\] = $current"
-            lappend lines "ac $ac_sweep"
-            lappend lines "let return_re = real(v($feedback_net))"
-            lappend lines "let return_im = imag(v($feedback_net))"
-            lappend lines "let drive_re = real(v(${feedback_net}_probe))"
-            lappend lines "let drive_im = imag(v(${feedback_net}_probe))"
-            lappend lines "let probe_re = real(i(vprobe))"
-            lappend lines "let probe_im = imag(i(vprobe))"
-            lappend lines "wrdata loop_[level_name $level]_$injection.txt return_re return_im drive_re drive_im probe_re probe_im"
-            lappend lines "destroy all"
-        }
+        lappend lines {*}[injection_lines $feedback_net ${feedback_net}_probe loop_[level_name $level] $ac_sweep]
     }
     lappend lines .endc .end
     return "[join $lines \n]\n"
+}
+
+# Both runs of the double injection, with the voltage source Vprobe from
+# drive (+) to return (-) and the current source Iprobe into drive; each
+# writes PREFIX_voltage.txt or PREFIX_current.txt
+proc ::pemring::loop::injection_lines {return drive prefix sweep} {
+    set lines {}
+    foreach {injection voltage current} {voltage 1 0 current 0 1} {
+        lappend lines "alter @vprobe\[acmag\] = $voltage"
+        lappend lines "alter @iprobe\[acmag\] = $current"
+        lappend lines "ac $sweep"
+        lappend lines "let return_re = real(v($return))"
+        lappend lines "let return_im = imag(v($return))"
+        lappend lines "let drive_re = real(v($drive))"
+        lappend lines "let drive_im = imag(v($drive))"
+        lappend lines "let probe_re = real(i(vprobe))"
+        lappend lines "let probe_im = imag(i(vprobe))"
+        lappend lines "wrdata ${prefix}_$injection.txt return_re return_im drive_re drive_im probe_re probe_im"
+        lappend lines "destroy all"
+    }
+    return $lines
 }
 
 # The same loop broken by a large inductor, with the test signal fed to
@@ -387,7 +396,7 @@ proc ::pemring::loop::worst {figures rule} {
     }
     set worst ""
     dict for {level value} $figures {
-        if {![string is double -strict $value]} {
+        if {![::pemring::ngspice::number $value]} {
             error "the figure at $level V is '$value', not a number" {} {PEMRING MEASURE}
         }
         if {$worst eq "" || ($rule eq "min" && $value < [lindex $worst 1])
@@ -401,8 +410,9 @@ proc ::pemring::loop::worst {figures rule} {
 # ---------------------------------------------------------------- step
 
 # Settling time from the start of the step to the last time the output
-# lies outside the band around its final value, and the overshoot past
-# the final value in percent of the step
+# lies outside the band around its final value, which must leave the last
+# tenth of the run inside the band, and the overshoot past the final value
+# in percent of the step
 proc ::pemring::loop::step_figures {data start band} {
     foreach name {time output} {
         if {![dict exists $data $name]} {
@@ -439,7 +449,7 @@ proc ::pemring::loop::step_figures {data start band} {
             set peak $v
         }
     }
-    if {$settled >= [lindex $times end]} {
+    if {$settled - $start > 0.9 * ([lindex $times end] - $start)} {
         error "the output has not settled by the end of the run" {} {PEMRING MEASURE}
     }
     set overshoot [expr {max(0.0, 100.0 * ($peak - $final) / $size)}]
