@@ -239,6 +239,27 @@ foreach topology {twostage foldedcascode} {
     } -result {1 1}
 }
 
+# ---------------------------------------------------------------- bench load
+
+# The sizing read the bank with wiring as 3.687, 2.467 and 2.333 pF at
+# typ, from whole gain cells; the benches keep only the varactors
+test bank-load "the benches' bank against the sizing's reading at typ within 1 %" -body {
+    set folder [makeDirectory bank_load]
+    set lines [list "* varactor bank capacitance at out" ".include [typ_header $folder]" \
+        "Vref vref 0 $::pemring::size::vref" "Vout out 0 dc 0.2 ac 1" {*}[::pemring::loop::bank_lines] \
+        .control "set num_threads=1"]
+    foreach level {0.2 0.6 1.0} {
+        lappend lines "alter vout dc = $level" "ac lin 1 1e6 1e6" "let c = -imag(i(vout)) / (2 * pi * 1e6)" \
+            "print c" "destroy all"
+    }
+    lappend lines .endc .end
+    set output [::pemring::ngspice::run $folder bank.spice "[join $lines \n]\n"]
+    set values [regexp -all -inline {c = ([-+0-9.eE]+)} $output]
+    lmap {- value} $values expected {3.687e-12 2.467e-12 2.333e-12} {
+        expr {abs($value - $expected) < 0.01 * $expected}
+    }
+} -result {1 1 1}
+
 # ---------------------------------------------------------------- bench outside signoff
 
 test bench-environment "pemring buffer outside a signoff command bench fails" -body {
