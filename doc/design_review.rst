@@ -59,8 +59,11 @@ signoff/pending row that holds it is named.
        the predicted range against the limits (size-limits-twostage,
        size-limits-foldedcascode) and against a slow input ramp of the sized
        cell at typ (compare-figures-twostage, compare-figures-foldedcascode).
-       The swing bench at every corner is not built yet
-       (tune_buffer:spec:out_low, tune_buffer:spec:out_high).
+       The swing bench of signoff/tune_buffer.toml holds the schematic of
+       both topologies to out_low and out_high at typ, ff and ss. The worst
+       range is 0.135 V to 1.121 V (twostage) and 0.150 V to 1.114 V
+       (foldedcascode), from ``make signoff-buffer``. The layout rows stay in
+       signoff/pending (tune_buffer:spec:out_low, tune_buffer:spec:out_high).
    * - R5
      - Long transients for pushing and phase noise overrun the CI time.
      - high
@@ -173,13 +176,18 @@ against the design as it stands, and the result is given below.
        vtune_min, 0.6 V and vtune_max at typ, ff and ss, and sizes on the
        worst. PSRR binds at ss and 1.0 V (47.3 dB twostage, 42.2 dB
        foldedcascode), the phase margin at ff and 1.0 V (66.6 degrees
-       twostage, 66.3 degrees foldedcascode). The loop and psrr benches must
-       still run at the three levels at every corner and report the worst.
+       twostage, 66.3 degrees foldedcascode). The loop and psrr benches run
+       at the three levels at every corner and print the worst with its
+       level.
      - tests/amp.test holds the predictions at all nine points against the
        limits (size-limits-twostage, size-limits-foldedcascode) and against
        an AC run of the sized cell at typ at the three levels
-       (compare-figures-twostage, compare-figures-foldedcascode). The loop and
-       psrr benches are not built yet (pemring:review:buffer_output_levels).
+       (compare-figures-twostage, compare-figures-foldedcascode). The loop
+       and psrr benches of signoff/tune_buffer.toml cover it for both
+       topologies on the schematic. The worst phase margin lies at ff and
+       1.0 V (62.77 and 63.10 degrees), and the worst PSRR at ss and 1.0 V
+       (48.99 and 43.61 dB), from ``make signoff-buffer``. tests/loop.test
+       holds the choice of the worst level (worst-orders).
 
 3 Case D4 of the third review
 =============================
@@ -327,3 +335,31 @@ The figures are from doc/direction_study.rst, on the pre-layout model deck.
        typ.
      - pemring compare (tests/rtwo.test prelayout-frequency and
        prelayout-compare).
+
+6 Case E4 of the buffer study
+=============================
+
+The buffer study gave case E4, on the supply rejection of the tuning buffer.
+Its fix and the runs that cover it are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E4
+     - The buffer's PSRR at 1 MHz is set by the output stage's reference and
+       its headroom, and a pMOS common source from vbuf gave 23 dB to 28 dB.
+     - high
+     - Both topologies end in an nMOS common source with the Miller capacitor
+       and mirror referred to vss, and the folded cascode's top sources feed
+       both sides of the fold alike (doc/tune_buffer_sizing.rst).
+     - The psrr bench of signoff/tune_buffer.toml at vtune_min, 0.6 V and
+       vtune_max at typ, ff and ss, on the schematic of both topologies. The
+       worst is 48.99 dB (twostage) and 43.61 dB (foldedcascode), both at ss
+       and 1.0 V, from ``make signoff-buffer``. The layout row stays in
+       signoff/pending (tune_buffer:spec:psrr).

@@ -40,12 +40,20 @@ The tuning buffer is sized from gm/ID tables, which `pemring gmid` makes first:
     bin/pemring size amp -topology foldedcascode -load varactor
     bin/pemring compare gbw
 
+The buffer is signed off on its schematic, for each topology in turn:
+
+    signoff run signoff/tune_buffer.toml
+    signoff run signoff/tune_buffer.toml -D topology=foldedcascode
+
 `pemring size amp` reads the tables, measures the varactor bank at the tuning
 net and the rppd and cap_cmim passives with ngspice, sizes the buffer at the
 corner that binds each choice, prints every predicted figure at typ, ff and ss
 and at 0.2 V, 0.6 V and 1.0 V out, and writes designs/tune_buffer_TOPOLOGY.json
 and cells/tune_buffer_TOPOLOGY.spice. doc/tune_buffer_sizing.rst describes the
-method, the benchmark of the sweep and the figures.
+method, the benchmark of the sweep and the figures. signoff/tune_buffer.toml
+runs the loop, psrr and swing benches through `pemring buffer` at typ, ff and ss
+on the closed loop with the varactor bank, and plants the half_miller fault. The
+step bench runs with `signoff sim signoff/tune_buffer.toml step --schematic`.
 
 | Command | Action |
 |---|---|
@@ -61,6 +69,7 @@ method, the benchmark of the sweep and the figures.
 | pemring gmid benchmark [-corner typ] [-device sg13_lv_nmos] | times one sweep of 60 points against one ngspice run per point and prints the ratio |
 | pemring size amp -topology twostage\|foldedcascode -load varactor | sizes the tuning buffer from the gm/ID tables, writes its design point and netlist, prints each predicted figure |
 | pemring compare gbw [-topology NAME] [-corner typ] [-design FILE] [-simulated FILE] | holds the buffer's predicted GBW within 20 % of an AC run of the sized cell, with the phase margin beside it |
+| pemring buffer loop\|psrr\|step\|swing\|break | a signoff command bench of the tuning buffer: writes its deck in SIGNOFF_DIR from SIGNOFF_HEADER and SIGNOFF_NETLIST, runs ngspice and prints its figures as "name = value" |
 | pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
 | pemring layout CELL | draws build/gds/CELL.gds with the KLayout layer |
 | pemring kit [-corner typ,ff,ss] | prints the kit folder and the corner's model sections |
@@ -81,7 +90,9 @@ the IHP PCell library under PDK_ROOT), Magic, Netgen and `signoff`. The tests
 also need python3 with scikit-rf, the second implementation of the line model.
 
 `signoff` is the project's sign-off command. `make test` runs
-`signoff run signoff/rtwo.toml` whole on what it has just built. Only a run whose
+`signoff run signoff/rtwo.toml` whole on what it has just built, and
+`make signoff-buffer` runs `signoff run signoff/tune_buffer.toml` for both
+topologies, with no KLayout job. Only a run whose
 last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
 failure listed in signoff/pending with its reason, and is not signed off.
 
@@ -90,7 +101,7 @@ failure listed in signoff/pending with its reason, and is not signed off.
 | Path | Contents |
 |---|---|
 | bin/pemring | launcher for tclsh |
-| lib/pemring/ | the Tcl package (kit, design, netlist, layout, ngspice, measure, line, rtwo, ring, bench, size, gmid, amp, compare, cli) |
+| lib/pemring/ | the Tcl package (kit, design, netlist, layout, ngspice, measure, line, rtwo, ring, bench, size, gmid, amp, loop, compare, cli) |
 | klayout/ | the KLayout Python layer |
 | designs/ | design points in JSON |
 | cells/ | schematic netlists written from the design points |
