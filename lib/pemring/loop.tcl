@@ -487,6 +487,8 @@ proc ::pemring::loop::bench {name context} {
     }
     dict with context {}
     set cell [cell_name $text]
+    set netlist [file normalize $netlist]
+    file mkdir $folder
     set figures {}
     switch -- $name {
         loop - break {
@@ -520,7 +522,7 @@ proc ::pemring::loop::bench {name context} {
             }
         }
         psrr {
-            ::pemring::ngspice::run $folder psrr.spice [psrr_deck $cell $header [file tail $netlist] $levels]
+            ::pemring::ngspice::run $folder psrr.spice [psrr_deck $cell $header $netlist $levels]
             set results {}
             foreach level $levels {
                 set data [::pemring::ngspice::table [file join $folder psrr_[level_name $level].txt] {frequency supply_db}]
@@ -533,14 +535,14 @@ proc ::pemring::loop::bench {name context} {
             }
         }
         step {
-            ::pemring::ngspice::run $folder step.spice [step_deck $cell $header [file tail $netlist]]
+            ::pemring::ngspice::run $folder step.spice [step_deck $cell $header $netlist]
             set data [::pemring::ngspice::table [file join $folder step.txt] {time output}]
             dict for {key value} [step_figures $data [dict get $step start] [dict get $step band]] {
                 lappend figures $key $value
             }
         }
         swing {
-            ::pemring::ngspice::run $folder swing.spice [swing_deck $cell $header [file tail $netlist]]
+            ::pemring::ngspice::run $folder swing.spice [swing_deck $cell $header $netlist]
             set data [::pemring::ngspice::table [file join $folder swing.txt] {v-sweep input output}]
             set accuracy [::pemring::amp::accuracy [::pemring::amp::limits signoff/tune_buffer.limits.toml]]
             lassign [::pemring::amp::swing $data $accuracy] low low_end high high_end
