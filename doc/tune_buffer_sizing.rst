@@ -491,7 +491,191 @@ These runs are not part of the tests.
 - The output range holds the static error of a design without mismatch. A
   random offset adds to it.
 - The predictions are checked against simulation at typ in the tests, and at ff
-  and ss once. The loop, psrr, step and swing benches with the output at three
-  levels at every corner are not built yet.
+  and ss once. Section 9 gives the sign-off benches, whose loop probe reads
+  the phase margin about 3 degrees under these predictions.
 - The tests take 142 s (tests/amp.test, with the tables made afresh) and 39 s
   (tests/gmid.test) on 2 cores, timed with ``taskset -c 0,1``.
+
+9 Sign-off on the schematic
+===========================
+
+signoff/tune_buffer.toml signs off the schematic of one topology, named by the
+variable topology (twostage by default, ``-D topology=foldedcascode`` for the
+other). The cells are not drawn, so each row is held to the schematic and its
+layout row stands in signoff/pending. Every bench is a command bench,
+``pemring buffer BENCH``, which writes its deck from signoff's header and
+netlist, runs one ngspice job in signoff's run folder and prints its figures.
+The benches are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Method
+     - Figures
+   * - loop
+     - double injection at the inverting gate, AC at vtune_min, 0.6 V and
+       vtune_max
+     - pm_deg, pm_level_v, ugf_mhz, gain_db
+   * - psrr
+     - AC on vbuf of the closed loop at the same three levels
+     - psrr_1mhz_db, psrr_level_v
+   * - step
+     - input step from 0.2 V to 0.4 V, settled within 1 % of the step
+     - settle_ns, overshoot_pct
+   * - swing
+     - DC ramp of the input from 0.02 V to 0.6 V, range within 1 % of the
+       target
+     - vout_min_v, vout_max_v
+
+Each bench drives the eight varactors of the four gain cells (sg13_lv_nmos,
+220 um by 0.13 um in 22 fingers) with their gates on a 0.85 V vref source, as
+their bias resistors hold them at these frequencies, and a stated wiring
+capacitor of 0.3 pF. tests/loop.test (``bank-load``) holds this load against
+the bank of section 4 within 1 %. It read 3.687, 2.467 and 2.333 pF at typ.
+
+The loop and psrr benches print the worst figure of the three levels with the
+level at which it occurred. The loop probe moves the inverting gate to a net of
+its own in a copy of the cell's netlist. A voltage source between the feedback
+net and the gate, and a current source into the gate, are driven in two runs
+per level. The voltage and current loop gains Tv and Ti of the two runs give
+the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2).
+
+The probe is checked twice. In tests/loop.test (``probe-hand``) it reads a
+two-pole loop of controlled sources, with a resistive break that halves the
+loop gain, within 0.2 degrees of the hand margin of 60.33 degrees. There the
+voltage injection alone misses by more than 2 degrees. ``pemring buffer break``
+breaks the same loop with 1 TH and 1 F, and puts the gate's Cgg from its
+operating point back on the feedback net as a capacitor. The two methods are
+compared below at 1.0 V out, the level that binds, for every corner of the
+``make signoff-buffer`` run. tests/loop.test (``probe-break-*``) holds them
+within 2 degrees at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Topology
+     - Corner
+     - Probe (deg)
+     - Broken loop (deg)
+   * - twostage
+     - typ
+     - 65.15
+     - 65.43
+   * - twostage
+     - ff
+     - 62.77
+     - 63.09
+   * - twostage
+     - ss
+     - 67.44
+     - 67.69
+   * - foldedcascode
+     - typ
+     - 65.25
+     - 65.19
+   * - foldedcascode
+     - ff
+     - 63.10
+     - 63.01
+   * - foldedcascode
+     - ss
+     - 68.26
+     - 68.24
+
+The gate loads the feedback net with about 70 fF at typ (Cgg of the input
+device). The break of section 7 takes the gate off that net, and it read 68.5
+degrees at typ and 1.0 V in place of the probe's 65.15 degrees. This loading
+is why the margins below lie about 3 degrees under the predictions of
+section 6, which were checked against that break.
+
+The figures of ``make signoff-buffer`` are given below for the two-stage
+version, each with the output level at which the loop and psrr benches found
+their worst. The step figures come from
+``signoff sim signoff/tune_buffer.toml step --schematic``, because no row reads
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - ff
+     - ss
+   * - phase margin (deg)
+     - 65.15 at 1.0 V
+     - 62.77 at 1.0 V
+     - 67.44 at 1.0 V
+   * - loop UGF (MHz) and gain (dB) at that level
+     - 12.51, 46.8
+     - 16.51, 48.0
+     - 8.80, 41.4
+   * - PSRR at 1 MHz (dB)
+     - 50.55 at 0.2 V
+     - 51.89 at 0.2 V
+     - 48.99 at 1.0 V
+   * - output range (V)
+     - 0.129 to 1.191
+     - 0.135 to 1.197
+     - 0.134 to 1.121
+   * - settling (ns) and overshoot (%)
+     - 83.3, 13.3
+     - 77.3, 21.4
+     - 98.3, 6.2
+
+The figures for the folded-cascode version are given below in the same form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - ff
+     - ss
+   * - phase margin (deg)
+     - 65.25 at 1.0 V
+     - 63.10 at 1.0 V
+     - 68.26 at 1.0 V
+   * - loop UGF (MHz) and gain (dB) at that level
+     - 11.68, 54.2
+     - 15.39, 57.1
+     - 8.04, 38.9
+   * - PSRR at 1 MHz (dB)
+     - 50.45 at 0.2 V
+     - 52.07 at 0.2 V
+     - 43.61 at 1.0 V
+   * - output range (V)
+     - 0.097 to 1.192
+     - 0.083 to 1.199
+     - 0.150 to 1.114
+   * - settling (ns) and overshoot (%)
+     - 88.8, 8.1
+     - 76.8, 12.4
+     - 110.3, 5.1
+
+Every row is met at every corner by both topologies. The PSRR at ss and
+1.0 V agrees with the ``pemring compare gbw -corner ss`` runs of section 7
+(49.0 dB and 43.6 dB), which drove whole gain cells. The swing bench uses the
+output-range measurement of section 5 on its own ramp.
+
+The fault half_miller (tests/faults/half_miller.patch) halves the Miller
+capacitor of both cells, from 25.14 um to 17.76 um square. signoff plants it in
+a copy of the project and runs the phase_margin row alone. The run of
+``make signoff-buffer`` caught it in both topologies, at ff and 1.0 V, as given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Topology
+     - Clean margin (deg)
+     - Margin with half_miller (deg)
+   * - twostage
+     - 62.77
+     - 49.09
+   * - foldedcascode
+     - 63.10
+     - 48.49
+
+``make signoff-buffer`` runs both configurations with the fault in 25.1 s on
+2 cores (``taskset -c 0,1``), and tests/loop.test takes 3.7 s.
