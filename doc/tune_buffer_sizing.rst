@@ -584,10 +584,11 @@ within 2 degrees at typ.
      - 68.24
 
 The gate loads the feedback net with about 70 fF at typ (Cgg of the input
-device). The break of section 7 takes the gate off that net, and it read 68.5
-degrees at typ and 1.0 V in place of the probe's 65.15 degrees. This loading
-is why the margins below lie about 3 degrees under the predictions of
-section 6, which were checked against that break.
+device). The break of section 7 takes the gate off that net without putting it
+back. At typ and 0.6 V it read 71.2 and 70.3 degrees, where the probe reads
+68.14 and 67.91 degrees. This loading is why the margins below lie about
+3 degrees under the predictions of section 6, which were checked against that
+break.
 
 The figures of ``make signoff-buffer`` are given below for the two-stage
 version, each with the output level at which the loop and psrr benches found
@@ -661,8 +662,7 @@ output-range measurement of section 5 on its own ramp.
 The fault half_miller (tests/faults/half_miller.patch) halves the Miller
 capacitor of both cells, from 25.14 um to 17.76 um square. signoff plants it in
 a copy of the project and runs the phase_margin row alone. The run of
-``make signoff-buffer`` caught it in both topologies, at ff and 1.0 V, as given
-below.
+``make signoff-buffer`` caught it in both topologies at ff, as given below.
 
 .. list-table::
    :header-rows: 1
