@@ -54,9 +54,10 @@ reports 2, so the ngspice pool runs two jobs at a time). The whole run took
      - signoff run signoff/rtwo.toml whole
      - 17.3
 
-The tuning buffer's steps were timed on their own after that run, on the same
-2 cores: tests/loop.test took 3.7 s, and ``make signoff-buffer`` (both
-topologies with the half_miller fault, no KLayout job) took 25.1 s.
+The tuning buffer's steps were timed on their own after that run, held to
+2 cores by ``taskset -c 0,1``. tests/loop.test took 3.7 s and 4.4 s in two
+runs, and ``make signoff-buffer`` (both topologies with the half_miller fault,
+no KLayout job) took 25.1 s.
 
 The KLayout runs of layout.test and the layouts step run one at a time, because
 the kit's PCell library writes a fixed file under /tmp while it loads, and

@@ -678,4 +678,5 @@ a copy of the project and runs the phase_margin row alone. The run of
      - 48.49
 
 ``make signoff-buffer`` runs both configurations with the fault in 25.1 s on
-2 cores (``taskset -c 0,1``), and tests/loop.test takes 3.7 s.
+2 cores (``taskset -c 0,1``), and tests/loop.test took 3.7 s and 4.4 s in two
+runs.
