@@ -10,7 +10,7 @@ below gives the steps that exist now, with the wall time that tests/all.tcl
 printed for each in one run of .ci/run on a fresh clone of main (the merge of
 the buffer benches), with an empty HOME, held to 2 cores of an 8-core machine by
 ``taskset -c 0,1`` (nproc then reports 2, so the ngspice pool runs two jobs at a
-time). The whole run took 673 s, of which 7 s were the package install.
+time). The whole run took 673 s, of which 5 s were the package install.
 
 .. list-table::
    :header-rows: 1
