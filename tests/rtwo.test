@@ -573,6 +573,11 @@ test bench-unknown "an unknown bench is refused" -body {
     list $status [string trim $output]
 } -result {1 {pemring: pemring bench knows follower, tap, tune, op, direction, startup, not ring}}
 
+test bench-foreign-option "an option of another bench is refused" -body {
+    lassign [tool $::sized bench tap -mc 3] status output
+    list $status [string trim $output]
+} -result {1 {pemring: option -mc belongs to pemring bench direction or startup, not to bench tap}}
+
 test bench-no-model "a bench without the model deck is refused" -body {
     set folder [sandbox]
     lassign [tool $folder bench tap] status output

@@ -1484,8 +1484,7 @@ proc ::pemring::amp::bench_deck {cell corner ring} {
     set vin [expr {0.6 / $gain}]
 
     set lines [::pemring::bench::deck_head "$name open loop, supply rejection and input ramp, $corner corner" \
-        "pemring compare gbw" $corner $supplies rtwo_cell.spice 0.6 vbias]
-    set lines [lreplace $lines end-2 end-2]
+        "pemring compare gbw" $corner $supplies rtwo_cell.spice "" vbias]
     lappend lines ".include $name.spice"
     lappend lines ".include ${name}_open.spice"
     lappend lines "Xmirror  vbias    vbias 0 0 sg13_lv_nmos [::pemring::size::reference_words]"

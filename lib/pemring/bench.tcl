@@ -196,7 +196,8 @@ namespace eval ::pemring::bench {
 }
 
 # Title, models at the corner's temperature, the netlist and the supplies,
-# with the bias current into bias_node
+# with the bias current into bias_node; an empty vtune leaves the tuning
+# net to the deck
 proc ::pemring::bench::deck_head {title generator corner supplies netlist vtune bias_node {ramp 0} {ramped {}} {sample 0}} {
     set lines {}
     lappend lines "* $title"
@@ -214,6 +215,9 @@ proc ::pemring::bench::deck_head {title generator corner supplies netlist vtune 
         Vtune vtune      0          $vtune \
         Vref  vref       0          $::pemring::size::vref \
         Ibias 0          $bias_node $::pemring::size::ibias] {
+        if {$name eq "Vtune" && $vtune eq ""} {
+            continue
+        }
         if {$ramp > 0 && $name in $ramped} {
             set value "pwl(0 0 $ramp $value)"
         }
@@ -471,15 +475,7 @@ proc ::pemring::bench::ring_runs {runs} {
 # ---------------------------------------------------------------- design point of the ring
 
 proc ::pemring::bench::rtwo_design {path} {
-    if {![file readable $path]} {
-        error "design point $path is missing; run pemring size rtwo first" {} {PEMRING USAGE}
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[catch {::json::json2dict $text} data]} {
-        error "design point $path is not valid JSON: $data" {} {PEMRING USAGE}
-    }
+    set data [::pemring::design::json $path "design point" "; run pemring size rtwo first"]
     set design [dict create]
     foreach {key path_in} {
         f0       {inputs f0_hz}

@@ -212,11 +212,17 @@ proc ::pemring::cli::run_gmid {options words} {
 }
 
 proc ::pemring::cli::run_bench {options words} {
+    variable given
     words bench $words 1
     set name [lindex $words 0]
     set defaults [dict merge {follower typ,ff,ss} $::pemring::bench::ring_defaults]
     if {![dict exists $defaults $name]} {
         error "pemring bench knows [join [dict keys $defaults] {, }], not $name" {} {PEMRING USAGE}
+    }
+    foreach {key benches} {design follower mc {direction startup} seed startup ramp startup} {
+        if {$key in $given && $name ni $benches} {
+            error "option -$key belongs to pemring bench [join $benches { or }], not to bench $name" {} {PEMRING USAGE}
+        }
     }
     set corner [dict get $options corner]
     if {$corner eq "default"} {

@@ -15,15 +15,7 @@ namespace eval ::pemring::compare {
 # ---------------------------------------------------------------- inputs
 
 proc ::pemring::compare::prediction {path corner} {
-    if {![file readable $path]} {
-        error "prediction file $path is missing; run pemring size rtwo first" {} {PEMRING USAGE}
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[catch {::json::json2dict $text} data] || [catch {dict size $data}]} {
-        error "prediction file $path is not a JSON object" {} {PEMRING USAGE}
-    }
+    set data [::pemring::design::json $path "prediction file" "; run pemring size rtwo first"]
     if {[catch {dict get $data corners $corner f_mid_hz} value] || ![::pemring::ngspice::number $value] || $value <= 0} {
         error "prediction file $path has no f_mid_hz for $corner" {} {PEMRING USAGE}
     }
@@ -98,15 +90,7 @@ proc ::pemring::compare::run {design results} {
 
 # Predicted GBW and phase margin of a buffer design point at a corner
 proc ::pemring::compare::buffer_prediction {path corner level} {
-    if {![file readable $path]} {
-        error "prediction file $path is missing; run pemring size amp first" {} {PEMRING USAGE}
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[catch {::json::json2dict $text} data] || [catch {dict size $data}]} {
-        error "prediction file $path is not a JSON object" {} {PEMRING USAGE}
-    }
+    set data [::pemring::design::json $path "prediction file" "; run pemring size amp first"]
     set result [dict create]
     foreach key {gbw_hz phase_margin_deg} {
         if {[catch {dict get $data prediction $corner $level $key} value] || ![::pemring::ngspice::number $value] || $value <= 0} {

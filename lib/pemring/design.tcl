@@ -24,19 +24,26 @@ proc ::pemring::design::path {cell} {
     return [file join $folder $cell.json]
 }
 
-proc ::pemring::design::read {file} {
+# A JSON object from a file; what names the file in messages and hint
+# follows the message of a missing one
+proc ::pemring::design::json {file what {hint ""}} {
     if {![file readable $file]} {
-        error "design point $file is missing" {} {PEMRING USAGE}
+        error "$what $file is missing$hint" {} {PEMRING USAGE}
     }
     set channel [open $file r]
     set text [::read $channel]
     close $channel
-    if {[catch {::json::json2dict $text} design]} {
-        error "design point $file is not valid JSON: $design" {} {PEMRING USAGE}
+    if {[catch {::json::json2dict $text} data]} {
+        error "$what $file is not valid JSON: $data" {} {PEMRING USAGE}
     }
-    if {[catch {dict size $design}]} {
-        error "design point $file is not a JSON object" {} {PEMRING USAGE}
+    if {[catch {dict size $data}]} {
+        error "$what $file is not a JSON object" {} {PEMRING USAGE}
     }
+    return $data
+}
+
+proc ::pemring::design::read {file} {
+    set design [json $file "design point"]
     check $design $file
     return $design
 }
