@@ -109,6 +109,24 @@ test direction-margin-bad "a forward wave that does not grow and a final under t
         [code_of {::pemring::measure::direction_margin 2e10 1e10 1e-5 1e-4}]
 } -result {{PEMRING MEASURE} {PEMRING MEASURE}}
 
+# ---------------------------------------------------------------- startup limits
+
+proc startup_verdict {figure value corner} {
+    lindex [::pemring::measure::judge [dict create $figure $value] $::pemring::bench::startup_limits $corner] 0 3
+}
+
+test direction-start-time-limit "a start at 19.99 ns passes and at 20.01 ns fails" -body {
+    list [startup_verdict t_start_ns 19.99 ss] [startup_verdict t_start_ns 20.01 ss]
+} -result {pass fail}
+
+test direction-order-limit "direction 1 passes, 0 and -1 fail" -body {
+    list [startup_verdict direction 1 typ] [startup_verdict direction 0 typ] [startup_verdict direction -1 typ]
+} -result {pass fail fail}
+
+test direction-start-lv-limit "1.3199 V through start-up passes and 1.3201 V fails" -body {
+    list [startup_verdict lv_peak_v 1.3199 ff] [startup_verdict lv_peak_v 1.3201 ff]
+} -result {pass fail}
+
 # ---------------------------------------------------------------- bad input
 
 test direction-growth-short "a fit with fewer than four points fails" -body {
