@@ -63,6 +63,15 @@ SPINE_Y     = 3.0    # vss riser foot on the vss bus
 DROP_IN     = 2.0    # drop centre inside the landing's outer edge
 STUB        = 2.0    # base stub on Metal5
 
+# access columns to the lower edge, distance from the axis
+ACCESS_VBIAS    = 4.0    # Metal4, from the tail's gate strap
+ACCESS_VCCBUF   = 12.0   # Metal4, up to Metal3 under the vccbuf bus
+ACCESS_DROP     = 0.75   # vccbuf via below the vcc bus
+ACCESS_VTUNE    = 22.5   # Metal4, up to the vtune bus
+ACCESS_VCC      = 26.0   # Metal5, up to the vcc bus
+ACCESS_VREF     = 31.0   # Metal3, down from the vref bus
+ACCESS_OUTPUT_Y = 12.3   # follower output via, between the vtune and vccbuf buses
+
 SIDE_DEVICES = {
     "pair":           ("npn13G2",      ["Nx"],           ["{x}", "*pair_base_{x}", "*emitter", "vss"]),
     "base_resistor":  ("rppd",         ["w", "l", "b"],  ["base_{x}", "*pair_base_{x}", "vss"]),
@@ -458,6 +467,31 @@ def build(design_path):
     strip = top.pcell("ptap1", {"w": microns((-2 * edge - 1.0) * 1e-6), "l": "1u"})
     top.place(strip, -strip.dbbox().center().x, BUS_TOP / 2 - strip.dbbox().center().y)
 
+    # -------------------------------------------------------- access columns
+    # Each supply, the tail gate and the follower output reach the lower edge
+    # on a column of their own, where the core feeds every cell from below.
+    # The columns avoid the pads of the rows above them.
+    strap_y = tail["strap"].center().y
+    side.stack("Metal1", "Metal4", -ACCESS_VBIAS, strap_y, 2, 1)
+    for layer in ("Metal2", "Metal3"):
+        side.box(layer, -ACCESS_VBIAS - 0.4, strap_y - 0.2, -ACCESS_VBIAS + 0.4, strap_y + 0.2)
+    side.box("Metal4", -ACCESS_VBIAS - WIRE / 2, 0.0, -ACCESS_VBIAS + WIRE / 2, strap_y)
+
+    buffer_via = side.stack("Metal3", "Metal4", -ACCESS_VCCBUF, bus_bottom - ACCESS_DROP)
+    side.box("Metal3", buffer_via.left, buffer_via.bottom, buffer_via.right, bus_bottom + WIRE / 2)
+    side.box("Metal4", -ACCESS_VCCBUF - WIRE / 2, 0.0, -ACCESS_VCCBUF + WIRE / 2, buffer_via.center().y)
+
+    side.stack("Metal2", "Metal5", follower_centre, ACCESS_OUTPUT_Y)
+    side.box("Metal5", follower_centre - WIRE / 2, 0.0, follower_centre + WIRE / 2, ACCESS_OUTPUT_Y)
+
+    side.stack("Metal3", "Metal4", -ACCESS_VTUNE, vtune_y)
+    side.box("Metal4", -ACCESS_VTUNE - WIRE / 2, 0.0, -ACCESS_VTUNE + WIRE / 2, vtune_y)
+
+    side.stack("Metal4", "Metal5", -ACCESS_VCC, vcc_y)
+    side.box("Metal5", -ACCESS_VCC - WIRE / 2, 0.0, -ACCESS_VCC + WIRE / 2, vcc_y)
+
+    side.box("Metal3", -ACCESS_VREF - WIRE / 2, 0.0, -ACCESS_VREF + WIRE / 2, VREF_Y + WIRE)
+
     # -------------------------------------------------------- mirror
     top.cell.insert(pya.DCellInstArray(side.cell.cell_index(), pya.DTrans(pya.DTrans.R0, 0, 0)))
     top.cell.insert(pya.DCellInstArray(side.cell.cell_index(), pya.DTrans(pya.DTrans.M90, 0, 0)))
@@ -519,4 +553,5 @@ def main():
         fail("rtwo_cell.py", error)
 
 
-main()
+if __name__ == "__main__":
+    main()
