@@ -28,10 +28,14 @@ netlists: $(CELLS:%=build/cells/%.spice)
 build/cells/%.spice: designs/%.json lib/pemring/*.tcl
 	$(PEMRING) netlist $* -o $@
 
-layouts: $(CELLS:%=build/gds/%.gds)
+layouts: $(CELLS:%=build/gds/%.gds) build/gds/rtwo_core.gds
 
 build/gds/%.gds: designs/%.json klayout/%.py klayout/*.py
 	$(PEMRING) layout $*
+
+# The core also writes its sectioned copy and the ring's record
+build/gds/rtwo_core.gds: designs/rtwo.json designs/rtwo_cell.json klayout/*.py
+	$(PEMRING) layout rtwo
 
 # ---------------------------------------------------------------- sign-off
 

@@ -4,8 +4,8 @@
 
 .subckt rtwo_core vcc vccbuf vss vtune ibias vref y0 y1 y2 y3 y4 y5 y6 y7
 Xcell0   ring   ring   ring   ring   vcc vccbuf vss vtune ibias vref y0   y4   rtwo_cell
-Xcell1   ring   ring   ring   ring   vcc vccbuf vss vtune ibias vref y1   y5   rtwo_cell
+Xcell1   ring   ring   ring   ring   vcc vccbuf vss vtune ibias vref y5   y1   rtwo_cell
 Xcell2   ring   ring   ring   ring   vcc vccbuf vss vtune ibias vref y2   y6   rtwo_cell
-Xcell3   ring   ring   ring   ring   vcc vccbuf vss vtune ibias vref y3   y7   rtwo_cell
+Xcell3   ring   ring   ring   ring   vcc vccbuf vss vtune ibias vref y7   y3   rtwo_cell
 Xbias    ibias  ibias  vss vss sg13_lv_nmos w=20u l=0.3u ng=2
 .ends rtwo_core

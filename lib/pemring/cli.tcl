@@ -7,7 +7,7 @@ namespace eval ::pemring::cli {
         help    {usage "pemring help"                                       options {}}
         kit     {usage "pemring kit [-kit NAME] [-corner typ|ff|ss]"        options {kit ihp-sg13g2 corner typ}}
         netlist {usage "pemring netlist CELL [-o FILE]"                     options {o ""}}
-        layout  {usage "pemring layout CELL [-kit NAME]"                    options {kit ihp-sg13g2}}
+        layout  {usage "pemring layout CELL|rtwo [-kit NAME]"               options {kit ihp-sg13g2}}
         size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE] | pemring size amp -topology twostage|foldedcascode -load varactor" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5 itf "" topology "" load varactor}}
         gmid    {usage "pemring gmid [-corner LIST] | pemring gmid benchmark [-corner NAME] [-device NAME]" options {corner default device ""}}
         bench   {usage "pemring bench follower|tap|tune|op|direction|startup [-corner LIST] [-design FILE] [-seed N] [-mc N] [-ramp all|LIST]" options {corner default design designs/rtwo_cell.json seed "" mc 0 ramp all}}
@@ -121,10 +121,15 @@ proc ::pemring::cli::run_layout {options words} {
     words layout $words 1
     set cell [lindex $words 0]
     set start [clock milliseconds]
-    lassign [::pemring::layout::draw $cell [dict get $options kit]] target log
+    if {$cell in {rtwo rtwo_core}} {
+        lassign [::pemring::layout::draw_core [dict get $options kit]] targets log
+        puts [string trim $log]
+    } else {
+        lassign [::pemring::layout::draw $cell [dict get $options kit]] targets log
+    }
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
-    table {cell gds seconds} [list [list $cell $target $seconds]]
-    puts "layout: wrote $target"
+    table {cell file seconds} [lmap target $targets {list $cell $target $seconds}]
+    puts "layout: wrote [join $targets {, }]"
 }
 
 proc ::pemring::cli::run_size {options words} {

@@ -36,6 +36,23 @@ proc ::pemring::ring::landings {k cells {offset 1}} {
     return [list [expr {($k + $cells - $offset + $count) % $count}] [expr {($k - $offset + $count) % $count}]]
 }
 
+# Taps of the drawn ring: every corner is a real cross-over and the last
+# segment adds one at its quarter point, so the conductor changes lane once in
+# each segment but the last. Each cell's a sits on the inner lane, so its
+# follower drives the tap whose place on the conductor has that lane.
+proc ::pemring::ring::drawn_taps {cells} {
+    set lane inner
+    set taps {}
+    for {set k 0} {$k < 2 * $cells} {incr k} {
+        set cell [expr {$k % $cells}]
+        dict set taps $cell [expr {$lane eq "inner" ? "ya" : "yb"}] y$k
+        if {$cell != $cells - 1} {
+            set lane [expr {$lane eq "inner" ? "outer" : "inner"}]
+        }
+    }
+    return $taps
+}
+
 # ---------------------------------------------------------------- LVS schematic
 
 proc ::pemring::ring::core_text {cell design} {
@@ -49,8 +66,10 @@ proc ::pemring::ring::core_text {cell design} {
     lappend lines ".include rtwo_cell.spice"
     lappend lines ""
     lappend lines ".subckt rtwo_core [join $core_ports] [join [outputs $cells]]"
+    set taps [drawn_taps $cells]
     for {set k 0} {$k < $cells} {incr k} {
-        lappend lines [cell_line Xcell$k ring ring ring ring $k $cells ibias]
+        lappend lines [format "%-8s %-6s %-6s %-6s %-6s vcc vccbuf vss vtune %s vref %-4s %-4s rtwo_cell" \
+            Xcell$k ring ring ring ring ibias [dict get $taps $k ya] [dict get $taps $k yb]]
     }
     lappend lines "Xbias    ibias  ibias  vss vss sg13_lv_nmos $reference"
     lappend lines ".ends rtwo_core"
