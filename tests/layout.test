@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] common.tcl]
 set ::env(KLAYOUT_PATH) [::pemring::kit::klayout_path]
 
 proc klayout {args} {
-    set status [catch {exec klayout -zz {*}$args 2>@1} output options]
+    set status [catch {exec flock /tmp/pemring-klayout.lock klayout -zz {*}$args 2>@1} output options]
     set code 0
     if {$status} {
         set code [lindex [dict get $options -errorcode] end]
@@ -151,5 +151,84 @@ test generator-8 {a base resistor that would meet the pair is refused} -body {
     lassign [klayout -rd design=tests/cases/rtwo_cell_long_base.json -rd out=$target -r klayout/rtwo_cell.py] code output
     list [expr {$code ne "0"}] [regexp {base_resistor does not fit} $output] [file exists $target]
 } -result {1 1 0}
+
+# ---------------------------------------------------------------- the core
+
+proc ring_record {folder} {
+    return [::pemring::design::json [file join $folder build layout rtwo_core.ring.json] "the ring record"]
+}
+
+test core-1 {the core, its sectioned copy and the ring record are written} -setup {
+    set core [sandbox]
+} -body {
+    lassign [pemring $core layout rtwo] status output
+    set files [lmap name {gds/rtwo_core.gds gds/rtwo_core_sections.gds layout/rtwo_core.ring.json} {
+        file exists [file join $core build $name]
+    }]
+    list $status $files
+} -result {0 {1 1 1}}
+
+test core-2 {every tap is one segment after the one before, and the conductor is 8 segments to the 5 nm grid} -body {
+    set ring [ring_record $core]
+    set segment [dict get $ring segment_um]
+    set taps [dict get $ring taps]
+    set worst 0.0
+    for {set k 1} {$k < [llength $taps]} {incr k} {
+        set step [expr {[dict get [lindex $taps $k] s_um] - [dict get [lindex $taps [expr {$k - 1}]] s_um]}]
+        set worst [expr {max($worst, abs($step - $segment))}]
+    }
+    list [lmap tap $taps {dict get $tap tap}] [expr {$worst < 0.01}] \
+        [expr {abs([dict get $ring length_um] - 8 * $segment) < 0.05}]
+} -result {{y0 y1 y2 y3 y4 y5 y6 y7} 1 1}
+
+test core-3 {sections cover the ring once, none over 50 um, and every record names one} -body {
+    set ring [ring_record $core]
+    set total 0.0
+    set longest 0.0
+    set names {}
+    foreach section [dict get $ring sections] {
+        set total [expr {$total + [dict get $section length_um]}]
+        set longest [expr {max($longest, [dict get $section length_um])}]
+        lappend names [dict get $section name]
+    }
+    foreach stub [dict get $ring stubs] {
+        foreach section [dict get $stub sections] {
+            set longest [expr {max($longest, [dict get $section length_um])}]
+            lappend names [dict get $section name]
+        }
+    }
+    set unknown [lmap terminal [dict get $ring terminals] {
+        expr {[dict get $terminal section] in $names ? [continue] : [dict get $terminal section]}
+    }]
+    list [expr {abs($total - [dict get $ring length_um]) < 0.01}] [expr {$longest <= 50.0}] $unknown \
+        [llength [dict get $ring stubs]] [llength [dict get $ring terminals]]
+} -result {1 1 {} 8 16}
+
+test core-4 {each cell's a sits on the inner lane and its stubs land on both lanes upstream} -body {
+    set ring [ring_record $core]
+    set lanes [lmap tap [dict get $ring taps] {list [dict get $tap port] [dict get $tap lane]}]
+    set landed {}
+    foreach stub [dict get $ring stubs] {
+        dict lappend landed [dict get $stub instance] [dict get $stub lane]
+    }
+    list [lsort -unique $lanes] [lsort -unique [lmap {name pair} $landed {lsort $pair}]]
+} -result {{{a inner} {b outer}} {{inner outer}}}
+
+test core-5 {a segment too short for the rails and channel is refused, with no file written} -setup {
+    set short [sandbox]
+    file copy -force tests/cases/rtwo_short_segment.json [file join $short designs rtwo.json]
+} -body {
+    lassign [pemring $short layout rtwo] status output
+    list $status [regexp {leaves no room} $output] [file exists [file join $short build gds rtwo_core.gds]] \
+        [file exists [file join $short build layout rtwo_core.ring.json]]
+} -result {1 1 0 0}
+
+test core-6 {a garbled design point is refused, with no file written} -setup {
+    set garbled [sandbox]
+    file copy -force tests/cases/garbled.json [file join $garbled designs rtwo.json]
+} -body {
+    lassign [pemring $garbled layout rtwo] status output
+    list $status [file exists [file join $garbled build gds rtwo_core.gds]]
+} -result {1 0}
 
 cleanupTests
