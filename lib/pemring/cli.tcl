@@ -12,6 +12,7 @@ namespace eval ::pemring::cli {
         gmid    {usage "pemring gmid [-corner LIST] | pemring gmid benchmark [-corner NAME] [-device NAME]" options {corner default device ""}}
         bench   {usage "pemring bench follower|tap|tune|op|direction|startup [-corner LIST] [-design FILE] [-seed N] [-mc N] [-ramp all|LIST]" options {corner default design designs/rtwo_cell.json seed "" mc 0 ramp all}}
         buffer  {usage "pemring buffer loop|psrr|step|swing|break, as a signoff command bench" options {}}
+        extract {usage "pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER]" options {first "" sections "" ring "" out ""}}
         compare {usage "pemring compare [-design FILE] [-simulated FILE] | pemring compare gbw [-topology twostage|foldedcascode] [-corner typ] [-design FILE] [-simulated FILE]" options {design designs/rtwo.json simulated build/bench/model/tap.csv topology "" corner typ}}
     }
 }
@@ -292,6 +293,39 @@ proc ::pemring::cli::run_buffer {options words} {
     foreach {name value} [::pemring::loop::bench [lindex $words 0] [::pemring::loop::environment]] {
         puts [format "%s = %.6g" $name $value]
     }
+}
+
+# Without -first, signoff's extraction of the core is the first netlist
+proc ::pemring::cli::run_extract {options words} {
+    words extract $words 1
+    if {[lindex $words 0] ne "rtwo"} {
+        error "pemring extract knows rtwo, not [lindex $words 0]" {} {PEMRING USAGE}
+    }
+    set start [clock milliseconds]
+    set result [::pemring::extract::rtwo [dict get $options first] [dict get $options sections] \
+        [dict get $options ring] [dict get $options out]]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set summary [dict get $result summary]
+    set femto [lmap key {total written ruled kept dropped unmatched} {format %.4g [expr {[dict get $summary $key] * 1e15}]}]
+    table {quantity value unit} [list \
+        [list "ring sections"                         [dict get $summary ring_sections] ""] \
+        [list "stub sections"                         [dict get $summary stub_sections] ""] \
+        [list "ring length"                           [format %.6g [dict get $summary ring_length]] um] \
+        [list "stub length"                           [format %.6g [dict get $summary stub_length]] um] \
+        [list "ring resistance"                       [format %.4g [dict get $summary ring_r]] ohm] \
+        [list "stub resistance"                       [format %.4g [dict get $summary stub_r]] ohm] \
+        [list "ring inductance"                       [format %.4g [expr {[dict get $summary ring_l] * 1e9}]] nH] \
+        [list "stub inductance"                       [format %.4g [expr {[dict get $summary stub_l] * 1e9}]] nH] \
+        [list "devices attached by record"            [dict get $summary devices] ""] \
+        [list "ring capacitance, first extraction"    [lindex $femto 0] fF] \
+        [list "ring capacitance, written"             [lindex $femto 1] fF] \
+        [list "  of which at a tap by the cell rule"  [lindex $femto 2] fF] \
+        [list "between pieces, kept"                  [lindex $femto 3] fF] \
+        [list "across cuts, dropped"                  [lindex $femto 4] fF] \
+        [list "sectioned, to nets the first lacks"    [lindex $femto 5] fF]]
+    puts "extract rtwo: the ring capacitance of [dict get $result first] is spread by [dict get $result sectioned]; a cell's inner net goes to its a tap (name ending _a), its b tap (_b) or half to each"
+    puts "extract rtwo: inductance from the line model over the ITF stack, not from a field solver"
+    puts [format "extract rtwo: wrote %s in %.1f s" [join [dict get $result files] { and }] $seconds]
 }
 
 proc ::pemring::cli::run_compare {options words} {
