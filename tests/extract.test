@@ -1,0 +1,378 @@
+# ------------------------------------------------------------------------
+# extract.test    own extraction of the ring, split into sections
+# ------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set pi  [expr {acos(-1)}]
+set mu0 [expr {4e-7 * $pi}]
+set eps0 8.8541878128e-12
+
+# ---------------------------------------------------------------- helpers
+
+proc case {name} {
+    return [file join tests cases extract $name]
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A copy of a file with each text replaced, each found exactly once
+proc variant {source name args} {
+    set text [slurp $source]
+    foreach {from to} $args {
+        set count 0
+        set index 0
+        while {[set found [string first $from $text $index]] >= 0} {
+            incr count
+            set index [expr {$found + 1}]
+        }
+        if {$count != 1} {
+            error "variant $name: '$from' is in $source $count times"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    return [makeFile $text $name]
+}
+
+proc divide {first sectioned ring} {
+    ::pemring::extract::divide $first $sectioned $ring [::pemring::line::itf_path]
+}
+
+# Node lists of the netlist's devices of one model, in the order written
+proc nodes_of {netlist model} {
+    set found {}
+    foreach line [split $netlist \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set index [lsearch -exact $words $model]
+        if {[string match X* [lindex $words 0]] && $index > 1} {
+            lappend found [lrange $words 1 $index-1]
+        }
+    }
+    return $found
+}
+
+# Air-line inductance of Hammerstad and Jensen, by hand
+proc hand_inductance {w h t} {
+    set u    [expr {$w / $h}]
+    set th   [expr {$t / $h}]
+    set coth [expr {1 / tanh(sqrt(6.517 * $u))}]
+    set u1   [expr {$u + $th / $::pi * log(1 + 4 * exp(1) / ($th * $coth * $coth))}]
+    set fu   [expr {6 + (2 * $::pi - 6) * exp(-pow(30.666 / $u1, 0.7528))}]
+    return [expr {$::mu0 / (2 * $::pi) * log($fu / $u1 + sqrt(1 + pow(2 / $u1, 2)))}]
+}
+
+proc csv_rows {table} {
+    set rows {}
+    foreach line [lrange [split [string trim $table] \n] 1 end] {
+        set fields [split $line ,]
+        dict set rows [lindex $fields 0] [lrange $fields 1 end]
+    }
+    return $rows
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return ok
+    }
+    return [format "%.6g against %.6g" $value $expected]
+}
+
+# ---------------------------------------------------------------- drawn cases
+
+# Each case is drawn whole and cut by klayout.db under the kit's Python, and
+# both are extracted by the same Magic run that the tool makes
+if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+    error "PYTHON_EXE is not set; the cases are drawn with klayout.db under it"
+}
+set drawn [makeDirectory extract_cases]
+exec $::env(PYTHON_EXE) [case draw.py] $drawn 2>@1
+foreach cell {line underpass cell} {
+    set whole($cell) [::pemring::extract::magic [file join $drawn $cell.gds] $cell [file join $drawn magic_$cell]]
+    set cut($cell)   [::pemring::extract::magic [file join $drawn ${cell}_sections.gds] ${cell}_sections \
+                          [file join $drawn magic_${cell}_sections]]
+    set record($cell) [file join $drawn $cell.ring.json]
+}
+
+proc drawn {cell {ring ""}} {
+    if {$ring eq ""} {
+        set ring $::record($cell)
+    }
+    divide $::whole($cell) $::cut($cell) $ring
+}
+
+# ---------------------------------------------------------------- signoff's format
+
+test extract-format-1 {devices on the ring of a signoff netlist go to their records' nodes} -body {
+    set netlist [dict get [divide [case core.spice] [case core_sections.spice] [case core.ring.json]] netlist]
+    list [lindex [split $netlist \n] 2] [nodes_of $netlist npn13g2] [nodes_of $netlist cap_cmim] [nodes_of $netlist rppd]
+} -result [list {.subckt rtwo_core vcc vss y0 y4} \
+    {{ring xcell0_pair_base_a xcell0_emitter vss} {ring__ring_s003 xcell0_pair_base_b xcell0_emitter vss} {xcell0_follower_base_a vccbuf y0 vss}} \
+    {{ring xcell0_gate_a}} \
+    {{xcell0_pair_base_a ring__stub_cell0_a_s00 vss} {ring vcc vss} {vcc ring__ring_s003 vss}}]
+
+test extract-format-2 {section resistors run around the ring and along the stub to its landing} -body {
+    set netlist [dict get [divide [case core.spice] [case core_sections.spice] [case core.ring.json]] netlist]
+    lsearch -all -inline -regexp [split $netlist \n] {^R}
+} -result {{Rfloat0 net_1_2 0 1e15} {Rring_s000 ring ring__ring_s001 0.11} {Rring_s001 ring__ring_s001 ring__ring_s002 0.11} {Rring_s002 ring__ring_s002 ring__ring_s003 0.11} {Rring_s003 ring__ring_s003 ring 0.11} {Rstub_cell0_a_s00 ring__stub_cell0_a_s00 ring__stub_cell0_a_s01 2.2} {Rstub_cell0_a_s01 ring__stub_cell0_a_s01 ring__ring_s002 2.2}}
+
+test extract-format-3 {capacitance by hand: vss scaled 20/22, sub as node 0, a cell's inner nets at its taps} -body {
+    set caps [dict get [divide [case core.spice] [case core_sections.spice] [case core.ring.json]] result caps]
+    set scale [expr {20.0 / 22.0}]
+    list \
+        [near [dict get $caps {ring vss}] [expr {(4 + 4) / 2 * $scale * 1e-15}] 1e-9] \
+        [near [dict get $caps {ring__ring_s002 vss}] [expr {(6 + 6 + 1) / 2.0 * $scale * 1e-15}] 1e-9] \
+        [near [dict get $caps {ring__ring_s001 0}] [expr {(2 + 3) / 2.0 * 10 / 5 * 1e-15}] 1e-9] \
+        [near [dict get $caps {ring xcell0_gate_a}] 1.5e-15 1e-9] \
+        [near [dict get $caps {ring xcell0_emitter}] 0.2e-15 1e-9] \
+        [near [dict get $caps {ring__ring_s003 xcell0_emitter}] 0.2e-15 1e-9] \
+        [near [dict get $caps {ring y0}] 0.15e-15 1e-9] \
+        [lsort [dict keys [dict get $caps]]]
+} -result {ok ok ok ok ok ok ok {{ring 0} {ring vss} {ring xcell0_emitter} {ring xcell0_gate_a} {ring y0} {ring__ring_s001 0} {ring__ring_s001 vss} {ring__ring_s002 0} {ring__ring_s002 vss} {ring__ring_s003 vss} {ring__ring_s003 xcell0_emitter} {ring__ring_s003 y0} {ring__stub_cell0_a_s00 vss} {ring__stub_cell0_a_s01 vss}}}
+
+test extract-format-4 {a stub beside the ring is kept unscaled, neighbours across a cut are dropped} -body {
+    set split [divide [case core.spice] [case core_sections.spice] [case core.ring.json]]
+    set summary [dict get $split summary]
+    list [lmap value [dict get $split result kept] {expr {[string is double $value] ? [format %.4g $value] : $value}}] [format %.4g [expr {[dict get $summary dropped] * 1e15}]] \
+        [format %.4g [expr {[dict get $summary written] * 1e15}]] [format %.4g [expr {[dict get $summary total] * 1e15}]] \
+        [format %.4g [expr {[dict get $summary unmatched] * 1e15}]]
+} -result {{{ring__ring_s001 ring__stub_cell0_a_s00} 1e-16 {ring__ring_s001 ring__stub_cell0_a_s01} 1e-16 {ring__ring_s002 ring__stub_cell0_a_s00} 1e-16 {ring__ring_s002 ring__stub_cell0_a_s01} 1e-16} 1.46 32.2 32.2 0.7}
+
+test extract-sum-1 {the ring total is held to 0.1 %, just inside and just past on both sides} -body {
+    lmap written {100.09 99.91 100.11 99.89} {
+        expr {[catch {::pemring::extract::sum_check $written 100.0}] ? "fail" : "pass"}
+    }
+} -result {pass pass fail fail}
+
+# ---------------------------------------------------------------- straight line
+
+test extract-line-1 {section resistances are the TopMetal2 sheet resistance times squares} -body {
+    set split [drawn line]
+    set result {}
+    foreach {name length} {ring_s000 40 ring_s001 55 ring_s002 45 ring_s003 60 ring_s004 100
+                           ring_s005 80 ring_s006 90 ring_s007 90 ring_s008 80 ring_s009 120} {
+        lappend result [near [dict get $split values $name r] [expr {0.011 * $length / 10.0}] 1e-9]
+    }
+    lsort -unique $result
+} -result ok
+
+test extract-line-2 {the summed inductance is L' of 10 um TopMetal2 at h 9.73 um and t 3 um times 760 um} -body {
+    set split [drawn line]
+    set sum 0.0
+    dict for {name row} [csv_rows [dict get $split table]] {
+        set sum [expr {$sum + [lindex $row 4]}]
+    }
+    list [near $sum [expr {[hand_inductance 10e-6 9.73e-6 3e-6] * 760e-6}] 1e-5] \
+        [near [dict get $split summary ring_r] [expr {0.011 * 76}] 1e-9]
+} -result {ok ok}
+
+# ---------------------------------------------------------------- under-pass
+
+test extract-underpass-1 {a TopMetal1 piece takes its own sheet resistance, a via piece the per-via value over its count} -body {
+    set split [drawn underpass]
+    set ring [dict get $split ring]
+    set vias [dict get $ring by_name ring_s001 vias]
+    list $vias [near [dict get $split values ring_s001 r] [expr {1.1 / $vias}] 1e-9] \
+        [near [dict get $split values ring_s002 r] [expr {0.018 * 21 / 10.0}] 1e-9] \
+        [lrange [dict get [csv_rows [dict get $split table]] Rring_s001] 0 1]
+} -result {4 ok ok {TopVia2 4.2}}
+
+test extract-underpass-2 {inductance comes from the layer table, and a length from R / R' would miss by over 1 %} -body {
+    set split [drawn underpass]
+    set top2 [hand_inductance 10e-6 9.73e-6 3e-6]
+    set top1 [hand_inductance 10e-6 4.93e-6 2e-6]
+    set hand [expr {$top2 * (760 - 21) * 1e-6 + $top1 * 21e-6}]
+    set sum 0.0
+    dict for {name row} [csv_rows [dict get $split table]] {
+        set sum [expr {$sum + [lindex $row 4]}]
+    }
+    set from_r [expr {[dict get $split summary ring_r] / (0.011 / 10e-6) * $top2}]
+    list [near $sum $hand 1e-5] [expr {abs($from_r / $hand - 1) > 0.01}]
+} -result {ok 1}
+
+# ---------------------------------------------------------------- a plate under one section
+
+test extract-plate-1 {a Metal5 plate under ring_s002 loads that section alone, by at least the parallel plate} -body {
+    set split [drawn line]
+    set shares [dict get $split result shares]
+    set gap [expr {(1.34 - 0.49 + 4.8) * 1e-6}]
+    set plate [expr {$::eps0 * 4.1 * 35e-6 * 10e-6 / $gap}]
+    set own [dict get $shares ring_s002 plate]
+    set next 0.0
+    foreach name {ring_s001 ring_s003} {
+        if {[dict exists $shares $name plate]} {
+            set next [expr {max($next, [dict get $shares $name plate])}]
+        }
+    }
+    set loaded {}
+    dict for {key value} [dict get $split result caps] {
+        if {[lindex $key 1] eq "plate" && $value > 0.01 * $plate} {
+            lappend loaded [lindex $key 0]
+        }
+    }
+    list [expr {$own >= $plate}] [expr {$own < 2 * $plate}] [expr {$next < 0.01 * $plate}] [lsort $loaded]
+} -result {1 1 1 {ring__ring_s002 ring__ring_s003}}
+
+# ---------------------------------------------------------------- terminals
+
+test extract-terminal-1 {a terminal exactly on a boundary takes that node, whichever section names it} -body {
+    set result {}
+    foreach {section s} {ring_s001 45.0 ring_s002 45.0} {
+        set ring [variant $::record(cell) boundary.json \
+            {"section": "ring_s001", "s_um": 30.0} "\"section\": \"$section\", \"s_um\": $s"]
+        lappend result [lindex [nodes_of [dict get [drawn cell $ring] netlist] cap_cmim] 0 0]
+    }
+    set result
+} -result {ring__ring_s002 ring__ring_s002}
+
+test extract-terminal-2 {a terminal takes the nearer end of its section, in both orders} -body {
+    set result {}
+    foreach s {22.0 43.0} {
+        set ring [variant $::record(cell) nearer.json {"section": "ring_s001", "s_um": 30.0} "\"section\": \"ring_s001\", \"s_um\": $s"]
+        lappend result [lindex [nodes_of [dict get [drawn cell $ring] netlist] cap_cmim] 0 0]
+    }
+    set result
+} -result {ring__ring_s001 ring__ring_s002}
+
+test extract-landing-1 {a stub joins the nearer end of its landing section, in both orders} -body {
+    set result {}
+    foreach s {362.0 398.5} {
+        set ring [variant $::record(cell) landing.json {"s_um": 380.5} "\"s_um\": $s"]
+        lappend result [lindex [dict get [drawn cell $ring] ends stub_cell0_a_s01] 1]
+    }
+    set result
+} -result {ring__ring_s007 ring__ring_s008}
+
+test extract-g2-1 {the tap capacitor a few um from the stub's cell end stays on its tap} -body {
+    set spacing [exec $::env(PYTHON_EXE) -c [string map [list GDS [file join $::drawn cell.gds]] {
+import klayout.db as db
+layout = db.Layout()
+layout.read("GDS")
+metal5 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(67, 0))).merged()
+pairs = metal5.space_check(10000)
+print(min(pair.distance() for pair in pairs.each()) * layout.dbu)
+}]]
+    set netlist [dict get [drawn cell] netlist]
+    list [expr {$spacing < 5.0}] [nodes_of $netlist cap_cmim] [nodes_of $netlist rppd]
+} -result {1 {{ring__ring_s001 xcell0_gate_a}} {{vcc ring__ring_s001 sub} {ring__stub_cell0_a_s00 xcell0_pair_base_a sub} {vcc ring__ring_s006 sub}}}
+
+test extract-inner-1 {the cut layout names no inner net, so the gate plate's capacitance goes to tap a} -body {
+    set split [drawn cell]
+    set caps [dict get $split result caps]
+    set first [::pemring::extract::netlist_read $::whole(cell) first]
+    set total 0.0
+    foreach element [dict get $first elements] {
+        if {[dict get $element kind] eq "C" && [lsort [dict get $element nodes]] eq {ring xcell0_gate_a}} {
+            set total [expr {$total + [dict get $element value]}]
+        }
+    }
+    list [near [dict get $caps {ring__ring_s001 xcell0_gate_a}] $total 1e-9] \
+        [llength [lsearch -all -index 1 [dict keys $caps] xcell0_gate_a]]
+} -result {ok 1}
+
+# ---------------------------------------------------------------- refused input
+
+test extract-bad-1 {a terminal on a section that does not exist is refused} -body {
+    set ring [variant $::record(cell) unknown.json {"section": "ring_s001", "s_um": 30.0} {"section": "ring_s099", "s_um": 30.0}]
+    usage_error {drawn cell $ring}
+} -match glob -result {*terminal xcell0 a names section ring_s099, which ring.json does not hold}
+
+test extract-bad-2 {a landing on a section that does not exist is refused} -body {
+    set ring [variant $::record(cell) landing_unknown.json {"section": "ring_s007", "s_um": 380.5} {"section": "ring_s042", "s_um": 380.5}]
+    usage_error {drawn cell $ring}
+} -match glob -result {*stub stub_cell0_a lands on ring_s042, which is no section of the ring}
+
+test extract-bad-3 {a terminal outside its section is refused} -body {
+    set ring [variant $::record(cell) outside.json {"section": "ring_s001", "s_um": 30.0} {"section": "ring_s001", "s_um": 46.0}]
+    usage_error {drawn cell $ring}
+} -match glob -result {*terminal xcell0 a: s = 46.0 um lies outside ring_s001 (20* um to 45* um)}
+
+test extract-bad-4 {a device on the ring without a record is refused} -body {
+    set ring [variant $::record(cell) no_stub_record.json \
+        {,
+  {"instance": "xcell0", "port": "base_a", "node": "stub", "section": "stub_cell0_a_s00", "s_um": 0.0}} {}]
+    usage_error {drawn cell $ring}
+} -match glob -result {device X* (rppd) on ring belongs to xcell0 base_a, which has no record in *}
+
+test extract-bad-5 {feeds that differ cannot be laid on the taps in order} -body {
+    set text [slurp $::whole(cell)]
+    set first [makeFile [regsub {(X\d+ vcc ring sub rppd l=1.3u) w=1u} $text {\1 w=1.5u}] unlike.spice]
+    usage_error {divide $first $::cut(cell) $::record(cell)}
+} -match glob -result {device X* (rppd vcc sub) on ring belongs to no cell by its nets and differs from X*}
+
+test extract-bad-6 {a section that the cut layout does not name is refused} -body {
+    usage_error {divide $::whole(line) $::cut(line) $::record(cell)}
+} -match glob -result {section * is not in the sectioned extraction *: its label is missing, or its piece is joined to another}
+
+test extract-bad-7 {a net that the cut layout does not name and no cell owns is refused} -body {
+    set first [makeFile "[slurp $::whole(line)]C999 ring stray 1f\n" stray.spice]
+    usage_error {divide $first $::cut(line) $::record(line)}
+} -match glob -result {net stray holds 1 fF to ring in *, but no piece of * has any capacitance to it}
+
+test extract-bad-8 {sections that leave a gap are refused} -body {
+    set ring [variant $::record(line) gap.json {"start_um": 95, "end_um": 140, "length_um": 45} {"start_um": 96, "end_um": 140, "length_um": 44}]
+    usage_error {drawn line $ring}
+} -match glob -result {*section ring_s002 starts at 96.0 um, not at 95.0 um where the one before it ends}
+
+test extract-bad-9 {garbled lines of a netlist are refused with their line number} -body {
+    set lines [split [slurp $::whole(line)] \n]
+    set row [lsearch -regexp $lines {^C\S+ (vss ring|ring vss) \S+$}]
+    lassign [lindex $lines $row] name one two value
+    set where "[file join [temporaryDirectory] garbled.spice] line [expr {$row + 1}]"
+    set result {}
+    foreach {garbled message} [list \
+        "$name $one $two"                              "cannot read '$name $one $two'" \
+        "$name $one $two ${value}x"                    "'${value}x' is not a number" \
+        "Q[string range $name 1 end] $one $two $value" "cannot read 'Q[string range $name 1 end] $one $two $value'"] {
+        set first [makeFile [join [lreplace $lines $row $row $garbled] \n] garbled.spice]
+        set said [usage_error {divide $first $::cut(line) $::record(line)}]
+        lappend result [expr {$said eq "$where: $message" ? "ok" : $said}]
+    }
+    set result
+} -result {ok ok ok}
+
+# ---------------------------------------------------------------- the command
+
+test extract-cli-1 {pemring extract rtwo runs Magic and the split, and writes both files} -body {
+    set out [file join [makeDirectory cli_good] pex]
+    lassign [pemring $::project extract rtwo -first $::whole(cell) -sections [file join $::drawn cell_sections.gds] \
+        -ring $::record(cell) -out $out] status output
+    list $status [file exists [file join $out cell.spice]] [file exists [file join $out cell.sections.csv]] \
+        [regexp {ring sections\s+11} $output] [regexp {extract rtwo: wrote} $output]
+} -result {0 1 1 1 1}
+
+test extract-cli-2 {a first netlist without the ring net fails and writes nothing} -body {
+    set out [file join [makeDirectory cli_no_ring] pex]
+    lassign [pemring $::project extract rtwo -first $::cut(line) -sections [file join $::drawn line_sections.gds] \
+        -ring $::record(line) -out $out] status output
+    list $status [lindex [split $output \n] 0] [file exists [file join $out line.spice]] [file exists [file join $out line.sections.csv]]
+} -match glob -result {1 {pemring: the first extraction * has no net ring} 0 0}
+
+test extract-cli-3 {a garbled JSON record fails and writes nothing} -body {
+    set out [file join [makeDirectory cli_garbled] pex]
+    set ring [variant $::record(line) garbled.json {"cell": "line",} {"cell": "line"}]
+    lassign [pemring $::project extract rtwo -first $::whole(line) -sections [file join $::drawn line_sections.gds] \
+        -ring $ring -out $out] status output
+    list $status [string match "pemring: ring record * is not valid JSON*" $output] [file exists [file join $out line.spice]]
+} -result {1 1 0}
+
+test extract-cli-4 {without Magic on PATH the command fails and writes nothing} -body {
+    set out [file join [makeDirectory cli_no_magic] pex]
+    set status [catch {exec env PATH=[file dirname [auto_execok tclsh]] PDK_ROOT=$::env(PDK_ROOT) \
+        tclsh [file join $::project bin pemring] extract rtwo -first $::whole(line) \
+        -sections [file join $::drawn line_sections.gds] -ring $::record(line) -out $out 2>@1} output]
+    list $status [lindex [split $output \n] 0] [file exists [file join $out line.spice]]
+} -result {1 {pemring: magic is not on PATH} 0}
+
+test extract-cli-5 {without the core layout the command says what to run} -setup {
+    set folder [sandbox]
+} -body {
+    lassign [pemring $folder extract rtwo] status output
+    list $status [lindex [split $output \n] 0] [file exists [file join $folder build pex]]
+} -result {1 {pemring: sectioned layout build/gds/rtwo_core_sections.gds is missing; run pemring layout rtwo first} 0}
+
+cleanupTests
