@@ -113,18 +113,19 @@ test extract-format-1 {devices on the ring of a signoff netlist go to their reco
 } -result [list {.subckt rtwo_core vcc vss y0 y4} \
     {{ring xcell0_pair_base_a xcell0_emitter vss} {ring__ring_s003 xcell0_pair_base_b xcell0_emitter vss} {xcell0_follower_base_a vccbuf y0 vss}} \
     {{ring xcell0_gate_a}} \
-    {{xcell0_pair_base_a ring__stub_cell0_a_s00 vss} {ring vcc vss} {vcc ring__ring_s003 vss}}]
+    {{xcell0_pair_base_a ring__stub_cell0_a_s00 vss} {ring vcc vss} {vcc ring__ring_s003 vss} {ring__stub_cell0_b_s00 xcell0_pair_base_b vss}}]
 
-test extract-format-2 {section resistors run around the ring and along the stub to its landing} -body {
+test extract-format-2 {section resistors run around the ring and along each stub to its landing} -body {
     set netlist [dict get [divide [case core.spice] [case core_sections.spice] [case core.ring.json]] netlist]
     lsearch -all -inline -regexp [split $netlist \n] {^R}
-} -result {{Rfloat0 net_1_2 0 1e15} {Rring_s000 ring ring__ring_s001 0.11} {Rring_s001 ring__ring_s001 ring__ring_s002 0.11} {Rring_s002 ring__ring_s002 ring__ring_s003 0.11} {Rring_s003 ring__ring_s003 ring 0.11} {Rstub_cell0_a_s00 ring__stub_cell0_a_s00 ring__stub_cell0_a_s01 2.2} {Rstub_cell0_a_s01 ring__stub_cell0_a_s01 ring__ring_s002 2.2}}
+} -result {{Rfloat0 net_1_2 0 1e15} {Rring_s000 ring ring__ring_s001 0.11} {Rring_s001 ring__ring_s001 ring__ring_s002 0.11} {Rring_s002 ring__ring_s002 ring__ring_s003 0.11} {Rring_s003 ring__ring_s003 ring 0.11} {Rstub_cell0_a_s00 ring__stub_cell0_a_s00 ring__stub_cell0_a_s01 2.2} {Rstub_cell0_a_s01 ring__stub_cell0_a_s01 ring__ring_s002 2.2} {Rstub_cell0_b_s00 ring__stub_cell0_b_s00 ring__stub_cell0_b_s01 2.2} {Rstub_cell0_b_s01 ring__stub_cell0_b_s01 ring__ring_s001 2.2}}
 
-test extract-format-3 {capacitance by hand: vss scaled 20/22, sub as node 0, a cell's inner nets at its taps} -body {
+test extract-format-3 {capacitance by hand: vss scaled 20/24, sub as node 0, a cell's inner nets at its taps} -body {
     set caps [dict get [divide [case core.spice] [case core_sections.spice] [case core.ring.json]] result caps]
-    set scale [expr {20.0 / 22.0}]
+    set scale [expr {20.0 / 24.0}]
     list \
         [near [dict get $caps {ring vss}] [expr {(4 + 4) / 2 * $scale * 1e-15}] 1e-9] \
+        [near [dict get $caps {ring__ring_s001 vss}] [expr {(4 + 6 + 1) / 2.0 * $scale * 1e-15}] 1e-9] \
         [near [dict get $caps {ring__ring_s002 vss}] [expr {(6 + 6 + 1) / 2.0 * $scale * 1e-15}] 1e-9] \
         [near [dict get $caps {ring__ring_s001 0}] [expr {(2 + 3) / 2.0 * 10 / 5 * 1e-15}] 1e-9] \
         [near [dict get $caps {ring xcell0_gate_a}] 1.5e-15 1e-9] \
@@ -132,15 +133,19 @@ test extract-format-3 {capacitance by hand: vss scaled 20/22, sub as node 0, a c
         [near [dict get $caps {ring__ring_s003 xcell0_emitter}] 0.2e-15 1e-9] \
         [near [dict get $caps {ring y0}] 0.15e-15 1e-9] \
         [lsort [dict keys [dict get $caps]]]
-} -result {ok ok ok ok ok ok ok {{ring 0} {ring vss} {ring xcell0_emitter} {ring xcell0_gate_a} {ring y0} {ring__ring_s001 0} {ring__ring_s001 vss} {ring__ring_s002 0} {ring__ring_s002 vss} {ring__ring_s003 vss} {ring__ring_s003 xcell0_emitter} {ring__ring_s003 y0} {ring__stub_cell0_a_s00 vss} {ring__stub_cell0_a_s01 vss}}}
+} -result {ok ok ok ok ok ok ok ok {{ring 0} {ring vss} {ring xcell0_emitter} {ring xcell0_gate_a} {ring y0} {ring__ring_s001 0} {ring__ring_s001 vss} {ring__ring_s002 0} {ring__ring_s002 vss} {ring__ring_s003 vss} {ring__ring_s003 xcell0_emitter} {ring__ring_s003 y0} {ring__stub_cell0_a_s00 vss} {ring__stub_cell0_a_s01 vss} {ring__stub_cell0_b_s00 vss} {ring__stub_cell0_b_s01 vss}}}
 
-test extract-format-4 {a stub beside the ring is kept unscaled, neighbours across a cut are dropped} -body {
+test extract-format-4 {two stubs side by side and a stub beside the ring are kept unscaled, cuts are dropped} -body {
     set split [divide [case core.spice] [case core_sections.spice] [case core.ring.json]]
+    set kept {}
+    dict for {pair value} [dict get $split result kept] {
+        lappend kept [list $pair [format %.4g [expr {$value * 1e15}]]]
+    }
     set summary [dict get $split summary]
-    list [lmap value [dict get $split result kept] {expr {[string is double $value] ? [format %.4g $value] : $value}}] [format %.4g [expr {[dict get $summary dropped] * 1e15}]] \
+    list [lsort $kept] [format %.4g [expr {[dict get $summary kept] * 1e15}]] [format %.4g [expr {[dict get $summary dropped] * 1e15}]] \
         [format %.4g [expr {[dict get $summary written] * 1e15}]] [format %.4g [expr {[dict get $summary total] * 1e15}]] \
         [format %.4g [expr {[dict get $summary unmatched] * 1e15}]]
-} -result {{{ring__ring_s001 ring__stub_cell0_a_s00} 1e-16 {ring__ring_s001 ring__stub_cell0_a_s01} 1e-16 {ring__ring_s002 ring__stub_cell0_a_s00} 1e-16 {ring__ring_s002 ring__stub_cell0_a_s01} 1e-16} 1.46 32.2 32.2 0.7}
+} -result {{{{ring__ring_s001 ring__stub_cell0_a_s00} 0.1} {{ring__ring_s001 ring__stub_cell0_a_s01} 0.1} {{ring__ring_s002 ring__stub_cell0_a_s00} 0.1} {{ring__ring_s002 ring__stub_cell0_a_s01} 0.1} {{ring__stub_cell0_a_s00 ring__stub_cell0_b_s00} 0.2} {{ring__stub_cell0_a_s00 ring__stub_cell0_b_s01} 0.2} {{ring__stub_cell0_a_s01 ring__stub_cell0_b_s00} 0.2} {{ring__stub_cell0_a_s01 ring__stub_cell0_b_s01} 0.2}} 1.2 1.76 32.2 32.2 0.7}
 
 test extract-sum-1 {the ring total is held to 0.1 %, just inside and just past on both sides} -body {
     lmap written {100.09 99.91 100.11 99.89} {

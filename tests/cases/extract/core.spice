@@ -8,6 +8,7 @@ X5 ring vcc vss rppd l=2.8u w=4u b=0
 X6 vcc ring vss rppd l=2.8u w=4u
 + b=0
 X7 xcell0_follower_base_a vccbuf y0 vss npn13g2 nx=4
+X8 ring xcell0_pair_base_b vss rppd l=1.3u w=1u b=0
 Cw0 ring vss 2e-14
 Cw1 ring 0 1e-14
 Cw2 ring xcell0_gate_a 1.5e-15
