@@ -114,8 +114,12 @@ signoff/pending row that holds it is named.
        cross-over.
      - medium
      - The own extraction writes a side table with layer, length and inductance
-       of each section.
-     - Not built yet (pemring:cell:rtwo_core).
+       of each section, the inductance from the line model of the section's
+       layer (TopVia2 pieces at the TopMetal2 value).
+     - tests/extract.test extract-underpass-1 and extract-underpass-2, on a
+       drawn TopMetal1 under-pass between two TopVia2 stacks, against a hand
+       sum. The benches' insertion waits for the extracted core
+       (pemring:cell:rtwo_core).
 
 2 Cases of the second review
 ============================
@@ -136,10 +140,14 @@ against the design as it stands, and the result is given below.
      - The own extraction spreads the ring capacitance by length, so a local
        80 fF load beside one segment (a 5 degree phase miss) disappears.
      - high
-     - Not built yet. The own extraction must take each ring section's
-       capacitance from a Magic run on the ring cut into named sections, and
-       keep the check on the total.
-     - pemring:review:extraction_sections
+     - pemring extract rtwo takes each section's capacitance to every net from
+       a Magic run on the layout cut into labelled pieces, scales it to the
+       whole-ring value of the first extraction, and fails when the written
+       total differs from it by more than 0.1 %.
+     - tests/extract.test extract-plate-1: a Metal5 plate under one section of
+       a drawn line loads that section by 1 to 2 times the parallel-plate
+       value and its neighbours by less than 1 % of it. The core run waits
+       for the core layout (pemring:review:extraction_sections).
    * - C2
      - Nothing fixes the direction of rotation, so a select code can give the
        opposite phase after a restart.
@@ -363,3 +371,39 @@ Its fix and the runs that cover it are given below.
        worst is 48.99 dB (twostage) and 43.61 dB (foldedcascode), both at ss
        and 1.0 V, from ``make signoff-buffer``. The layout row stays in
        signoff/pending (tune_buffer:spec:psrr).
+
+7 Cases of the own extraction
+=============================
+
+The review of the direction stubs gave two cases on the own extraction. Its
+rule for each and the tests that cover it are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Result and rule
+     - Covered by
+   * - G2
+     - Attaching terminals to the nearest node puts a pair's collector on its
+       own base stub and diode-connects the pair, and LVS passes.
+     - high
+     - Every device terminal on the ring is attached at the node of its record
+       in ring.json, identified by the cell's inner net on its other side; the
+       feeds, alike in every cell, are laid on the tap records in order. A
+       device without a record stops the extraction.
+     - tests/extract.test extract-g2-1 (a tap capacitor 2.9 um from a stub's
+       cell end stays on its tap), extract-terminal-1 and -2, extract-bad-4
+       and -5.
+   * - G3
+     - The coupling between a cell's two stubs reaches no netlist.
+     - medium
+     - Capacitance between cut pieces that are not neighbours is kept
+       unscaled between their end nodes, and only the capacitance across a
+       cut is dropped.
+     - tests/extract.test extract-format-4, on a signoff-format core whose
+       two stubs couple by 0.8 fF; the shield between the stubs waits for the
+       core layout.
