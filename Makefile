@@ -7,7 +7,7 @@ PEMRING := tclsh bin/pemring
 CELLS   := rtwo_cell
 BUFFERS := twostage foldedcascode
 
-.PHONY: test unit setup netlists layouts signoff signoff-buffer clean
+.PHONY: test unit setup netlists layouts extract signoff signoff-buffer clean
 
 # ---------------------------------------------------------------- tests
 
@@ -32,6 +32,10 @@ layouts: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: designs/%.json klayout/%.py klayout/*.py
 	$(PEMRING) layout $*
+
+# The core's own extraction, from its layout, cut layout and ring.json
+extract:
+	$(PEMRING) extract rtwo
 
 # ---------------------------------------------------------------- sign-off
 

@@ -73,6 +73,7 @@ step bench runs with `signoff sim signoff/tune_buffer.toml step --schematic`.
 | pemring buffer loop\|psrr\|step\|swing\|break | a signoff command bench of the tuning buffer: writes its deck in SIGNOFF_DIR from SIGNOFF_HEADER and SIGNOFF_NETLIST, runs ngspice and prints its figures as "name = value" |
 | pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
 | pemring layout CELL | draws build/gds/CELL.gds with the KLayout layer |
+| pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER] | runs signoff extract with -D pex= (or takes -first), Magic on build/gds/rtwo_core_sections.gds, and splits net ring into the sections of build/layout/rtwo_core.ring.json; writes build/pex/rtwo_core.spice and build/pex/rtwo_core.sections.csv |
 | pemring kit [-corner typ,ff,ss] | prints the kit folder and the corner's model sections |
 
 Bad input (an unknown command or option, a missing PDK_ROOT, a kit that is not
