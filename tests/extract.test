@@ -350,14 +350,23 @@ test extract-cli-1 {pemring extract rtwo runs Magic and the split, and writes bo
         [regexp {ring sections\s+11} $output] [regexp {extract rtwo: wrote} $output]
 } -result {0 1 1 1 1}
 
-test extract-cli-2 {a first netlist without the ring net fails and writes nothing} -body {
+test extract-cli-2 {a failed run removes the files of an earlier good run} -body {
+    set out [file join [makeDirectory cli_again] pex]
+    set arguments [list -sections [file join $::drawn cell_sections.gds] -ring $::record(cell) -out $out]
+    lassign [pemring $::project extract rtwo -first $::whole(cell) {*}$arguments] good
+    set before [file exists [file join $out cell.spice]]
+    lassign [pemring $::project extract rtwo -first $::cut(cell) {*}$arguments] bad
+    list $good $before $bad [file exists [file join $out cell.spice]] [file exists [file join $out cell.sections.csv]]
+} -result {0 1 1 0 0}
+
+test extract-cli-3 {a first netlist without the ring net fails and writes nothing} -body {
     set out [file join [makeDirectory cli_no_ring] pex]
     lassign [pemring $::project extract rtwo -first $::cut(line) -sections [file join $::drawn line_sections.gds] \
         -ring $::record(line) -out $out] status output
     list $status [lindex [split $output \n] 0] [file exists [file join $out line.spice]] [file exists [file join $out line.sections.csv]]
 } -match glob -result {1 {pemring: the first extraction * has no net ring} 0 0}
 
-test extract-cli-3 {a garbled JSON record fails and writes nothing} -body {
+test extract-cli-4 {a garbled JSON record fails and writes nothing} -body {
     set out [file join [makeDirectory cli_garbled] pex]
     set ring [variant $::record(line) garbled.json {"cell": "line",} {"cell": "line"}]
     lassign [pemring $::project extract rtwo -first $::whole(line) -sections [file join $::drawn line_sections.gds] \
@@ -365,7 +374,7 @@ test extract-cli-3 {a garbled JSON record fails and writes nothing} -body {
     list $status [string match "pemring: ring record * is not valid JSON*" $output] [file exists [file join $out line.spice]]
 } -result {1 1 0}
 
-test extract-cli-4 {without Magic on PATH the command fails and writes nothing} -body {
+test extract-cli-5 {without Magic on PATH the command fails and writes nothing} -body {
     set out [file join [makeDirectory cli_no_magic] pex]
     set status [catch {exec env PATH=[file dirname [auto_execok tclsh]] PDK_ROOT=$::env(PDK_ROOT) \
         tclsh [file join $::project bin pemring] extract rtwo -first $::whole(line) \
@@ -373,7 +382,7 @@ test extract-cli-4 {without Magic on PATH the command fails and writes nothing} 
     list $status [lindex [split $output \n] 0] [file exists [file join $out line.spice]]
 } -result {1 {pemring: magic is not on PATH} 0}
 
-test extract-cli-5 {without the core layout the command says what to run} -setup {
+test extract-cli-6 {without the core layout the command says what to run} -setup {
     set folder [sandbox]
 } -body {
     lassign [pemring $folder extract rtwo] status output

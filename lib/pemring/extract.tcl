@@ -1019,6 +1019,11 @@ proc ::pemring::extract::rtwo {first_path sections_gds ring_path folder} {
     set cell [dict get $ring cell]
     set itf  [::pemring::line::itf_path]
 
+    # A failed run must not leave an earlier run's files to be read as its own
+    foreach suffix {.spice .sections.csv} {
+        file delete -force [file join $folder $cell$suffix]
+    }
+
     if {$first_path eq ""} {
         if {[auto_execok signoff] eq ""} {
             error "signoff is not on PATH" {} {PEMRING USAGE}
