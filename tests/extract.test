@@ -309,21 +309,26 @@ test extract-bad-5 {feeds that differ cannot be laid on the taps in order} -body
     usage_error {divide $first $::cut(cell) $::record(cell)}
 } -match glob -result {device X* (rppd vcc sub) on ring belongs to no cell by its nets and differs from X*}
 
-test extract-bad-6 {a section that the cut layout does not name is refused} -body {
+test extract-bad-6 {a feed whose body terminal sits on another net is not alike, though its ends may swap} -body {
+    set first [variant [case core.spice] body.spice {X6 vcc ring vss rppd} {X6 vss ring vcc rppd}]
+    usage_error {divide $first [case core_sections.spice] [case core.ring.json]}
+} -match glob -result {device X6 (rppd vss vcc) on ring belongs to no cell by its nets and differs from X5, *}
+
+test extract-bad-7 {a section that the cut layout does not name is refused} -body {
     usage_error {divide $::whole(line) $::cut(line) $::record(cell)}
 } -match glob -result {section * is not in the sectioned extraction *: its label is missing, or its piece is joined to another}
 
-test extract-bad-7 {a net that the cut layout does not name and no cell owns is refused} -body {
+test extract-bad-8 {a net that the cut layout does not name and no cell owns is refused} -body {
     set first [makeFile "[slurp $::whole(line)]C999 ring stray 1f\n" stray.spice]
     usage_error {divide $first $::cut(line) $::record(line)}
 } -match glob -result {net stray holds 1 fF to ring in *, but no piece of * has any capacitance to it}
 
-test extract-bad-8 {sections that leave a gap are refused} -body {
+test extract-bad-9 {sections that leave a gap are refused} -body {
     set ring [variant $::record(line) gap.json {"start_um": 95, "end_um": 140, "length_um": 45} {"start_um": 96, "end_um": 140, "length_um": 44}]
     usage_error {drawn line $ring}
 } -match glob -result {*section ring_s002 starts at 96.0 um, not at 95.0 um where the one before it ends}
 
-test extract-bad-9 {garbled lines of a netlist are refused with their line number} -body {
+test extract-bad-10 {garbled lines of a netlist are refused with their line number} -body {
     set lines [split [slurp $::whole(line)] \n]
     set row [lsearch -regexp $lines {^C\S+ (vss ring|ring vss) \S+$}]
     lassign [lindex $lines $row] name one two value

@@ -522,10 +522,10 @@ proc ::pemring::extract::identify {first ring} {
 
 # Devices on the ring whose other nets are shared by all cells (the feeds
 # from vcc) cannot be told apart by their nets. They must be alike in
-# model, parameters and other nets, so any order of them over the taps
-# writes the same circuit with the devices' names exchanged; they are
-# taken by name and laid on the tap records in the order of ring.json. A
-# resistor's two ends are interchangeable, so other nets compare as sets.
+# model, parameters and nets, so any order of them over the taps writes the
+# same circuit with the devices' names exchanged; they are taken by name
+# and laid on the tap records in the order of ring.json. An rppd's two ends
+# are interchangeable, its body terminal is not.
 proc ::pemring::extract::alike {elements ring} {
     if {[llength $elements] == 0} {
         return {}
@@ -534,11 +534,13 @@ proc ::pemring::extract::alike {elements ring} {
     set signatures {}
     set written {}
     foreach element $elements {
-        set others [lsort [lsearch -all -inline -not -exact [dict get $element nodes] $net]]
+        set model [string tolower [dict get $element model]]
+        set nodes [lmap node [dict get $element nodes] {expr {$node eq $net ? "*" : [canonical $node]}}]
+        if {$model eq "rppd"} {
+            set nodes [list {*}[lsort [lrange $nodes 0 1]] {*}[lrange $nodes 2 end]]
+        }
         dict set written [dict get $element name] [lsearch -all -inline -not -exact [dict get $element nodes] $net]
-        set signature [list [string tolower [dict get $element model]] [lsort [dict get $element parameters]] \
-            [lmap other $others {canonical $other}] [llength [lsearch -all -exact [dict get $element nodes] $net]]]
-        dict lappend signatures $signature [dict get $element name]
+        dict lappend signatures [list $model [lsort [dict get $element parameters]] $nodes] [dict get $element name]
     }
     if {[dict size $signatures] > 1} {
         set first [lindex [dict keys $signatures] 0]
