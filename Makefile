@@ -7,7 +7,7 @@ PEMRING := tclsh bin/pemring
 CELLS   := rtwo_cell
 BUFFERS := twostage foldedcascode
 
-.PHONY: test unit setup netlists layouts signoff signoff-buffer clean
+.PHONY: test unit setup netlists layouts extract signoff signoff-buffer clean
 
 # ---------------------------------------------------------------- tests
 
@@ -37,10 +37,16 @@ build/gds/%.gds: designs/%.json klayout/%.py klayout/*.py
 build/gds/rtwo_core.gds: designs/rtwo.json designs/rtwo_cell.json klayout/*.py
 	$(PEMRING) layout rtwo
 
+# The core's own extraction, from its layout, cut layout and ring record
+extract: build/pex/rtwo_core.spice
+
+build/pex/rtwo_core.spice: build/gds/rtwo_core.gds cells/rtwo_core.spice lib/pemring/*.tcl
+	$(PEMRING) extract rtwo
+
 # ---------------------------------------------------------------- sign-off
 
 # The verdict is kept apart, because signoff exits 0 on an open run too
-signoff: netlists layouts
+signoff: netlists layouts extract
 	mkdir -p build/signoff
 	signoff run signoff/rtwo.toml 2>&1 | tee build/signoff/rtwo.last; test $${PIPESTATUS[0]} -eq 0
 
