@@ -30,6 +30,7 @@ TAP_HALF     = 8.0    # half length of the ring section that holds a tap
 LANDING_HALF = 4.0    # half length of the ring section that holds a landing
 SECTION      = 50.0   # longest ring or stub section
 CUT          = 2.0    # gap between pieces of the sectioned layout
+BEND_CLEAR   = 7.0    # half length of the section that holds a bend
 UNDER_GAP    = 8.0    # crossing point to the end of the under-pass's TopMetal2
 VIA_ZONE     = 10.0   # TopMetal1 under TopMetal2 that holds the TopVia2 array
 TV2          = 0.9
@@ -831,6 +832,16 @@ class Core:
                 s = s_tap + LANDING_SHIFT + lane_shift
                 self.landings[(cell, port)] = s
                 forced.append((s - LANDING_HALF, s + LANDING_HALF + 1.0))
+        # A cut must cross the whole band, so no boundary lies within 7 um of a
+        # bend on TopMetal2; bends on TopMetal1 sit 8 um inside their zones
+        s = 0.0
+        for segment, strand in loop.strands:
+            walked = 0.0
+            for (x1, y1), (x2, y2) in zip(strand.centre, strand.centre[1:-1]):
+                walked += math.hypot(x2 - x1, y2 - y1)
+                if loop.layer_at(s + walked) == "TopMetal2":
+                    forced.append((s + walked - BEND_CLEAR, s + walked + BEND_CLEAR))
+            s += strand.length
         self.origin, self.bounds = section_bounds(loop, forced)
 
     def layout_cell_at(self, side, x, y):
@@ -922,10 +933,11 @@ def cut_ring(core, put, text):
         middle = (origin + (start + end) / 2) % loop.length
         layer = loop.layer_at(middle)
         sections.append({"name": f"ring_s{index:03d}", "layer": layer, "start_um": round(start, 4),
-                         "end_um": round(end, 4), "length_um": round(end - start, 4),
+                         "end_um": round(end, 4), "length_um": round(round(end, 4) - round(start, 4), 4),
                          "width_um": core.ring.width, "middle": middle})
     s = 0.0
     via_total = pya.Region()
+    kept_all = {}
     for segment, strand in loop.strands:
         shapes = {layer: region.transformed(turn(strand.side)) for layer, region in strand.shapes().items()}
         polyline = global_path(strand.side, strand.centre)
@@ -942,14 +954,18 @@ def cut_ring(core, put, text):
         for layer, region in shapes.items():
             kept = region - cuts
             put(layer, kept)
+            kept_all.setdefault(layer, pya.Region()).insert(kept)
             if layer == "TopVia2":
                 via_total += kept
         s += strand.length
+    merged = {layer: region.merged() for layer, region in kept_all.items()}
 
     # labels, and the via count of each via piece
     for section in sections:
-        (x, y), _ = loop.point_at(section["middle"])
+        (x, y), (dx, dy) = loop.point_at(section["middle"])
         layer = "TopMetal2" if section["layer"] == "TopVia2" else section["layer"]
+        if abs(dx) > 0.1 and abs(dy) > 0.1:
+            x, y = label_tab(merged[layer], x, y, dx, dy, core.ring.width, put, layer)
         text(layer, section["name"], x, y)
         if section["layer"] == "TopVia2":
             middle = section["middle"]
@@ -962,6 +978,26 @@ def cut_ring(core, put, text):
             section["vias"] = (via_total & box).count()
         del section["middle"]
     return {"sections": sections}
+
+
+def label_tab(region, x, y, dx, dy, width, put, layer):
+    """A small square on the edge of a 45-degree piece, where its label goes.
+
+    Magic can attach a label inside a 45-degree band to the empty half of a
+    split tile and lose it, so the label sits on a square that stands out of
+    the band's edge, on a side where it touches no other piece.
+    """
+    own = region.interacting(pya.Region(pya.Box(units(x) - 5, units(y) - 5, units(x) + 5, units(y) + 5)))
+    others = region - own
+    for sign in (1, -1):
+        nx, ny = -dy * sign, dx * sign
+        ex, ey = x + nx * width / 2, y + ny * width / 2
+        tab = pya.Region(pya.Box(units(ex + nx * 0.5 - 1.0), units(ey + ny * 0.5 - 1.0),
+                                 units(ex + nx * 0.5 + 1.0), units(ey + ny * 0.5 + 1.0)))
+        if (tab & others.sized(units(1.0))).is_empty():
+            put(layer, tab)
+            return ex + nx * 1.2, ey + ny * 1.2
+    return x, y
 
 
 def cut_stubs(core, stub_regions, put, text):
@@ -986,7 +1022,7 @@ def cut_stubs(core, stub_regions, put, text):
                 piece = f"{name}_s{index:02d}"
                 text("Metal5", piece, x, y)
                 pieces.append({"name": piece, "layer": "Metal5", "start_um": round(start, 4), "end_um": round(end, 4),
-                               "length_um": round(end - start, 4), "width_um": 2.0})
+                               "length_um": round(round(end, 4) - round(start, 4), 4), "width_um": 2.0})
             records.append({"name": name, "cell": cell, "port": port, "length_um": round(total, 4), "sections": pieces})
     return records
 
@@ -1031,6 +1067,9 @@ def ring_record(core, records):
         "segment_um": round(ring.segment, 4), "half_side_um": ring.half, "pitch_um": ring.pitch,
         "width_um": ring.width, "cell_y_um": ring.cell_y, "length_um": round(loop.length, 4),
         "landing_shift_um": LANDING_SHIFT, "stub_pitch_um": STUB_PITCH, "stub_length_um": round(core.stub_length, 4),
+        "cells": [{"instance": f"xcell{cell}", "origin_um": list(turned(cell, 0.0, ring.cell_y)), "turns": cell,
+                   "box_um": [round(core.cell_box.left, 4), round(core.cell_box.bottom, 4),
+                              round(core.cell_box.right, 4), round(core.cell_box.top, 4)]} for cell in range(CELLS)],
         "taps": taps, "structures": structures,
         "sections": sections, "stubs": stubs, "terminals": terminals,
     }

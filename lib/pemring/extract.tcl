@@ -20,9 +20,9 @@ namespace eval ::pemring::extract {
     # Port of a ring terminal, from the model and the cell's inner net on
     # its other side
     variable ports {
-        npn13g2  {^pair_base_(a|b)$}              {\1}
-        cap_cmim {^(?:gate|follower_base)_(a|b)$} {\1}
-        rppd     {^pair_base_(a|b)$}              {base_\1}
+        npn13g2  {^(?:pair_base|half)_(a|b)$}              {\1}
+        cap_cmim {^(?:gate|follower_base|half)_(a|b)$}     {\1}
+        rppd     {^(?:pair_base|half)_(a|b)$}              {base_\1}
     }
 
     # Lengths that must agree in ring.json, in um
@@ -339,8 +339,31 @@ proc ::pemring::extract::ring_read {path} {
         dict set terminals [list $instance $port] [dict create instance $instance port $port node $node section $section s $s]
     }
 
-    return [dict create file $path cell $cell net $net instances $instances sections $sections \
+    set result [dict create file $path cell $cell net $net instances $instances sections $sections \
         stubs $stubs terminals $terminals by_name $by_name]
+
+    # Where each cell is drawn, for inner nets that the first extraction
+    # leaves unnamed; a record without it names every inner net
+    if {[dict exists $data cells]} {
+        set cells {}
+        foreach entry [field $data cells $path list] {
+            set instance [field $entry instance "$path cell"]
+            set where    "$path cell $instance"
+            set origin   [field $entry origin_um $where list]
+            set box      [field $entry box_um $where list]
+            set turns    [field $entry turns $where]
+            if {$instance ni $instances || [llength $origin] != 2 || [llength $box] != 4
+                    || ![string is integer -strict $turns] || $turns < 0 || $turns > 3} {
+                error "$where: a cell needs a listed instance, an origin of two numbers, a box of four and 0 to 3 turns" {} {PEMRING USAGE}
+            }
+            foreach number [list {*}$origin {*}$box] {
+                value $number $where
+            }
+            lappend cells [dict create instance $instance origin $origin box $box turns $turns]
+        }
+        dict set result cells $cells
+    }
+    return $result
 }
 
 proc ::pemring::extract::inside {section s where} {
@@ -452,12 +475,58 @@ proc ::pemring::extract::canonical {net} {
     return $net
 }
 
-# Instance and inner net of a cell's net, or {} for a net of no cell
+# Instance and inner net of a cell's net, or {} for a net of no cell. The
+# first extraction names a cell's inner net after the schematic only where
+# the match tells the cells apart; a net that it leaves as net_X_Y or
+# well_X_Y (a point
+# of the net in um, n for minus) is placed by that point in the cell drawn
+# there, and named by the half it lies in (half_a left of the cell's axis)
 proc ::pemring::extract::inner {ring net} {
     foreach instance [dict get $ring instances] {
         if {[string first ${instance}_ $net] == 0} {
             return [list $instance [string range $net [string length ${instance}_] end]]
         }
+    }
+    if {[dict exists $ring adopted $net]} {
+        return [dict get $ring adopted $net]
+    }
+    if {![dict exists $ring cells] || ![regexp {^(?:net|well)_((?:n?[0-9]+_?)+)$} $net - digits]} {
+        return {}
+    }
+    set tokens [split $digits _]
+    set readings {}
+    switch [llength $tokens] {
+        2 { lappend readings [list [lindex $tokens 0] [lindex $tokens 1]] }
+        3 {
+            lappend readings [list [join [lrange $tokens 0 1] .] [lindex $tokens 2]]
+            lappend readings [list [lindex $tokens 0] [join [lrange $tokens 1 2] .]]
+        }
+        4 { lappend readings [list [join [lrange $tokens 0 1] .] [join [lrange $tokens 2 3] .]] }
+        default { return {} }
+    }
+    set found {}
+    foreach reading $readings {
+        lassign [lmap word $reading {string map {n -} $word}] x y
+        foreach cell [dict get $ring cells] {
+            lassign [dict get $cell origin] ox oy
+            set dx [expr {$x - $ox}]
+            set dy [expr {$y - $oy}]
+            # back to the cell's own frame: a quarter turn anticlockwise per turn
+            for {set k 0} {$k < [dict get $cell turns]} {incr k} {
+                lassign [list [expr {-$dy}] $dx] dx dy
+            }
+            lassign [dict get $cell box] left bottom right top
+            if {$dx >= $left && $dx <= $right && $dy >= $bottom && $dy <= $top} {
+                set half [expr {$dx < 0 ? "a" : "b"}]
+                set pair [list [dict get $cell instance] half_$half]
+                if {$pair ni $found} {
+                    lappend found $pair
+                }
+            }
+        }
+    }
+    if {[llength $found] == 1} {
+        return [lindex $found 0]
     }
     return {}
 }
@@ -641,6 +710,31 @@ proc ::pemring::extract::neighbours {ring} {
     return $found
 }
 
+# A net that neither extraction names after a cell (the tails' emitter
+# nets, which the first calls emitter, emitter_ and so on) belongs to the
+# cell of the inner nets that its devices join it to; it takes no side
+proc ::pemring::extract::adopt {first ring net} {
+    set found {}
+    foreach element [dict get $first elements] {
+        if {[dict get $element kind] ne "X" || $net ni [dict get $element nodes]} {
+            continue
+        }
+        foreach node [dict get $element nodes] {
+            if {$node eq $net} {
+                continue
+            }
+            set pair [inner $ring $node]
+            if {$pair ne "" && [lindex $pair 0] ni $found} {
+                lappend found [lindex $pair 0]
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        return {}
+    }
+    return [list [lindex $found 0] adopted]
+}
+
 # Tap node of a cell's inner net: a net ending in _a goes to the a tap,
 # one ending in _b to the b tap, any other half to each
 proc ::pemring::extract::inner_nodes {ring ends net} {
@@ -712,7 +806,11 @@ proc ::pemring::extract::capacitance {first sectioned ring ends} {
             continue
         }
         if {[inner $ring $other] eq ""} {
-            error "net $other holds [format %.4g [expr {$total * 1e15}]] fF to $net in [dict get $first file], but no piece of [dict get $sectioned file] has any capacitance to it" {} {PEMRING USAGE}
+            set adopted [adopt $first $ring $other]
+            if {$adopted eq ""} {
+                error "net $other holds [format %.4g [expr {$total * 1e15}]] fF to $net in [dict get $first file], but no piece of [dict get $sectioned file] has any capacitance to it" {} {PEMRING USAGE}
+            }
+            dict set ring adopted $other $adopted
         }
         set nodes [inner_nodes $ring $ends $other]
         foreach node $nodes {

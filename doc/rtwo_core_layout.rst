@@ -1,0 +1,210 @@
+RTWO core layout
+================
+
+rtwo_core holds the ring, the four gain cells, their direction stubs, the
+supply rails, the tail bias mirror and the Metal1 ground plane.
+``pemring layout rtwo`` draws it from designs/rtwo.json with
+klayout/rtwo_core.py, after it has drawn rtwo_cell. It writes three files:
+
+- build/gds/rtwo_core.gds, the layout that is signed off;
+- build/gds/rtwo_core_sections.gds, the same layout with the ring and the
+  stubs cut at every section boundary and each piece labelled apart;
+- build/layout/rtwo_core.ring.json, the record of the ring's sections, taps,
+  stubs and landings, which the own extraction attaches every terminal by.
+
+The figures below come from ``pemring layout rtwo`` on the design point of
+commit afbbe7b (segment 503.205 um), unless a row names another run.
+
+1 Floor plan
+------------
+
+The ring is a square centred on the origin. Each gain cell sits inside the
+ring at the middle of a side, with its landings towards the conductors and
+its followers towards the centre. Cell k is turned clockwise by k quarter
+turns, so the wave runs clockwise from cell 0 on the top side. The placement
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Note
+   * - Centre line half side
+     - 230.89 um
+     - half a segment less one 45-degree cross-over's extra path
+   * - Conductors
+     - 10 um TopMetal2, 50 um apart
+     - inner lane at 205.89 um, outer at 255.89 um from the centre
+   * - Gain cell origin
+     - 130.89 um from the centre
+     - 75 um below the inner conductor's centre line
+   * - Supply rails
+     - TopMetal1, 3 um, 7.5 um to 27.5 um below each cell
+     - vcc, vccbuf, vtune, vref and ibias as square loops
+   * - Stub channel
+     - 40 um below each cell
+     - the two stubs 4 um either side of a 2 um vss shield
+   * - Spoke ends
+     - 62 um from the centre
+     - y0 to y7 labelled on Metal3
+   * - Free centre
+     - 124 um square
+     - left for phase_select
+   * - Conductor length
+     - 4025.61 um
+     - eight segments, to the 5 nm grid
+   * - Cell area
+     - 315597 um2
+     - signoff's figure rtwo_core.area_um2
+
+The gain cell brings its supplies, its tail gate and its follower outputs to
+its lower edge on columns of their own (klayout/rtwo_cell.py, access
+columns), so that the core feeds every cell from below without passing over
+it.
+
+2 Cross-overs
+-------------
+
+Every segment holds three cross-over structures at the same places along its
+path: a straight structure at a quarter of the path, a corner structure at
+the middle, and a straight structure at three quarters. On a square ring with
+the cells at the middle of the sides, the inner and outer conductors differ
+in length only at the corners, by 50 um each way. A corner that is not
+crossed therefore gives one of a segment's two runs 100 um more than the
+other, about 9 degrees. Every corner is therefore a real cross-over, drawn
+as two L shapes that are mirror images about the corner's diagonal, so both
+paths have the length of the centre line. The fourth segment's quarter
+structure is also real, which makes the count five. The structures of each
+segment are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Quarter
+     - Corner
+     - Three quarters
+   * - 0 to 2
+     - dummy
+     - real
+     - dummy
+   * - 3
+     - real
+     - real
+     - dummy
+
+A straight structure runs both conductors across at 45 degrees over 50 um,
+which adds 20.7 um to each path. A real one crosses the two bands at right
+angles. A dummy turns each band back at the centre line, so the two tips meet
+over the same 100 um2 rotated square and each path gains the same 20.7 um.
+In both, the conductor that passes under is cut to TopMetal1 for 16 um
+around the crossing, with a 10 um TopVia2 zone at each end. The conductor
+that passes under alternates from one structure to the next along the ring.
+
+Because each tap-to-tap run crosses exactly one corner on a real
+cross-over, every run has the length of one segment. In the fourth segment
+the run is three quarters on one lane and one quarter on the other, which on
+parallel straight lanes changes no length.
+
+3 Taps and feeders
+------------------
+
+Each cell's a landing joins the inner conductor and its b landing the outer
+one, in every cell. Both join at the cell's axis, so that the two taps of a
+cell sit at the same place along the ring: a landing 28 um apart would make
+the steps alternate by about 2.5 degrees. The a node runs on TopMetal2 to a
+bar and a 10 um neck into the inner conductor. The b node runs on TopMetal1
+from its coupling capacitor's plate, under the a bar and the inner conductor,
+to a TopVia2 array in the outer conductor. The two feeders are therefore not
+alike: the b feeder is longer and lies nearer the ground plane. Its effect on
+the tap capacitance is given by the extraction in section 7.
+
+With every cell's a on the inner lane, the conductor visits the taps in the
+order below, and the follower outputs are named after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - ya
+     - yb
+   * - 0
+     - y0
+     - y4
+   * - 1
+     - y5
+     - y1
+   * - 2
+     - y2
+     - y6
+   * - 3
+     - y7
+     - y3
+
+cells/rtwo_core.spice follows the same order (``drawn_taps`` in
+lib/pemring/ring.tcl).
+
+4 Direction stubs
+-----------------
+
+Each pair's base stub leaves its base port on Metal5, drops below the rails,
+runs round the inside of the ring in the channel, and rises beside the
+upstream cell to its tap on the opposite conductor. The stub that lands on the
+outer conductor passes under the inner one on Metal5. The two stubs of a cell
+run 4 um either side of a vss shield, which is tied to the plane every
+100 um. No stub crosses a cross-over structure. The stubs are brought to one
+length, 351.08 um, by a detour in the channel on the shorter ones.
+
+The stubs land 48 um downstream of the upstream cell's axis, beside the cell,
+with the two lanes at 44 um and 52 um. The offset from the collector's
+antiphase tap is therefore 459.2 um and 451.2 um, or 41.1 and 40.3 degrees,
+where the pre-layout model deck lands the stubs at 45 degrees with a stub of
+one segment. The direction margin of the drawn offset is measured by the
+direction bench on the extracted core, which is not built; signoff/pending
+carries both differences.
+
+5 Supplies, spokes and lines from the centre
+---------------------------------------------
+
+The five rails are square loops on TopMetal1 below the cells. Each cell's
+access columns drop to their rail and join it through a via stack. The tail
+bias mirror (sg13_lv_nmos, 20 um / 0.3 um, two fingers, diode-connected)
+sits below cell 0 with its own vss bus and tie, and its gate and drain rise
+on Metal4 to the ibias rail.
+
+Each follower output runs from its cell on Metal5 through the rails, then on
+Metal3 towards the centre, and ends 62 um from the centre line, so all eight
+spokes have the same length. A cell's stubs and shield cross its ya spoke.
+Three vss pieces of the same widths cross the yb spoke at the same place, so
+that both spokes of a cell carry the same crossings.
+
+Three 1 um Metal3 tracks per segment run from the centre region out across
+the channel, the rails and both conductors, 64 um to 70 um downstream of each
+cell, and are tied to vss. They hold the places where the lines of
+phase_select leave the centre, so that every segment carries the same set of
+crossings.
+
+6 Ground plane
+--------------
+
+The plane is a set of square Metal1 annuli from 62 um out to 20 um past the
+outer conductor, each at most 25 um wide with 2 um gaps, joined by 4 um
+radial bridges. The gaps run along the ring, so the return current under
+each conductor flows along solid metal, and the plane needs no slit layer.
+The plane is cut back 1.5 um round each cell and the bias mirror, and
+overlaps each cell's vss bus along its lower edge.
+
+7 Sections and extraction
+-------------------------
+
+The conductor is cut into 135 sections of at most 50 um, with a boundary at
+every change between TopMetal2, a TopVia2 zone and TopMetal1. Each tap lies in
+a 17 um section of its own that holds the whole feeder neck, and each landing
+in a 9 um section. Each stub is cut into 7 sections from its cell end, and
+its last 4 um and via stack stay with the landing's section. The sectioned
+copy cuts a 2 um gap at every boundary and labels each piece with its
+section's name.
+
+Checks run on this layout: ``signoff run signoff/rtwo.toml --only drc,lvs``
+passed for rtwo_cell and rtwo_core (KLayout deck 76 s, LVS 6 s).
