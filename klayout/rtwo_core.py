@@ -25,6 +25,9 @@ CELLS        = 4
 CELL_GAP     = 75.0   # gain cell origin to the inner conductor's centre line
 BAR_RISE     = 60.0   # cell origin to the feeder bars, clear of the cell's TopMetal1
 BAR          = 6.0    # feeder bars
+BALLAST_GAP  = 3.0    # cell's side to the a node's ballast plate
+BALLAST_WIDTH = 24.0
+BALLAST_BOTTOM = 17.5  # from the cell origin
 NECK         = 10.0   # feeder necks, centred on the cell's axis
 TAP_HALF     = 8.0    # half length of the ring section that holds a tap
 LANDING_HALF = 4.0    # half length of the ring section that holds a landing
@@ -358,13 +361,14 @@ def segment_strands(ring, segment, lane, structures):
     x4 = ring.quarter
     strands = []
     current = lane
+    mine = 0 if lane == "inner" else 1
 
     # cell to the quarter structure, through it, to the corner
     strands.append(Strand(side, *straight(ring, 0.0, x4 - ring.pitch / 2 - LEAD, current)))
     real, under = structures[0]
     outline, centre, after = strand_straight(ring, x4, current, real)
     strand = Strand(side, outline, centre)
-    if under == current:
+    if under == mine:
         strand.under = crossing_distance(centre, x4, ring.half)
     strands.append(strand)
     current = after
@@ -374,7 +378,7 @@ def segment_strands(ring, segment, lane, structures):
     real, under = structures[1]
     outline, centre, after = strand_corner(ring, current)
     strand = Strand(side, outline, centre)
-    if under == current:
+    if under == mine:
         crossing = ring.half - ring.lane
         strand.under = crossing_distance(centre, crossing, crossing)
     strands.append(strand)
@@ -385,7 +389,7 @@ def segment_strands(ring, segment, lane, structures):
     real, under = structures[2]
     outline, centre, after = strand_straight(ring, -x4, current, real)
     strand = Strand(next_side, outline, centre)
-    if under == current:
+    if under == mine:
         strand.under = crossing_distance(centre, -x4, ring.half)
     strands.append(strand)
     current = after
@@ -399,17 +403,18 @@ def straight(ring, x_start, x_end, lane):
 
 
 def structures_of(segment, count):
-    """(real, under lane) for the structures of one segment.
+    """(real, run that passes under) for the structures of one segment.
 
     Every corner is a real cross-over and the last segment adds one at its
-    quarter point, so the count is five. The lane that takes the under-pass
-    alternates along the ring.
+    quarter point, so the count is five. Run 0 starts on the inner lane at
+    the segment's cell, run 1 on the outer; the under-pass alternates between
+    them, 0 1 0 in one segment and 1 0 1 in the next, so that no run carries
+    more than two of its segment's three under-passes.
     """
     found = []
     for position in range(3):
-        index = segment * 3 + position
         real = position == 1 or (segment == CELLS - 1 and position == 0)
-        found.append((real, "inner" if index % 2 == 0 else "outer"))
+        found.append((real, (position + segment) % 2))
     return found
 
 
@@ -443,10 +448,11 @@ def merged_box(cell, layer, x, y):
     return um(box.left), um(box.bottom), um(box.right), um(box.top)
 
 
-def feeders(sheet, ring, side, cell_top_tm1, landing_a, landing_b):
+def feeders(sheet, ring, side, cell_top_tm1, landing_a, landing_b, cell_half, a_plate_left):
     """The a landing to the inner conductor on TopMetal2 and the b landing to
     the outer one on TopMetal1, both joined at the cell's axis."""
     y0 = ring.cell_y
+    cell_top_plate = cell_top_tm1 - y0
     bar_bottom, bar_top = y0 + BAR_RISE, y0 + BAR_RISE + BAR
     inner_edge = ring.y_of("inner") - ring.width / 2
     if bar_bottom - cell_top_tm1 < 1.64 or inner_edge - bar_top < 2.0:
@@ -458,6 +464,13 @@ def feeders(sheet, ring, side, cell_top_tm1, landing_a, landing_b):
     sheet.box("TopMetal2", left, y0 + top - 1.0, right, bar_top, side)
     sheet.box("TopMetal2", left, bar_bottom, n, bar_top, side)
     sheet.box("TopMetal2", -n, bar_top - 1.0, n, inner_edge + 1.0, side)
+
+    # a: a TopMetal1 plate beside the cell on the a plate's level, which
+    # gives the a node the ground capacitance that the b feeder's TopMetal1
+    # neck gives the b node, so that the two taps are alike
+    plate_left = -cell_half - BALLAST_GAP - BALLAST_WIDTH
+    sheet.box("TopMetal1", plate_left, y0 + cell_top_plate - BAR, a_plate_left + 1.0, y0 + cell_top_plate, side)
+    sheet.box("TopMetal1", plate_left, y0 + BALLAST_BOTTOM, plate_left + BALLAST_WIDTH, y0 + cell_top_plate, side)
 
     # b: TopMetal1 column from the cell's plate, bar, neck under the inner
     # conductor to a TopVia2 array in the outer one
@@ -760,7 +773,8 @@ class Core:
         for side in range(CELLS):
             x, y = turned(side, 0.0, ring.cell_y)
             self.layout_cell_at(side, x, y)
-            feeders(self.sheet, ring, side, ring.cell_y + um(top_tm1.top), self.landing_a, self.landing_b)
+            feeders(self.sheet, ring, side, ring.cell_y + um(top_tm1.top), self.landing_a, self.landing_b,
+                    self.cell.dbbox().right, um(top_tm1.left))
 
         # stubs: each pair lands on the taps of the upstream cell, on the lanes of
         # sequence + N - 1, equal in length
@@ -1059,7 +1073,8 @@ def ring_record(core, records):
     structures = []
     for segment in range(CELLS):
         for position, (real, under) in zip(("quarter", "corner", "three_quarter"), structures_of(segment, CELLS)):
-            structures.append({"segment": segment, "position": position, "real": real, "under": under})
+            structures.append({"segment": segment, "position": position, "real": real,
+                               "under": "run from the inner lane" if under == 0 else "run from the outer lane"})
     return {
         "generator": "written by pemring layout rtwo from designs/rtwo.json; rebuild it, do not edit",
         "cell": "rtwo_core", "net": "ring", "units": "um",

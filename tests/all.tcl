@@ -86,6 +86,7 @@ proc verdict_accepted {{names rtwo}} {
 if {$mode eq "all"} {
     step netlists   {make netlists}
     step layouts    {make layouts}
+    step extract    {make extract}
     step signoff    {make signoff} verdict_accepted
     step buffer     {make signoff-buffer} {verdict_accepted {tune_buffer-twostage tune_buffer-foldedcascode}}
     puts "==== signoff/pending"

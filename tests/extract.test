@@ -347,6 +347,45 @@ test extract-bad-10 {garbled lines of a netlist are refused with their line numb
 
 # ---------------------------------------------------------------- the command
 
+# ---------------------------------------------------------------- cells placed by the ring record
+
+# Two cells of a 70 um by 60 um box, one upright at (0, 100) and one turned a
+# quarter clockwise at (100, 0), as the core draws cells 0 and 1
+set placed [dict create instances {xcell0 xcell1} cells [list \
+    [dict create instance xcell0 origin {0 100} box {-35 0 35 60} turns 0] \
+    [dict create instance xcell1 origin {100 0} box {-35 0 35 60} turns 1]]]
+
+test extract-placed-1 {an unnamed net takes the cell and half drawn at the point in its name} -body {
+    list [::pemring::extract::inner $placed net_n10_5_120_25] [::pemring::extract::inner $placed net_10_5_120_25] \
+        [::pemring::extract::inner $placed well_130_n20] [::pemring::extract::inner $placed net_130_20]
+} -result {{xcell0 half_a} {xcell0 half_b} {xcell1 half_b} {xcell1 half_a}}
+
+test extract-placed-2 {a point outside every cell and a name of no point give no cell} -body {
+    list [::pemring::extract::inner $placed net_0_0] [::pemring::extract::inner $placed net_ab] \
+        [::pemring::extract::inner $placed net_1_2_3_4_5]
+} -result {{} {} {}}
+
+test extract-placed-3 {three numbers read as the one split that lands in a cell} -body {
+    ::pemring::extract::inner $placed net_12_5_130
+} -result {xcell0 half_b}
+
+test extract-adopt-1 {a net joined to one cell's inner net by a device takes that cell, to two cells none} -body {
+    set first [dict create elements [list \
+        [dict create kind X name X1 nodes {ring net_n10_5_120_25 emitter vss} model npn13g2] \
+        [dict create kind X name X2 nodes {emitter vbias vss vss} model sg13_lv_nmos] \
+        [dict create kind X name X3 nodes {ring net_n10_5_120_25 shared vss} model npn13g2] \
+        [dict create kind X name X4 nodes {ring net_130_20 shared vss} model npn13g2]]]
+    list [::pemring::extract::adopt $first $placed emitter] [::pemring::extract::adopt $first $placed shared] \
+        [::pemring::extract::adopt $first $placed vbias]
+} -result {{xcell0 adopted} {} {}}
+
+test extract-placed-4 {a cell record with five turns is refused} -body {
+    set turned [variant [case core.ring.json] turned.ring.json {"instances"} \
+        {"cells": [{"instance": "xcell0", "origin_um": [0, 0], "box_um": [0, 0, 1, 1], "turns": 5}], "instances"}]
+    catch {::pemring::extract::ring_read $turned} message
+    regexp {0 to 3 turns} $message
+} -result 1
+
 test extract-cli-1 {pemring extract rtwo runs Magic and the split, and writes both files} -body {
     set out [file join [makeDirectory cli_good] pex]
     lassign [pemring $::project extract rtwo -first $::whole(cell) -sections [file join $::drawn cell_sections.gds] \
