@@ -45,10 +45,11 @@ build/pex/rtwo_core.spice: build/gds/rtwo_core.gds cells/rtwo_core.spice lib/pem
 
 # ---------------------------------------------------------------- sign-off
 
-# The verdict is kept apart, because signoff exits 0 on an open run too
+# The verdict is kept apart, because signoff exits 0 on an open run too;
+# its KLayout deck waits on the project's KLayout lock
 signoff: netlists layouts extract
 	mkdir -p build/signoff
-	signoff run signoff/rtwo.toml 2>&1 | tee build/signoff/rtwo.last; test $${PIPESTATUS[0]} -eq 0
+	flock /tmp/pemring-klayout.lock signoff run signoff/rtwo.toml 2>&1 | tee build/signoff/rtwo.last; test $${PIPESTATUS[0]} -eq 0
 
 # The buffer is signed off on its schematic, so this target runs no KLayout
 signoff-buffer:

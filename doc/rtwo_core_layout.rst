@@ -13,7 +13,7 @@ klayout/rtwo_core.py, after it has drawn rtwo_cell. It writes three files:
   stubs and landings, which the own extraction attaches every terminal by.
 
 The figures below come from ``pemring layout rtwo`` on the design point of
-commit afbbe7b (segment 503.205 um), unless a row names another run.
+commit 71d8392 (segment 503.205 um), unless a row names another run.
 
 1 Floor plan
 ------------
@@ -116,9 +116,13 @@ cell sit at the same place along the ring: a landing 28 um apart would make
 the steps alternate by about 2.5 degrees. The a node runs on TopMetal2 to a
 bar and a 10 um neck into the inner conductor. The b node runs on TopMetal1
 from its coupling capacitor's plate, under the a bar and the inner conductor,
-to a TopVia2 array in the outer conductor. The two feeders are therefore not
-alike: the b feeder is longer and lies nearer the ground plane. Its effect on
-the tap capacitance is given by the extraction in section 7.
+to a TopVia2 array in the outer conductor.
+
+The b feeder's TopMetal1 neck lies 4.9 um over the plane and gave the b tap
+about 11 fF more capacitance to ground than the a tap in the first
+extraction. A TopMetal1 ballast plate (24 um by 40 um) beside each cell, on
+the a node, brings the a tap to the b tap's value; section 7 gives the
+result.
 
 With every cell's a on the inner lane, the conductor visits the taps in the
 order below, and the follower outputs are named after it.
@@ -198,13 +202,75 @@ overlaps each cell's vss bus along its lower edge.
 7 Sections and extraction
 -------------------------
 
-The conductor is cut into 135 sections of at most 50 um, with a boundary at
+The conductor is cut into 199 sections of at most 50 um, with a boundary at
 every change between TopMetal2, a TopVia2 zone and TopMetal1. Each tap lies in
-a 17 um section of its own that holds the whole feeder neck, and each landing
-in a 9 um section. Each stub is cut into 7 sections from its cell end, and
-its last 4 um and via stack stay with the landing's section. The sectioned
-copy cuts a 2 um gap at every boundary and labels each piece with its
-section's name.
+a 17 um section of its own that holds the whole feeder neck, each landing in
+a 9 um section, and each bend of a TopMetal2 band in a 14 um section, so that
+every cut crosses the whole band. Each stub is cut into 7 sections from its
+cell end, and its last 4 um and via stack stay with the landing's section.
+The sectioned copy cuts a 2 um gap at every boundary and labels each piece
+with its section's name. A piece on a 45-degree band carries its label on a
+2 um square that stands out of the band's edge, because Magic lost labels
+that lay inside a 45-degree band.
 
-Checks run on this layout: ``signoff run signoff/rtwo.toml --only drc,lvs``
-passed for rtwo_cell and rtwo_core (KLayout deck 76 s, LVS 6 s).
+``pemring extract rtwo`` runs ``signoff extract`` with the own view switched
+off, Magic on the sectioned copy, and the split (lib/pemring/extract.tcl).
+Every device terminal on the ring is attached by its record in ring.json.
+The first extraction names a cell's inner nets after the schematic only where
+the match tells the four cells apart; an inner net that it leaves as
+net_X_Y or well_X_Y is placed by that point in the cell that ring.json draws
+there, and the tails' emitter nets are given the cell of the devices that
+join them to such a net. The split writes build/pex/rtwo_core.spice and
+build/pex/rtwo_core.sections.csv in 16 s, and signoff's pex check passes on
+it.
+
+8 Extracted capacitance
+-----------------------
+
+The figures below come from ``pemring layout rtwo`` and ``pemring extract
+rtwo`` at commit 71d8392. The line model's C' of a 10 um TopMetal2 line over
+Metal1 is 0.0852 fF/um (0.0865 fF/um in the odd mode of the pair).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pieces
+     - Count
+     - Extracted capacitance
+   * - TopMetal2 sections over 20 um, nothing under them
+     - 73
+     - 0.094 to 0.131 fF/um, mean 0.105 fF/um
+   * - TopMetal2 sections over 20 um with a stub passing under
+     - 11
+     - up to 0.151 fF/um (2.7 fF to the stub)
+   * - TopMetal1 under-passes
+     - 12
+     - 0.27 to 0.32 fF/um
+   * - Stubs, Metal5 with the shield
+     - 8
+     - 0.084 to 0.088 fF/um, against 0.063 fF/um for a lone strip
+   * - a taps (feeder, ballast and the cell's node metal)
+     - 4
+     - 24.0 to 26.1 fF
+   * - b taps
+     - 4
+     - 25.3 to 26.0 fF
+
+The plain conductor reads 10 % to 54 % over the line model's C'. The model
+leaves out the fringe to the plane's slot edges and to the tracks and stubs
+that pass under the conductors, which Magic counts. The capacitance of the
+conductor between a tap and the next, with half of each tap section, is
+86.6 fF to 94.7 fF. The runs y0 to y3 pass under two of their segment's
+three cross-overs and the runs y4 to y7 under one, and a run with two reads
+about 7.5 fF more; with about 290 fF on each node, that is near 0.3 degree on
+each step, either way of 45 degrees. The largest difference between two
+TopMetal2 sections of the same length is 1.9 fF (0.094 against 0.151 fF/um
+over 33.8 um), where a stub passes under one of them.
+
+The whole ring net of the first extraction, with the stubs, the feeders and
+the cells' node metal, holds 988 fF; the ring's pieces alone hold 726 fF, or
+0.180 fF/um along the conductor.
+
+Checks run on this layout: ``signoff run signoff/rtwo.toml --only
+drc,lvs,pex`` passed for rtwo_cell and rtwo_core (KLayout deck 77 s, LVS
+5 s, pex on the own extraction 4 s).
