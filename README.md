@@ -34,6 +34,17 @@ The line figures are a closed-form model, because no field solver is installed.
 doc/rtwo_sizing.rst describes the method and the figures, and
 doc/direction_study.rst the direction circuit and its benches.
 
+The core is drawn and extracted from the design point:
+
+    bin/pemring layout rtwo
+    bin/pemring extract rtwo
+
+The core is signed off on its own extraction, in which the ring and the
+direction stubs are split into sections of at most 50 um with their
+capacitance from a Magic run on a sectioned copy of the layout.
+doc/rtwo_core_layout.rst describes the layout, the sections and the extracted
+capacitance.
+
 The tuning buffer is sized from gm/ID tables, which `pemring gmid` makes first:
 
     bin/pemring gmid
@@ -73,6 +84,7 @@ step bench runs with `signoff sim signoff/tune_buffer.toml step --schematic`.
 | pemring buffer loop\|psrr\|step\|swing\|break | a signoff command bench of the tuning buffer: writes its deck in SIGNOFF_DIR from SIGNOFF_HEADER and SIGNOFF_NETLIST, runs ngspice and prints its figures as "name = value" |
 | pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
 | pemring layout CELL | draws build/gds/CELL.gds with the KLayout layer |
+| pemring layout rtwo | draws rtwo_cell, then the core build/gds/rtwo_core.gds, its sectioned copy build/gds/rtwo_core_sections.gds and the ring record build/layout/rtwo_core.ring.json |
 | pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER] | runs signoff extract with -D pex= (or takes -first), Magic on build/gds/rtwo_core_sections.gds, and splits net ring into the sections of build/layout/rtwo_core.ring.json; writes build/pex/rtwo_core.spice and build/pex/rtwo_core.sections.csv |
 | pemring kit [-corner typ,ff,ss] | prints the kit folder and the corner's model sections |
 
@@ -88,7 +100,8 @@ output cannot be read; the last line of its table names every check that failed.
 ## Tools
 
 The project needs these tools on PATH: tclsh with tcllib, ngspice, KLayout (with
-the IHP PCell library under PDK_ROOT), Magic, Netgen and `signoff`. The tests
+the IHP PCell library under PDK_ROOT), Magic, Netgen, flock (which keeps the
+project's KLayout jobs apart) and `signoff`. The tests
 also need python3 with scikit-rf, the second implementation of the line model.
 
 `signoff` is the project's sign-off command. `make test` runs
