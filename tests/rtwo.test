@@ -426,12 +426,14 @@ test size-negative-cn "an f0 where the offset base makes Cn negative is refused 
 
 # ---------------------------------------------------------------- schematic and model deck
 
-test core-schematic "rtwo_core ties every cell to the one ring net" -body {
+# The drawn ring changes lane once in each segment but the last, and every
+# cell's a lies on the inner lane, so cells 1 and 3 drive y5 and y7 from a
+test core-schematic "rtwo_core ties every cell to the one ring net, with the drawn tap order" -body {
     set text [slurp [file join $::sized cells rtwo_core.spice]]
     list [regexp -all -line {^Xcell\d\s+ring\s+ring\s} $text] \
         [regexp -line {^\.subckt rtwo_core vcc vccbuf vss vtune ibias vref y0 y1 y2 y3 y4 y5 y6 y7$} $text] \
-        [regexp -line {^Xcell1 .* y1\s+y5\s+rtwo_cell$} $text]
-} -result {4 1 1}
+        [lmap k {0 1 2 3} {lrange [lsearch -inline -regexp [split $text \n] "^Xcell$k "] end-2 end-1}]
+} -result {4 1 {{y0 y4} {y5 y1} {y2 y6} {y7 y3}}}
 
 # Summed over one segment of the deck, the self inductance, the capacitance
 # to vss and the mutual capacitance give the line model's odd-mode L' s
