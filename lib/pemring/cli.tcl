@@ -12,6 +12,7 @@ namespace eval ::pemring::cli {
         gmid    {usage "pemring gmid [-corner LIST] | pemring gmid benchmark [-corner NAME] [-device NAME]" options {corner default device ""}}
         bench   {usage "pemring bench follower|tap|tune|op|direction|startup [-corner LIST] [-design FILE] [-seed N] [-mc N] [-ramp all|LIST]" options {corner default design designs/rtwo_cell.json seed "" mc 0 ramp all}}
         buffer  {usage "pemring buffer loop|psrr|step|swing|break, as a signoff command bench" options {}}
+        check   {usage "pemring check ring [-gds FILE] [-design FILE] [-ring FILE]" options {gds build/gds/rtwo_core.gds design designs/rtwo.json ring build/layout/rtwo_core.ring.json}}
         compare {usage "pemring compare [-design FILE] [-simulated FILE] | pemring compare gbw [-topology twostage|foldedcascode] [-corner typ] [-design FILE] [-simulated FILE]" options {design designs/rtwo.json simulated build/bench/model/tap.csv topology "" corner typ}}
     }
 }
@@ -296,6 +297,23 @@ proc ::pemring::cli::run_buffer {options words} {
     words buffer $words 1
     foreach {name value} [::pemring::loop::bench [lindex $words 0] [::pemring::loop::environment]] {
         puts [format "%s = %.6g" $name $value]
+    }
+}
+
+proc ::pemring::cli::run_check {options words} {
+    words check $words 1
+    set word [lindex $words 0]
+    if {$word ne "ring"} {
+        error "pemring check knows ring, not $word" {} {PEMRING USAGE}
+    }
+    set start [clock milliseconds]
+    lassign [::pemring::check::ring [dict get $options gds] [dict get $options design] [dict get $options ring]] rows summary verdict
+    table {check item value target verdict} $rows
+    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts "check ring: $summary, read from [dict get $options gds] in $seconds s"
+    if {$verdict ne "pass"} {
+        set failed [lmap row [lsearch -all -inline -exact -index 4 $rows fail] {string cat [lindex $row 0] " " [lindex $row 1]}]
+        error "the ring check fails: [join $failed {, }]" {} {PEMRING CHECK}
     }
 }
 
