@@ -750,9 +750,9 @@ def positions(report, ring, loop, places, design):
             far = max(range(SIDES), key=lambda segment: abs(values[segment] - median))
             spread = max(values) - min(values)
             report.row("positions", f"structure {index + 1}, {name} run",
-                       " ".join(f"{value:.3f}" for value in values) + f" um, spread {spread:.3f}",
+                       " ".join(f"{value:.3f}" for value in values) + f" um, spread {spread:.3f}, segment {far} farthest",
                        f"spread <= {POSITION_TOLERANCE} um", "pass" if spread <= POSITION_TOLERANCE else "fail")
-            if worst is None or spread > worst[0]:
+            if worst is None or spread > worst[0] + 1e-6:
                 worst = (spread, index, name, far, values[far] - median)
     spread, index, name, far, deviation = worst
     report.row("positions", "largest spread",
@@ -840,7 +840,7 @@ def landings(report, drawing, lanes, ring, cells, loop, sequence, places, tap_la
             if problems:
                 value += ": " + ", ".join(dict.fromkeys(problems))
             report.row("landings", name, value, target_text, "fail" if problems else "pass")
-            if worst is None or abs(deviation) > abs(worst[1]):
+            if worst is None or abs(deviation) > abs(worst[1]) + 1e-6:
                 worst = (name, deviation)
     if worst is not None:
         name, deviation = worst
