@@ -319,15 +319,26 @@ class Ring:
                 self.decide(structure)
 
     def crossing(self, structure):
-        """The place where the structure's TopMetal1 passes under another piece."""
+        """The place where the structure's TopMetal1 passes under a conductor,
+        away from its own via arrays."""
         under = structure.piece.region
-        over = [piece for piece in self.top2 if piece not in structure.ends and not (piece.region & under).is_empty()]
+        arrays = db.Region()
+        for index, _ in structure.piece.arrays:
+            arrays += self.arrays[index]
+        overlap = (under & self.drawing.regions["TopMetal2"]).merged()
+        places = overlap.not_interacting(arrays)
+        if places.count() != 1:
+            structure.kind = "undecided"
+            structure.reason = f"its TopMetal1 passes under a conductor at {places.count()} places"
+            return
+        x, y = centre(places)
+        over = [piece for piece in self.top2 if piece.holds(x, y)]
         if len(over) != 1:
             structure.kind = "undecided"
-            structure.reason = f"its TopMetal1 passes under {len(over)} conductor pieces"
+            structure.reason = "no conductor piece at the centre of its crossing"
             return
         structure.over = over[0]
-        structure.crossing = centre(over[0].region & under)
+        structure.crossing = (x, y)
 
     def decide(self, structure):
         """Real or dummy from the connectivity inside a box round the crossing."""
@@ -364,7 +375,8 @@ class Ring:
         nets = list(ends.values())
         if len(nets) != 2 or any(len(net) != 2 or net[0][0] == net[1][0] for net in nets):
             structure.kind = "undecided"
-            structure.reason = f"{len(nets)} nets leave its box, with {[len(net) for net in nets]} ends"
+            ends_text = " and ".join(str(len(net)) for net in nets) or "no"
+            structure.reason = f"its box holds {len(nets)} nets with {ends_text} ends, not 2 nets of 2 ends"
             return
         swaps = [net[0][1] != net[1][1] for net in nets]
         if all(swaps):

@@ -90,53 +90,65 @@ test ring-5 {the largest landing deviation is found with the larger one last} -b
     list $status [row $output landings {largest deviation}]
 } -result {1 {fail {-51.920 um at xcell2 base_b}}}
 
+test ring-6 {a landing moved onto the corner cross-over is found there} -body {
+    lassign [check_ring [edited on_corner landing 1 base_a 138]] status output
+    lassign [row $output landings {xcell1 base_a}] verdict value
+    list $status $verdict [regexp {on the structure at \(205\.89, 205\.89\)} $value]
+} -result {1 fail 1}
+
 # ---------------------------------------------------------------- structure places
 
-test ring-6 {a structure moved along its side fails the positions check only} -body {
+test ring-7 {a structure moved along its side fails the positions check only} -body {
     lassign [check_ring [edited structure structure 1 quarter 2]] status output
     list $status [row $output positions {structure 1, nearer run}] [lindex [row $output length ring] 0] \
         [lindex [row $output crossover {real cross-overs}] 0] [lindex [row $output landings {largest deviation}] 0]
 } -result {1 {fail {125.795 127.795 125.795 125.795 um, spread 2.000, segment 1 farthest}} pass pass pass}
 
-test ring-7 {the farthest segment and the largest spread, larger values first} -body {
+test ring-8 {the farthest segment and the largest spread, larger values first} -body {
     lassign [check_ring [edited places_first structure 1 quarter 1 structure 2 quarter 3 structure 3 three_quarter 2]] status output
     list $status [lindex [row $output positions {structure 1, nearer run}] 1] [lindex [row $output positions {largest spread}] 1]
 } -result {1 {125.795 126.795 128.795 125.795 um, spread 3.000, segment 2 farthest} {3.000 um, structure 1 nearer run, segment 2 at +2.500 um from the median}}
 
-test ring-8 {the farthest segment and the largest spread, larger values last} -body {
+test ring-9 {the farthest segment and the largest spread, larger values last} -body {
     lassign [check_ring [edited places_last structure 1 quarter 3 structure 2 quarter 1 structure 3 three_quarter 4]] status output
     list $status [lindex [row $output positions {structure 1, nearer run}] 1] [lindex [row $output positions {largest spread}] 1]
 } -result {1 {125.795 128.795 126.795 125.795 um, spread 3.000, segment 1 farthest} {4.000 um, structure 3 nearer run, segment 3 at +4.000 um from the median}}
 
 # ---------------------------------------------------------------- cross-over count
 
-test ring-9 {a dummy drawn as a real cross-over leaves an even count and fails} -body {
+test ring-10 {a dummy drawn as a real cross-over leaves an even count and fails} -body {
     lassign [check_ring [edited even quarter 3 0]] status output
     list $status [row $output crossover {real cross-overs}] [lindex [row $output crossover {segment 0 #1 at (115.45, 230.89)}] 1] \
         [regexp {length +ring +cannot run: the conductor closes in 2 loops} $output]
 } -result {1 {fail 6} real 1}
 
+test ring-11 {lanes joined beside a structure leave it undecided, and the check fails} -body {
+    lassign [check_ring [edited bridge bridge 0]] status output
+    list $status [row $output crossover {segment 0 #1 at (115.45, 230.89)}] [row $output crossover {real cross-overs}] \
+        [regexp {length +ring +cannot run: } $output]
+} -result {1 {fail undecided} {fail {5 (1 undecided)}} 1}
+
 # ---------------------------------------------------------------- inputs
 
-test ring-10 {a missing GDS fails with a message} -body {
+test ring-12 {a missing GDS fails with a message} -body {
     check_ring [file join [temporaryDirectory] no_such.gds]
 } -match glob -result {1 {*GDS */no_such.gds is missing*}}
 
-test ring-11 {a GDS without the top cell fails with a message} -body {
+test ring-13 {a GDS without the top cell fails with a message} -body {
     check_ring [file join $folder build gds rtwo_cell.gds]
 } -match glob -result {1 {*GDS */rtwo_cell.gds has no cell rtwo_core*}}
 
-test ring-12 {a garbled design file fails with a message} -body {
+test ring-14 {a garbled design file fails with a message} -body {
     check_ring $clean [file join $::project tests cases garbled.json]
 } -match glob -result {1 {*design point */garbled.json is not JSON*}}
 
-test ring-13 {a ring record without the landing shift fails with a message} -setup {
+test ring-15 {a ring record without the landing shift fails with a message} -setup {
     set path [makeFile {{"stub_pitch_um": 4.0}} no_shift.json]
 } -body {
     check_ring $clean $design $path
 } -match glob -result {1 {*no_shift.json has no landing_shift_um*}}
 
-test ring-14 {check knows only the ring} -body {
+test ring-16 {check knows only the ring} -body {
     pemring $folder check core
 } -match glob -result {1 {*pemring check knows ring, not core*}}
 

@@ -135,6 +135,17 @@ class Copy:
 
         self.edit(side, RING_LAYERS, change)
 
+    def bridge(self, segment):
+        """TopMetal2 from lane to lane just before a segment's quarter structure."""
+        at = self.quarter() - self.pitch / 2 - self.width * 1.5
+        low, high = self.half - self.pitch / 2, self.half + self.pitch / 2
+
+        def change(regions):
+            regions["TopMetal2"] += self.box(at - 2.0, low, at + 2.0, high)
+            return regions
+
+        self.edit(segment, ("TopMetal2",), change)
+
     def copy_quarter(self, source, target):
         """The quarter structure of one segment drawn in place of another's."""
         inside = self.structure_box(self.quarter())
@@ -170,6 +181,9 @@ def main(arguments):
             segment, position, shift = words[:3]
             copy.move_structure(int(segment), position, float(shift))
             words = words[3:]
+        elif edit == "bridge":
+            copy.bridge(int(words[0]))
+            words = words[1:]
         elif edit == "quarter":
             source_segment, target_segment = words[:2]
             copy.copy_quarter(int(source_segment), int(target_segment))
