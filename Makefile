@@ -7,7 +7,7 @@ PEMRING := tclsh bin/pemring
 CELLS   := rtwo_cell
 BUFFERS := twostage foldedcascode
 
-.PHONY: test unit setup netlists layouts signoff signoff-buffer clean
+.PHONY: test unit setup netlists layouts check-ring signoff signoff-buffer clean
 
 # ---------------------------------------------------------------- tests
 
@@ -36,6 +36,10 @@ build/gds/%.gds: designs/%.json klayout/%.py klayout/*.py
 # The core also writes its sectioned copy and the ring's record
 build/gds/rtwo_core.gds: designs/rtwo.json designs/rtwo_cell.json klayout/*.py
 	$(PEMRING) layout rtwo
+
+# The ring read back from the core's GDS and held to the design point
+check-ring: build/gds/rtwo_core.gds
+	$(PEMRING) check ring
 
 # ---------------------------------------------------------------- sign-off
 
