@@ -284,19 +284,19 @@ class Ring:
     def __init__(self, drawing, lanes):
         self.drawing, self.lanes = drawing, lanes
         band = lanes.band
-        self.top2 = [Piece("TopMetal2", p) for p in (drawing.regions["TopMetal2"] & band).each()]
-        self.top1 = [Piece("TopMetal1", p) for p in (drawing.regions["TopMetal1"] & band).each()]
+        self.top_metal2 = [Piece("TopMetal2", p) for p in (drawing.regions["TopMetal2"] & band).each()]
+        self.top_metal1 = [Piece("TopMetal1", p) for p in (drawing.regions["TopMetal1"] & band).each()]
         self.vias = drawing.regions["TopVia2"] & band
         self.arrays = clusters(self.vias, drawing.units(CLUSTER_GAP))
         for index, array in enumerate(self.arrays):
-            upper = [piece for piece in self.top2 if not piece.region.overlapping(array).is_empty()]
-            lower = [piece for piece in self.top1 if not piece.region.overlapping(array).is_empty()]
+            upper = [piece for piece in self.top_metal2 if not piece.region.overlapping(array).is_empty()]
+            lower = [piece for piece in self.top_metal1 if not piece.region.overlapping(array).is_empty()]
             for piece in lower:
                 piece.arrays.append((index, upper))
 
         # a structure joins two conductor pieces through its TopMetal1
         self.structures = []
-        for piece in self.top1:
+        for piece in self.top_metal1:
             reaching = [upper for _, upper in piece.arrays]
             if len(reaching) < 2:
                 continue
@@ -332,7 +332,7 @@ class Ring:
             structure.reason = f"its TopMetal1 passes under a conductor at {places.count()} places"
             return
         x, y = centre(places)
-        over = [piece for piece in self.top2 if piece.holds(x, y)]
+        over = [piece for piece in self.top_metal2 if piece.holds(x, y)]
         if len(over) != 1:
             structure.kind = "undecided"
             structure.reason = "no conductor piece at the centre of its crossing"
@@ -452,13 +452,13 @@ class Loop:
         """The conductor's direction at a point, from its edges nearby; at the
         tip of a chevron the two arms give the direction of the side."""
         side = side_of(x, y)
-        ref = travel(side)
-        alternative = (-ref[1], ref[0])
+        reference = travel(side)
+        alternative = (-reference[1], reference[0])
         window = box(x, y, 0.75 * self.ring.lanes.width_units)
         sx = sy = 0.0
         for edge in (piece.region.edges() & window).each():
             ex, ey = edge.dx(), edge.dy()
-            dot = ex * ref[0] + ey * ref[1]
+            dot = ex * reference[0] + ey * reference[1]
             if abs(dot) < 1e-6 * math.hypot(ex, ey):
                 dot = ex * alternative[0] + ey * alternative[1]
             if dot < 0:
@@ -557,12 +557,12 @@ class Cells:
                     upper, lower = grown_upper, grown_lower
                 contacts = []
                 touch_upper, touch_lower = upper.sized(1), lower.sized(1)
-                for piece in ring.top2:
+                for piece in ring.top_metal2:
                     overlap = piece.region & touch_upper
                     if not overlap.is_empty():
                         cx, cy = centre(overlap)
                         contacts.append((lanes.nearest(cx, cy), cx, cy, piece))
-                for piece in ring.top1:
+                for piece in ring.top_metal1:
                     if piece.region.interacting(touch_lower).is_empty():
                         continue
                     for index, upper_pieces in piece.arrays:

@@ -138,17 +138,23 @@ test ring-13 {a GDS without the top cell fails with a message} -body {
     check_ring [file join $folder build gds rtwo_cell.gds]
 } -match glob -result {1 {*GDS */rtwo_cell.gds has no cell rtwo_core*}}
 
-test ring-14 {a garbled design file fails with a message} -body {
+test ring-14 {a file that is no GDS fails with a message} -setup {
+    set path [makeFile "not a stream file" garbled.gds]
+} -body {
+    check_ring $path
+} -match glob -result {1 {*GDS */garbled.gds cannot be read*}}
+
+test ring-15 {a garbled design file fails with a message} -body {
     check_ring $clean [file join $::project tests cases garbled.json]
 } -match glob -result {1 {*design point */garbled.json is not JSON*}}
 
-test ring-15 {a ring record without the landing shift fails with a message} -setup {
+test ring-16 {a ring record without the landing shift fails with a message} -setup {
     set path [makeFile {{"stub_pitch_um": 4.0}} no_shift.json]
 } -body {
     check_ring $clean $design $path
 } -match glob -result {1 {*no_shift.json has no landing_shift_um*}}
 
-test ring-16 {check knows only the ring} -body {
+test ring-17 {check knows only the ring} -body {
     pemring $folder check core
 } -match glob -result {1 {*pemring check knows ring, not core*}}
 

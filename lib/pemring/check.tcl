@@ -34,7 +34,7 @@ proc ::pemring::check::ring {gds design record} {
         }
     }
     if {[llength $result] != 2 || ($status && [lindex $result 0] eq "pass")} {
-        set message [string trim $output]
+        regsub {\s*child process exited abnormally$} [string trim $output] {} message
         regsub {^cannot run: } $message {} message
         error "the ring check cannot run: $message" {} {PEMRING CHECK}
     }

@@ -89,9 +89,9 @@ class Copy:
         local = FRAMES[side].inverted() * db.DPoint(x, y)
         along, level = local.x, local.y
         bridge = self.half - self.pitch / 2 - self.width / 2 - BRIDGE_GAP
-        h = STACK_HALF
-        stack = self.box(along - h, level - h, along + h, level + h)
-        rise = self.box(along - h, bridge - 1.0, along + h, level + h)
+        half = STACK_HALF
+        stack = self.box(along - half, level - half, along + half, level + half)
+        rise = self.box(along - half, bridge - 1.0, along + half, level + half)
         moved = self.units(shift)
 
         def change(regions):
