@@ -738,13 +738,17 @@ def positions(report, ring, loop, places, design):
     are compared as the nearer and the farther one.
     """
     table = {}
+    under = [0] * len(places)
     for structure in ring.structures:
+        under[pass_of(loop, places, structure.passes["under"])[0]] += 1
         runs = [pass_of(loop, places, s) for s in structure.passes.values()]
         segments = {k % SIDES for k, _ in runs}
         if len(segments) != 1 or runs[0][0] == runs[1][0]:
             raise CannotRun(f"the structure at {loop.place(*structure.crossing)} lies on runs "
                             f"from y{runs[0][0]} and y{runs[1][0]}")
         table.setdefault(segments.pop(), []).append(sorted(distance for _, distance in runs))
+
+    report.row("positions", f"under-passes on runs y0..y{len(places) - 1}", " ".join(str(count) for count in under))
 
     wanted = design["structures"]
     for segment in range(SIDES):
@@ -761,8 +765,10 @@ def positions(report, ring, loop, places, design):
             median = sum(middle) / len(middle)
             far = max(range(SIDES), key=lambda segment: abs(values[segment] - median))
             spread = max(values) - min(values)
-            report.row("positions", f"structure {index + 1}, {name} run",
-                       " ".join(f"{value:.3f}" for value in values) + f" um, spread {spread:.3f}, segment {far} farthest",
+            value = " ".join(f"{value:.3f}" for value in values) + f" um, spread {spread:.3f}"
+            if spread >= 0.001:
+                value += f", segment {far} farthest"
+            report.row("positions", f"structure {index + 1}, {name} run", value,
                        f"spread <= {POSITION_TOLERANCE} um", "pass" if spread <= POSITION_TOLERANCE else "fail")
             if worst is None or spread > worst[0] + 1e-6:
                 worst = (spread, index, name, far, values[far] - median)

@@ -59,7 +59,7 @@ test ring-1 {the drawn core passes with five real cross-overs} -body {
         [lindex [row $output crossover {real cross-overs}] 1] [regexp {check ring: (\d+) of \1 checks pass} $output]
 } -result {0 0 pass 5 1}
 
-test ring-2 {every landing and the ring length pass on the drawn core} -body {
+test ring-2 {landings, length and places pass on the drawn core, each structure passed under once} -body {
     lassign [check_ring $clean] status output
     set verdicts [list [lindex [row $output length ring] 0]]
     foreach cell {0 1 2 3} {
@@ -68,8 +68,9 @@ test ring-2 {every landing and the ring length pass on the drawn core} -body {
         }
     }
     lappend verdicts [lindex [row $output positions {largest spread}] 0]
-    lsort -unique $verdicts
-} -result pass
+    set under [lindex [row $output positions {under-passes on runs y0..y7}] 1]
+    list [lsort -unique $verdicts] [llength $under] [::tcl::mathop::+ {*}$under]
+} -result {pass 8 12}
 
 # ---------------------------------------------------------------- landings
 
