@@ -409,11 +409,11 @@ class Loop:
         self.starts, s = [], 0.0
         for k, piece in enumerate(order):
             self.starts.append(s)
-            s += self.area(piece.region) - self.area(self.overlaps[k])
+            s += self.length_of(piece.region) - self.length_of(self.overlaps[k])
         self.length = s
         self.index = {id(piece): k for k, piece in enumerate(order)}
 
-    def area(self, region):
+    def length_of(self, region):
         return region.area() * self.ring.drawing.dbu ** 2 / self.width
 
     def piece_at(self, x, y, layer="TopMetal2"):
@@ -443,7 +443,7 @@ class Loop:
             upstream = [part for part in parts if not part.interacting(before).is_empty()]
         if len(upstream) != 1:
             raise CannotRun(f"the point {self.place(x, y)} cannot be placed along the conductor")
-        return self.starts[k] + self.area(upstream[0]) + self.area(piece.region & cut) / 2
+        return self.starts[k] + self.length_of(upstream[0]) + self.length_of(piece.region & cut) / 2
 
     def place(self, x, y):
         return f"({self.ring.drawing.um(x):.3f}, {self.ring.drawing.um(y):.3f})"

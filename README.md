@@ -73,6 +73,7 @@ step bench runs with `signoff sim signoff/tune_buffer.toml step --schematic`.
 | pemring buffer loop\|psrr\|step\|swing\|break | a signoff command bench of the tuning buffer: writes its deck in SIGNOFF_DIR from SIGNOFF_HEADER and SIGNOFF_NETLIST, runs ngspice and prints its figures as "name = value" |
 | pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
 | pemring layout CELL | draws build/gds/CELL.gds with the KLayout layer |
+| pemring check ring [-gds FILE] [-design FILE] [-ring FILE] | reads the ring back from build/gds/rtwo_core.gds and holds its length, cross-overs, structure places and stub landings to the design point |
 | pemring kit [-corner typ,ff,ss] | prints the kit folder and the corner's model sections |
 
 Bad input (an unknown command or option, a missing PDK_ROOT, a kit that is not
@@ -83,6 +84,22 @@ buffer topology or load, a missing or garbled gm/ID table, a buffer that the
 tables cannot reach) gives a message, exit status 1, and no file written. Each
 bench also exits 1 when a check misses its limit or when ngspice fails or its
 output cannot be read; the last line of its table names every check that failed.
+
+`pemring check ring` reads the core's GDS flattened with klayout.db in
+$PYTHON_EXE (python3 when it is unset), so it needs no KLayout lock. The lanes,
+the gain cells and their taps are taken from the drawn shapes. From
+designs/rtwo.json it takes only the designed segment, width, spacing, structures
+per segment and landing offset, and from the ring record only the landing shift
+and stub pitch. The checks and their tolerances are given below.
+
+| Check | Rule | Tolerance |
+|---|---|---|
+| length | conductor area in the ring band over its width, via zones counted once, against 8 segments | 1 um |
+| crossover | each structure real or dummy from the nets in a box round its crossing, an odd real count, the design's count per segment | none |
+| positions | each structure's place along both runs of its segment, the same in all four segments | 0.5 um spread |
+| landings | each stub followed on Metal5 to its base port, its landing at the upstream tap plus the landing shift and plus (base_a) or minus (base_b) the stub pitch, on the tap's lane, and not within half an under-pass plus one width of a crossing | 1 um |
+
+A check that cannot run fails, and the command exits 1 when any check fails.
 
 ## Tools
 
@@ -102,7 +119,7 @@ failure listed in signoff/pending with its reason, and is not signed off.
 | Path | Contents |
 |---|---|
 | bin/pemring | launcher for tclsh |
-| lib/pemring/ | the Tcl package (kit, design, netlist, layout, ngspice, measure, line, rtwo, ring, bench, size, gmid, amp, loop, compare, cli) |
+| lib/pemring/ | the Tcl package (kit, design, netlist, layout, check, ngspice, measure, line, rtwo, ring, bench, size, gmid, amp, loop, compare, cli) |
 | klayout/ | the KLayout Python layer |
 | designs/ | design points in JSON |
 | cells/ | schematic netlists written from the design points |
