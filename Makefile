@@ -7,7 +7,7 @@ PEMRING := tclsh bin/pemring
 CELLS   := rtwo_cell
 BUFFERS := twostage foldedcascode
 
-.PHONY: test unit setup netlists layouts extract signoff signoff-buffer clean
+.PHONY: test unit setup netlists layouts extract check-ring signoff signoff-buffer clean
 
 # ---------------------------------------------------------------- tests
 
@@ -42,6 +42,10 @@ extract: build/pex/rtwo_core.spice
 
 build/pex/rtwo_core.spice: build/gds/rtwo_core.gds cells/rtwo_core.spice lib/pemring/*.tcl
 	$(PEMRING) extract rtwo
+
+# The ring read back from the core's GDS and held to the design point
+check-ring: build/gds/rtwo_core.gds
+	$(PEMRING) check ring
 
 # ---------------------------------------------------------------- sign-off
 

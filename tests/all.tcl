@@ -87,6 +87,7 @@ if {$mode eq "all"} {
     step netlists   {make netlists}
     step layouts    {make layouts}
     step extract    {make extract}
+    step check-ring {make check-ring}
     step signoff    {make signoff} verdict_accepted
     step buffer     {make signoff-buffer} {verdict_accepted {tune_buffer-twostage tune_buffer-foldedcascode}}
     puts "==== signoff/pending"

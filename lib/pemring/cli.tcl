@@ -13,6 +13,7 @@ namespace eval ::pemring::cli {
         bench   {usage "pemring bench follower|tap|tune|op|direction|startup [-corner LIST] [-design FILE] [-seed N] [-mc N] [-ramp all|LIST]" options {corner default design designs/rtwo_cell.json seed "" mc 0 ramp all}}
         buffer  {usage "pemring buffer loop|psrr|step|swing|break, as a signoff command bench" options {}}
         extract {usage "pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER]" options {first "" sections "" ring "" out ""}}
+        check   {usage "pemring check ring [-gds FILE] [-design FILE] [-ring FILE]" options {gds build/gds/rtwo_core.gds design designs/rtwo.json ring build/layout/rtwo_core.ring.json}}
         compare {usage "pemring compare [-design FILE] [-simulated FILE] | pemring compare gbw [-topology twostage|foldedcascode] [-corner typ] [-design FILE] [-simulated FILE]" options {design designs/rtwo.json simulated build/bench/model/tap.csv topology "" corner typ}}
     }
 }
@@ -331,6 +332,23 @@ proc ::pemring::cli::run_extract {options words} {
     puts "extract rtwo: the ring capacitance of [dict get $result first] is spread by [dict get $result sectioned]; a cell's inner net goes to its a tap (name ending _a), its b tap (_b) or half to each"
     puts "extract rtwo: inductance from the line model over the ITF stack, not from a field solver"
     puts [format "extract rtwo: wrote %s in %.1f s" [join [dict get $result files] { and }] $seconds]
+}
+
+proc ::pemring::cli::run_check {options words} {
+    words check $words 1
+    set word [lindex $words 0]
+    if {$word ne "ring"} {
+        error "pemring check knows ring, not $word" {} {PEMRING USAGE}
+    }
+    set start [clock milliseconds]
+    lassign [::pemring::check::ring [dict get $options gds] [dict get $options design] [dict get $options ring]] rows summary verdict
+    table {check item value target verdict} $rows
+    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts "check ring: $summary, read from [dict get $options gds] in $seconds s"
+    if {$verdict ne "pass"} {
+        set failed [lmap row [lsearch -all -inline -exact -index 4 $rows fail] {string cat [lindex $row 0] " " [lindex $row 1]}]
+        error "the ring check fails: [join $failed {, }]" {} {PEMRING CHECK}
+    }
 }
 
 proc ::pemring::cli::run_compare {options words} {
