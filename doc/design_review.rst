@@ -32,9 +32,14 @@ signoff/pending row that holds it is named.
      - Inner and outer conductors of unequal length give 6.1 degrees of phase
        error with one cross-over.
      - high
-     - Five real cross-overs and dummies, so every tap-to-tap run is half inner
-       and half outer.
-     - Not built yet (pemring:cell:rtwo_core, rtwo:spec:phase_error).
+     - Five real cross-overs: every corner of the square ring is a real
+       cross-over drawn as two mirror-image L shapes, and the fourth segment's
+       quarter structure is real (doc/rtwo_core_layout.rst, section 2, and
+       case L1 below).
+     - ``pemring check ring`` (tests/ring_check.test ring-1 and ring-2) reads
+       the ring back from the GDS: 4025.44 um against 4025.64 um, five real
+       cross-overs, taps 503.10 um to 503.26 um apart. The phase rows on the
+       extracted core wait for the tap bench (rtwo:spec:phase_error).
    * - R3
      - An even cross-over count latches the ring, and a spread read from noise
        passes.
@@ -118,8 +123,9 @@ signoff/pending row that holds it is named.
        layer (TopVia2 pieces at the TopMetal2 value).
      - tests/extract.test extract-underpass-1 and extract-underpass-2, on a
        drawn TopMetal1 under-pass between two TopVia2 stacks, against a hand
-       sum. The benches' insertion waits for the extracted core
-       (pemring:cell:rtwo_core).
+       sum. On the drawn core, ``pemring extract rtwo`` writes 1.439 nH for the
+       ring from the table. The benches' insertion waits for the tap bench
+       (rtwo:spec:f_mid).
 
 2 Cases of the second review
 ============================
@@ -146,8 +152,9 @@ against the design as it stands, and the result is given below.
        total differs from it by more than 0.1 %.
      - tests/extract.test extract-plate-1: a Metal5 plate under one section of
        a drawn line loads that section by 1 to 2 times the parallel-plate
-       value and its neighbours by less than 1 % of it. The core run waits
-       for the core layout (pemring:review:extraction_sections).
+       value and its neighbours by less than 1 % of it. On the drawn core the
+       sections differ by up to 1.9 fF where a stub passes under one
+       (doc/rtwo_core_layout.rst, section 8).
    * - C2
      - Nothing fixes the direction of rotation, so a select code can give the
        opposite phase after a restart.
@@ -405,5 +412,93 @@ rule for each and the tests that cover it are given below.
        unscaled between their end nodes, and only the capacitance across a
        cut is dropped.
      - tests/extract.test extract-format-4, on a signoff-format core whose
-       two stubs couple by 0.8 fF; the shield between the stubs waits for the
-       core layout.
+       two stubs couple by 0.8 fF. The drawn core runs a vss shield between
+       each cell's stubs, and its extraction keeps 47 fF between pieces that
+       are not neighbours.
+
+8 Cases of the core layout
+==========================
+
+The review cases on the core layout (F1, F2, G4) and the cases found while
+the core was drawn and extracted (L1 to L4) are given below with the test or
+run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Result and rule
+     - Covered by
+   * - F1
+     - A dummy that passes under nothing leaves the fourth segment one
+       cross-over load heavier, and a landing fell on a structure.
+     - high
+     - Every segment holds the same three structures at the same places. A
+       dummy turns both bands back at the centre line, so its overlap (100
+       um2) and added path (20.7 um) equal a real one's. No landing lies on a
+       structure.
+     - ``pemring check ring``: structure places agree across the four
+       segments to 0.000 um, and the nearest landing is 73.8 um from a
+       crossing (tests/ring_check.test ring-2, ring-6, ring-7).
+   * - F2
+     - The direction circuit had no place in the cell, LVS or extraction.
+     - high
+     - Each stub runs from its cell's base port to the upstream cell's tap on
+       the opposite conductor, its landing is recorded in ring.json, and the
+       own extraction splits it into sections with the base resistor at its
+       cell end.
+     - ``pemring check ring`` holds every landing to 44 um or 52 um past the
+       upstream tap, on the conductor that the phase order asks for, within 1
+       um; a landing moved by one section fails (tests/ring_check.test
+       ring-3). The direction margin of the drawn offset waits for the
+       direction bench (pemring:layout:stub_offset).
+   * - G4
+     - The lines from the centre crossed one segment only.
+     - medium
+     - Three 1 um Metal3 tracks per segment, 64 um to 70 um past each cell,
+       tied to vss, cross the channel, the rails and both conductors at the
+       same place in every segment; a cell's yb spoke carries vss pieces where
+       its stubs cross the ya spoke.
+     - Drawn by klayout/rtwo_core.py and covered by signoff's drc and lvs of
+       rtwo_core; the use of the tracks by phase_select waits for rtwo
+       (pemring:cell:rtwo).
+   * - L1
+     - The plan's scheme puts the fourth segment's two real cross-overs at its
+       quarter points with a dummy at the corner; on a square ring with the
+       cells at the middle of the sides one run then takes the whole corner on
+       the outer lane and the other on the inner, 100 um apart, about 9
+       degrees.
+     - high
+     - Every corner is real and the fourth segment's quarter structure is
+       real, which keeps five and equal runs.
+     - tests/layout.test core-2 (every tap one segment after the last along
+       the drawn conductor) and ``pemring check ring`` (taps 503.10 um to
+       503.26 um apart).
+   * - L2
+     - Taps of one cell 28 um apart along the ring (the cell's landings) make
+       the steps alternate by about 2.5 degrees.
+     - high
+     - Both feeders join their conductors at the cell's axis.
+     - ``pemring check ring`` finds every tap at its cell's axis (tap to tap
+       503.10 um to 503.26 um).
+   * - L3
+     - The b feeder's TopMetal1 neck gave the b tap about 11 fF more than the
+       a tap in the extraction, which alternates the steps.
+     - high
+     - A TopMetal1 ballast plate on each a feeder; the taps extract at 24.0 fF
+       to 26.1 fF (a) and 25.3 fF to 26.0 fF (b).
+     - ``pemring extract rtwo`` at commit 71d8392 (doc/rtwo_core_layout.rst,
+       section 8). The systematic phase check on the extracted core waits for
+       the tap bench.
+   * - L4
+     - Under-passes assigned by structure number gave one run all three of
+       its segment's under-passes and another none, about 7.5 fF apart.
+     - medium
+     - The under-pass alternates between the two runs of each segment, so
+       every run passes under one or two; runs y0 to y3 read about 7.5 fF more
+       than y4 to y7, near 0.3 degree either way of 45 on each step.
+     - ``pemring check ring`` prints the under-passes per run (2 2 2 2 1 1 1
+       1); the phase rows wait for the tap bench.

@@ -147,15 +147,18 @@ def vias(region, size, space, enclose):
     box = inner.bbox()
     if box.empty():
         return found
-    x = um(box.left) + size / 2
-    while x + size / 2 <= um(box.right) + 1e-9:
-        y = um(box.bottom) + size / 2
-        while y + size / 2 <= um(box.top) + 1e-9:
+
+    # a lattice centred on the region's box, so that the array sits centred
+    columns = int((um(box.width()) - size) / pitch + 1e-9) + 1
+    rows    = int((um(box.height()) - size) / pitch + 1e-9) + 1
+    first_x = um(box.center().x) - (columns - 1) * pitch / 2
+    first_y = um(box.center().y) - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = first_x + column * pitch, first_y + row * pitch
             square = pya.Region(pya.Box(units(x - size / 2), units(y - size / 2), units(x + size / 2), units(y + size / 2)))
             if (square - inner).is_empty():
                 found += square
-            y += pitch
-        x += pitch
     return found
 
 
