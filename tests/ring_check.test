@@ -77,19 +77,19 @@ test ring-2 {landings, length and places pass on the drawn core, each structure 
 test ring-3 {a landing moved by one section fails the landing check} -body {
     lassign [check_ring [edited landing landing 1 base_b -52]] status output
     lassign [row $output landings {xcell1 base_b}] verdict value
-    list $status $verdict [regexp {deviation -51\.9\d\d} $value] [lindex [row $output length ring] 0] \
+    list $status $verdict [regexp {deviation -52\.000} $value] [lindex [row $output length ring] 0] \
         [lindex [row $output landings {xcell2 base_b}] 0]
 } -result {1 fail 1 pass pass}
 
 test ring-4 {the largest landing deviation is found with the larger one first} -body {
     lassign [check_ring [edited landings_first landing 1 base_b -52 landing 2 base_b -30]] status output
     list $status [row $output landings {largest deviation}]
-} -result {1 {fail {-51.920 um at xcell1 base_b}}}
+} -result {1 {fail {-52.000 um at xcell1 base_b}}}
 
 test ring-5 {the largest landing deviation is found with the larger one last} -body {
     lassign [check_ring [edited landings_last landing 1 base_b -30 landing 2 base_b -52]] status output
     list $status [row $output landings {largest deviation}]
-} -result {1 {fail {-51.920 um at xcell2 base_b}}}
+} -result {1 {fail {-52.000 um at xcell2 base_b}}}
 
 test ring-6 {a landing moved onto the corner cross-over is found there} -body {
     lassign [check_ring [edited on_corner landing 1 base_a 138]] status output
