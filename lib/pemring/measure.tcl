@@ -11,6 +11,10 @@ namespace eval ::pemring::measure {
         sink_margin_v {min 0.0}
         sink_vdsat_v  {max 0.15 corners ss}
     }
+
+    # A tap with fewer rising crossings than this in the window carries no
+    # wave (a 2 ns window at 15 GHz holds 30)
+    variable least_crossings 10
 }
 
 # ---------------------------------------------------------------- waveforms
@@ -374,10 +378,12 @@ proc ::pemring::measure::crossings {times values level} {
 # Frequency, adjacent phase steps, amplitudes and direction of the taps
 # t0 .. t(2N-1); tap k+1 lags tap k by 360 / 2N in the forward direction.
 # Steps come from the zero crossings and from the phase of the
-# fundamental; a ring with fewer than three crossings on a tap has no wave.
+# fundamental; a ring with fewer than least_crossings rising crossings on a
+# tap has no wave.
 proc ::pemring::measure::ring {data taps} {
     variable sample_step
     variable spur_points
+    variable least_crossings
     set times [dict get $data time]
     set count [llength $taps]
     set nominal [expr {360.0 / $count}]
@@ -390,7 +396,7 @@ proc ::pemring::measure::ring {data taps} {
         set values [dict get $data $tap]
         set mean [average $times $values]
         set found [crossings $times $values $mean]
-        if {[llength $found] < 3} {
+        if {[llength $found] < $least_crossings} {
             return $none
         }
         lappend edges $found

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 
 package ifneeded pemring 0.1 [list apply {{dir} {
-    foreach file {kit design netlist layout check ngspice measure line rtwo ring extract bench size gmid amp loop compare cli} {
+    foreach file {kit design netlist layout check ngspice measure line rtwo ring extract bench core size gmid amp loop compare cli} {
         source [file join $dir $file.tcl]
     }
     package provide pemring 0.1

@@ -1,0 +1,428 @@
+# ------------------------------------------------------------------------
+# core.tcl        command benches of the extracted core
+# ------------------------------------------------------------------------
+
+namespace eval ::pemring::core {
+    variable benches {tap}
+    variable record  build/layout/rtwo_core.ring.json
+    variable table   build/pex/rtwo_core.sections.csv
+    variable design  designs/rtwo.json
+
+    # kicked at the taps, settled 4 ns, measured over the last 2 ns
+    variable kick    1e-3
+    variable decay   5e9
+    variable settle  4e-9
+    variable stop    6e-9
+    variable step    1e-12
+}
+
+# ---------------------------------------------------------------- inputs
+
+proc ::pemring::core::environment {} {
+    set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VBUF SIGNOFF_VTUNE_MIN SIGNOFF_VTUNE_MAX}
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            error "$name is not set; pemring core runs as a signoff command bench" {} {PEMRING USAGE}
+        }
+    }
+    foreach name [lrange $names 3 end] {
+        if {![string is double -strict $::env($name)]} {
+            error "$name = '$::env($name)' is not a number" {} {PEMRING USAGE}
+        }
+    }
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+    set seed   [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    return [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) folder $::env(SIGNOFF_DIR) \
+        vdd $::env(SIGNOFF_VDD) vbuf $::env(SIGNOFF_VBUF) vtune_min $::env(SIGNOFF_VTUNE_MIN) \
+        vtune_max $::env(SIGNOFF_VTUNE_MAX) corner $corner seed $seed]
+}
+
+# The sections table: resistor name to {layer length l}
+proc ::pemring::core::sections_table {path} {
+    set text [::pemring::extract::slurp $path "sections table"]
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "resistor,layer,length_um,c_ground_f,c_other_f,l_h"} {
+        error "$path: the first line is not the sections table's header" {} {PEMRING USAGE}
+    }
+    set rows {}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [split $line ,]
+        if {[llength $fields] != 6} {
+            error "$path line $row: cannot read '$line'" {} {PEMRING USAGE}
+        }
+        lassign $fields name layer length ground other inductance
+        foreach value [list $length $ground $other $inductance] {
+            ::pemring::extract::value $value "$path line $row"
+        }
+        if {[dict exists $rows $name]} {
+            error "$path line $row: $name is listed twice" {} {PEMRING USAGE}
+        }
+        dict set rows $name [dict create layer $layer length [expr {$length * 1e-6}] l $inductance]
+    }
+    if {[dict size $rows] == 0} {
+        error "$path lists no section" {} {PEMRING USAGE}
+    }
+    return $rows
+}
+
+# ---------------------------------------------------------------- line
+
+# The rise of R' over its DC value at f0 and at 3 f0, per metre, for the
+# ring's TopMetal2 line with the plane's return and for the stub's strip
+proc ::pemring::core::excess {design} {
+    set stack    [dict get $design stack]
+    set f0       [dict get $design f0]
+    set f_high   [expr {min(3.0 * $f0, 100e9)}]
+    set found    {}
+    set line     [dict get $design line]
+    set high     [::pemring::line::model $stack [dict get $design width] [dict get $design spacing] $f_high \
+        [dict get $design loss_tangent]]
+    dict set found ring [list [expr {[dict get $line r] - [dict get $line r_dc]}] \
+        [expr {[dict get $high r] - [dict get $line r_dc]}]]
+    set stub [dict get $design stub]
+    dict set found stub [list [expr {[dict get $stub r] - [dict get $stub r_dc]}] \
+        [expr {[dict get $stub r] - [dict get $stub r_dc]}]]
+    return [list $f0 $f_high $found]
+}
+
+# The extracted netlist at top level, each section resistor followed by its
+# inductor and, where the line's loss rises with frequency, a branch of R
+# and L in parallel fitted so that the section's resistance is its DC value
+# plus the line model's rise at f0 and at 3 f0
+proc ::pemring::core::netlist {text table design ring} {
+    lassign [excess $design] f0 f_high rises
+    set ring_net [dict get $ring net]
+    set lines {}
+    set seen {}
+    set fitted 0
+    set skipped 0
+    foreach line [split $text \n] {
+        set words [regexp -inline -all {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first in {.subckt .ends}} {
+            continue
+        }
+        set name [lindex $words 0]
+        if {![dict exists $table $name]} {
+            lappend lines $line
+            continue
+        }
+        if {[llength $words] != 4} {
+            error "section resistor line '$line' is not R name node node value" {} {PEMRING USAGE}
+        }
+        lassign $words name from to value
+        set r_dc [::pemring::extract::value $value "section $name"]
+        set row [dict get $table $name]
+        set kind [expr {[string match "R${ring_net}_s*" $name] ? "ring" : "stub"}]
+        lassign [dict get $rises $kind] rise_low rise_high
+        set length [dict get $row length]
+        set middle "${name}_l"
+        lappend lines "$name $from $middle $r_dc"
+        set branch {}
+        if {$rise_low > 0 && $rise_high > $rise_low} {
+            set catch [catch {::pemring::line::skin_branch $r_dc [expr {$r_dc + $rise_low * $length}] \
+                [expr {$r_dc + $rise_high * $length}] $f0 $f_high} branch]
+            if {$catch} {
+                set branch {}
+            }
+        }
+        if {[llength $branch] == 3} {
+            lassign $branch r0 r1 l1
+            lappend lines "L${name} $middle ${name}_s [dict get $row l]"
+            lappend lines "R${name}_skin ${name}_s $to $r1"
+            lappend lines "L${name}_skin ${name}_s $to $l1"
+            incr fitted
+        } else {
+            # a strip thinner than its skin depth: its AC rise is a resistor
+            lappend lines "L${name} $middle ${name}_s [dict get $row l]"
+            lappend lines "R${name}_ac ${name}_s $to [expr {max($rise_low * $length, 1e-6)}]"
+            incr skipped
+        }
+        dict set seen $name 1
+    }
+    set missing [lmap name [dict keys $table] {expr {[dict exists $seen $name] ? [continue] : $name}}]
+    if {[llength $missing] > 0} {
+        error "the netlist has no resistor for [llength $missing] sections of the table, such as [lindex $missing 0]" {} {PEMRING USAGE}
+    }
+    return [list [join $lines \n] $fitted $skipped]
+}
+
+# The line model's mutual capacitance between the two conductors: each ring
+# section faces the sections half the ring further on, where the conductor
+# passes on the other lane; the capacitance of each overlap goes half to the
+# start nodes and half to the end nodes of the two sections
+proc ::pemring::core::mutual {ring design} {
+    set line [dict get $design line]
+    set c_mutual [expr {([dict get $line c_odd] - [dict get $line c_even]) / 2.0}]
+    set sections [dict get $ring sections]
+    set ends [::pemring::extract::nodes $ring]
+    set total 0.0
+    foreach section $sections {
+        set total [expr {$total + [dict get $section length]}]
+    }
+    set half [expr {$total / 2.0}]
+    set lines {}
+    set index 0
+    foreach one $sections {
+        set start [expr {[dict get $one start] + $half}]
+        set end   [expr {[dict get $one end] + $half}]
+        foreach other $sections {
+            foreach shift [list 0.0 $total] {
+                set low  [expr {max($start, [dict get $other start] + $shift)}]
+                set high [expr {min($end, [dict get $other end] + $shift)}]
+                if {$high - $low <= 1e-3} {
+                    continue
+                }
+                set value [expr {$c_mutual * ($high - $low) * 1e-6 / 2.0}]
+                lassign [dict get $ends [dict get $one name]] a0 a1
+                lassign [dict get $ends [dict get $other name]] b0 b1
+                lappend lines "Cmut[incr index] $a0 $b0 $value" "Cmut[incr index] $a1 $b1 $value"
+            }
+        }
+    }
+    return $lines
+}
+
+# ---------------------------------------------------------------- design point
+
+proc ::pemring::core::design {path} {
+    set data [::pemring::design::json $path "design point" "; run pemring size rtwo first"]
+    set design [dict create]
+    foreach {key keys} {
+        f0           {inputs f0_hz}
+        cells        {inputs cells}
+        width        {geometry width_m}
+        spacing      {geometry spacing_m}
+        loss_tangent {line loss_tangent}
+    } {
+        if {[catch {dict get $data {*}$keys} value] || ![string is double -strict $value]} {
+            error "design point $path has no number at [join $keys .]" {} {PEMRING USAGE}
+        }
+        dict set design $key $value
+    }
+    foreach key {line stub stack} {
+        if {[catch {dict get $data $key} value]} {
+            error "design point $path has no $key" {} {PEMRING USAGE}
+        }
+        dict set design $key $value
+    }
+    return $design
+}
+
+# ---------------------------------------------------------------- devices
+
+# Pairs (npn13g2 with its collector on a ring node) and every thin-oxide
+# device of the netlist, with the nets of their terminals
+proc ::pemring::core::devices {text net} {
+    set pairs {}
+    set thin {}
+    foreach line [split $text \n] {
+        set words [regexp -inline -all {\S+} $line]
+        if {[string toupper [string index [lindex $words 0] 0]] ne "X"} {
+            continue
+        }
+        set model [string tolower [lsearch -inline -regexp $words {^[A-Za-z][A-Za-z0-9_]*$}]]
+        set index [lsearch -exact [string tolower $words] npn13g2]
+        if {$index == 5} {
+            lassign [lrange $words 1 4] collector base emitter substrate
+            if {$collector eq $net || [string match "${net}__*" $collector]} {
+                lappend pairs [list [lindex $words 0] $collector $emitter]
+            }
+            continue
+        }
+        set index [lsearch -exact [string tolower $words] sg13_lv_nmos]
+        if {$index == 5} {
+            lappend thin [list [lindex $words 0] [lrange $words 1 4]]
+        }
+    }
+    return [list $pairs $thin]
+}
+
+proc ::pemring::core::vector {net} {
+    return [string map {. _ : _} "v_$net"]
+}
+
+# ---------------------------------------------------------------- tap bench
+
+proc ::pemring::core::tap_deck {context core_file taps pairs nets vtune} {
+    variable kick
+    variable decay
+    variable stop
+    variable step
+    dict with context {}
+    set design_point [design $::pemring::core::design]
+    set f0 [dict get $design_point f0]
+    set outputs [::pemring::ring::outputs [dict get $design_point cells]]
+
+    set lines {}
+    lappend lines "* rtwo_core tap bench, extracted core with the line inductance, vtune $vtune V, kicked forward"
+    lappend lines "* written by pemring core tap; rebuilt on every run"
+    lappend lines "* [string repeat - 72]"
+    lappend lines ""
+    lappend lines ".include $header"
+    lappend lines ".include $core_file"
+    lappend lines ""
+    lappend lines "* supplies and bias"
+    lappend lines [format "%-8s %-8s %-4s %s" Vcc vcc 0 $vdd]
+    lappend lines [format "%-8s %-8s %-4s %s" Vbuf vccbuf 0 $vbuf]
+    lappend lines [format "%-8s %-8s %-4s %s" Vtune vtune 0 $vtune]
+    lappend lines [format "%-8s %-8s %-4s %s" Vref vref 0 $::pemring::size::vref]
+    lappend lines [format "%-8s %-8s %-4s %s" Ibias 0 ibias $::pemring::size::ibias]
+    lappend lines [format "%-8s %-8s %-4s %s" Vss vss 0 0]
+    lappend lines ""
+    lappend lines {*}[::pemring::bench::bank_lines $outputs]
+    lappend lines ""
+    lappend lines "* forward kick at the taps y0 to y7"
+    set index 0
+    foreach tap $taps {
+        set phase [expr {-360.0 * $index / [llength $taps]}]
+        lappend lines [format "Ik%-6d 0        %-16s sin(0 %g %g 0 %g %g)" $index $tap $kick $f0 $decay $phase]
+        incr index
+    }
+    lappend lines ""
+
+    set names {}
+    set lets {}
+    foreach tap $taps {
+        lappend lets "let [vector $tap] = v($tap)"
+        lappend names [vector $tap]
+    }
+    foreach net $nets {
+        if {$net ni $taps} {
+            lappend lets "let [vector $net] = v($net)"
+            lappend names [vector $net]
+        }
+    }
+    lappend lets "let supply = i(vcc)"
+    lappend names supply
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "tran $step $stop"
+    lappend lines {*}$lets
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "option numdgt=7"
+    lappend lines "wrdata ring.txt [join $names]"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [list "[join $lines \n]\n" $names]
+}
+
+# Figures of the tap bench, as {name value} pairs in print order
+proc ::pemring::core::tap {context} {
+    variable record
+    variable table
+    variable design
+    variable settle
+    variable stop
+    dict with context {}
+    file mkdir $folder
+
+    set ring [::pemring::extract::ring_read $record]
+    set net [dict get $ring net]
+    set ends [::pemring::extract::nodes $ring]
+    set design_point [::pemring::core::design $design]
+    set sections [sections_table $table]
+
+    # the netlist with the line inductance and the mutual capacitance
+    set text [::pemring::extract::slurp $netlist "signoff's netlist of rtwo_core"]
+    lassign [netlist $text $sections $design_point $ring] body fitted skipped
+    set lines [list "* rtwo_core at top level, with each section's inductance and skin branch" \
+        "* from [file normalize $netlist], $table and $record; written by pemring core tap" \
+        $body "* mutual capacitance between the conductors, from the line model" {*}[mutual $ring $design_point]]
+    set core_file [file join $folder core.spice]
+    set channel [open $core_file w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    # taps in phase order, from the ring record
+    set taps {}
+    set order [::pemring::core::tap_order $record]
+    foreach key $order {
+        set terminal [dict get $ring terminals $key]
+        lappend taps [::pemring::extract::nearest $ends [dict get $ring by_name] [dict get $terminal section] [dict get $terminal s]]
+    }
+
+    lassign [devices $body $net] pairs thin
+    if {[llength $pairs] != 2 * [dict get $design_point cells]} {
+        error "the netlist has [llength $pairs] npn13g2 with a collector on $net, not [expr {2 * [dict get $design_point cells]}]" {} {PEMRING MEASURE}
+    }
+    set nets {}
+    foreach pair $pairs {
+        foreach node [lrange $pair 1 2] {
+            if {$node ni $nets} { lappend nets $node }
+        }
+    }
+    foreach device $thin {
+        foreach node [lindex $device 1] {
+            if {$node ne "0" && $node ni $nets} { lappend nets $node }
+        }
+    }
+
+    set vtune [expr {($vtune_min + $vtune_max) / 2.0}]
+    lassign [tap_deck $context $core_file $taps $pairs $nets $vtune] deck names
+    set start [clock milliseconds]
+    ::pemring::ngspice::run $folder tap.spice $deck
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set data [::pemring::ngspice::table [file join $folder ring.txt] [list time {*}$names]]
+    set window [::pemring::measure::window $data $settle]
+    set figures [::pemring::measure::ring $window [lmap tap $taps {vector $tap}]]
+
+    set vce 0.0
+    foreach pair $pairs {
+        lassign $pair name collector emitter
+        foreach c [dict get $window [vector $collector]] e [dict get $window [vector $emitter]] {
+            set vce [expr {max($vce, $c - $e)}]
+        }
+    }
+    set devices [lmap device $thin {
+        list [lindex $device 0] [lmap node [lindex $device 1] {expr {$node eq "0" ? "0" : [vector $node]}}]
+    }]
+    lassign [::pemring::measure::terminal_peak $data $devices] lv_peak lv_device
+    set current [expr {-1e3 * [::pemring::measure::average [dict get $window time] [dict get $window supply]]}]
+
+    set result {}
+    foreach {name key} {
+        f_mid_ghz                   f_ghz
+        phase_error_deg             phase_error_deg
+        phase_error_fundamental_deg phase_error_fundamental_deg
+        spread_db                   spread_db
+        spur_dbc                    spur_dbc
+    } {
+        lappend result $name [dict get $figures $key]
+    }
+    lappend result vce_peak_v $vce core_ma $current lv_peak_v $lv_peak direction [dict get $figures direction]
+    set notes [list \
+        [format "tap: %.1f s for %.3g ns, %.1f s per simulated ns" $seconds [expr {$stop * 1e9}] [expr {$seconds / ($stop * 1e9)}]] \
+        "tap: $fitted ring sections with a fitted skin branch, $skipped with a constant rise; steps [join [lmap step [dict get $figures steps] {format %.2f $step}]]" \
+        "tap: highest thin-oxide voltage on $lv_device"]
+    if {![dict get $figures wave]} {
+        lappend notes "tap: no travelling wave was found at the taps"
+    }
+    return [list $result $notes]
+}
+
+# Tap records in phase order y0 to y7, as {instance port}
+proc ::pemring::core::tap_order {path} {
+    set data [::pemring::design::json $path "ring record"]
+    set order {}
+    foreach tap [lsort -dictionary -index 1 [lmap entry [dict get $data taps] {
+        list $entry [dict get $entry tap]
+    }]] {
+        lassign $tap entry name
+        lappend order [list [dict get $entry instance] [dict get $entry port]]
+    }
+    return $order
+}
+
+proc ::pemring::core::bench {name context} {
+    variable benches
+    if {$name ni $benches} {
+        error "pemring core knows [join $benches {, }], not $name" {} {PEMRING USAGE}
+    }
+    return [$name $context]
+}

@@ -1,0 +1,167 @@
+# ------------------------------------------------------------------------
+# core.test       tap bench of the extracted core and its measurement
+# ------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+# ---------------------------------------------------------------- synthetic taps
+
+# Eight taps at f, tap k lagging tap 0 by the sum of the first k steps, over
+# 2 ns at 0.5 ps; amplitudes per tap, 0.3 V by default
+proc waves {steps {amplitudes {}} {f 17.5e9}} {
+    set pi [expr {acos(-1)}]
+    set data [dict create time {}]
+    for {set k 0} {$k < 8} {incr k} {
+        dict set data t$k {}
+    }
+    for {set n 0} {$n <= 4000} {incr n} {
+        set t [expr {$n * 0.5e-12}]
+        dict lappend data time $t
+        set phase 0.0
+        for {set k 0} {$k < 8} {incr k} {
+            set amplitude [expr {[llength $amplitudes] ? [lindex $amplitudes $k] : 0.3}]
+            dict lappend data t$k [expr {1.2 + $amplitude * sin(2 * $pi * $f * $t - $phase * $pi / 180.0)}]
+            set phase [expr {$phase + [lindex $steps $k]}]
+        }
+    }
+    return $data
+}
+
+set ::names {t0 t1 t2 t3 t4 t5 t6 t7}
+set ::even  [lrepeat 8 45.0]
+
+test measure-past-5 {steps of 50.01 and 39.99 degrees give a phase error just past 5} -body {
+    set figures [::pemring::measure::ring [waves {50.01 39.99 45 45 45 45 45 45}] $::names]
+    list [format %.2f [dict get $figures phase_error_deg]] [format %.2f [dict get $figures phase_error_fundamental_deg]]
+} -result {5.01 5.01}
+
+test measure-inside-5 {steps of 49.99 and 40.01 degrees give a phase error just inside 5} -body {
+    set figures [::pemring::measure::ring [waves {49.99 40.01 45 45 45 45 45 45}] $::names]
+    format %.2f [dict get $figures phase_error_deg]
+} -result 4.99
+
+# 0.3 V against 0.3 V x 10^(-1.01 / 20) = 0.26731 V reads 1.01 dB
+test measure-past-1db {one tap 1.01 dB under the others gives a spread just past 1 dB} -body {
+    set low [expr {0.3 * pow(10, -1.01 / 20.0)}]
+    set figures [::pemring::measure::ring [waves $::even [list 0.3 0.3 0.3 0.3 $low 0.3 0.3 0.3]] $::names]
+    format %.2f [dict get $figures spread_db]
+} -result 1.01
+
+# Over 2 ns, 4.75 GHz rises through its mean 9 times and 5.25 GHz 10 times
+test measure-crossings {nine rising crossings read as no wave, ten as a wave} -body {
+    set nine [::pemring::measure::ring [waves $::even {} 4.75e9] $::names]
+    set ten  [::pemring::measure::ring [waves $::even {} 5.25e9] $::names]
+    list [format %.2f [dict get $nine f_ghz]] [format %.0f [dict get $nine phase_error_deg]] \
+        [format %.0f [dict get $nine spread_db]] [dict get $ten wave] [format %.2f [dict get $ten f_ghz]]
+} -result {0.00 180 99 1 5.25}
+
+# Taps lagging by 0, 47, 89, 135, 182, 225, 268 and 315 degrees: the steps by
+# hand are 47 42 46 47 43 43 47 45 (the last closes to 360), forward
+test measure-hand {known phases give the hand steps in order and a forward sense} -body {
+    set figures [::pemring::measure::ring [waves {47 42 46 47 43 43 47 45}] $::names]
+    list [lmap step [dict get $figures fundamental_steps] {format %.2f $step}] [dict get $figures direction] \
+        [format %.2f [dict get $figures phase_error_fundamental_deg]]
+} -result {{47.00 42.00 46.00 47.00 43.00 43.00 47.00 45.00} 1 3.00}
+
+test measure-hand-reverse {the same phases turned the other way give a reverse sense} -body {
+    set figures [::pemring::measure::ring [waves {-47 -42 -46 -47 -43 -43 -47 -45}] $::names]
+    list [dict get $figures direction] [format %.2f [dict get $figures phase_error_fundamental_deg]]
+} -result {-1 3.00}
+
+# ---------------------------------------------------------------- netlist with the line
+
+set ::design [::pemring::core::design designs/rtwo.json]
+
+proc section_table {rows} {
+    set lines [list resistor,layer,length_um,c_ground_f,c_other_f,l_h]
+    foreach row $rows {
+        lappend lines [join $row ,]
+    }
+    return [makeFile [join $lines \n] sections.csv]
+}
+
+set ::small_ring [dict create net ring]
+set ::small_text [join {
+    {.subckt rtwo_core vcc vss}
+    {Rring_s000 ring ring__ring_s001 0.5}
+    {Rring_s001 ring__ring_s001 ring 0.25}
+    {C1 ring vss 1f}
+    {.ends rtwo_core}
+} \n]
+
+test netlist-line {each section resistor takes its inductor and skin branch, and the subcircuit opens} -body {
+    set table [::pemring::core::sections_table [section_table {
+        {Rring_s000 TopMetal2 45 1e-15 0 1.6e-11}
+        {Rring_s001 TopMetal2 22.5 5e-16 0 8e-12}
+    }]]
+    lassign [::pemring::core::netlist $::small_text $table $::design $::small_ring] body fitted skipped
+    set lines [split $body \n]
+    list $fitted $skipped [llength [lsearch -all -regexp $lines {^\.subckt|^\.ends}]] \
+        [lsearch -inline -regexp $lines {^Rring_s000 }] [lsearch -inline -regexp $lines {^LRring_s000 }] \
+        [llength [lsearch -all -regexp $lines {_skin }]]
+} -result {2 0 0 {Rring_s000 ring Rring_s000_l 0.5} {LRring_s000 Rring_s000_l Rring_s000_s 1.6e-11} 4}
+
+test netlist-missing {a section of the table with no resistor in the netlist is refused} -body {
+    set table [::pemring::core::sections_table [section_table {
+        {Rring_s000 TopMetal2 45 1e-15 0 1.6e-11}
+        {Rring_s001 TopMetal2 22.5 5e-16 0 8e-12}
+        {Rring_s002 TopMetal2 22.5 5e-16 0 8e-12}
+    }]]
+    usage_error {::pemring::core::netlist $::small_text $table $::design $::small_ring}
+} -result {the netlist has no resistor for 1 sections of the table, such as Rring_s002}
+
+test table-garbled {a table with a short row or a wrong header is refused} -body {
+    set short [makeFile "resistor,layer,length_um,c_ground_f,c_other_f,l_h\nRring_s000,TopMetal2,45,1e-15" short.csv]
+    set header [makeFile "name,layer\nRring_s000,TopMetal2" header.csv]
+    list [regexp {line 2: cannot read} [usage_error {::pemring::core::sections_table $short}]] \
+        [regexp {not the sections table's header} [usage_error {::pemring::core::sections_table $header}]]
+} -result {1 1}
+
+# ---------------------------------------------------------------- skin branch against the line model
+
+# One 45 um section of the ring driven by 1 A of AC current: the real part
+# of its voltage is its resistance, which must be the DC value plus the
+# line model's rise at f0 and at 3 f0, within 5 %
+test skin-ac {the section's resistance at f0 and 3 f0 is the line model's, by an AC run} -body {
+    set table [::pemring::core::sections_table [section_table {{Rring_s000 TopMetal2 45 1e-15 0 1.6e-11}}]]
+    set text "Rring_s000 a 0 0.5"
+    lassign [::pemring::core::netlist $text $table $::design $::small_ring] body
+    lassign [::pemring::core::excess $::design] f0 f_high rises
+    lassign [dict get $rises ring] low high
+    set deck [join [list "* one section" $body "Iac 0 a dc 0 ac 1" ".control" "set num_threads=1" \
+        "ac lin 1 $f0 $f0" "print real(v(a))" "ac lin 1 $f_high $f_high" "print real(v(a))" ".endc" ".end"] \n]
+    set output [::pemring::ngspice::run [makeDirectory skin_run] skin.spice $deck]
+    set values [lmap {- value} [regexp -all -inline -line {^real\(v\(a\)\) = (\S+)$} $output] {set value}]
+    set wanted [list [expr {0.5 + $low * 45e-6}] [expr {0.5 + $high * 45e-6}]]
+    lmap value $values target $wanted {expr {abs($value / $target - 1) < 0.05}}
+} -result {1 1}
+
+# The plane carries the return over 2 pi h + w at its sheet resistance, since
+# its 0.42 um is thinner than the skin depth at f0: 0.11 / 71.1 um
+test plane-hand {the plane's share of R' at f0 is the sheet resistance over the return width} -body {
+    set line  [dict get $::design line]
+    set stack [dict get $::design stack]
+    set width [expr {2 * acos(-1) * [dict get $stack h] + [dict get $::design width]}]
+    set hand  [expr {[dict get $stack rpsq_plane] / $width}]
+    set ratio [expr {[dict get $line r_plane] / $hand}]
+    list [expr {$ratio > 0.98 && $ratio < 1.02}] [format %.0f $hand]
+} -result {1 1546}
+
+# ---------------------------------------------------------------- bench set-up
+
+test environment-missing {the bench outside signoff says what is missing} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+} -body {
+    usage_error {::pemring::core::environment}
+} -cleanup {
+    array set ::env $saved
+} -result {SIGNOFF_HEADER is not set; pemring core runs as a signoff command bench}
+
+test bench-unknown {an unknown bench is refused} -body {
+    usage_error {::pemring::core::bench nosuch {}}
+} -result {pemring core knows tap, not nosuch}
+
+cleanupTests
