@@ -25,9 +25,11 @@ signoff/pending row that holds it is named.
      - high
      - An identical emitter follower on every tap (follower_a and follower_b in
        rtwo_cell), so the switch channels sit one VBE lower.
-     - Not built yet: the tap bench with a switch on and the lv_peak_v check
-       (pending rows rtwo:spec:phase_error, pemring:cell:phase_select,
-       pemring:lv_peak).
+     - The tap bench on the extracted core loads the followers with the stated
+       bank path, y0 selected (pemring:follower:bank_load until the
+       phase-select bank exists), and holds lv_peak_v to 1.32 V at every
+       corner by the project row lv_peak (0.99 V at typ, doc/rtwo_core_layout.rst
+       section 9).
    * - R2
      - Inner and outer conductors of unequal length give 6.1 degrees of phase
        error with one cross-over.
@@ -47,7 +49,10 @@ signoff/pending row that holds it is named.
      - A ring without a travelling wave is a measured result with f_mid_ghz = 0,
        phase_error_deg = 180 and spread_db = 99.
      - The tap measurement returns these figures for a ring without a wave
-       (tests/rtwo.test ring-latched). The fault entries are not built yet
+       (tests/rtwo.test ring-latched), and a tap with fewer than ten rising
+       crossings reads as no wave (tests/core.test measure-crossings); the tap
+       bench on the extracted core prints them through signoff. The
+       second_crossover fault entries are not built yet
        (pemring:fault:second_crossover:amplitude_spread,
        pemring:fault:second_crossover:f_mid).
    * - R4
@@ -75,7 +80,9 @@ signoff/pending row that holds it is named.
      - Quasi-static pushing, jitter-based phase noise, short benches, and a budget
        in simulated ns.
      - .ci/run prints the time of each step and tests/all.tcl prints the wall
-       time of every step. The benches are not built yet.
+       time of every step and the tap bench's seconds per simulated ns on the
+       extracted core (about 26 s); doc/ci_budget.rst holds the measured
+       times.
    * - R6
      - 30 to 100 fF of effective varactor per node gives 3.8 % to 9.6 % tuning at
        ss.
@@ -110,10 +117,14 @@ signoff/pending row that holds it is named.
      - A doubled emitter area moves a phase step by about 0.7 degrees, under the
        5 degree row.
      - medium
-     - Two fault entries, one on spec:phase_error as a likely listed miss and one
-       on the systematic check at typ.
-     - Not built yet (pemring:fault:double_emitter:phase_error,
-       pemring:fault:double_emitter:systematic).
+     - Two fault entries, one on spec:phase_error and one on the systematic
+       row at typ (systematic_phase, at most 1 degree on the clean core).
+     - The tap bench by hand on the faulty extraction gives 6.77 degrees and
+       1.11 dB at typ against 0.68 degree and 0.108 dB clean
+       (doc/rtwo_core_layout.rst section 9). Both entries stand as listed
+       misses (rtwo:faults:double_emitter_phase_error and _systematic),
+       because signoff refuses an extraction that differs from the schematic
+       before it runs the row.
    * - R9
      - Inductance recovered from resistance is 2 % to 7 % long at each
        cross-over.
@@ -502,3 +513,44 @@ run that covers each.
        than y4 to y7, near 0.3 degree either way of 45 on each step.
      - ``pemring check ring`` prints the under-passes per run (2 2 2 2 1 1 1
        1); the phase rows wait for the tap bench.
+
+9 Findings of the tap bench on the extracted core
+=================================================
+
+The cases of the pre-layout study and of the later reviews that the tap
+bench on the extracted core covers are given below with the run that covers
+each. The figures come from ``signoff run signoff/rtwo.toml`` at commit
+f875135 (doc/rtwo_core_layout.rst section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Result and rule
+     - Covered by
+   * - E1
+     - The ring is ten times more sensitive to cell imbalance than R8 and C1
+       assumed.
+     - high
+     - The systematic row holds the clean core to 1 degree at typ, and the
+       double emitter moves the steps by up to 6.8 degrees.
+     - The rows systematic_phase (0.68 degree) and phase_error_mc (1.17 to
+       3.69 degrees over 20 samples) in signoff; the fault run by hand.
+   * - E2
+     - A third mode lives at ff when the line loss is taken at DC.
+     - high
+     - Every ring section carries the skin branch fitted at f0 and 3 f0, and
+       the bench prints the strongest line that is not a harmonic.
+     - tests/core.test skin-ac (the branch against the line model within 5 %
+       by an AC run); spur_dbc of -48.8 dBc at ff, -49.1 dBc at typ and
+       -63.3 dBc at ss on the extracted core, with 0.68 degree at ff.
+   * - F4
+     - The ground return was missing from the line loss.
+     - medium
+     - The fitted resistance adds the line model's rise, which holds the
+       plane's return over 2 pi h + w.
+     - tests/core.test plane-hand (the return term within 2 % of 0.11 ohm/sq
+       over 71.1 um) and skin-ac.

@@ -274,3 +274,131 @@ the cells' node metal, holds 988 fF; the ring's pieces alone hold 726 fF, or
 Checks run on this layout: ``signoff run signoff/rtwo.toml --only
 drc,lvs,pex`` passed for rtwo_cell and rtwo_core (KLayout deck 77 s, LVS
 5 s, pex on the own extraction 4 s).
+
+9 Tap bench on the extracted core
+---------------------------------
+
+``pemring core tap`` is a signoff command bench of rtwo_core
+(lib/pemring/core.tcl). It reads signoff's netlist of the own extraction,
+puts after each section resistor the section's inductance from
+build/pex/rtwo_core.sections.csv and a branch of R and L in parallel, fitted
+so that the section's resistance is its extracted DC value plus the line
+model's rise at f0 and at 3 f0 (conductor skin effect and the Metal1 plane's
+return, case F4 of the review). The stub sections, whose 2 um Metal5 is
+thinner than its skin depth, take the line model's rise at f0 as a resistor.
+Between facing sections of the two conductors (half the ring apart along the
+conductor) it adds the line model's mutual capacitance, 0.90 fF/mm, which
+neither extraction holds. The follower outputs carry the stated bank load of
+the follower bench with y0 selected. The ring is kicked forward at mid-tune
+(vtune 0.6 V), settled for 4 ns and measured over the last 2 ns at 1 ps.
+
+The figures below come from ``signoff run signoff/rtwo.toml`` at commit
+f875135, on an 8-core machine with seven runs at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - ff
+     - ss
+     - Row
+   * - f_mid_ghz
+     - 14.35
+     - 14.67
+     - 14.02
+     - 15 to 20, unmet
+   * - phase_error_deg (zero crossings)
+     - 0.68
+     - 0.68
+     - 0.40
+     - at most 5
+   * - phase_error_fundamental_deg
+     - 0.55
+     - 0.58
+     - 0.51
+     -
+   * - spread_db
+     - 0.108
+     - 0.108
+     - 0.106
+     - at most 1
+   * - spur_dbc
+     - -49.1
+     - -48.8
+     - -63.3
+     -
+   * - vce_peak_v
+     - 1.000
+     - 1.021
+     - 0.944
+     - at most 1.5
+   * - core_ma
+     - 11.75
+     - 12.35
+     - 11.30
+     - at most 15
+   * - lv_peak_v
+     - 0.991
+     - 0.986
+     - 0.987
+     - at most 1.32 (project row)
+   * - direction
+     - 1
+     - 1
+     - 1
+     -
+
+Over the 20 mismatch samples at typ the phase error from zero crossings lies
+between 1.17 and 3.69 degrees, the spread reaches 0.82 dB and the frequency
+lies between 14.28 and 14.43 GHz. The systematic check (the clean core at
+typ, every step within 1 degree of 45) reads 0.68 degree, with steps of 44.32
+to 45.63 degrees.
+
+The frequency misses the 15 GHz row at every corner. The extracted loads
+that the model deck leaves out (the cells' wiring, the feeders and the ballast
+at about 25 fF a tap, the conductor's 0.105 fF/um against the model's 0.085,
+the under-passes) put it 14 % under the model deck's 16.77 GHz at typ. The
+segment length has not been set again from the extracted loads; signoff/pending
+holds the row with these figures.
+
+Each run took 150 s to 190 s of one core, about 26 s per simulated ns, seven
+runs at a time. The rows f_mid, phase_error, amplitude_spread, vce_peak,
+core_current and lv_peak run once at each corner, phase_error_mc 20 times at
+typ, and the systematic row shares the typ run.
+
+The double_emitter fault doubles the emitter area of the pair on the a tap of
+cell 0 in the own extraction (tests/faults/double_emitter.patch). signoff
+compares the extracted netlist with the schematic before it simulates, finds
+emitters=4 where the schematic has 2, and refuses the run, so neither fault
+entry reaches its row; both stand as listed misses. The tap bench run by hand
+on that netlist at typ gives the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean core, typ
+     - Doubled emitter, typ
+     - Row
+   * - phase_error_deg
+     - 0.68
+     - 6.77
+     - at most 5; systematic at most 1
+   * - phase_error_fundamental_deg
+     - 0.55
+     - 6.86
+     -
+   * - spread_db
+     - 0.108
+     - 1.111
+     - at most 1
+   * - f_mid_ghz
+     - 14.35
+     - 14.24
+     -
+
+The faulty core would fail phase_error, the systematic row and
+amplitude_spread, so the fault is visible to the rows that R8 and E1 of the
+review expect; only the place where it is planted keeps signoff from
+running them.

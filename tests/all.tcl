@@ -90,6 +90,15 @@ if {$mode eq "all"} {
     step check-ring {make check-ring}
     step signoff    {make signoff} verdict_accepted
     step buffer     {make signoff-buffer} {verdict_accepted {tune_buffer-twostage tune_buffer-foldedcascode}}
+    puts "==== cost of the tap bench on the extracted core"
+    foreach log [lsort [glob -nocomplain build/signoff/rtwo/spec/tap/*/command.log]] {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line {^tap: .* per simulated ns$} $text line]} {
+            puts [format "%-16s %s" [file tail [file dirname $log]] $line]
+        }
+    }
     puts "==== signoff/pending"
     set channel [open signoff/pending]
     puts -nonewline [read $channel]
