@@ -147,6 +147,20 @@ test plane-hand {the plane's share of R' at f0 is the sheet resistance over the 
     list [expr {$ratio > 0.98 && $ratio < 1.02}] [format %.0f $hand]
 } -result {1 1546}
 
+# ---------------------------------------------------------------- the bench's vector table
+
+# Tables as the bench writes them with wrdata: a value that is no number and
+# a tap vector that is missing must stop the bench
+test table-garbled-value {a value that is no number in ring.txt fails} -body {
+    catch {::pemring::ngspice::table tests/cases/core/garbled_ring.txt {time v_ring v_ring__ring_s026 supply}} message
+    regexp {line 5: 'nan\?' is not a number} $message
+} -result 1
+
+test table-missing-tap {a tap vector missing from ring.txt fails} -body {
+    catch {::pemring::ngspice::table tests/cases/core/missing_tap_ring.txt {time v_ring v_ring__ring_s026 supply}} message
+    regexp {no vector v_ring__ring_s026} $message
+} -result 1
+
 # ---------------------------------------------------------------- bench set-up
 
 test environment-missing {the bench outside signoff says what is missing} -setup {
