@@ -134,6 +134,6 @@ test cli-10 {help lists every command} -setup {
 } -body {
     lassign [pemring $folder help] status output
     list $status [lindex [split [string trim $output] \n] end]
-} -result {0 {help: 11 commands}}
+} -result {0 {help: 12 commands}}
 
 cleanupTests

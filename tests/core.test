@@ -147,6 +147,28 @@ test plane-hand {the plane's share of R' at f0 is the sheet resistance over the 
     list [expr {$ratio > 0.98 && $ratio < 1.02}] [format %.0f $hand]
 } -result {1 1546}
 
+# ---------------------------------------------------------------- tune figures
+
+# 16.0 and 17.33 GHz span 200 x 1.33 / 33.33 = 7.98 % of their centre, and
+# 16.0 and 17.34 GHz 200 x 1.34 / 33.34 = 8.04 %
+test tune-past-8 {a span just under 8 % and just over it, with the slope over 0.8 V} -body {
+    lassign [::pemring::core::tune_figures 0.2 1.0 16.0 17.33] under
+    lassign [::pemring::core::tune_figures 0.2 1.0 16.0 17.34] over
+    list [format %.2f [dict get $under range_pct]] [format %.2f [dict get $over range_pct]] \
+        [format %.4f [dict get $over kvco_ghz_per_v]]
+} -result {7.98 8.04 1.6750}
+
+test tune-orders {ends in either order give the same span, the least and the greatest, and the slope's sign} -body {
+    lassign [::pemring::core::tune_figures 0.2 1.0 17.34 16.0] falling
+    list [format %.2f [dict get $falling range_pct]] [dict get $falling f_min_ghz] [dict get $falling f_max_ghz] \
+        [format %.4f [dict get $falling kvco_ghz_per_v]]
+} -result {8.04 16.0 17.34 -1.6750}
+
+test tune-no-wave {a ring without a wave at one end reads no range} -body {
+    lassign [::pemring::core::tune_figures 0.2 1.0 0.0 17.34] figures notes
+    list [dict get $figures range_pct] [lindex $notes 0]
+} -result {0.0 {tune: no travelling wave at 0.2 V}}
+
 # ---------------------------------------------------------------- the bench's vector table
 
 # Tables as the bench writes them with wrdata: a value that is no number and
@@ -176,6 +198,6 @@ test environment-missing {the bench outside signoff says what is missing} -setup
 
 test bench-unknown {an unknown bench is refused} -body {
     usage_error {::pemring::core::bench nosuch {}}
-} -result {pemring core knows tap, not nosuch}
+} -result {pemring core knows tap, tune, not nosuch}
 
 cleanupTests

@@ -12,7 +12,7 @@ namespace eval ::pemring::cli {
         gmid    {usage "pemring gmid [-corner LIST] | pemring gmid benchmark [-corner NAME] [-device NAME]" options {corner default device ""}}
         bench   {usage "pemring bench follower|tap|tune|op|direction|startup [-corner LIST] [-design FILE] [-seed N] [-mc N] [-ramp all|LIST]" options {corner default design designs/rtwo_cell.json seed "" mc 0 ramp all}}
         buffer  {usage "pemring buffer loop|psrr|step|swing|break, as a signoff command bench" options {}}
-        core    {usage "pemring core tap, as a signoff command bench of the extracted rtwo_core" options {}}
+        core    {usage "pemring core tap|tune, as a signoff command bench of the extracted rtwo_core" options {}}
         extract {usage "pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER]" options {first "" sections "" ring "" out ""}}
         check   {usage "pemring check ring [-gds FILE] [-design FILE] [-ring FILE]" options {gds build/gds/rtwo_core.gds design designs/rtwo.json ring build/layout/rtwo_core.ring.json}}
         compare {usage "pemring compare [-design FILE] [-simulated FILE] | pemring compare gbw [-topology twostage|foldedcascode] [-corner typ] [-design FILE] [-simulated FILE]" options {design designs/rtwo.json simulated build/bench/model/tap.csv topology "" corner typ}}

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 
 namespace eval ::pemring::core {
-    variable benches {tap}
+    variable benches {tap tune}
     variable record  build/layout/rtwo_core.ring.json
     variable table   build/pex/rtwo_core.sections.csv
     variable design  designs/rtwo.json
@@ -311,13 +311,14 @@ proc ::pemring::core::tap_deck {context core_file taps pairs nets vtune} {
     return [list "[join $lines \n]\n" $names]
 }
 
-# Figures of the tap bench, as {name value} pairs in print order
-proc ::pemring::core::tap {context} {
+# Runs the kicked ring at each tuning voltage given, one ngspice run each,
+# in folders of their own under the bench's folder; returns one dict of
+# figures per voltage and the seconds that the runs took
+proc ::pemring::core::runs {context vtunes} {
     variable record
     variable table
     variable design
     variable settle
-    variable stop
     dict with context {}
     file mkdir $folder
 
@@ -331,17 +332,16 @@ proc ::pemring::core::tap {context} {
     set text [::pemring::extract::slurp $netlist "signoff's netlist of rtwo_core"]
     lassign [netlist $text $sections $design_point $ring] body fitted skipped
     set lines [list "* rtwo_core at top level, with each section's inductance and skin branch" \
-        "* from [file normalize $netlist], $table and $record; written by pemring core tap" \
+        "* from [file normalize $netlist], $table and $record; written by pemring core" \
         $body "* mutual capacitance between the conductors, from the line model" {*}[mutual $ring $design_point]]
-    set core_file [file join $folder core.spice]
+    set core_file [file normalize [file join $folder core.spice]]
     set channel [open $core_file w]
     puts $channel [join $lines \n]
     close $channel
 
     # taps in phase order, from the ring record
     set taps {}
-    set order [::pemring::core::tap_order $record]
-    foreach key $order {
+    foreach key [tap_order $record] {
         set terminal [dict get $ring terminals $key]
         lappend taps [::pemring::extract::nearest $ends [dict get $ring by_name] [dict get $terminal section] [dict get $terminal s]]
     }
@@ -362,29 +362,54 @@ proc ::pemring::core::tap {context} {
         }
     }
 
-    set vtune [expr {($vtune_min + $vtune_max) / 2.0}]
-    lassign [tap_deck $context $core_file $taps $pairs $nets $vtune] deck names
+    set jobs {}
+    set names {}
+    foreach vtune $vtunes {
+        set run [file join $folder vtune-[format %.2f $vtune]]
+        lassign [tap_deck $context $core_file $taps $pairs $nets $vtune] deck names
+        lappend jobs [list $run tap.spice $deck]
+    }
     set start [clock milliseconds]
-    ::pemring::ngspice::run $folder tap.spice $deck
+    ::pemring::ngspice::run_many $jobs
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
-    set data [::pemring::ngspice::table [file join $folder ring.txt] [list time {*}$names]]
-    set window [::pemring::measure::window $data $settle]
-    set figures [::pemring::measure::ring $window [lmap tap $taps {vector $tap}]]
-
-    set vce 0.0
-    foreach pair $pairs {
-        lassign $pair name collector emitter
-        foreach c [dict get $window [vector $collector]] e [dict get $window [vector $emitter]] {
-            set vce [expr {max($vce, $c - $e)}]
+    set results {}
+    foreach job $jobs {
+        set data [::pemring::ngspice::table [file join [lindex $job 0] ring.txt] [list time {*}$names]]
+        set window [::pemring::measure::window $data $settle]
+        set figures [::pemring::measure::ring $window [lmap tap $taps {vector $tap}]]
+        set vce 0.0
+        foreach pair $pairs {
+            lassign $pair name collector emitter
+            foreach c [dict get $window [vector $collector]] e [dict get $window [vector $emitter]] {
+                set vce [expr {max($vce, $c - $e)}]
+            }
         }
+        set devices [lmap device $thin {
+            list [lindex $device 0] [lmap node [lindex $device 1] {expr {$node eq "0" ? "0" : [vector $node]}}]
+        }]
+        lassign [::pemring::measure::terminal_peak $data $devices] lv_peak lv_device
+        set current [expr {-1e3 * [::pemring::measure::average [dict get $window time] [dict get $window supply]]}]
+        dict set figures vce_peak_v $vce
+        dict set figures core_ma $current
+        dict set figures lv_peak_v $lv_peak
+        dict set figures lv_device $lv_device
+        lappend results $figures
     }
-    set devices [lmap device $thin {
-        list [lindex $device 0] [lmap node [lindex $device 1] {expr {$node eq "0" ? "0" : [vector $node]}}]
-    }]
-    lassign [::pemring::measure::terminal_peak $data $devices] lv_peak lv_device
-    set current [expr {-1e3 * [::pemring::measure::average [dict get $window time] [dict get $window supply]]}]
+    return [list $results $seconds $fitted $skipped]
+}
 
+proc ::pemring::core::cost {name seconds count} {
+    variable stop
+    return [format "%s: %.1f s for %d runs of %.3g ns, %.1f s per simulated ns" $name $seconds $count \
+        [expr {$stop * 1e9}] [expr {$seconds / ($stop * 1e9)}]]
+}
+
+# Figures of the tap bench at mid-tune, as {name value} pairs in print order
+proc ::pemring::core::tap {context} {
+    set vtune [expr {([dict get $context vtune_min] + [dict get $context vtune_max]) / 2.0}]
+    lassign [runs $context [list $vtune]] results seconds fitted skipped
+    set figures [lindex $results 0]
     set result {}
     foreach {name key} {
         f_mid_ghz                   f_ghz
@@ -392,18 +417,47 @@ proc ::pemring::core::tap {context} {
         phase_error_fundamental_deg phase_error_fundamental_deg
         spread_db                   spread_db
         spur_dbc                    spur_dbc
+        vce_peak_v                  vce_peak_v
+        core_ma                     core_ma
+        lv_peak_v                   lv_peak_v
+        direction                   direction
     } {
         lappend result $name [dict get $figures $key]
     }
-    lappend result vce_peak_v $vce core_ma $current lv_peak_v $lv_peak direction [dict get $figures direction]
-    set notes [list \
-        [format "tap: %.1f s for %.3g ns, %.1f s per simulated ns" $seconds [expr {$stop * 1e9}] [expr {$seconds / ($stop * 1e9)}]] \
+    set notes [list [cost tap $seconds 1] \
         "tap: $fitted ring sections with a fitted skin branch, $skipped with a constant rise; steps [join [lmap step [dict get $figures steps] {format %.2f $step}]]" \
-        "tap: highest thin-oxide voltage on $lv_device"]
+        "tap: highest thin-oxide voltage on [dict get $figures lv_device]"]
     if {![dict get $figures wave]} {
         lappend notes "tap: no travelling wave was found at the taps"
     }
     return [list $result $notes]
+}
+
+# Frequency at both ends of the tuning range: the span over the centre and
+# the slope; a ring without a wave at either end reads no range
+proc ::pemring::core::tune {context} {
+    set low  [dict get $context vtune_min]
+    set high [dict get $context vtune_max]
+    lassign [runs $context [list $low $high]] results seconds
+    lassign $results at_low at_high
+    lassign [tune_figures $low $high [dict get $at_low f_ghz] [dict get $at_high f_ghz]] figures notes
+    return [list $figures [list [cost tune $seconds 2] {*}$notes]]
+}
+
+# The tune figures from the frequencies at the two tuning voltages
+proc ::pemring::core::tune_figures {low high f_low f_high} {
+    set notes {}
+    if {$f_low <= 0 || $f_high <= 0} {
+        lappend notes "tune: no travelling wave at [expr {$f_low <= 0 ? $low : $high}] V"
+        set range 0.0
+    } else {
+        set range [::pemring::rtwo::tuning_range $f_low $f_high]
+    }
+    set f_min [expr {min($f_low, $f_high)}]
+    set f_max [expr {max($f_low, $f_high)}]
+    set kvco [expr {($f_high - $f_low) / ($high - $low)}]
+    lappend notes [format "tune: %.4g GHz at %.2f V, %.4g GHz at %.2f V" $f_low $low $f_high $high]
+    return [list [list range_pct $range f_min_ghz $f_min f_max_ghz $f_max kvco_ghz_per_v $kvco] $notes]
 }
 
 # Tap records in phase order y0 to y7, as {instance port}
