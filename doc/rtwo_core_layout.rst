@@ -402,3 +402,59 @@ The faulty core would fail phase_error, the systematic row and
 amplitude_spread, so the fault is visible to the rows that R8 and E1 of the
 review expect; only the place where it is planted keeps signoff from
 running them.
+
+10 Tune bench on the extracted core
+-----------------------------------
+
+``pemring core tune`` runs the tap bench's kicked ring at vtune_min and
+vtune_max, one run each, and prints range_pct (the span over the centre),
+f_min_ghz, f_max_ghz and kvco_ghz_per_v. The figures below come from runs of
+the command by hand at commit 9a0e0a5 on signoff's netlists and headers of
+each corner from the run of section 9, with the model deck's tune bench at
+typ beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at 0.2 V
+     - f at 0.6 V
+     - f at 1.0 V
+     - range_pct
+     - kvco_ghz_per_v
+   * - typ, model deck
+     - 15.13 GHz
+     - 16.77 GHz
+     - 16.96 GHz
+     - 11.43
+     - 2.29
+   * - typ
+     - 13.62 GHz
+     - 14.35 GHz
+     - 14.43 GHz
+     - 5.78
+     - 1.01
+   * - ff
+     - 13.91 GHz
+     - 14.67 GHz
+     - 14.76 GHz
+     - 5.98
+     - 1.07
+   * - ss
+     - 13.34 GHz
+     - 14.02 GHz
+     - 14.10 GHz
+     - 5.55
+     - 0.95
+
+The tuning range misses the 8 % row at every corner. Most of the tuning lies
+between 0.2 V and 0.6 V in both decks. On the extracted core the span below
+0.6 V is 5.1 % of f against 9.8 % on the model deck, so the varactor swings
+the node capacitance by about 10 % against 20 %. The 36 % more capacitance
+on each node explains a fall to about 14 %; the rest comes from the varactor
+gate's own wiring (23 fF to vss, vtune and the ring in the first
+extraction, mostly the Metal5 frame round the cell), which does not tune.
+Both the frequency and the tuning range therefore ask for less fixed
+capacitance on the node and on the varactor gate, which the cell and the
+floor plan must be redrawn for; signoff/pending holds both rows with these
+figures.
