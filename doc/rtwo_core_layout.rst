@@ -409,7 +409,7 @@ running them.
 ``pemring core tune`` runs the tap bench's kicked ring at vtune_min and
 vtune_max, one run each, and prints range_pct (the span over the centre),
 f_min_ghz, f_max_ghz and kvco_ghz_per_v. The figures below come from runs of
-the command by hand at commit 9a0e0a5 on signoff's netlists and headers of
+the command by hand at commit 1e5a84d on signoff's netlists and headers of
 each corner from the run of section 9, with the model deck's tune bench at
 typ beside them.
 
