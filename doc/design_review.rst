@@ -97,7 +97,10 @@ signoff/pending row that holds it is named.
        (doc/rtwo_sizing.rst, section 4). tests/rtwo.test holds the
        prediction (size-prediction) and the pre-layout tune bench on the model
        deck at ss (prelayout-tuning, 11.3 %), and the prediction within 25 %
-       of the bench (prelayout-tuning-prediction).
+       of the bench (prelayout-tuning-prediction). On the extracted core the
+       tune bench reads 5.55 % at ss, 5.78 % at typ and 5.98 % at ff, under
+       the 8 % row (doc/rtwo_core_layout.rst section 10); the row stands in
+       signoff/pending (rtwo:spec:tuning_range).
    * - R7
      - The headroom stack at ss and ff was wrong, and a varactor gate at 1.15 V
        exceeds 1.32 V with the swing.
