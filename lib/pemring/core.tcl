@@ -187,12 +187,11 @@ proc ::pemring::core::mutual {ring design} {
 
 # ---------------------------------------------------------------- design point
 
+# The bench's design point adds the line, stub and stack to the ring's
 proc ::pemring::core::design {path} {
-    set data [::pemring::design::json $path "design point" "; run pemring size rtwo first"]
-    set design [dict create]
+    set design [::pemring::bench::rtwo_design $path]
+    set data [dict get $design data]
     foreach {key keys} {
-        f0           {inputs f0_hz}
-        cells        {inputs cells}
         width        {geometry width_m}
         spacing      {geometry spacing_m}
         loss_tangent {line loss_tangent}
@@ -203,10 +202,10 @@ proc ::pemring::core::design {path} {
         dict set design $key $value
     }
     foreach key {line stub stack} {
-        if {[catch {dict get $data $key} value]} {
+        if {![dict exists $data $key]} {
             error "design point $path has no $key" {} {PEMRING USAGE}
         }
-        dict set design $key $value
+        dict set design $key [dict get $data $key]
     }
     return $design
 }
