@@ -18,8 +18,10 @@ proc envelopes {name} {
     return [::pemring::measure::waves [read_case $name] $::taps 17.5e9]
 }
 
+# The last 0.7 ns of a case hold twelve rising crossings at 17.5 GHz, over
+# the ten that the tap measurement needs to call a wave
 proc direction_of {name} {
-    set window [::pemring::measure::window [read_case $name] 1.0e-9]
+    set window [::pemring::measure::window [read_case $name] 0.8e-9]
     return [dict get [::pemring::measure::ring $window $::taps] direction]
 }
 
