@@ -458,3 +458,14 @@ Both the frequency and the tuning range therefore ask for less fixed
 capacitance on the node and on the varactor gate, which the cell and the
 floor plan must be redrawn for; signoff/pending holds both rows with these
 figures.
+
+Two runs by hand on copies of the typ tune deck of commit 1e5a84d split the
+shortfall further. With every ring section's inductance scaled to the line
+model's odd-mode value (0.347 nH/mm instead of the single line's 0.362), the
+frequency at 0.6 V rose from 14.35 GHz to 14.61 GHz, because the bench adds
+no mutual inductance between the conductors. With the 84 wiring capacitors of
+the eight varactor gates taken out, the ring ran at 13.80, 14.59 and
+14.68 GHz at 0.2 V, 0.6 V and 1.0 V, 6.18 % of tuning against 5.78 %. From
+the odd-mode run, each node holds about 419 fF against 318 fF on the model
+deck; the ring's pieces, the stubs and the gate wiring account for about half
+of the 101 fF, and the rest is not yet placed.
