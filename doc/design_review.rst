@@ -337,15 +337,18 @@ The figures are from doc/direction_study.rst, on the pre-layout model deck.
      - high
      - The resistor is at the cell and the wire is a stub of the ring, drawn
        as a ladder from the line model of 2 um Metal5.
-     - pemring bench direction; the landing check waits for the core layout.
+     - pemring bench direction on the model deck; on the drawn core
+       ``pemring check ring`` holds every landing to its place (section 8,
+       F2), and the direction bench on the extracted core is not built
+       (pemring:layout:stub_offset).
    * - F2
      - The direction circuit had no place in the cell, LVS or extraction.
      - high
      - rtwo_cell has the ports base_a and base_b and its layout passes drc,
-       lvs and pex in signoff; the landings enter ring.json with the core
-       layout.
-     - signoff run signoff/rtwo.toml (drc, lvs, pex); the landing records
-       wait for pemring:cell:rtwo_core.
+       lvs and pex in signoff; the core layout records every landing in
+       ring.json (section 8).
+     - signoff run signoff/rtwo.toml (drc, lvs, pex) and ``pemring check
+       ring`` (section 8, F2).
    * - F3
      - Start-up overstresses the varactor gate at ff.
      - high

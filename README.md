@@ -82,6 +82,7 @@ step bench runs with `signoff sim signoff/tune_buffer.toml step --schematic`.
 | pemring size amp -topology twostage\|foldedcascode -load varactor | sizes the tuning buffer from the gm/ID tables, writes its design point and netlist, prints each predicted figure |
 | pemring compare gbw [-topology NAME] [-corner typ] [-design FILE] [-simulated FILE] | holds the buffer's predicted GBW within 20 % of an AC run of the sized cell, with the phase margin beside it |
 | pemring core tap | a signoff command bench of the extracted rtwo_core: adds each ring section's inductance and skin branch and the line model's mutual capacitance to SIGNOFF_NETLIST, kicks the ring at mid-tune, settles 4 ns, measures 2 ns and prints f_mid_ghz, phase_error_deg, phase_error_fundamental_deg, spread_db, spur_dbc, vce_peak_v, core_ma, lv_peak_v and direction |
+| pemring core tune | a signoff command bench of the extracted rtwo_core: the tap bench's kicked ring at vtune_min and at vtune_max, printing range_pct, f_min_ghz, f_max_ghz and kvco_ghz_per_v |
 | pemring buffer loop\|psrr\|step\|swing\|break | a signoff command bench of the tuning buffer: writes its deck in SIGNOFF_DIR from SIGNOFF_HEADER and SIGNOFF_NETLIST, runs ngspice and prints its figures as "name = value" |
 | pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
 | pemring layout CELL | draws build/gds/CELL.gds with the KLayout layer |
