@@ -476,19 +476,25 @@ proc ::pemring::bench::ring_runs {runs} {
 
 proc ::pemring::bench::rtwo_design {path} {
     set data [::pemring::design::json $path "design point" "; run pemring size rtwo first"]
-    set design [dict create]
-    foreach {key path_in} {
+    set design [design_numbers $data $path {
         f0       {inputs f0_hz}
         cells    {inputs cells}
         vcc      {inputs vcc_v}
         length   {geometry segment_m}
-    } {
+    }]
+    dict set design data $data
+    return $design
+}
+
+# A dict of key to number read from a design point at the key paths given
+proc ::pemring::bench::design_numbers {data path keys} {
+    set design [dict create]
+    foreach {key path_in} $keys {
         if {[catch {dict get $data {*}$path_in} value] || ![string is double -strict $value]} {
             error "design point $path has no number at [join $path_in .]" {} {PEMRING USAGE}
         }
         dict set design $key $value
     }
-    dict set design data $data
     return $design
 }
 

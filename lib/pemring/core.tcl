@@ -191,16 +191,11 @@ proc ::pemring::core::mutual {ring design} {
 proc ::pemring::core::design {path} {
     set design [::pemring::bench::rtwo_design $path]
     set data [dict get $design data]
-    foreach {key keys} {
+    set design [dict merge $design [::pemring::bench::design_numbers $data $path {
         width        {geometry width_m}
         spacing      {geometry spacing_m}
         loss_tangent {line loss_tangent}
-    } {
-        if {[catch {dict get $data {*}$keys} value] || ![string is double -strict $value]} {
-            error "design point $path has no number at [join $keys .]" {} {PEMRING USAGE}
-        }
-        dict set design $key $value
-    }
+    }]]
     foreach key {line stub stack} {
         if {![dict exists $data $key]} {
             error "design point $path has no $key" {} {PEMRING USAGE}

@@ -871,6 +871,24 @@ proc ::pemring::extract::sum_check {written total} {
 }
 
 # Netlist text and section table of the split ring, and a summary
+# Capacitor lines Cring<n> from a dict of {node node} to farads, numbered
+# on from index; returns {lines next_index sum as written}
+proc ::pemring::extract::capacitor_lines {caps index taken} {
+    set lines {}
+    set sum 0.0
+    foreach key [lsort -dictionary [dict keys $caps]] {
+        set name Cring$index
+        incr index
+        if {[dict exists $taken [string tolower $name]]} {
+            error "capacitor $name is named in the first extraction already" {} {PEMRING USAGE}
+        }
+        set text [format %.6g [dict get $caps $key]]
+        set sum [expr {$sum + $text}]
+        lappend lines "$name [join $key { }] $text"
+    }
+    return [list $lines $index $sum]
+}
+
 proc ::pemring::extract::divide {first_path sectioned_path ring_path itf_path} {
     variable ground
 
@@ -938,35 +956,16 @@ proc ::pemring::extract::divide {first_path sectioned_path ring_path itf_path} {
 
     # capacitance, summed as written
     lappend lines "* ring capacitance: other nets by the sectioned extraction scaled to the first, cell inner nets at their tap"
-    set index 0
-    set written 0.0
-    foreach key [lsort -dictionary [dict keys [dict get $result caps]]] {
-        set name Cring$index
-        incr index
-        if {[dict exists $taken [string tolower $name]]} {
-            error "capacitor $name is named in the first extraction already" {} {PEMRING USAGE}
-        }
-        set text [format %.6g [dict get $result caps $key]]
-        set written [expr {$written + $text}]
-        lappend lines "$name [join $key { }] $text"
-    }
+    lassign [capacitor_lines [dict get $result caps] 0 $taken] written_lines index written
+    lappend lines {*}$written_lines
     set total 0.0
     dict for {other value} [dict get $result totals] {
         set total [expr {$total + $value}]
     }
     sum_check $written $total
     lappend lines "* ring capacitance between pieces that are not neighbours, unscaled"
-    set kept 0.0
-    foreach key [lsort -dictionary [dict keys [dict get $result kept]]] {
-        set name Cring$index
-        incr index
-        if {[dict exists $taken [string tolower $name]]} {
-            error "capacitor $name is named in the first extraction already" {} {PEMRING USAGE}
-        }
-        set text [format %.6g [dict get $result kept $key]]
-        set kept [expr {$kept + $text}]
-        lappend lines "$name [join $key { }] $text"
-    }
+    lassign [capacitor_lines [dict get $result kept] $index $taken] kept_lines index kept
+    lappend lines {*}$kept_lines
 
     # netlist
     set cell [dict get $first cell]
