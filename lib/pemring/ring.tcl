@@ -22,9 +22,7 @@ proc ::pemring::ring::range {count} {
     return $values
 }
 
-proc ::pemring::ring::cell_line {name a b base_a base_b k cells mirror} {
-    set ya y$k
-    set yb y[expr {$k + $cells}]
+proc ::pemring::ring::cell_line {name a b base_a base_b ya yb mirror} {
     return [format "%-8s %-6s %-6s %-6s %-6s vcc vccbuf vss vtune %s vref %-4s %-4s rtwo_cell" \
         $name $a $b $base_a $base_b $mirror $ya $yb]
 }
@@ -68,8 +66,7 @@ proc ::pemring::ring::core_text {cell design} {
     lappend lines ".subckt rtwo_core [join $core_ports] [join [outputs $cells]]"
     set taps [drawn_taps $cells]
     for {set k 0} {$k < $cells} {incr k} {
-        lappend lines [format "%-8s %-6s %-6s %-6s %-6s vcc vccbuf vss vtune %s vref %-4s %-4s rtwo_cell" \
-            Xcell$k ring ring ring ring ibias [dict get $taps $k ya] [dict get $taps $k yb]]
+        lappend lines [cell_line Xcell$k ring ring ring ring [dict get $taps $k ya] [dict get $taps $k yb] ibias]
     }
     lappend lines "Xbias    ibias  ibias  vss vss sg13_lv_nmos $reference"
     lappend lines ".ends rtwo_core"
@@ -127,7 +124,7 @@ proc ::pemring::ring::model_text {cell design} {
     lappend lines ""
     lappend lines "* gain cells and tail mirror"
     for {set k 0} {$k < $cells} {incr k} {
-        lappend lines [cell_line Xcell$k t$k t[expr {$k + $cells}] sa$k sb$k $k $cells ibias]
+        lappend lines [cell_line Xcell$k t$k t[expr {$k + $cells}] sa$k sb$k y$k y[expr {$k + $cells}] ibias]
     }
     lappend lines "Xbias    ibias  ibias  vss vss sg13_lv_nmos $reference"
     lappend lines ""
