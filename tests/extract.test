@@ -345,6 +345,125 @@ test extract-bad-10 {garbled lines of a netlist are refused with their line numb
     set result
 } -result {ok ok ok}
 
+# ---------------------------------------------------------------- MOS fingers
+
+set ::finger_elements [dict get [::pemring::extract::netlist_read [case fingers.spice] fingers] elements]
+
+proc collapsed {} {
+    lassign [::pemring::extract::collapse $::finger_elements fingers] elements fingers instances
+    set lines {}
+    foreach element $elements {
+        dict set lines [dict get $element name] [dict get $element lines]
+    }
+    return [list $lines $fingers $instances]
+}
+
+# Parameters of a written line as a dict, numbers read
+proc line_numbers {line} {
+    set found {}
+    foreach word [regexp -all -inline {\S+} $line] {
+        if {[regexp {^([a-z_]+)=(\S+)$} $word - key value]} {
+            dict set found $key [::pemring::extract::value $value $key]
+        }
+    }
+    return $found
+}
+
+proc same {found expected} {
+    set wrong {}
+    dict for {key value} $expected {
+        if {![dict exists $found $key] || abs([dict get $found $key] - $value) > 1e-6 * abs($value)} {
+            lappend wrong $key
+        }
+    }
+    return [expr {[llength $wrong] ? "differ in $wrong" : "ok"}]
+}
+
+# Xa2 is written with drain and source exchanged, so its as and ps join the
+# drain side of Xa1 and Xa3: ad = (1.9 + 1.8 + 1.7) / 3 = 1.8p, as =
+# (1.9 + 2.0 + 2.1) / 3 = 2.0p, pd = (10.38 + 10.36 + 10.34) / 3 = 10.36u,
+# ps = (10.38 + 10.40 + 10.42) / 3 = 10.40u
+test extract-fingers-1 {fingers in both orientations become one instance with their areas averaged} -body {
+    lassign [collapsed] lines
+    set line [dict get $lines Xa1]
+    list [lrange $line 0 5] [same [line_numbers $line] {m 3 w 10e-6 l 0.13e-6 as 2.0e-12 ad 1.8e-12 ps 10.40e-6 pd 10.36e-6}] \
+        [dict exists $lines Xa2] [dict exists $lines Xa3]
+} -result {{Xa1 a g1 vss vss sg13_lv_nmos} ok 0 0}
+
+# Xv1 has as=0, so the model takes as = ad = 10u x 0.34u = 3.4p and ps = pd
+# = 2 (10u + 0.34u) = 20.68u for it; with Xv2 (1.5p, 1.9p, 9u, 10.38u):
+# as = 4.9p / 2, ad = 5.3p / 2, ps = 29.68u / 2, pd = 31.06u / 2
+test extract-fingers-2 {a finger with as=0 takes the model's own areas before it is summed} -body {
+    lassign [collapsed] lines
+    same [line_numbers [dict get $lines Xv1]] {m 2 as 2.45e-12 ad 2.65e-12 ps 14.84e-6 pd 15.53e-6}
+} -result ok
+
+test extract-fingers-3 {devices that differ only in l stay apart, as written} -body {
+    lassign [collapsed] lines
+    list [dict get $lines Xl1] [dict get $lines Xl2]
+} -result {{Xl1 b g2 vss vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u pre_layout=0} {Xl2 b g2 vss vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.3u pre_layout=0}}
+
+test extract-fingers-4 {fingers of one gate on different drains stay apart} -body {
+    lassign [collapsed] lines
+    list [lrange [dict get $lines Xd1] 0 4] [lrange [dict get $lines Xd2] 0 4]
+} -result {{Xd1 n1 g2 vss vss} {Xd2 n2 g2 vss vss}}
+
+test extract-fingers-5 {eleven fingers give seven instances, other elements kept in order} -body {
+    lassign [collapsed] lines fingers instances
+    list $fingers $instances [dict keys $lines] [dict get $lines Xr1] [dict get $lines C1]
+} -result {11 7 {Xa1 Xv1 Xl1 Xl2 Xd1 Xd2 Xp1 Xr1 C1} {Xr1 a vdd vss rppd l=2.8u w=4u b=0} {C1 a vss 1e-15}}
+
+test extract-fingers-6 {a pMOS pair without pre_layout collapses too} -body {
+    lassign [collapsed] lines
+    list [lrange [dict get $lines Xp1] 0 5] [same [line_numbers [dict get $lines Xp1]] {m 2 w 5e-6 l 0.13e-6 as 1e-12 ad 1e-12 ps 5e-6 pd 5e-6}]
+} -result {{Xp1 b g1 vdd vdd sg13_lv_pmos} ok}
+
+test extract-fingers-7 {garbled MOS lines are refused} -body {
+    set result {}
+    foreach {garbled message} {
+        "Xg a g1 vss sg13_lv_nmos w=10u l=0.13u"               "Xg has 3 nodes, not drain, gate, source and bulk"
+        "Xg a g1 vss vss sg13_lv_nmos w=10x l=0.13u"           "'10x' is not a number"
+        "Xg a g1 vss vss sg13_lv_nmos l=0.13u"                 "Xg has no w"
+        "Xg a g1 vss vss sg13_lv_nmos w=10u w=10u l=0.13u"     "Xg gives w twice"
+    } {
+        set file [makeFile ".subckt bad a g1 vss\n$garbled\n.ends bad\n" garbled_mos.spice]
+        set elements [dict get [::pemring::extract::netlist_read $file bad] elements]
+        set said [usage_error {::pemring::extract::collapse $elements bad}]
+        lappend result [expr {[string match "*$message*" $said] ? "ok" : $said}]
+    }
+    set result
+} -result {ok ok ok ok}
+
+# The defaults of the kit's MOS subcircuits, z1 and wmin, as the collapse holds them
+test extract-fingers-8 {the collapse takes z1 and wmin as the kit's model files give them} -body {
+    set result {}
+    foreach {file models} {sg13g2_moslv_mod.lib {sg13_lv_nmos sg13_lv_pmos} sg13g2_moshv_mod.lib {sg13_hv_nmos sg13_hv_pmos}} {
+        set text [slurp [file join [::pemring::kit::models] $file]]
+        foreach model $models {
+            regexp "\\.subckt $model d g s b\\n\\+(\[^\\n\]*)" $text - defaults
+            foreach key {z1 wmin} {
+                regexp "\\m$key=(\\S+)" $defaults - kit
+                set held [dict get $::pemring::extract::mos_models $model $key]
+                lappend result [expr {abs([::pemring::extract::value $kit $key] - $held) < 1e-15 ? "ok" : "$model $key $kit $held"}]
+            }
+        }
+    }
+    set result
+} -result {ok ok ok ok ok ok ok ok}
+
+test extract-expand-1 {a mismatch sample's netlist writes each instance with m as its fingers} -body {
+    lassign [collapsed] lines
+    set text [join [dict values $lines] \n]
+    lassign [::pemring::extract::expand $text fingers] expanded count
+    set rows [split $expanded \n]
+    list $count [llength $rows] [lsearch -all -inline -glob $rows Xa1*] [lindex $rows end]
+} -result {3 13 {{Xa1_f1 a g1 vss vss sg13_lv_nmos w=10u l=0.13u pre_layout=0 as=2e-12 ad=1.8e-12 ps=1.04e-05 pd=1.036e-05} {Xa1_f2 a g1 vss vss sg13_lv_nmos w=10u l=0.13u pre_layout=0 as=2e-12 ad=1.8e-12 ps=1.04e-05 pd=1.036e-05} {Xa1_f3 a g1 vss vss sg13_lv_nmos w=10u l=0.13u pre_layout=0 as=2e-12 ad=1.8e-12 ps=1.04e-05 pd=1.036e-05}} {C1 a vss 1e-15}}
+
+test extract-expand-2 {a part multiplicity or a continued MOS line cannot be written as fingers} -body {
+    list [usage_error {::pemring::extract::expand "X1 a g s b sg13_lv_nmos w=1u l=1u m=2.5" case}] \
+        [usage_error {::pemring::extract::expand "X1 a g s b sg13_lv_nmos w=1u l=1u m=2\n+ ad=1p" case}]
+} -result {{case line 1: m of X1 is not a whole number} {case line 2: a continued line cannot be expanded}}
+
 # ---------------------------------------------------------------- the command
 
 # ---------------------------------------------------------------- cells placed by the ring record
@@ -386,13 +505,13 @@ test extract-placed-4 {a cell record with five turns is refused} -body {
     regexp {0 to 3 turns} $message
 } -result 1
 
-test extract-cli-1 {pemring extract rtwo runs Magic and the split, and writes both files} -body {
+test extract-cli-1 {pemring extract rtwo runs Magic and the split, and writes its three files} -body {
     set out [file join [makeDirectory cli_good] pex]
     lassign [pemring $::project extract rtwo -first $::whole(cell) -sections [file join $::drawn cell_sections.gds] \
         -ring $::record(cell) -out $out] status output
-    list $status [file exists [file join $out cell.spice]] [file exists [file join $out cell.sections.csv]] \
-        [regexp {ring sections\s+11} $output] [regexp {extract rtwo: wrote} $output]
-} -result {0 1 1 1 1}
+    list $status [file exists [file join $out cell.spice]] [file exists [file join $out cell.fingers.spice]] \
+        [file exists [file join $out cell.sections.csv]] [regexp {ring sections\s+11} $output] [regexp {extract rtwo: wrote} $output]
+} -result {0 1 1 1 1 1}
 
 test extract-cli-2 {a failed run removes the files of an earlier good run} -body {
     set out [file join [makeDirectory cli_again] pex]
@@ -400,8 +519,9 @@ test extract-cli-2 {a failed run removes the files of an earlier good run} -body
     lassign [pemring $::project extract rtwo -first $::whole(cell) {*}$arguments] good
     set before [file exists [file join $out cell.spice]]
     lassign [pemring $::project extract rtwo -first $::cut(cell) {*}$arguments] bad
-    list $good $before $bad [file exists [file join $out cell.spice]] [file exists [file join $out cell.sections.csv]]
-} -result {0 1 1 0 0}
+    list $good $before $bad [file exists [file join $out cell.spice]] [file exists [file join $out cell.fingers.spice]] \
+        [file exists [file join $out cell.sections.csv]]
+} -result {0 1 1 0 0 0}
 
 test extract-cli-3 {a first netlist without the ring net fails and writes nothing} -body {
     set out [file join [makeDirectory cli_no_ring] pex]

@@ -31,6 +31,15 @@ namespace eval ::pemring::extract {
     # Largest difference of the written ring capacitance from the first
     # extraction's total
     variable sum_tolerance 1e-3
+
+    # MOS models whose fingers are collapsed, with z1 and wmin of the
+    # kit's subcircuits (sg13g2_moslv_mod.lib, sg13g2_moshv_mod.lib)
+    variable mos_models {
+        sg13_lv_nmos {z1 0.34e-6 wmin 0.15e-6}
+        sg13_lv_pmos {z1 0.34e-6 wmin 0.15e-6}
+        sg13_hv_nmos {z1 0.34e-6 wmin 0.15e-6}
+        sg13_hv_pmos {z1 0.34e-6 wmin 0.15e-6}
+    }
 }
 
 # ---------------------------------------------------------------- values
@@ -924,11 +933,11 @@ proc ::pemring::extract::divide {first_path sectioned_path ring_path itf_path} {
     }
 
     # kept elements, ring devices moved to their records' nodes
-    set lines {}
+    set kept {}
     foreach element [dict get $first elements] {
         set name [dict get $element name]
         if {$net ni [dict get $element nodes]} {
-            lappend lines [dict get $element lines]
+            lappend kept $element
             continue
         }
         if {[dict get $element kind] eq "C"} {
@@ -937,8 +946,17 @@ proc ::pemring::extract::divide {first_path sectioned_path ring_path itf_path} {
         set terminal [dict get $ring terminals [dict get $attached $name]]
         set node [nearest $ends [dict get $ring by_name] [dict get $terminal section] [dict get $terminal s]]
         set nodes [lmap each [dict get $element nodes] {expr {$each eq $net ? $node : $each}}]
-        lappend lines [join [list $name {*}$nodes [dict get $element model] {*}[dict get $element parameters]]]
+        dict set element nodes $nodes
+        dict set element lines [join [list $name {*}$nodes [dict get $element model] {*}[dict get $element parameters]]]
+        lappend kept $element
     }
+
+    # parallel MOS fingers as one instance each; the fingers apart are
+    # written too, for the check of the collapse
+    set finger_lines [lmap element $kept {dict get $element lines}]
+    lassign [collapse $kept $first_path] kept fingers instances
+    set device_lines [lmap element $kept {dict get $element lines}]
+    set lines {}
 
     # section resistors
     lappend lines "* ring sections, from the ring record [dict get $ring file]"
@@ -967,17 +985,21 @@ proc ::pemring::extract::divide {first_path sectioned_path ring_path itf_path} {
     lassign [capacitor_lines [dict get $result kept] $index $taken] kept_lines index kept
     lappend lines {*}$kept_lines
 
-    # netlist
+    # netlists, MOS fingers collapsed and apart
     set cell [dict get $first cell]
-    set text {}
-    lappend text "* [expr {$cell ne {} ? $cell : [dict get $ring cell]}] own extraction, ring net $net split into its sections"
-    lappend text "* written by pemring extract rtwo from $first_path, $sectioned_path and $ring_path; rebuild it, do not edit"
-    if {$cell ne ""} {
-        lappend text ".subckt $cell [join [dict get $first ports]]"
-    }
-    lappend text {*}$lines
-    if {$cell ne ""} {
-        lappend text ".ends $cell"
+    set texts {}
+    foreach {form devices} [list "" $device_lines ", MOS fingers apart" $finger_lines] {
+        set text {}
+        lappend text "* [expr {$cell ne {} ? $cell : [dict get $ring cell]}] own extraction, ring net $net split into its sections$form"
+        lappend text "* written by pemring extract rtwo from $first_path, $sectioned_path and $ring_path; rebuild it, do not edit"
+        if {$cell ne ""} {
+            lappend text ".subckt $cell [join [dict get $first ports]]"
+        }
+        lappend text {*}$devices {*}$lines
+        if {$cell ne ""} {
+            lappend text ".ends $cell"
+        }
+        lappend texts "[join $text \n]\n"
     }
 
     # section table
@@ -1023,9 +1045,207 @@ proc ::pemring::extract::divide {first_path sectioned_path ring_path itf_path} {
         kept          $kept \
         dropped       [dict get $result dropped] \
         unmatched     [dict get $result unmatched] \
-        devices       [dict size $attached]]
-    return [dict create netlist "[join $text \n]\n" table "[join $rows \n]\n" summary $summary \
+        devices       [dict size $attached] \
+        fingers       $fingers \
+        instances     $instances]
+    return [dict create netlist [lindex $texts 0] fingers [lindex $texts 1] table "[join $rows \n]\n" summary $summary \
         ends $ends values $values attached $attached result $result ring $ring]
+}
+
+# ---------------------------------------------------------------- fingers
+
+# The drawn MOS fingers of one device become one instance with m. The
+# kit's model reads as, ad, ps and pd per finger and multiplies by m, so
+# the instance carries the fingers' sums divided by m.
+proc ::pemring::extract::mos_parameters {element where} {
+    set nodes [dict get $element nodes]
+    if {[llength $nodes] != 4} {
+        error "$where: [dict get $element name] has [llength $nodes] nodes, not drain, gate, source and bulk" {} {PEMRING USAGE}
+    }
+    set found {}
+    foreach parameter [dict get $element parameters] {
+        regexp {^([^=]+)=(.*)$} $parameter - key text
+        set key [string tolower $key]
+        if {[dict exists $found $key]} {
+            error "$where: [dict get $element name] gives $key twice" {} {PEMRING USAGE}
+        }
+        dict set found $key $text
+    }
+    foreach key {w l} {
+        if {![dict exists $found $key]} {
+            error "$where: [dict get $element name] has no $key" {} {PEMRING USAGE}
+        }
+    }
+    set numbers {}
+    foreach key {w l as ad ps pd m ng} default {{} {} 0 0 0 0 1 1} {
+        if {[dict exists $found $key]} {
+            dict set numbers $key [value [dict get $found $key] "$where: $key of [dict get $element name]"]
+        } else {
+            dict set numbers $key $default
+        }
+    }
+    set rest [lmap parameter [dict get $element parameters] {
+        regexp {^([^=]+)=(.*)$} $parameter - key text
+        if {[string tolower $key] in {w l as ad ps pd m}} {
+            continue
+        }
+        set parameter
+    }]
+    return [list $numbers $rest]
+}
+
+# Areas and perimeters of one finger as the model takes them: with as at
+# zero the model computes all four from w and z1 and ignores ad and pd
+proc ::pemring::extract::finger_areas {model numbers} {
+    variable mos_models
+    dict with numbers {}
+    if {$as > 1e-50} {
+        return [list $as $ad $ps $pd]
+    }
+    set z1   [dict get $mos_models $model z1]
+    set wmin [dict get $mos_models $model wmin]
+    set width [expr {max($w, $wmin)}]
+    set area [expr {$width * $z1}]
+    set perimeter [expr {2 * ($width + $z1)}]
+    return [list $area $area $perimeter $perimeter]
+}
+
+# Elements with every group of parallel MOS fingers written as one
+# instance at the place of its first finger; returns the elements and the
+# counts of fingers and instances. Fingers belong together when their
+# model, w, l, other parameters and nets agree, drain and source taken in
+# one order with their areas and perimeters.
+proc ::pemring::extract::collapse {elements {where "netlist"}} {
+    set groups {}
+    set firsts {}
+    set index 0
+    foreach element $elements {
+        if {![is_finger $element]} {
+            incr index
+            continue
+        }
+        set model [string tolower [dict get $element model]]
+        lassign [mos_parameters $element $where] numbers rest
+        lassign [dict get $element nodes] drain gate source bulk
+        set areas [finger_areas $model $numbers]
+        if {[string compare $drain $source] > 0} {
+            lassign [list $source $drain] drain source
+            lassign $areas as ad ps pd
+            set areas [list $ad $as $pd $ps]
+        }
+        if {[dict get $numbers ng] != 1} {
+            set key [list alone $index]
+        } else {
+            set key [list $model $drain $gate $source $bulk [format %.6g [dict get $numbers w]] \
+                [format %.6g [dict get $numbers l]] [string tolower $rest]]
+        }
+        set count [dict get $numbers m]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create nodes [list $drain $gate $source $bulk] m 0 sums {0.0 0.0 0.0 0.0} fingers 0]
+            dict set firsts $index $key
+        }
+        set group [dict get $groups $key]
+        dict set group m [expr {[dict get $group m] + $count}]
+        dict set group sums [lmap sum [dict get $group sums] area $areas {expr {$sum + $count * $area}}]
+        dict incr group fingers
+        dict set groups $key $group
+        incr index
+    }
+
+    # one instance per group, elements of no group as they were
+    set result {}
+    set index 0
+    set fingers 0
+    foreach element $elements {
+        if {[dict exists $firsts $index]} {
+            set group [dict get $groups [dict get $firsts $index]]
+            incr fingers [dict get $group fingers]
+            if {[dict get $group fingers] == 1} {
+                lappend result $element
+            } else {
+                set m [dict get $group m]
+                set kept [lmap parameter [dict get $element parameters] {
+                    regexp {^([^=]+)=} $parameter - key
+                    expr {[string tolower $key] in {as ad ps pd m} ? [continue] : $parameter}
+                }]
+                set areas [lmap name {as ad ps pd} sum [dict get $group sums] {
+                    format %s=%.8g $name [expr {$sum / $m}]
+                }]
+                set name [dict get $element name]
+                set nodes [dict get $group nodes]
+                set model [dict get $element model]
+                set parameters [list {*}$kept {*}$areas m=$m]
+                dict set element nodes $nodes
+                dict set element parameters $parameters
+                dict set element lines [join [list $name {*}$nodes $model {*}$parameters]]
+                lappend result $element
+            }
+        } elseif {![is_finger $element]} {
+            lappend result $element
+        }
+        incr index
+    }
+    set instances [dict size $groups]
+    return [list $result $fingers $instances]
+}
+
+proc ::pemring::extract::is_finger {element} {
+    variable mos_models
+    return [expr {[dict get $element kind] eq "X" && [dict exists $mos_models [string tolower [dict get $element model]]]}]
+}
+
+# The netlist text with each MOS instance of m fingers written as m
+# instances of one finger each, named NAME_fK, with the instance's areas;
+# the kit draws the width and length offsets once per instance, so a
+# mismatch sample needs the fingers apart
+proc ::pemring::extract::expand {text {where "netlist"}} {
+    variable mos_models
+    set lines {}
+    set row 0
+    set expanded 0
+    foreach line [split $text \n] {
+        incr row
+        set words [regexp -inline -all {\S+} $line]
+        if {[string index [lindex $words 0] 0] eq "+"} {
+            error "$where line $row: a continued line cannot be expanded" {} {PEMRING USAGE}
+        }
+        if {[string toupper [string index [lindex $words 0] 0]] ne "X"} {
+            lappend lines $line
+            continue
+        }
+        set first [lsearch -glob $words *=*]
+        if {$first < 0} {
+            set first [llength $words]
+        }
+        set model [string tolower [lindex $words $first-1]]
+        if {![dict exists $mos_models $model]} {
+            lappend lines $line
+            continue
+        }
+        set element [dict create name [lindex $words 0] kind X nodes [lrange $words 1 $first-2] \
+            model [lindex $words $first-1] parameters [lrange $words $first end]]
+        foreach parameter [dict get $element parameters] {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=\S+$} $parameter]} {
+                error "$where line $row: cannot read '$line'" {} {PEMRING USAGE}
+            }
+        }
+        set m [dict get [lindex [mos_parameters $element "$where line $row"] 0] m]
+        if {$m != round($m) || $m < 1} {
+            error "$where line $row: m of [lindex $words 0] is not a whole number" {} {PEMRING USAGE}
+        }
+        if {$m == 1} {
+            lappend lines $line
+            continue
+        }
+        set kept [lmap parameter [dict get $element parameters] {
+            expr {[string match -nocase m=* $parameter] ? [continue] : $parameter}
+        }]
+        for {set k 1} {$k <= $m} {incr k} {
+            lappend lines [join [list [lindex $words 0]_f$k {*}[lrange $words 1 $first-1] {*}$kept]]
+        }
+        incr expanded
+    }
+    return [list [join $lines \n] $expanded]
 }
 
 # ---------------------------------------------------------------- Magic
@@ -1084,7 +1304,7 @@ proc ::pemring::extract::magic {gds cell folder} {
 proc ::pemring::extract::write_outputs {split folder cell} {
     file mkdir $folder
     set files {}
-    foreach {suffix key} {.spice netlist .sections.csv table} {
+    foreach {suffix key} {.spice netlist .fingers.spice fingers .sections.csv table} {
         set path [file join $folder $cell$suffix]
         set channel [open $path.partial w]
         puts -nonewline $channel [dict get $split $key]
@@ -1119,7 +1339,7 @@ proc ::pemring::extract::rtwo {first_path sections_gds ring_path folder} {
     set itf  [::pemring::line::itf_path]
 
     # A failed run must not leave an earlier run's files to be read as its own
-    foreach suffix {.spice .sections.csv} {
+    foreach suffix {.spice .fingers.spice .sections.csv} {
         file delete -force [file join $folder $cell$suffix]
     }
 
