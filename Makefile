@@ -7,7 +7,7 @@ PEMRING := tclsh bin/pemring
 CELLS   := rtwo_cell
 BUFFERS := twostage foldedcascode
 
-.PHONY: test unit setup netlists layouts extract check-ring signoff signoff-buffer clean
+.PHONY: test unit setup netlists layouts extract check-ring check-fingers signoff signoff-buffer clean
 
 # ---------------------------------------------------------------- tests
 
@@ -46,6 +46,10 @@ build/pex/rtwo_core.spice: build/gds/rtwo_core.gds cells/rtwo_core.spice lib/pem
 # The ring read back from the core's GDS and held to the design point
 check-ring: build/gds/rtwo_core.gds
 	$(PEMRING) check ring
+
+# The tap bench at typ on the collapsed netlist and with the fingers apart
+check-fingers: build/pex/rtwo_core.spice
+	$(PEMRING) check fingers
 
 # ---------------------------------------------------------------- sign-off
 

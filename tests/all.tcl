@@ -14,6 +14,10 @@ set passed  0
 set failed  0
 set timings {}
 
+# One core's seconds per simulated ns that a corner run of the tap bench
+# on the extracted core may take; printed, not judged, as it is a time
+set ceiling 10
+
 proc elapsed {start} {
     return [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
@@ -88,17 +92,27 @@ if {$mode eq "all"} {
     step layouts    {make layouts}
     step extract    {make extract}
     step check-ring {make check-ring}
+    step check-fingers {make check-fingers}
     step signoff    {make signoff} verdict_accepted
     step buffer     {make signoff-buffer} {verdict_accepted {tune_buffer-twostage tune_buffer-foldedcascode}}
-    puts "==== cost of the tap bench on the extracted core"
-    foreach log [lsort [glob -nocomplain build/signoff/rtwo/spec/tap/*/command.log]] {
+    puts "==== cost of the tap bench on the extracted core, ceiling $ceiling s per simulated ns for a corner run"
+    set worst 0.0
+    foreach log [lsort -dictionary [glob -nocomplain build/signoff/rtwo/spec/tap/*/command.log]] {
         set channel [open $log]
         set text [read $channel]
         close $channel
-        if {[regexp -line {^tap: .* per simulated ns$} $text line]} {
-            puts [format "%-16s %s" [file tail [file dirname $log]] $line]
+        set run [file tail [file dirname $log]]
+        if {![regexp -line {^tap: .* ([0-9.]+) s per simulated ns$} $text line cost]} {
+            puts [format "%-16s no cost line" $run]
+            continue
+        }
+        puts [format "%-16s %s" $run $line]
+        if {[regexp {corner run} $line]} {
+            set worst [expr {max($worst, $cost)}]
         }
     }
+    puts [format "corner runs: at most %.1f s per simulated ns, %s the ceiling" $worst \
+        [expr {$worst <= $ceiling ? "under" : "over"}]]
     puts "==== signoff/pending"
     set channel [open signoff/pending]
     puts -nonewline [read $channel]

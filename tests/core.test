@@ -68,6 +68,34 @@ test measure-hand-reverse {the same phases turned the other way give a reverse s
     list [dict get $figures direction] [format %.2f [dict get $figures phase_error_fundamental_deg]]
 } -result {-1 3.00}
 
+# 2 ns at 17.2 GHz hold 34.4 periods; a mean over the whole window would
+# sit up to 5 mV off each tap's own level, by a different amount per tap
+test measure-part-period {a window that ends part way through a period reads even taps as even} -body {
+    set figures [::pemring::measure::ring [waves $::even {} 17.2e9] $::names]
+    list [expr {[dict get $figures phase_error_deg] < 0.02}] [format %.3f [dict get $figures f_ghz]]
+} -result {1 17.200}
+
+# A sine of 1 V about 0.5 V from phase 0 over 2.25 periods: the window mean
+# is 0.5 + 1 / (2 pi 2.25) = 0.5707 V, the mean over whole periods 0.5 V
+test measure-cycle-mean {the level is taken over whole periods, not over the window} -body {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 2250} {incr n} {
+        set t [expr {$n * 1e-3}]
+        lappend times $t
+        lappend values [expr {0.5 + sin(2 * $pi * $t)}]
+    }
+    list [format %.4f [::pemring::measure::average $times $values]] [format %.4f [::pemring::measure::cycle_mean $times $values]]
+} -result {0.5707 0.5000}
+
+# From 0.5 to 1 the line runs from 1 to 2 (area 0.75), from 1 to 1.5 it
+# stays at 2 (area 1.0), so the mean over 1 is 1.75
+test measure-average-between {the mean between two times cuts the segments at both ends} -body {
+    list [::pemring::measure::average_between {0 1 2} {0 2 2} 0.5 1.5] \
+        [catch {::pemring::measure::average_between {0 1 2} {0 2 2} 1.5 1.5}]
+} -result {1.75 1}
+
 # ---------------------------------------------------------------- netlist with the line
 
 set ::design [::pemring::core::design designs/rtwo.json]
@@ -195,6 +223,107 @@ test environment-missing {the bench outside signoff says what is missing} -setup
 } -cleanup {
     array set ::env $saved
 } -result {SIGNOFF_HEADER is not set; pemring core runs as a signoff command bench}
+
+# ---------------------------------------------------------------- corner runs and mismatch samples
+
+proc signoff_environment {seed} {
+    array set ::env [list SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice SIGNOFF_DIR run SIGNOFF_VDD 1.5 \
+        SIGNOFF_VBUF 1.2 SIGNOFF_VTUNE_MIN 0.2 SIGNOFF_VTUNE_MAX 1.0 SIGNOFF_CORNER typ SIGNOFF_SEED $seed]
+    return [::pemring::core::environment]
+}
+
+set ::collapsed_text [join {
+    {.subckt fingers a g vss tune n1}
+    {Xa1 a g vss vss sg13_lv_nmos w=10u l=0.13u pre_layout=0 as=2e-12 ad=1.8e-12 ps=1.04e-05 pd=1.036e-05 m=3}
+    {Xv1 tune n1 tune vss sg13_lv_nmos w=10u l=0.2u pre_layout=0 as=2.45e-12 ad=2.65e-12 ps=1.484e-05 pd=1.553e-05 m=2}
+    {Xs1 n1 g vss vss sg13_lv_nmos w=10u l=0.3u}
+    {C1 a vss 1e-15}
+    {.ends fingers}
+} \n]
+
+test sample-fingers {a mismatch sample gets the netlist finger by finger, a corner run the collapsed one} -setup {
+    set saved [array get ::env SIGNOFF_*]
+} -body {
+    set result {}
+    foreach seed {7 {}} {
+        set context [signoff_environment $seed]
+        lassign [::pemring::core::device_form $::collapsed_text [dict get $context kind] case] text expanded
+        set mos [lsearch -all -inline -regexp [split $text \n] {sg13_lv_nmos}]
+        lappend result [dict get $context kind] $expanded [llength $mos] [llength [lsearch -all -regexp $mos { m=}]]
+    }
+    set result
+} -cleanup {
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+} -result {sample 2 6 0 corner 0 3 2}
+
+test sample-timing {a mismatch sample runs shorter and with a longer step than a corner run, both with KLU} -body {
+    set result {}
+    foreach kind {corner sample} {
+        set context [dict create header header.spice vdd 1.5 vbuf 1.2 kind $kind]
+        lassign [::pemring::core::tap_deck $context core.spice {t0 t1 t2 t3 t4 t5 t6 t7} {} {} 0.6] deck
+        lappend result [lsearch -inline -regexp [split $deck \n] {^tran }] [expr {".options klu" in [split $deck \n]}]
+    }
+    lappend result [usage_error {::pemring::core::timing nosuch}]
+} -result {{tran 1e-12 6e-9} 1 {tran 1.25e-12 2.5e-9} 1 {no run timing for a run of kind 'nosuch'}}
+
+test cost-analysis {the cost sums ngspice's analysis times, and a run that printed none gives no cost} -body {
+    set one "No. of Data Rows : 6008\nTotal analysis time (seconds) = 40.5\n"
+    set two "Total analysis time (seconds) = 41.5\n"
+    set none [::pemring::core::analysis_seconds [list $one "no time here"]]
+    list [::pemring::core::analysis_seconds [list $one $two]] $none \
+        [::pemring::core::cost tune 82.0 2 corner] [::pemring::core::cost tap $none 1 sample]
+} -result {82.0 {} {tune: 82.0 s of analysis for 2 corner runs of 6 ns, 6.8 s per simulated ns} {tap: 1 sample run of 2.5 ns; ngspice printed no analysis time}}
+
+# ---------------------------------------------------------------- check of the collapse
+
+proc run_figures {f steps {direction 1} {wave 1}} {
+    return [dict create f_ghz $f steps $steps direction $direction wave $wave]
+}
+
+proc verdicts {rows} {
+    return [lmap row $rows {string cat [lindex $row 0] : [lindex $row 5]}]
+}
+
+set ::even_steps {45 45 45 45 45 45 45 45}
+
+test forms-frequency {0.0099 GHz apart passes and 0.0101 GHz fails, in both orders} -body {
+    set result {}
+    foreach {a b} {14.3 14.3099 14.3099 14.3 14.3 14.3101 14.3101 14.3} {
+        lassign [::pemring::core::compare_forms [run_figures $a $::even_steps] [run_figures $b $::even_steps]] rows verdict
+        lappend result $verdict
+    }
+    set result
+} -result {pass pass fail fail}
+
+test forms-step {a step 0.049 degrees apart passes, 0.051 fails and is named, in both orders} -body {
+    set result {}
+    foreach {a b} {45.049 45 45 45.049 45.051 45 45 45.051} {
+        set one [lreplace $::even_steps 5 5 $a]
+        set two [lreplace $::even_steps 5 5 $b]
+        lassign [::pemring::core::compare_forms [run_figures 14.3 $one] [run_figures 14.3 $two]] rows verdict
+        lappend result $verdict [lsearch -inline -glob [verdicts $rows] {*:fail}]
+    }
+    set result
+} -result {pass {} pass {} fail {step y5 to y6:fail} fail {step y5 to y6:fail}}
+
+test forms-direction {runs that turn different ways or hold no wave fail} -body {
+    lassign [::pemring::core::compare_forms [run_figures 14.3 $::even_steps 1] [run_figures 14.3 $::even_steps -1]] rows turned
+    lassign [::pemring::core::compare_forms [run_figures 14.3 $::even_steps] [run_figures 0.0 {} 0 0]] rows flat
+    list $turned $flat [verdicts $rows]
+} -result {fail fail wave:fail}
+
+test forms-garbled {a run without steps, or with fewer steps than the other, cannot be compared} -body {
+    set short [lrange $::even_steps 0 6]
+    list [catch {::pemring::core::compare_forms [dict create f_ghz 14.3 direction 1 wave 1] [run_figures 14.3 $::even_steps]} one] $one \
+        [catch {::pemring::core::compare_forms [run_figures 14.3 $short] [run_figures 14.3 $::even_steps]} two] $two
+} -result {1 {the collapsed run gives no steps} 1 {the runs give 7 and 8 steps}}
+
+test forms-missing {the check without the finger-by-finger netlist says what to run} -body {
+    usage_error {::pemring::core::check_forms typ tests/cases/extract/core.spice [file join [temporaryDirectory] none.spice] [makeDirectory forms]}
+} -match glob -result {netlist */none.spice is missing; run pemring extract rtwo first}
 
 test bench-unknown {an unknown bench is refused} -body {
     usage_error {::pemring::core::bench nosuch {}}

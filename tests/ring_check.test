@@ -155,9 +155,13 @@ test ring-16 {a ring record without the landing shift fails with a message} -set
     check_ring $clean $design $path
 } -match glob -result {1 {*no_shift.json has no landing_shift_um*}}
 
-test ring-17 {check knows only the ring} -body {
+test ring-17 {check knows only the ring and the fingers} -body {
     pemring $folder check core
-} -match glob -result {1 {*pemring check knows ring, not core*}}
+} -match glob -result {1 {*pemring check knows ring and fingers, not core*}}
+
+test ring-18 {an option of the fingers check is refused on the ring check} -body {
+    pemring $folder check ring -corner ff
+} -match glob -result {1 {*option -corner does not belong to pemring check ring*}}
 
 foreach copy $copies {
     file delete $copy

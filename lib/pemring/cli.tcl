@@ -14,7 +14,7 @@ namespace eval ::pemring::cli {
         buffer  {usage "pemring buffer loop|psrr|step|swing|break, as a signoff command bench" options {}}
         core    {usage "pemring core tap|tune, as a signoff command bench of the extracted rtwo_core" options {}}
         extract {usage "pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER]" options {first "" sections "" ring "" out ""}}
-        check   {usage "pemring check ring [-gds FILE] [-design FILE] [-ring FILE]" options {gds build/gds/rtwo_core.gds design designs/rtwo.json ring build/layout/rtwo_core.ring.json}}
+        check   {usage "pemring check ring [-gds FILE] [-design FILE] [-ring FILE] | pemring check fingers [-corner typ] [-netlist FILE] [-fingers FILE]" options {gds build/gds/rtwo_core.gds design designs/rtwo.json ring build/layout/rtwo_core.ring.json corner typ netlist build/pex/rtwo_core.spice fingers build/pex/rtwo_core.fingers.spice}}
         compare {usage "pemring compare [-design FILE] [-simulated FILE] | pemring compare gbw [-topology twostage|foldedcascode] [-corner typ] [-design FILE] [-simulated FILE]" options {design designs/rtwo.json simulated build/bench/model/tap.csv topology "" corner typ}}
     }
 }
@@ -324,6 +324,8 @@ proc ::pemring::cli::run_extract {options words} {
         [list "ring inductance"                       [format %.4g [expr {[dict get $summary ring_l] * 1e9}]] nH] \
         [list "stub inductance"                       [format %.4g [expr {[dict get $summary stub_l] * 1e9}]] nH] \
         [list "devices attached by record"            [dict get $summary devices] ""] \
+        [list "MOS fingers"                           [dict get $summary fingers] ""] \
+        [list "  written as instances with m"         [dict get $summary instances] ""] \
         [list "ring capacitance, first extraction"    [lindex $femto 0] fF] \
         [list "ring capacitance, written"             [lindex $femto 1] fF] \
         [list "  of which at a tap by the cell rule"  [lindex $femto 2] fF] \
@@ -336,10 +338,21 @@ proc ::pemring::cli::run_extract {options words} {
 }
 
 proc ::pemring::cli::run_check {options words} {
+    variable given
     words check $words 1
     set word [lindex $words 0]
-    if {$word ne "ring"} {
-        error "pemring check knows ring, not $word" {} {PEMRING USAGE}
+    set belongs {ring {gds design ring} fingers {corner netlist fingers}}
+    if {![dict exists $belongs $word]} {
+        error "pemring check knows ring and fingers, not $word" {} {PEMRING USAGE}
+    }
+    foreach key $given {
+        if {$key ni [dict get $belongs $word]} {
+            error "option -$key does not belong to pemring check $word" {} {PEMRING USAGE}
+        }
+    }
+    if {$word eq "fingers"} {
+        check_fingers $options
+        return
     }
     set start [clock milliseconds]
     lassign [::pemring::check::ring [dict get $options gds] [dict get $options design] [dict get $options ring]] rows summary verdict
@@ -349,6 +362,20 @@ proc ::pemring::cli::run_check {options words} {
     if {$verdict ne "pass"} {
         set failed [lmap row [lsearch -all -inline -exact -index 4 $rows fail] {string cat [lindex $row 0] " " [lindex $row 1]}]
         error "the ring check fails: [join $failed {, }]" {} {PEMRING CHECK}
+    }
+}
+
+# The tap bench on the collapsed and on the finger-by-finger netlist
+proc ::pemring::cli::check_fingers {options} {
+    set corner [dict get $options corner]
+    lassign [::pemring::core::check_forms $corner [dict get $options netlist] [dict get $options fingers] \
+        [file join build check fingers $corner]] rows verdict seconds
+    table {figure collapsed fingers difference limit verdict} $rows
+    puts [format "check fingers: tap bench at %s, mid-tune, %s s of ngspice analysis" $corner \
+        [expr {$seconds eq "" ? "unknown" : [format %.1f $seconds]}]]
+    if {$verdict ne "pass"} {
+        set failed [lmap row [lsearch -all -inline -exact -index 5 $rows fail] {lindex $row 0}]
+        error "the collapsed netlist differs from the fingers apart: [join $failed {, }]" {} {PEMRING CHECK}
     }
 }
 

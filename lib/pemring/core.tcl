@@ -8,12 +8,21 @@ namespace eval ::pemring::core {
     variable table   build/pex/rtwo_core.sections.csv
     variable design  designs/rtwo.json
 
-    # kicked at the taps, settled 4 ns, measured over the last 2 ns
+    # kicked at the taps
     variable kick    1e-3
     variable decay   5e9
-    variable settle  4e-9
-    variable stop    6e-9
-    variable step    1e-12
+
+    # A corner run settles 4 ns and measures 2 ns at 1 ps. A mismatch
+    # sample runs finger by finger at a third of that cost, which held the
+    # tap figures within 0.01 GHz and 0.05 degrees of the corner timing.
+    variable timing {
+        corner {step 1e-12    settle 4e-9   stop 6e-9}
+        sample {step 1.25e-12 settle 1.5e-9 stop 2.5e-9}
+    }
+
+    # Largest differences between the collapsed and the finger-by-finger
+    # netlist in the check of the collapse
+    variable form_tolerance {f_ghz 0.01 step_deg 0.05}
 }
 
 # ---------------------------------------------------------------- inputs
@@ -34,7 +43,32 @@ proc ::pemring::core::environment {} {
     set seed   [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
     return [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) folder $::env(SIGNOFF_DIR) \
         vdd $::env(SIGNOFF_VDD) vbuf $::env(SIGNOFF_VBUF) vtune_min $::env(SIGNOFF_VTUNE_MIN) \
-        vtune_max $::env(SIGNOFF_VTUNE_MAX) corner $corner seed $seed]
+        vtune_max $::env(SIGNOFF_VTUNE_MAX) corner $corner seed $seed kind [kind $seed]]
+}
+
+# A run with a seed is a mismatch sample, any other a corner run
+proc ::pemring::core::kind {seed} {
+    return [expr {$seed eq "" ? "corner" : "sample"}]
+}
+
+proc ::pemring::core::timing {kind} {
+    variable timing
+    if {![dict exists $timing $kind]} {
+        error "no run timing for a run of kind '$kind'" {} {PEMRING USAGE}
+    }
+    return [dict get $timing $kind]
+}
+
+# The netlist text as a run of this kind takes it, with the count of
+# instances written finger by finger. A mismatch sample runs its MOS
+# fingers apart, because the kit draws the width and length offsets once
+# per instance; a corner run takes the collapsed instances as extracted.
+proc ::pemring::core::device_form {text kind where} {
+    timing $kind
+    if {$kind eq "sample"} {
+        return [::pemring::extract::expand $text $where]
+    }
+    return [list $text 0]
 }
 
 # The sections table: resistor name to {layer length l}
@@ -243,9 +277,9 @@ proc ::pemring::core::vector {net} {
 proc ::pemring::core::tap_deck {context core_file taps pairs nets vtune} {
     variable kick
     variable decay
-    variable stop
-    variable step
     dict with context {}
+    set step [dict get [timing $kind] step]
+    set stop [dict get [timing $kind] stop]
     set design_point [design $::pemring::core::design]
     set f0 [dict get $design_point f0]
     set outputs [::pemring::ring::outputs [dict get $design_point cells]]
@@ -292,9 +326,12 @@ proc ::pemring::core::tap_deck {context core_file taps pairs nets vtune} {
     lappend lets "let supply = i(vcc)"
     lappend names supply
 
+    lappend lines ".options klu"
+    lappend lines ""
     lappend lines ".control"
     lappend lines "set num_threads=1"
     lappend lines "tran $step $stop"
+    lappend lines "rusage time"
     lappend lines {*}$lets
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
@@ -305,14 +342,13 @@ proc ::pemring::core::tap_deck {context core_file taps pairs nets vtune} {
     return [list "[join $lines \n]\n" $names]
 }
 
-# Runs the kicked ring at each tuning voltage given, one ngspice run each,
-# in folders of their own under the bench's folder; returns one dict of
-# figures per voltage and the seconds that the runs took
-proc ::pemring::core::runs {context vtunes} {
+# The decks of the kicked ring at each tuning voltage given, one run each
+# in a folder of its own under the bench's folder, with what the
+# measurement needs of the netlist
+proc ::pemring::core::prepare {context vtunes} {
     variable record
     variable table
     variable design
-    variable settle
     dict with context {}
     file mkdir $folder
 
@@ -323,7 +359,8 @@ proc ::pemring::core::runs {context vtunes} {
     set sections [sections_table $table]
 
     # the netlist with the line inductance and the mutual capacitance
-    set text [::pemring::extract::slurp $netlist "signoff's netlist of rtwo_core"]
+    set text [::pemring::extract::slurp $netlist "netlist of rtwo_core"]
+    lassign [device_form $text $kind $netlist] text expanded
     lassign [netlist $text $sections $design_point $ring] body fitted skipped
     set lines [list "* rtwo_core at top level, with each section's inductance and skin branch" \
         "* from [file normalize $netlist], $table and $record; written by pemring core" \
@@ -363,46 +400,82 @@ proc ::pemring::core::runs {context vtunes} {
         lassign [tap_deck $context $core_file $taps $pairs $nets $vtune] deck names
         lappend jobs [list $run tap.spice $deck]
     }
-    set start [clock milliseconds]
-    ::pemring::ngspice::run_many $jobs
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-
-    set results {}
-    foreach job $jobs {
-        set data [::pemring::ngspice::table [file join [lindex $job 0] ring.txt] [list time {*}$names]]
-        set window [::pemring::measure::window $data $settle]
-        set figures [::pemring::measure::ring $window [lmap tap $taps {vector $tap}]]
-        set vce 0.0
-        foreach pair $pairs {
-            lassign $pair name collector emitter
-            foreach c [dict get $window [vector $collector]] e [dict get $window [vector $emitter]] {
-                set vce [expr {max($vce, $c - $e)}]
-            }
-        }
-        set devices [lmap device $thin {
-            list [lindex $device 0] [lmap node [lindex $device 1] {expr {$node eq "0" ? "0" : [vector $node]}}]
-        }]
-        lassign [::pemring::measure::terminal_peak $data $devices] lv_peak lv_device
-        set current [expr {-1e3 * [::pemring::measure::average [dict get $window time] [dict get $window supply]]}]
-        dict set figures vce_peak_v $vce
-        dict set figures core_ma $current
-        dict set figures lv_peak_v $lv_peak
-        dict set figures lv_device $lv_device
-        lappend results $figures
-    }
-    return [list $results $seconds $fitted $skipped]
+    return [dict create jobs $jobs names $names taps $taps pairs $pairs thin $thin kind $kind \
+        fitted $fitted skipped $skipped expanded $expanded]
 }
 
-proc ::pemring::core::cost {name seconds count} {
-    variable stop
-    return [format "%s: %.1f s for %d runs of %.3g ns, %.1f s per simulated ns" $name $seconds $count \
-        [expr {$stop * 1e9}] [expr {$seconds / ($stop * 1e9)}]]
+# Figures of one finished run of a prepared set
+proc ::pemring::core::measure_run {prepared folder} {
+    dict with prepared {}
+    set data [::pemring::ngspice::table [file join $folder ring.txt] [list time {*}$names]]
+    set window [::pemring::measure::window $data [dict get [timing $kind] settle]]
+    set figures [::pemring::measure::ring $window [lmap tap $taps {vector $tap}]]
+    set vce 0.0
+    foreach pair $pairs {
+        lassign $pair name collector emitter
+        foreach c [dict get $window [vector $collector]] e [dict get $window [vector $emitter]] {
+            set vce [expr {max($vce, $c - $e)}]
+        }
+    }
+    set devices [lmap device $thin {
+        list [lindex $device 0] [lmap node [lindex $device 1] {expr {$node eq "0" ? "0" : [vector $node]}}]
+    }]
+    lassign [::pemring::measure::terminal_peak $data $devices] lv_peak lv_device
+    set current [expr {-1e3 * [::pemring::measure::average [dict get $window time] [dict get $window supply]]}]
+    dict set figures vce_peak_v $vce
+    dict set figures core_ma $current
+    dict set figures lv_peak_v $lv_peak
+    dict set figures lv_device $lv_device
+    return $figures
+}
+
+# Runs the kicked ring at each tuning voltage given; returns one dict of
+# figures per voltage, the analysis seconds and the netlist's counts
+proc ::pemring::core::runs {context vtunes} {
+    set prepared [prepare $context $vtunes]
+    set jobs [dict get $prepared jobs]
+    set outputs [::pemring::ngspice::run_many $jobs]
+    set seconds [analysis_seconds $outputs]
+    set results [lmap job $jobs {measure_run $prepared [lindex $job 0]}]
+    return [list $results $seconds [dict get $prepared fitted] [dict get $prepared skipped] [dict get $prepared expanded]]
+}
+
+proc ::pemring::core::form_note {context expanded} {
+    if {[dict get $context kind] eq "sample"} {
+        return "netlist: mismatch sample, $expanded MOS instances with m written finger by finger"
+    }
+    return "netlist: corner run, MOS instances as the netlist gives them"
+}
+
+# Analysis seconds that ngspice printed, summed over the runs, or an
+# empty string when a run printed none
+proc ::pemring::core::analysis_seconds {outputs} {
+    set sum 0.0
+    foreach output $outputs {
+        if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $output - seconds] ||
+            ![string is double -strict $seconds]} {
+            return ""
+        }
+        set sum [expr {$sum + $seconds}]
+    }
+    return $sum
+}
+
+# One core's seconds per simulated ns, from ngspice's analysis time
+proc ::pemring::core::cost {name seconds count kind} {
+    set stop [dict get [timing $kind] stop]
+    set runs [format "%d %s run%s of %.3g ns" $count $kind [expr {$count == 1 ? "" : "s"}] [expr {$stop * 1e9}]]
+    if {$seconds eq ""} {
+        return "$name: $runs; ngspice printed no analysis time"
+    }
+    return [format "%s: %.1f s of analysis for %s, %.1f s per simulated ns" $name $seconds $runs \
+        [expr {$seconds / ($count * $stop * 1e9)}]]
 }
 
 # Figures of the tap bench at mid-tune, as {name value} pairs in print order
 proc ::pemring::core::tap {context} {
     set vtune [expr {([dict get $context vtune_min] + [dict get $context vtune_max]) / 2.0}]
-    lassign [runs $context [list $vtune]] results seconds fitted skipped
+    lassign [runs $context [list $vtune]] results seconds fitted skipped expanded
     set figures [lindex $results 0]
     set result {}
     foreach {name key} {
@@ -418,7 +491,7 @@ proc ::pemring::core::tap {context} {
     } {
         lappend result $name [dict get $figures $key]
     }
-    set notes [list [cost tap $seconds 1] \
+    set notes [list [cost tap $seconds 1 [dict get $context kind]] [form_note $context $expanded] \
         "tap: $fitted ring sections with a fitted skin branch, $skipped with a constant rise; steps [join [lmap step [dict get $figures steps] {format %.2f $step}]]" \
         "tap: highest thin-oxide voltage on [dict get $figures lv_device]"]
     if {![dict get $figures wave]} {
@@ -432,10 +505,10 @@ proc ::pemring::core::tap {context} {
 proc ::pemring::core::tune {context} {
     set low  [dict get $context vtune_min]
     set high [dict get $context vtune_max]
-    lassign [runs $context [list $low $high]] results seconds
+    lassign [runs $context [list $low $high]] results seconds fitted skipped expanded
     lassign $results at_low at_high
     lassign [tune_figures $low $high [dict get $at_low f_ghz] [dict get $at_high f_ghz]] figures notes
-    return [list $figures [list [cost tune $seconds 2] {*}$notes]]
+    return [list $figures [list [cost tune $seconds 2 [dict get $context kind]] [form_note $context $expanded] {*}$notes]]
 }
 
 # The tune figures from the frequencies at the two tuning voltages
@@ -473,4 +546,82 @@ proc ::pemring::core::bench {name context} {
         error "pemring core knows [join $benches {, }], not $name" {} {PEMRING USAGE}
     }
     return [$name $context]
+}
+
+# ---------------------------------------------------------------- check of the collapse
+
+# Rows {figure collapsed fingers difference limit verdict} and the verdict
+# of two tap runs, one on the collapsed netlist and one finger by finger
+proc ::pemring::core::compare_forms {collapsed fingers} {
+    variable form_tolerance
+    set rows {}
+    foreach figures [list $collapsed $fingers] name {collapsed fingers} {
+        foreach key {f_ghz steps direction wave} {
+            if {![dict exists $figures $key]} {
+                error "the $name run gives no $key" {} {PEMRING CHECK}
+            }
+        }
+        if {![dict get $figures wave]} {
+            lappend rows [list wave $name - - - fail]
+        }
+    }
+    if {[llength $rows] > 0} {
+        return [list $rows fail]
+    }
+    set limit [dict get $form_tolerance f_ghz]
+    set a [dict get $collapsed f_ghz]
+    set b [dict get $fingers f_ghz]
+    set difference [expr {abs($a - $b)}]
+    lappend rows [list f_mid_ghz [format %.5f $a] [format %.5f $b] [format %.5f $difference] $limit \
+        [expr {$difference <= $limit ? "pass" : "fail"}]]
+    set steps_a [dict get $collapsed steps]
+    set steps_b [dict get $fingers steps]
+    if {[llength $steps_a] != [llength $steps_b] || [llength $steps_a] == 0} {
+        error "the runs give [llength $steps_a] and [llength $steps_b] steps" {} {PEMRING CHECK}
+    }
+    set limit [dict get $form_tolerance step_deg]
+    set k 0
+    foreach a $steps_a b $steps_b {
+        set difference [expr {abs($a - $b)}]
+        lappend rows [list "step y$k to y[expr {($k + 1) % [llength $steps_a]}]" [format %.3f $a] [format %.3f $b] \
+            [format %.3f $difference] $limit [expr {$difference <= $limit ? "pass" : "fail"}]]
+        incr k
+    }
+    set a [dict get $collapsed direction]
+    set b [dict get $fingers direction]
+    lappend rows [list direction $a $b - - [expr {$a == $b ? "pass" : "fail"}]]
+    set verdict [expr {[lsearch -exact -index 5 $rows fail] < 0 ? "pass" : "fail"}]
+    return [list $rows $verdict]
+}
+
+# The tap bench at one corner on both netlists, run side by side in
+# folders of their own, with the kit's corner sections as the header
+proc ::pemring::core::check_forms {corner collapsed fingers folder} {
+    set entry [::pemring::kit::corner $corner]
+    foreach path [list $collapsed $fingers] {
+        if {![file isfile $path]} {
+            error "netlist $path is missing; run pemring extract rtwo first" {} {PEMRING USAGE}
+        }
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set header [file normalize [file join $folder header.spice]]
+    set channel [open $header w]
+    puts $channel [join [list "* $corner, the kit's corner sections" {*}[::pemring::kit::library_lines $corner]] \n]
+    close $channel
+    set vtune $::pemring::size::vtune
+    set prepared {}
+    set jobs {}
+    foreach name {collapsed fingers} path [list $collapsed $fingers] {
+        set context [dict create header $header netlist [file normalize $path] folder [file join $folder $name] \
+            vdd [dict get $entry vcc] vbuf [dict get $entry vbuf] vtune_min [dict get $vtune min] \
+            vtune_max [dict get $vtune max] corner $corner seed "" kind corner]
+        set one [prepare $context [list [dict get $vtune mid]]]
+        lappend prepared $one
+        lappend jobs {*}[dict get $one jobs]
+    }
+    set outputs [::pemring::ngspice::run_many $jobs]
+    set figures [lmap one $prepared {measure_run $one [lindex [dict get $one jobs] 0 0]}]
+    lassign [compare_forms {*}$figures] rows verdict
+    return [list $rows $verdict [analysis_seconds $outputs]]
 }

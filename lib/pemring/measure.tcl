@@ -375,6 +375,42 @@ proc ::pemring::measure::crossings {times values level} {
     return $found
 }
 
+# Mean of a piecewise-linear waveform between two times inside it
+proc ::pemring::measure::average_between {times values start end} {
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set low  [expr {max($t0, $start)}]
+        set high [expr {min($t1, $end)}]
+        if {$high <= $low} {
+            continue
+        }
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set a [expr {$v0 + $slope * ($low - $t0)}]
+        set b [expr {$v0 + $slope * ($high - $t0)}]
+        set sum [expr {$sum + ($high - $low) * ($a + $b) / 2.0}]
+    }
+    if {$end <= $start} {
+        error "the time window is empty" {} {PEMRING MEASURE}
+    }
+    return [expr {$sum / ($end - $start)}]
+}
+
+# The level of a periodic tap, taken over whole periods: the mean of the
+# window, then the mean between its first and last rising crossing of
+# that level. A mean over a part period moves each tap's crossings by a
+# different amount, up to 0.3 degrees over 30 periods.
+proc ::pemring::measure::cycle_mean {times values} {
+    set level [average $times $values]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set found [crossings $times $values $level]
+        if {[llength $found] < 2} {
+            break
+        }
+        set level [average_between $times $values [lindex $found 0] [lindex $found end]]
+    }
+    return $level
+}
+
 # Frequency, adjacent phase steps, amplitudes and direction of the taps
 # t0 .. t(2N-1); tap k+1 lags tap k by 360 / 2N in the forward direction.
 # Steps come from the zero crossings and from the phase of the
@@ -394,7 +430,7 @@ proc ::pemring::measure::ring {data taps} {
     set edges {}
     foreach tap $taps {
         set values [dict get $data $tap]
-        set mean [average $times $values]
+        set mean [cycle_mean $times $values]
         set found [crossings $times $values $mean]
         if {[llength $found] < $least_crossings} {
             return $none

@@ -41,9 +41,23 @@ The core is drawn and extracted from the design point:
 
 The core is signed off on its own extraction, in which the ring and the
 direction stubs are split into sections of at most 50 um with their
-capacitance from a Magic run on a sectioned copy of the layout.
+capacitance from a Magic run on a sectioned copy of the layout. The parallel
+fingers of each drawn MOS device (same model, w, l and four nets, drain and
+source in either order) are written as one instance with m, carrying the
+fingers' summed junction areas and perimeters divided by m; a finger written
+with as=0 first takes the areas that the kit's model computes for it. The
+fingers apart go to build/pex/rtwo_core.fingers.spice, and
+`pemring check fingers` runs the tap bench at typ on both netlists and holds
+the frequency within 0.01 GHz and each adjacent-tap step within 0.05 degrees.
 doc/rtwo_core_layout.rst describes the layout, the sections and the extracted
-capacitance.
+capacitance, and doc/ci_budget.rst the cost of the benches.
+
+The benches on the extracted core run ngspice with the KLU solver. A corner
+run takes the collapsed instances, kicks the ring, settles 4 ns and measures
+2 ns at a 1 ps step. A mismatch sample (a run that signoff gives a seed)
+writes every instance with m as its fingers again, because the kit draws the
+width and length offsets once per instance, and settles 1.5 ns and measures
+1 ns at a 1.25 ps step.
 
 The tuning buffer is sized from gm/ID tables, which `pemring gmid` makes first:
 
@@ -81,14 +95,15 @@ step bench runs with `signoff sim signoff/tune_buffer.toml step --schematic`.
 | pemring gmid benchmark [-corner typ] [-device sg13_lv_nmos] | times one sweep of 60 points against one ngspice run per point and prints the ratio |
 | pemring size amp -topology twostage\|foldedcascode -load varactor | sizes the tuning buffer from the gm/ID tables, writes its design point and netlist, prints each predicted figure |
 | pemring compare gbw [-topology NAME] [-corner typ] [-design FILE] [-simulated FILE] | holds the buffer's predicted GBW within 20 % of an AC run of the sized cell, with the phase margin beside it |
-| pemring core tap | a signoff command bench of the extracted rtwo_core: adds each ring section's inductance and skin branch and the line model's mutual capacitance to SIGNOFF_NETLIST, kicks the ring at mid-tune, settles 4 ns, measures 2 ns and prints f_mid_ghz, phase_error_deg, phase_error_fundamental_deg, spread_db, spur_dbc, vce_peak_v, core_ma, lv_peak_v and direction |
+| pemring core tap | a signoff command bench of the extracted rtwo_core: adds each ring section's inductance and skin branch and the line model's mutual capacitance to SIGNOFF_NETLIST, kicks the ring at mid-tune, settles and measures (corner run or mismatch sample, above), prints its cost per simulated ns from ngspice's analysis time, and prints f_mid_ghz, phase_error_deg, phase_error_fundamental_deg, spread_db, spur_dbc, vce_peak_v, core_ma, lv_peak_v and direction |
 | pemring core tune | a signoff command bench of the extracted rtwo_core: the tap bench's kicked ring at vtune_min and at vtune_max, printing range_pct, f_min_ghz, f_max_ghz and kvco_ghz_per_v |
 | pemring buffer loop\|psrr\|step\|swing\|break | a signoff command bench of the tuning buffer: writes its deck in SIGNOFF_DIR from SIGNOFF_HEADER and SIGNOFF_NETLIST, runs ngspice and prints its figures as "name = value" |
 | pemring netlist CELL [-o FILE] | writes the schematic of designs/CELL.json |
 | pemring layout CELL | draws build/gds/CELL.gds with the KLayout layer |
 | pemring layout rtwo | draws rtwo_cell, then the core build/gds/rtwo_core.gds, its sectioned copy build/gds/rtwo_core_sections.gds and the ring record build/layout/rtwo_core.ring.json |
-| pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER] | runs signoff extract with -D pex= (or takes -first), Magic on build/gds/rtwo_core_sections.gds, and splits net ring into the sections of build/layout/rtwo_core.ring.json; writes build/pex/rtwo_core.spice and build/pex/rtwo_core.sections.csv |
+| pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER] | runs signoff extract with -D pex= (or takes -first), Magic on build/gds/rtwo_core_sections.gds, splits net ring into the sections of build/layout/rtwo_core.ring.json and collapses the MOS fingers; writes build/pex/rtwo_core.spice, build/pex/rtwo_core.fingers.spice and build/pex/rtwo_core.sections.csv |
 | pemring check ring [-gds FILE] [-design FILE] [-ring FILE] | reads the ring back from build/gds/rtwo_core.gds and holds its length, cross-overs, structure places and stub landings to the design point |
+| pemring check fingers [-corner typ] [-netlist FILE] [-fingers FILE] | runs the tap bench's corner run on the collapsed netlist and on the fingers apart, side by side, and holds f_mid within 0.01 GHz, each step within 0.05 degrees and the direction alike |
 | pemring kit [-corner typ,ff,ss] | prints the kit folder and the corner's model sections |
 
 Bad input (an unknown command or option, a missing PDK_ROOT, a kit that is not
