@@ -2,18 +2,17 @@
 pemring CI time budget
 ======================
 
-1 Budget and measured times
-===========================
+1 Measured times
+================
 
-The plan budgets 60 minutes for .ci/run on a machine of 2 cores. The table
-below gives the steps that exist now, with the wall time that tests/all.tcl
-printed for each in one run of .ci/run on a fresh clone of main at commit
-6945b7b, with an empty HOME, held to 2 cores of an 8-core machine by
-``taskset -c 0,1`` (nproc then reports 2, so the ngspice pool and signoff run
-two jobs at a time). The steps add up to 3222 s, or 53.7 minutes, with 5 s of
-package install before them. In that run two direction tests failed on the
-ten crossings that a wave now needs; commit 8401fb2 lengthened their window,
-which changes no time.
+The plan budgets 60 minutes for .ci/run on a machine of 2 cores, with at
+least 10 % of the hour held free. The table below gives the wall time of
+each step that tests/all.tcl printed in one run of .ci/run on a fresh clone
+of main at commit 7712f90, with an empty HOME, held to 2 cores of an 8-core
+machine by ``taskset -c 0,1`` (nproc then reports 2, so the ngspice pool and
+signoff run two jobs at a time). The run took 1520 s, or 25.3 minutes, of
+which 7 s went to the package install, and ended with 501 passed and 0
+failed.
 
 .. list-table::
    :header-rows: 1
@@ -24,95 +23,271 @@ which changes no time.
    * - amp.test
      - gm/ID tables at three corners, both buffer topologies sized, the
        varactor load and the GBW comparison
-     - 88.2
+     - 88.1
    * - cli.test
      - command line, errors and written files, with runs of pemring size rtwo
-     - 19.5
+     - 22.5
    * - core.test
      - tap measurement cases, the bench's netlist with the line, the skin
-       branch by an AC run, tune figures
-     - 9.7
+       branch by an AC run, tune figures, run kinds and the check of the
+       collapse
+     - 12.6
    * - direction.test
      - travelling-wave measurement on synthetic taps
-     - 1.3
+     - 2.1
    * - extract.test
-     - the splitter on drawn cases, with six Magic runs
-     - 8.2
+     - the splitter on drawn cases with six Magic runs, the finger cases
+     - 8.5
    * - follower.test
      - follower bench at three corners and its measurement code
-     - 19.0
+     - 18.8
    * - gmid.test
      - gm/ID interpolation, one table point against a direct operating point
-     - 18.9
+     - 20.8
    * - kit.test
      - kit root, corners and run folders
-     - 0.1
+     - 0.2
    * - layout.test
      - layout check cases, the gain-cell generator and the core generator
-     - 119.7
+     - 122.5
    * - line.test
      - line model against hand calculations and scikit-rf
      - 1.1
    * - loop.test
      - loop-gain measurement, the probe against a broken loop and a hand
        calculation
-     - 3.3
+     - 3.2
    * - netlist.test
      - design points and the netlist writer
      - 0.2
    * - ring_check.test
      - the readback checks of the drawn ring on the clean core and on edited
        copies
-     - 23.8
+     - 21.7
    * - rtwo.test
      - equations, tap measurement, compare, runs of pemring size rtwo and of
        the model deck
-     - 310.0
+     - 299.5
    * - netlists
      - cells/rtwo_cell.spice rebuilt into build/cells
-     - 0.2
+     - 0.1
    * - layouts
      - build/gds/rtwo_cell.gds, rtwo_core.gds, its sectioned copy and the
        ring record
      - 15.3
    * - extract
-     - pemring extract rtwo: signoff extract, Magic on the sectioned copy and
-       the split
-     - 21.2
+     - pemring extract rtwo: signoff extract, Magic on the sectioned copy,
+       the split and the collapse of the fingers
+     - 20.6
    * - check-ring
      - pemring check ring on the drawn core
      - 0.6
+   * - check-fingers
+     - pemring check fingers: the tap bench's corner run at typ on the
+       collapsed netlist and with the fingers apart, side by side
+     - 144.0
    * - signoff
-     - signoff run signoff/rtwo.toml whole: drc (199 s), lvs, pex, the tap
-       bench at three corners and 20 mismatch samples, the tune bench at
-       three corners, and the two double_emitter fault entries (refused in
-       28 s)
-     - 2545.0
+     - signoff run signoff/rtwo.toml whole: drc (95 s), lvs, pex, the spec
+       check (665 s: the tap bench at three corners and 20 mismatch samples,
+       the tune bench at three corners) and the two double_emitter fault
+       entries (refused in 27 s)
+     - 693.3
    * - buffer
      - signoff run signoff/tune_buffer.toml for both topologies, with the
        half_miller fault, on the schematic
      - 16.6
 
+The run at commit 6945b7b, before the changes of this page, took 3222 s
+on the same machine and pinning, of which 2545 s went to signoff.
+
 2 The benches on the extracted core
 ===================================
 
-Each run of the tap bench simulates 6 ns of the extracted core and took
-134 s to 164 s of one core in that run, 22 s to 27 s per simulated ns; the
-line "cost of the tap bench on the extracted core" of tests/all.tcl prints
-each. The plan's budget of 10 s per simulated ns does not hold on the
-extracted core, which has 199 ring sections with their inductors and skin
-branches and the cells' 330 transistor fingers. The spec check ran 23 tap
-runs and 6 tune runs, about 4400 core-seconds, two at a time.
+2.1 Collapsed fingers and KLU
+-----------------------------
 
-The benches that the remaining core rows need (start-up and direction on the
-extracted core, at three corners and over mismatch samples) and the
-second_crossover fault entries, each with a rebuild and extraction of the
-core (case D3), are not in this budget. At the present cost per simulated ns
-they do not fit in the 6 minutes that remain, so they need a cheaper run: a
-coarser time step, a start-up bench that stops once the amplitude has
-settled, and fewer nodes on the ring.
+``pemring extract rtwo`` writes the parallel fingers of each drawn MOS
+device as one instance with m. Fingers belong together when their model, w,
+l, other parameters and four nets agree, with drain and source taken in one
+order. The instance carries the fingers' summed junction areas and
+perimeters divided by m, and a finger written with as=0 first takes the
+values of the kit's model (w z1 for as and ad, 2 (w + z1) for ps and pd). On
+the present core the 330 fingers become 29 instances. Every bench on the
+extracted core runs ngspice with ``.options klu``.
 
-The KLayout runs of layout.test, ring_check.test and the layouts step run
-one at a time under the project's lock (flock /tmp/pemring-klayout.lock),
-because the kit's PCell library writes a fixed file under /tmp while it
-loads; signoff's own KLayout deck runs under the same lock from the Makefile.
+The cost of each run is ngspice's analysis time over the simulated time.
+In the run of section 1 the tap bench's corner runs took 30.2 s to 39.7 s
+for 6 ns, or 5.0 s (typ) to 6.6 s (ff) per simulated ns, under the ceiling
+of 10 s. The tune bench's two runs took 4.7 s to 6.6 s per simulated ns. In
+the run at commit 6945b7b the tap runs, finger by finger without KLU, took
+22 s to 27 s per simulated ns.
+
+2.2 Check of the collapse
+-------------------------
+
+``pemring check fingers`` runs the tap bench's corner run at typ on
+build/pex/rtwo_core.spice and on build/pex/rtwo_core.fingers.spice, which
+the extraction writes with the fingers apart, and holds the frequency within
+0.01 GHz, each adjacent-tap step within 0.05 degree and the direction alike.
+In the run of section 1 both read 14.34551 GHz and the same eight steps to
+three decimals (44.801 to 45.510 degrees).
+
+A mismatch sample does not run the extraction's fingers but the collapsed
+instances written out again, m fingers each with the instance's averaged
+areas. The junction model is linear in the areas and perimeters, so the two
+agree without mismatch. Runs by hand at ff on the working tree before commit
+e580480, which still took each tap's level over the whole window, gave
+14.6731 GHz on all three netlists and phase errors of 0.679748 (collapsed),
+0.679765 (fingers as extracted) and 0.679758 degrees (written out again).
+
+2.3 Timing of a mismatch sample
+-------------------------------
+
+A mismatch sample runs finger by finger and so costs about three times a
+corner run per simulated ns. Its run is therefore shorter: the kick is
+unchanged, the ring settles for 1.5 ns and is measured for 1 ns, at a
+1.25 ps step instead of 1 ps. ``tclsh tests/cases/core/runs_study.tcl
+timing``, with the bench code of commit 7712f90 on an 8-core machine,
+compared this timing with the corner run's on the same netlist written
+finger by finger, at the three corners without mismatch and on samples 1 to
+3 at typ. The table below gives the differences.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - f_mid difference (GHz)
+     - Largest step difference (degree)
+   * - typ
+     - 0.0039
+     - 0.026
+   * - ff
+     - 0.0027
+     - 0.018
+   * - ss
+     - 0.0055
+     - 0.024
+   * - sample 1
+     - 0.0038
+     - 0.022
+   * - sample 2
+     - 0.0043
+     - 0.024
+   * - sample 3
+     - 0.0038
+     - 0.025
+
+Every case lies within the tolerances of section 2.2 (0.01 GHz and
+0.05 degree). Most of the frequency difference comes from the step, since
+the trapezoidal rule lengthens the period at a coarser step. In runs by
+hand of the collapsed netlist at 1.25 ps over the full 6 ns, the frequency
+over the corner run's window read 0.0002 GHz (ff) to 0.0043 GHz (ss) under
+the 1 ps runs, and the sample's window (1.5 ns to 2.5 ns) read at most
+0.0024 GHz under that. A run by hand at ss with a 1.5 ps step (2 ns
+settled, 1.5 ns measured) lay 0.0103 GHz off, so that step is not used. The phase steps do not depend on the window from 1 ns of settling on,
+because each tap's level is taken over whole periods. In the run of
+section 1 a sample took 27.8 s to 41.0 s (11.1 s to 16.4 s per simulated
+ns).
+
+2.4 Mismatch in the two netlist forms
+-------------------------------------
+
+The kit scales the threshold and mobility spread with m but draws the width
+and length offsets (4 nm and 2 nm) once per instance, so a collapsed device
+carries them whole. ``tclsh tests/cases/core/runs_study.tcl forms``, with
+the bench code of commit 7712f90, ran the CI's 20 samples (seeds 1 to 20 at
+typ) on both forms at the sample timing. The table below gives the spread
+of the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Worst phase error
+     - Mean phase error
+     - Worst spread
+   * - collapsed
+     - 3.58 degrees
+     - 2.25 degrees
+     - 0.753 dB
+   * - finger by finger
+     - 4.14 degrees
+     - 2.33 degrees
+     - 0.724 dB
+
+Over these 20 samples the two forms spread alike, where the study of
+seeds 701 to 710 on the first extracted core (pemring architecture, section
+4.3) had given 4.61 degrees and 1.04 dB collapsed against 3.06 degrees and
+0.55 dB finger by finger. A collapsed device draws a width and length offset
+that the drawn fingers average, so the collapsed form can read a spread
+that the silicon does not have, and the samples run finger by finger. The
+finger-by-finger column is the signed-off one: the signoff run of section 1
+read the same 1.42 to 4.14 degrees on phase_error_mc.
+
+3 Share for the runs to come
+============================
+
+The runs that the remaining core rows and faults need are counted below at
+the costs of section 2: 6.6 s per simulated ns for a corner run and 16.4 s
+for a mismatch sample, the highest of the run of section 1. Each bench is
+counted in whole rounds of two runs, so that an odd run costs a whole
+round, and a fault entry adds its rebuild (layouts and extraction, 36 s)
+to the runs of its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Rounds
+     - Estimated wall time (s)
+   * - startup at three corners and both tuning ends, stopped near 10 ns
+     - 6 corner runs of 10 ns
+     - 3 of 66 s
+     - 198
+   * - direction at three corners
+     - 6 corner runs of 3 ns
+     - 3 of 20 s
+     - 60
+   * - direction on 5 mismatch samples
+     - 10 sample runs of 3 ns
+     - 5 of 49 s
+     - 245
+   * - second_crossover on f_mid and on amplitude_spread
+     - 2 rebuilds, 2 x 3 corner runs of 6 ns
+     - 2 x 2 of 40 s
+     - 232
+   * - double_emitter on phase_error and on the systematic row
+     - 2 rebuilds, 3 and 1 corner runs of 6 ns
+     - 2 and 1 of 40 s
+     - 192
+   * - no_round_trip on pemring compare
+     - the model deck's tap run and sizing
+     - 1
+     - 60
+   * - select at typ, 8 codes
+     - 8 corner runs of 6 ns
+     - 4 of 40 s
+     - 160
+   * - push at typ
+     - 2 corner runs of 6 ns
+     - 1 of 40 s
+     - 40
+   * - pnoise at typ
+     - 1 corner run of 20 ns, counted at twice the cost for its noise sources
+     - 1
+     - 264
+   * - total
+     -
+     -
+     - 1451
+
+Added to the 1520 s of section 1, less the 27 s of the two double_emitter
+entries that are refused today, the total comes to 2944 s, or 49.1 minutes,
+which leaves 10.9 minutes (18 %) of the hour free. The check of the collapse
+(144 s) is the largest single step that no row needs, and can run at the
+sample timing if the margin shrinks. The KLayout runs of layout.test,
+ring_check.test and the layouts step run one at a time under the project's
+lock (flock /tmp/pemring-klayout.lock), because the kit's PCell library
+writes a fixed file under /tmp while it loads; signoff's own KLayout deck
+runs under the same lock from the Makefile.

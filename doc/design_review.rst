@@ -80,9 +80,10 @@ signoff/pending row that holds it is named.
      - Quasi-static pushing, jitter-based phase noise, short benches, and a budget
        in simulated ns.
      - .ci/run prints the time of each step and tests/all.tcl prints the wall
-       time of every step and the tap bench's seconds per simulated ns on the
-       extracted core (about 26 s); doc/ci_budget.rst holds the measured
-       times.
+       time of every step and each tap run's seconds per simulated ns on the
+       extracted core (5.0 s to 6.6 s for a corner run and 11.1 s to 16.4 s
+       for a mismatch sample at commit 7712f90); doc/ci_budget.rst holds the
+       measured times.
    * - R6
      - 30 to 100 fF of effective varactor per node gives 3.8 % to 9.6 % tuning at
        ss.
@@ -122,9 +123,9 @@ signoff/pending row that holds it is named.
      - medium
      - Two fault entries, one on spec:phase_error and one on the systematic
        row at typ (systematic_phase, at most 1 degree on the clean core).
-     - The tap bench by hand on the faulty extraction gives 6.77 degrees and
-       1.11 dB at typ against 0.68 degree and 0.108 dB clean
-       (doc/rtwo_core_layout.rst section 9). Both entries stand as listed
+     - The tap bench by hand on the faulty extraction gives 6.66 degrees and
+       1.11 dB at typ against 0.51 degree and 0.108 dB clean
+       (doc/rtwo_core_layout.rst section 9, commit 7712f90). Both entries stand as listed
        misses (rtwo:faults:double_emitter_phase_error and _systematic),
        because signoff refuses an extraction that differs from the schematic
        before it runs the row.
@@ -329,9 +330,11 @@ The figures are from doc/direction_study.rst, on the pre-layout model deck.
    * - D3
      - The CI budget left out the fault rebuilds.
      - medium
-     - Not built yet: the core faults come with the extracted core.
-     - pemring:fault:second_crossover:amplitude_spread and
-       pemring:fault:second_crossover:f_mid.
+     - The budget counts each fault entry with its rebuild (layouts and
+       extraction, 36 s on 2 cores) and the runs of its row. The core faults
+       come with the extracted core.
+     - doc/ci_budget.rst section 3; pemring:fault:second_crossover:amplitude_spread
+       and pemring:fault:second_crossover:f_mid.
    * - E6
      - The offset wire decides where the base resistor goes.
      - high
@@ -526,7 +529,7 @@ run that covers each.
 The cases of the pre-layout study and of the later reviews that the tap
 bench on the extracted core covers are given below with the run that covers
 each. The figures come from ``signoff run signoff/rtwo.toml`` at commit
-f875135 (doc/rtwo_core_layout.rst section 9).
+7712f90 (doc/rtwo_core_layout.rst section 9).
 
 .. list-table::
    :header-rows: 1
@@ -542,9 +545,9 @@ f875135 (doc/rtwo_core_layout.rst section 9).
        assumed.
      - high
      - The systematic row holds the clean core to 1 degree at typ, and the
-       double emitter moves the steps by up to 6.8 degrees.
-     - The rows systematic_phase (0.68 degree) and phase_error_mc (1.17 to
-       3.69 degrees over 20 samples) in signoff; the fault run by hand.
+       double emitter moves the steps by up to 6.7 degrees.
+     - The rows systematic_phase (0.51 degree) and phase_error_mc (1.42 to
+       4.14 degrees over 20 samples) in signoff; the fault run by hand.
    * - E2
      - A third mode lives at ff when the line loss is taken at DC.
      - high
@@ -552,7 +555,7 @@ f875135 (doc/rtwo_core_layout.rst section 9).
        the bench prints the strongest line that is not a harmonic.
      - tests/core.test skin-ac (the branch against the line model within 5 %
        by an AC run); spur_dbc of -48.8 dBc at ff, -49.1 dBc at typ and
-       -63.3 dBc at ss on the extracted core, with 0.68 degree at ff.
+       -63.3 dBc at ss on the extracted core, with 0.62 degree at ff.
    * - F4
      - The ground return was missing from the line loss.
      - medium
@@ -560,3 +563,29 @@ f875135 (doc/rtwo_core_layout.rst section 9).
        plane's return over 2 pi h + w.
      - tests/core.test plane-hand (the return term within 2 % of 0.11 ohm/sq
        over 71.1 um) and skin-ac.
+
+10 Case H2 of the review of the post-layout sizing
+==================================================
+
+The case below is kept with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H2
+     - The CI budget undercounted start-up and odd runs.
+     - medium
+     - The budget counts six start-up runs and every bench in whole rounds of
+       two runs, the systematic check shares the typ tap run, and 10 % of the
+       hour is held free. The extraction collapses the MOS fingers and the
+       benches run with KLU; the mismatch samples run finger by finger at a
+       shorter timing checked against the corner timing.
+     - doc/ci_budget.rst from .ci/run on 2 cores at commit 7712f90: 25.3
+       minutes now and 49.1 minutes with the runs to come, 18 % of the hour
+       free; tests/core.test sample-fingers and sample-timing.

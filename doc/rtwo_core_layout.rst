@@ -289,11 +289,19 @@ thinner than its skin depth, take the line model's rise at f0 as a resistor.
 Between facing sections of the two conductors (half the ring apart along the
 conductor) it adds the line model's mutual capacitance, 0.90 fF/mm, which
 neither extraction holds. The follower outputs carry the stated bank load of
-the follower bench with y0 selected. The ring is kicked forward at mid-tune
-(vtune 0.6 V), settled for 4 ns and measured over the last 2 ns at 1 ps.
+the follower bench with y0 selected. ngspice runs with the KLU solver. The
+ring is kicked forward at mid-tune (vtune 0.6 V). A corner run takes the
+MOS devices as the own extraction collapses them (one instance with m for
+each drawn device), settles for 4 ns and measures the last 2 ns at 1 ps. A
+mismatch sample writes each instance as its fingers again, because the kit
+draws the width and length offsets once per instance, and settles for
+1.5 ns and measures 1 ns at 1.25 ps; doc/ci_budget.rst gives the check of
+both. The phase of each tap comes from its rising crossings of its own
+level, which is the mean over whole periods between its first and last
+crossing in the window.
 
 The figures below come from ``signoff run signoff/rtwo.toml`` at commit
-f875135, on an 8-core machine with seven runs at a time.
+7712f90, on an 8-core machine with eight runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -309,9 +317,9 @@ f875135, on an 8-core machine with seven runs at a time.
      - 14.02
      - 15 to 20, unmet
    * - phase_error_deg (zero crossings)
-     - 0.68
-     - 0.68
-     - 0.40
+     - 0.51
+     - 0.62
+     - 0.38
      - at most 5
    * - phase_error_fundamental_deg
      - 0.55
@@ -350,10 +358,23 @@ f875135, on an 8-core machine with seven runs at a time.
      -
 
 Over the 20 mismatch samples at typ the phase error from zero crossings lies
-between 1.17 and 3.69 degrees, the spread reaches 0.82 dB and the frequency
-lies between 14.28 and 14.43 GHz. The systematic check (the clean core at
-typ, every step within 1 degree of 45) reads 0.68 degree, with steps of 44.32
-to 45.63 degrees.
+between 1.42 and 4.14 degrees, the spread reaches 0.72 dB and the frequency
+lies between 14.28 and 14.43 GHz. The systematic check (the clean core at typ,
+every step within 1 degree of 45) reads 0.51 degree, with steps of 44.66 to
+45.51 degrees.
+
+The first run of this bench (commit f875135) took each tap's level as the
+mean over the whole window. The window holds about 29.3 periods, and the
+part period moved each tap's level, and so its crossings, by a different
+amount. On the ff run the steps then changed by up to 0.4 degree when the
+window was moved by 1 ns, and the phase error at typ, ff and ss read 0.68,
+0.68 and 0.40 degrees. With the level over whole periods the steps of the
+same run agree within 0.03 degree for any window from 1 ns on. The
+frequency, spread, peak VCE, core current and thin-oxide voltage are those
+of the first run to the printed digits, because the collapse of the fingers
+is exact without mismatch. The mismatch samples draw other offsets than the
+first run's, because the fingers are written in another order, and read
+1.42 to 4.14 degrees against 1.17 to 3.69.
 
 The frequency misses the 15 GHz row at every corner. The extracted loads
 that the model deck leaves out (the cells' wiring, the feeders and the ballast
@@ -362,17 +383,21 @@ the under-passes) put it 14 % under the model deck's 16.77 GHz at typ. The
 segment length has not been set again from the extracted loads; signoff/pending
 holds the row with these figures.
 
-Each run took 150 s to 190 s of one core, about 26 s per simulated ns, seven
-runs at a time. The rows f_mid, phase_error, amplitude_spread, vce_peak,
-core_current and lv_peak run once at each corner, phase_error_mc 20 times at
-typ, and the systematic row shares the typ run.
+A corner run took 33 s to 43 s of ngspice analysis (5.4 s to 7.1 s per
+simulated ns) and a mismatch sample 37 s to 44 s (14.6 s to 17.7 s per
+simulated ns), eight runs at a time. The rows f_mid, phase_error,
+amplitude_spread, vce_peak, core_current and lv_peak run once at each
+corner, phase_error_mc 20 times at typ, and the systematic row shares the
+typ run.
 
 The double_emitter fault doubles the emitter area of the pair on the a tap of
 cell 0 in the own extraction (tests/faults/double_emitter.patch). signoff
 compares the extracted netlist with the schematic before it simulates, finds
 emitters=4 where the schematic has 2, and refuses the run, so neither fault
 entry reaches its row; both stand as listed misses. The tap bench run by hand
-on that netlist at typ gives the figures in the table below.
+at typ on that netlist, built from commit 7712f90 with the patch applied and
+run with signoff's typ header, gives the figures in the table below; the
+clean column is the signoff run of this section.
 
 .. list-table::
    :header-rows: 1
@@ -382,8 +407,8 @@ on that netlist at typ gives the figures in the table below.
      - Doubled emitter, typ
      - Row
    * - phase_error_deg
-     - 0.68
-     - 6.77
+     - 0.51
+     - 6.66
      - at most 5; systematic at most 1
    * - phase_error_fundamental_deg
      - 0.55
