@@ -96,7 +96,7 @@ if {$mode eq "all"} {
     step signoff    {make signoff} verdict_accepted
     step buffer     {make signoff-buffer} {verdict_accepted {tune_buffer-twostage tune_buffer-foldedcascode}}
     puts "==== cost of the tap bench on the extracted core, ceiling $ceiling s per simulated ns for a corner run"
-    set worst 0.0
+    set worst {}
     foreach log [lsort -dictionary [glob -nocomplain build/signoff/rtwo/spec/tap/*/command.log]] {
         set channel [open $log]
         set text [read $channel]
@@ -108,11 +108,16 @@ if {$mode eq "all"} {
         }
         puts [format "%-16s %s" $run $line]
         if {[regexp {corner run} $line]} {
-            set worst [expr {max($worst, $cost)}]
+            lappend worst $cost
         }
     }
-    puts [format "corner runs: at most %.1f s per simulated ns, %s the ceiling" $worst \
-        [expr {$worst <= $ceiling ? "under" : "over"}]]
+    if {[llength $worst] == 0} {
+        puts "corner runs: no cost line found"
+    } else {
+        set worst [tcl::mathfunc::max {*}$worst]
+        puts [format "corner runs: at most %.1f s per simulated ns, %s the ceiling" $worst \
+            [expr {$worst <= $ceiling ? "under" : "over"}]]
+    }
     puts "==== signoff/pending"
     set channel [open signoff/pending]
     puts -nonewline [read $channel]
