@@ -156,26 +156,7 @@ proc ::pemring::extract::netlist_read {path what} {
                 dict set element value [value [lindex $tokens 3] $where]
             }
             X {
-                set first [lsearch -glob $tokens *=*]
-                if {$first < 0} {
-                    set first [llength $tokens]
-                }
-                if {$first < 3} {
-                    error "$where: cannot read '$words'" {} {PEMRING USAGE}
-                }
-                set model [lindex $tokens $first-1]
-                set parameters [lrange $tokens $first end]
-                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $model]} {
-                    error "$where: cannot read '$words'" {} {PEMRING USAGE}
-                }
-                foreach parameter $parameters {
-                    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=\S+$} $parameter]} {
-                        error "$where: cannot read '$words'" {} {PEMRING USAGE}
-                    }
-                }
-                dict set element nodes      [lrange $tokens 1 $first-2]
-                dict set element model      $model
-                dict set element parameters $parameters
+                set element [dict merge $element [subcircuit_call $tokens $where]]
             }
             default {
                 error "$where: cannot read '$words'" {} {PEMRING USAGE}
@@ -195,6 +176,26 @@ proc ::pemring::extract::netlist_read {path what} {
         error "$what $path holds no elements" {} {PEMRING USAGE}
     }
     return [dict create file $path cell $cell ports $ports elements $elements]
+}
+
+# Nodes, model and parameters of a subcircuit call, from its words
+proc ::pemring::extract::subcircuit_call {tokens where} {
+    set first [lsearch -glob $tokens *=*]
+    if {$first < 0} {
+        set first [llength $tokens]
+    }
+    set model [lindex $tokens $first-1]
+    set parameters [lrange $tokens $first end]
+    set garbled [expr {$first < 3 || ![regexp {^[A-Za-z][A-Za-z0-9_]*$} $model]}]
+    foreach parameter $parameters {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=\S+$} $parameter]} {
+            set garbled 1
+        }
+    }
+    if {$garbled} {
+        error "$where: cannot read '[join $tokens]'" {} {PEMRING USAGE}
+    }
+    return [dict create nodes [lrange $tokens 1 $first-2] model $model parameters $parameters]
 }
 
 # ---------------------------------------------------------------- ring.json
@@ -933,11 +934,11 @@ proc ::pemring::extract::divide {first_path sectioned_path ring_path itf_path} {
     }
 
     # kept elements, ring devices moved to their records' nodes
-    set kept {}
+    set elements {}
     foreach element [dict get $first elements] {
         set name [dict get $element name]
         if {$net ni [dict get $element nodes]} {
-            lappend kept $element
+            lappend elements $element
             continue
         }
         if {[dict get $element kind] eq "C"} {
@@ -948,14 +949,14 @@ proc ::pemring::extract::divide {first_path sectioned_path ring_path itf_path} {
         set nodes [lmap each [dict get $element nodes] {expr {$each eq $net ? $node : $each}}]
         dict set element nodes $nodes
         dict set element lines [join [list $name {*}$nodes [dict get $element model] {*}[dict get $element parameters]]]
-        lappend kept $element
+        lappend elements $element
     }
 
     # parallel MOS fingers as one instance each; the fingers apart are
     # written too, for the check of the collapse
-    set finger_lines [lmap element $kept {dict get $element lines}]
-    lassign [collapse $kept $first_path] kept fingers instances
-    set device_lines [lmap element $kept {dict get $element lines}]
+    set finger_lines [lmap element $elements {dict get $element lines}]
+    lassign [collapse $elements $first_path] collapsed fingers instances
+    set device_lines [lmap element $collapsed {dict get $element lines}]
     set lines {}
 
     # section resistors
@@ -1199,7 +1200,6 @@ proc ::pemring::extract::is_finger {element} {
 # the kit draws the width and length offsets once per instance, so a
 # mismatch sample needs the fingers apart
 proc ::pemring::extract::expand {text {where "netlist"}} {
-    variable mos_models
     set lines {}
     set row 0
     set expanded 0
@@ -1213,21 +1213,10 @@ proc ::pemring::extract::expand {text {where "netlist"}} {
             lappend lines $line
             continue
         }
-        set first [lsearch -glob $words *=*]
-        if {$first < 0} {
-            set first [llength $words]
-        }
-        set model [string tolower [lindex $words $first-1]]
-        if {![dict exists $mos_models $model]} {
+        set element [dict merge [dict create name [lindex $words 0] kind X] [subcircuit_call $words "$where line $row"]]
+        if {![is_finger $element]} {
             lappend lines $line
             continue
-        }
-        set element [dict create name [lindex $words 0] kind X nodes [lrange $words 1 $first-2] \
-            model [lindex $words $first-1] parameters [lrange $words $first end]]
-        foreach parameter [dict get $element parameters] {
-            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=\S+$} $parameter]} {
-                error "$where line $row: cannot read '$line'" {} {PEMRING USAGE}
-            }
         }
         set m [dict get [lindex [mos_parameters $element "$where line $row"] 0] m]
         if {$m != round($m) || $m < 1} {
@@ -1241,7 +1230,7 @@ proc ::pemring::extract::expand {text {where "netlist"}} {
             expr {[string match -nocase m=* $parameter] ? [continue] : $parameter}
         }]
         for {set k 1} {$k <= $m} {incr k} {
-            lappend lines [join [list [lindex $words 0]_f$k {*}[lrange $words 1 $first-1] {*}$kept]]
+            lappend lines [join [list [lindex $words 0]_f$k {*}[dict get $element nodes] [dict get $element model] {*}$kept]]
         }
         incr expanded
     }
