@@ -429,15 +429,49 @@ proc ::pemring::core::measure_run {prepared folder} {
     return $figures
 }
 
+# Runs the kicked ring for each context at the tuning voltages given, all
+# in one pool; returns for each context the figures per voltage, the
+# analysis seconds and the prepared set
+proc ::pemring::core::run_sets {contexts vtunes} {
+    set sets [lmap context $contexts {prepare $context $vtunes}]
+    set jobs {}
+    foreach prepared $sets {
+        lappend jobs {*}[dict get $prepared jobs]
+    }
+    set outputs [::pemring::ngspice::run_many $jobs]
+    set found {}
+    set first 0
+    foreach prepared $sets {
+        set count [llength [dict get $prepared jobs]]
+        set seconds [analysis_seconds [lrange $outputs $first [expr {$first + $count - 1}]]]
+        set results [lmap job [dict get $prepared jobs] {measure_run $prepared [lindex $job 0]}]
+        lappend found [list $results $seconds $prepared]
+        incr first $count
+    }
+    return $found
+}
+
 # Runs the kicked ring at each tuning voltage given; returns one dict of
 # figures per voltage, the analysis seconds and the netlist's counts
 proc ::pemring::core::runs {context vtunes} {
-    set prepared [prepare $context $vtunes]
-    set jobs [dict get $prepared jobs]
-    set outputs [::pemring::ngspice::run_many $jobs]
-    set seconds [analysis_seconds $outputs]
-    set results [lmap job $jobs {measure_run $prepared [lindex $job 0]}]
+    lassign [lindex [run_sets [list $context] $vtunes] 0] results seconds prepared
     return [list $results $seconds [dict get $prepared fitted] [dict get $prepared skipped] [dict get $prepared expanded]]
+}
+
+# A context for a run outside signoff, with the kit's sections of the
+# corner (and the mismatch sections for a seed) as its header
+proc ::pemring::core::kit_context {folder corner seed netlist kind} {
+    set entry [::pemring::kit::corner $corner]
+    file mkdir $folder
+    set header [file normalize [file join $folder header.spice]]
+    set sample [expr {$seed eq "" ? 0 : $seed}]
+    set channel [open $header w]
+    puts $channel [join [list "* $corner, the kit's corner sections" {*}[::pemring::kit::library_lines $corner "" $sample]] \n]
+    close $channel
+    set vtune $::pemring::size::vtune
+    return [dict create header $header netlist [file normalize $netlist] folder $folder \
+        vdd [dict get $entry vcc] vbuf [dict get $entry vbuf] vtune_min [dict get $vtune min] \
+        vtune_max [dict get $vtune max] corner $corner seed $seed kind $kind]
 }
 
 proc ::pemring::core::form_note {context expanded} {
@@ -597,31 +631,20 @@ proc ::pemring::core::compare_forms {collapsed fingers} {
 # The tap bench at one corner on both netlists, run side by side in
 # folders of their own, with the kit's corner sections as the header
 proc ::pemring::core::check_forms {corner collapsed fingers folder} {
-    set entry [::pemring::kit::corner $corner]
+    ::pemring::kit::corner $corner
     foreach path [list $collapsed $fingers] {
         if {![file isfile $path]} {
             error "netlist $path is missing; run pemring extract rtwo first" {} {PEMRING USAGE}
         }
     }
     file delete -force $folder
-    file mkdir $folder
-    set header [file normalize [file join $folder header.spice]]
-    set channel [open $header w]
-    puts $channel [join [list "* $corner, the kit's corner sections" {*}[::pemring::kit::library_lines $corner]] \n]
-    close $channel
-    set vtune $::pemring::size::vtune
-    set prepared {}
-    set jobs {}
-    foreach name {collapsed fingers} path [list $collapsed $fingers] {
-        set context [dict create header $header netlist [file normalize $path] folder [file join $folder $name] \
-            vdd [dict get $entry vcc] vbuf [dict get $entry vbuf] vtune_min [dict get $vtune min] \
-            vtune_max [dict get $vtune max] corner $corner seed "" kind corner]
-        set one [prepare $context [list [dict get $vtune mid]]]
-        lappend prepared $one
-        lappend jobs {*}[dict get $one jobs]
-    }
-    set outputs [::pemring::ngspice::run_many $jobs]
-    set figures [lmap one $prepared {measure_run $one [lindex [dict get $one jobs] 0 0]}]
+    set contexts [lmap name {collapsed fingers} path [list $collapsed $fingers] {
+        kit_context [file join $folder $name] $corner "" $path corner
+    }]
+    set found [run_sets $contexts [list [dict get $::pemring::size::vtune mid]]]
+    set figures [lmap one $found {lindex $one 0 0}]
     lassign [compare_forms {*}$figures] rows verdict
-    return [list $rows $verdict [analysis_seconds $outputs]]
+    set seconds [lmap one $found {lindex $one 1}]
+    set seconds [expr {"" in $seconds ? "" : [tcl::mathop::+ {*}$seconds]}]
+    return [list $rows $verdict $seconds]
 }

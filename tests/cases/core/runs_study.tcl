@@ -17,7 +17,7 @@ package require pemring
 
 lassign $argv mode seeds
 if {$seeds eq ""} {
-    set seeds [expr {$mode eq "forms" ? [lrange {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} 0 end] : {1 2 3}}]
+    set seeds [expr {$mode eq "forms" ? {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} : {1 2 3}}]
 }
 set folder [file join $project build study runs $mode]
 file delete -force $folder
@@ -36,20 +36,8 @@ close $channel
 dict set ::pemring::core::timing collapsed_sample [::pemring::core::timing sample]
 dict set ::pemring::core::timing reference [::pemring::core::timing corner]
 
-proc header {folder corner seed} {
-    set path [file join $folder header_${corner}_[expr {$seed eq "" ? "nominal" : $seed}].spice]
-    set channel [open $path w]
-    puts $channel [join [list "* $corner" {*}[::pemring::kit::library_lines $corner "" [expr {$seed eq "" ? 0 : $seed}]]] \n]
-    close $channel
-    return $path
-}
-
 proc context {folder name corner seed netlist kind} {
-    set entry [::pemring::kit::corner $corner]
-    set vtune $::pemring::size::vtune
-    return [dict create header [header $folder $corner $seed] netlist $netlist folder [file join $folder $name] \
-        vdd [dict get $entry vcc] vbuf [dict get $entry vbuf] vtune_min [dict get $vtune min] \
-        vtune_max [dict get $vtune max] corner $corner seed $seed kind $kind]
+    return [::pemring::core::kit_context [file join $folder $name] $corner $seed $netlist $kind]
 }
 
 # runs: {name context} pairs, all in one pool
@@ -74,19 +62,12 @@ if {$mode eq "timing"} {
     error "give timing or forms"
 }
 
-set prepared {}
-set jobs {}
-foreach {name context} $runs {
-    set one [::pemring::core::prepare $context [list [dict get $::pemring::size::vtune mid]]]
-    dict set prepared $name $one
-    lappend jobs {*}[dict get $one jobs]
-}
-set outputs [::pemring::ngspice::run_many $jobs]
+set found [::pemring::core::run_sets [dict values $runs] [list [dict get $::pemring::size::vtune mid]]]
 set figures {}
-foreach {name context} $runs output $outputs {
-    set one [dict get $prepared $name]
-    set result [::pemring::core::measure_run $one [lindex [dict get $one jobs] 0 0]]
-    dict set result seconds [::pemring::core::analysis_seconds [list $output]]
+foreach name [dict keys $runs] one $found {
+    lassign $one results seconds
+    set result [lindex $results 0]
+    dict set result seconds $seconds
     dict set figures $name $result
 }
 
