@@ -7,7 +7,7 @@ PEMRING := tclsh bin/pemring
 CELLS   := rtwo_cell
 BUFFERS := twostage foldedcascode
 
-.PHONY: test unit setup netlists layouts extract check-ring check-fingers signoff signoff-buffer clean
+.PHONY: test unit setup netlists layouts extract check-ring check-fingers check-loads check-form compare-core signoff signoff-buffer clean
 
 # ---------------------------------------------------------------- tests
 
@@ -50,6 +50,20 @@ check-ring: build/gds/rtwo_core.gds
 # The tap bench at typ on the collapsed netlist and with the fingers apart
 check-fingers: build/pex/rtwo_core.spice
 	$(PEMRING) check fingers
+
+# The committed varactor sized again on the loads of the extraction just
+# made, which must leave the segment within 1 %
+check-loads: build/pex/rtwo_core.spice
+	$(PEMRING) check loads
+
+# The cell probe of the sizing in its post-layout form against the same
+# probe on signoff's extraction of rtwo_cell, after a signoff run
+check-form:
+	$(PEMRING) check form
+
+# The predicted f_mid against the extracted core's, from signoff's run
+compare-core:
+	$(PEMRING) compare core
 
 # ---------------------------------------------------------------- sign-off
 

@@ -10,8 +10,8 @@ Xfeed_a           vcc         a               vss         rppd         w=4u l=2.
 Xfeed_b           vcc         b               vss         rppd         w=4u l=2.8u b=0
 Xcoupling_a       a           gate_a                      cap_cmim     w=25u l=25u
 Xcoupling_b       b           gate_b                      cap_cmim     w=25u l=25u
-Xvaractor_a       vtune       gate_a          vtune   vss sg13_lv_nmos w=220u l=0.13u ng=22
-Xvaractor_b       vtune       gate_b          vtune   vss sg13_lv_nmos w=220u l=0.13u ng=22
+Xvaractor_a       vtune       gate_a          vtune   vss sg13_lv_nmos w=70u l=0.25u ng=7
+Xvaractor_b       vtune       gate_b          vtune   vss sg13_lv_nmos w=70u l=0.25u ng=7
 Xbias_a           vref        gate_a          vss         rppd         w=0.5u l=1.5u b=0
 Xbias_b           vref        gate_b          vss         rppd         w=0.5u l=1.5u b=0
 Xtap_coupling_a   a           follower_base_a             cap_cmim     w=4u l=4u

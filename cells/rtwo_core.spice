@@ -1,5 +1,5 @@
 * rtwo_core.spice    RTWO core, LVS schematic; the ring is one net
-* written by pemring size rtwo -f0 17.5e9 -cells 4 -phases 8 -vcc 1.5; rebuild it, do not edit
+* written by pemring size rtwo -f0 17.5e9 -cells 4 -phases 8 -vcc 1.5 -loads designs/rtwo_loads.json; rebuild it, do not edit
 .include rtwo_cell.spice
 
 .subckt rtwo_core vcc vccbuf vss vtune ibias vref y0 y1 y2 y3 y4 y5 y6 y7

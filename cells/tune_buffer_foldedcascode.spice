@@ -13,10 +13,10 @@ Xtop_a                 mirror ibias  vbuf   vbuf sg13_lv_pmos w=96.2u l=0.5u ng=
 Xtop_b                 stage1 ibias  vbuf   vbuf sg13_lv_pmos w=96.2u l=0.5u ng=20
 Xcascode_source        ncas   ibias  vbuf   vbuf sg13_lv_pmos w=48.1u l=0.5u ng=10
 Xcascode_diode         ncas   ncas   vss    vss  sg13_lv_nmos w=0.37u l=2u ng=1
-Xoutput                out    stage1 vss    vss  sg13_lv_nmos w=7.74u l=0.5u ng=2
-Xload                  out    ibias  vbuf   vbuf sg13_lv_pmos w=673.4u l=0.5u ng=140
-Xcompensation_resistor stage1 miller vss         rppd         w=0.5u l=3.32u b=0
-Xcompensation_cap      miller out                cap_cmim     w=25.14u l=25.14u
+Xoutput                out    stage1 vss    vss  sg13_lv_nmos w=7.04u l=0.5u ng=1
+Xload                  out    ibias  vbuf   vbuf sg13_lv_pmos w=625.3u l=0.5u ng=130
+Xcompensation_resistor stage1 miller vss         rppd         w=0.5u l=3.66u b=0
+Xcompensation_cap      miller out                cap_cmim     w=19.66u l=19.66u
 Xfeedback_top          out    fb     vss         rppd         w=0.5u l=39.11u b=0
 Xfeedback_bottom       fb     vss    vss         rppd         w=0.5u l=39.11u b=0
 Xfeedback_cap          out    fb                 cap_cmim     w=8.06u l=8.06u

@@ -589,3 +589,78 @@ The case below is kept with the run that covers it.
      - doc/ci_budget.rst from .ci/run on 2 cores at commit 7712f90: 25.3
        minutes now and 49.1 minutes with the runs to come, 18 % of the hour
        free; tests/core.test sample-fingers and sample-timing.
+
+11 Cases of the post-layout sizing
+==================================
+
+The cases below came with the core sized in its post-layout form. H3 and H4
+are cases of the plan's review, and K1 to K3 were found while the core was
+sized again. Each is kept with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H3
+     - The varactor was sized on the cell in its schematic form, whose MOS
+       model keeps the bias-dependent charge that the extracted fingers lose,
+       and the layout's loads were missing, so the first core passed the
+       pre-layout 10 % gate and tuned 5.55 % at ss after extraction.
+     - medium
+     - size rtwo probes the cell in the post-layout form (one finger with m
+       and pre_layout=0, the varactor gate's wiring from
+       designs/rtwo_loads.json), adds the extraction's tap, conductor and
+       stub loads, and chooses the varactor's length as well as its
+       fingers. The model deck's tune bench is no longer a gate.
+     - ``pemring check form`` in CI (node swing 83.47 fF against 83.45 fF on
+       signoff's extraction of rtwo_cell); the tuning_range row, 11.28 % at
+       ss on the extracted core; tests size-post-layout, loads-read,
+       extract-loads-1 and netlist-post-1.
+   * - H4
+     - A longer varactor passes more of the ring swing to its gate at
+       vtune_max and spends the thin-oxide margin at ff.
+     - high
+     - vref is 0.81 V instead of 0.85 V.
+     - test prelayout-startup-ff: the startup bench at ff and vtune_max on
+       the model deck in its post-layout form reads 1.291 V (1.302 V with
+       vref 0.85 V, doc/rtwo_sizing.rst section 9); the lv_peak row on the
+       extracted core.
+   * - G1
+     - The prediction left out the loads that only the layout knows and ran
+       18 % over the first extracted core.
+     - medium
+     - The loads file of the last extraction feeds the sizing, and sizing,
+       layout and extraction are repeated until the segment moves by less
+       than 1 %.
+     - ``pemring compare core`` in CI: ratios 0.973, 0.997 and 0.949 at typ,
+       ff and ss; doc/rtwo_sizing.rst section 8 lists the passes.
+   * - K1
+     - The cell probe takes the pair's small-signal transconductance through
+       the base drive, which reads as -20 fF at typ and -54 fF at ff, while
+       the switching pair gives a fifth of that. With the loads in place the
+       prediction still ran 5 % to 10 % over the model deck, most at ff.
+     - medium
+     - Cn is averaged over the varactor gate's swing, and the base drive's
+       share is scaled by the pair's large-signal transconductance (the
+       fundamental of tanh over its slope, at the predicted amplitude).
+     - tests swing-parabola, pair-share and the compare above.
+   * - K2
+     - At a segment of 477 um the b stub's detour met the channel's corner,
+       two pieces of the cut layout joined, and the extraction stopped.
+     - medium
+     - klayout/rtwo_core.py refuses a segment under 487.4 um for this reason,
+       and size rtwo skips every varactor whose segment falls under 490 um.
+     - tests core-7 (487 um refused, 488 um drawn), ladder-floor-plan and
+       size-floor-plan.
+   * - K3
+     - At a half side of 227.6 um the ground plane's listed bands and the
+       band under the inner conductor overlapped into a 41 um plate, which
+       the kit's slit rule Slt.c.M1 rejects.
+     - medium
+     - A band that the listed ones pass already is left out.
+     - signoff's drc on rtwo_core in CI.

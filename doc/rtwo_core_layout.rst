@@ -12,8 +12,10 @@ klayout/rtwo_core.py, after it has drawn rtwo_cell. It writes three files:
 - build/layout/rtwo_core.ring.json, the record of the ring's sections, taps,
   stubs and landings, which the own extraction attaches every terminal by.
 
-The figures below come from ``pemring layout rtwo`` on the design point of
-commit 71d8392 (segment 503.205 um), unless a row names another run.
+Sections 1 to 10 give the first layout, drawn from the design point of
+commit 71d8392 (segment 503.205 um, varactors of 22 fingers at 0.13 um),
+unless a row names another run. Section 11 gives the core as sized again in
+its post-layout form, which the figures of sections 8 to 10 led to.
 
 1 Floor plan
 ------------
@@ -494,3 +496,125 @@ the eight varactor gates taken out, the ring ran at 13.80, 14.59 and
 the odd-mode run, each node holds about 419 fF against 318 fF on the model
 deck; the ring's pieces, the stubs and the gate wiring account for about half
 of the 101 fF, and the rest is not yet placed.
+
+11 The core sized again
+-----------------------
+
+doc/rtwo_sizing.rst sizes the core on the cell in its post-layout form with
+the loads of the last extraction. The layout below is the one that wrote the
+committed designs/rtwo_loads.json (pass 6 of section 8 of that document),
+drawn from a segment of 496.293 um (496.291 um on the 5 nm grid) with varactors of 7 fingers of 10 um at
+0.25 um. The floor plan is that of section 1, shrunk with the segment. Its
+figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Centre line half side
+     - 227.435 um
+   * - Gain cell origin
+     - 127.435 um from the centre
+   * - Conductor length
+     - 3970.33 um
+   * - Stub length
+     - 344.17 um
+   * - Cell area
+     - 307881 um2 (signoff's figure rtwo_core.area_um2)
+
+Two changes of the generator came with the shorter segment. The b stub's
+detour to equal length sits 70 um along the channel from the cell's axis, and
+under 487.4 um of segment the channel's corner reaches it, so the generator
+refuses such a segment (case K2 of doc/design_review.rst). The ground plane's
+listed bands ended at 192 um while the band under the inner conductor started
+at 191.6 um, and the two merged into a plate wider than the kit's slit rule
+allows; a band that the listed ones pass already is now left out (case K3).
+
+The extracted capacitance of the pieces is given below, from
+``pemring extract rtwo`` on that layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pieces
+     - Count
+     - Extracted capacitance
+   * - TopMetal2 sections over 20 um, nothing under them
+     - 50
+     - 0.097 to 0.127 fF/um, mean 0.103 fF/um
+   * - TopMetal2 sections over 20 um with capacitance to another piece
+     - 22
+     - 0.093 to 0.148 fF/um, mean 0.114 fF/um
+   * - TopMetal1 under-passes
+     - 12
+     - 0.27 to 0.32 fF/um
+   * - Stubs, Metal5 with the shield
+     - 56
+     - 0.079 to 0.098 fF/um, mean 0.084 fF/um
+   * - a taps (feeder, ballast and the cell's node metal)
+     - 4
+     - 24.4 to 25.8 fF
+   * - b taps
+     - 4
+     - 25.8 to 26.5 fF
+
+The ring's pieces hold 721.7 fF (0.182 fF/um along the conductor) and the
+whole ring net of the first extraction 977.1 fF. ``signoff run
+signoff/rtwo.toml`` passed drc, lvs and pex for rtwo_cell and rtwo_core on
+this layout. Every row of the tap and tune benches was met in a signoff run
+by hand on its extraction, with the worst figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+   * - f_mid
+     - 16.55 GHz (17.03 GHz at typ, 17.41 GHz at ff)
+     - ss
+     - 15 to 20 GHz
+   * - tuning_range
+     - 11.28 %
+     - ss
+     - at least 8 %
+   * - phase_error
+     - 0.74 degrees
+     - ff
+     - at most 5 degrees
+   * - phase_error_mc
+     - 4.15 degrees
+     - typ sample 15
+     - at most 5 degrees
+   * - amplitude_spread
+     - 0.166 dB
+     - ff
+     - at most 1 dB
+   * - vce_peak
+     - 1.031 V
+     - ff
+     - at most 1.5 V
+   * - core_current
+     - 12.31 mA
+     - ff
+     - at most 15 mA
+   * - systematic_phase
+     - 0.73 degrees
+     - typ
+     - at most 1 degree
+   * - lv_peak
+     - 0.988 V
+     - typ
+     - at most 1.32 V
+
+The tap and tune benches now also couple facing sections of the two
+conductors by the line model's mutual inductance (0.0138 nH/mm), in the
+overlap's share of each section's inductance. On the first layout this
+raised f at typ from 14.35 GHz to 14.68 GHz. The systematic check reads
+0.73 degrees against 0.51 degrees on the first layout. Its steps are 44.27 to
+45.38 degrees at typ, the same pattern at every corner, and the tap wiring
+spreads from 32.2 fF to 34.7 fF over the eight taps, which is the likeliest
+source; it was not traced further.
+

@@ -6,13 +6,16 @@ RTWO core sizing and pre-layout model
 ========
 
 ``pemring size rtwo -f0 17.5e9 -cells 4 -phases 8 -vcc 1.5`` sizes the core in
-about 3 s on 8 cores. It reads the metal stack from the kit's ITF file, computes
-the line model, runs the gain cell in ngspice at typ, ff and ss for each varactor
-size of the ladder, picks the smallest varactor whose predicted tuning range at
-ss reaches the sizing target, and sets the segment length from the round-trip
-equation at typ and mid-tune. All output
-is built under build/rtwo first, so a refused input writes nothing. The files
-below are written on success.
+about 5 s on 8 cores. It reads the metal stack from the kit's ITF file, computes
+the line model, reads the loads of the last extraction from
+designs/rtwo_loads.json, and runs the gain cell in ngspice at typ, ff and ss in
+its post-layout form for each varactor of the ladder. It picks the smallest
+varactor whose predicted tuning range at ss reaches the sizing target on a
+segment that the core's floor plan holds, and sets the segment length from the
+round-trip equation at typ and mid-tune. ``-loads none`` sizes a first pass
+from the line model alone, and a missing or garbled loads file is refused. All
+output is built under build/rtwo first, so a refused input writes nothing. The
+files below are written on success.
 
 .. list-table::
    :header-rows: 1
@@ -20,23 +23,28 @@ below are written on success.
    * - File
      - Contents
    * - designs/rtwo.json
-     - inputs, geometry, line model, stack, varactor attempts, per-corner Cn,
-       frequencies, tuning range and headroom, phase-noise terms
+     - inputs, geometry, the ladder's attempts, the loads used, line model,
+       stack, per-corner Cn, amplitude, frequencies, tuning range and headroom,
+       phase-noise terms
    * - designs/rtwo_cell.json
      - the gain cell's design point with the chosen varactor
    * - cells/rtwo_cell.spice
-     - the gain cell's schematic
+     - the gain cell's schematic, for LVS
    * - cells/rtwo_core.spice
      - the LVS schematic of the core: four rtwo_cell with a, b, base_a and
        base_b on the one net ring, the tail bias mirror on ibias, y0 to y7
+   * - build/rtwo/rtwo_cell.spice
+     - the gain cell in its post-layout form, which the probe and the model
+       deck include
    * - build/rtwo/rtwo_model.spice
      - the pre-layout model deck, subcircuit rtwo_model with the ports of
        rtwo_core and the tap nodes t0 to t7
 
-Every figure in this document comes from that command, and from
-``pemring bench tap``, ``pemring bench tune``, ``pemring bench op`` and
-``pemring compare`` run after it, with ngspice 45 and the kit's models. The
-direction circuit and its benches are described in doc/direction_study.rst.
+Every figure in this document comes from that command at the commit that
+adds section 8, unless a section names another run, and from
+``pemring bench``, ``pemring check form`` and ``pemring compare`` run after it,
+with ngspice 45 and the kit's models. The direction circuit and its benches are described in
+doc/direction_study.rst.
 
 2 Line model
 ============
@@ -106,7 +114,7 @@ the single line at 400 um).
 ==================
 
 Cn is the gain cell's node capacitance at f0 in the forward wave. The cell is
-run at its operating point with the tail mirror fed 300 uA, vref at 0.85 V and
+run at its operating point with the tail mirror fed 300 uA, vref at 0.81 V and
 the followers on the bank load of the follower bench. Antiphase AC currents go
 into a and b, and ideal sources of the probe bench drive the base ports with
 the phases that the forward wave gives them at their landings (base_a is b
@@ -114,8 +122,40 @@ advanced by one tap step, base_b is a delayed by it), returning the base
 currents to ground. The admittance Y = I / V(a) gives the collector side,
 Im(Y) / (2 pi f0), with the Miller terms of the pair, the coupled varactor, the
 followers' tap capacitors and the feeds. The base port's own admittance gives
-the base load that the stub carries to its landing tap, and Cn is the sum. The
-figures of the chosen cell (22 fingers) are given below.
+the base load that the stub carries to its landing tap, and Cn is the sum.
+
+The cell is probed in the form that the extraction gives it. Each MOS device
+is one finger of w / ng with pre_layout=0 and the fingers as m, which is the
+collapsed form of ``pemring extract rtwo``, and each varactor gate carries the
+fixed capacitance of its wiring from designs/rtwo_loads.json (17.1 fF). The
+kit's MOS model keeps more bias-dependent gate charge in a multi-finger
+device with pre_layout=1, so the schematic form overstated the varactor's
+swing by half at L = 0.13 um. ``pemring check form`` runs the same probe on
+signoff's extraction of rtwo_cell after a signoff run and holds the node swing
+over vtune 0.2 V to 1.0 V at typ within 10 %. On the cell of this commit it
+read 83.47 fF in the post-layout form against 83.45 fF extracted. The
+extracted cell holds 24 fF more at every tuning, most of it the a node's own
+metal, which the core's extraction counts at the tap (section 4).
+
+The small-signal Cn is corrected in two ways for the ring's swing of about
+0.23 V at each tap.
+
+- The varactor's capacitance falls steeply between vtune 0.3 V and 0.6 V.
+  The probe also steps vtune from -0.2 V to 1.4 V in 50 mV, which moves the
+  gate-to-channel voltage as the gate's swing does, and takes the describing
+  function of that curve, (2 / pi) times the integral over 0 to pi of
+  Cn(v + A cos t) sin^2 t, with A the gate's swing (the probe's gate-to-tap
+  ratio, about 0.9, times the tap amplitude).
+- Through the base drive, the pair's small-signal transconductance reads as
+  a capacitance of -20.3 fF at typ, -53.9 fF at ff and +0.5 fF at ss (the
+  probe with both bases held at the ring's common mode against the probe
+  with the drive). A pair that switches its whole tail current gives only
+  the fundamental of tanh(v / 2 VT) against its slope at zero, 0.20, 0.16 and
+  0.26 of it at the predicted amplitude, so only that share is kept.
+
+The tap amplitude for both is the current-limited amplitude of section 6, at
+the segment that the small-signal Cn gives. The figures of the chosen cell
+(7 fingers of 10 um at L = 0.25 um) are given below.
 
 .. list-table::
    :header-rows: 1
@@ -125,67 +165,111 @@ figures of the chosen cell (22 fingers) are given below.
      - Cn at 0.6 V
      - Cn at 1.0 V
      - Base load at 0.6 V
+     - Cn at 0.6 V over the swing
    * - typ
-     - 278.6 fF
-     - 203.9 fF
-     - 197.1 fF
+     - 208.6 fF
+     - 127.4 fF
+     - 125.1 fF
      - 10.4 fF, 1.16 mS
+     - 150.2 fF
    * - ff
-     - 254.6 fF
-     - 177.9 fF
-     - 170.4 fF
+     - 183.3 fF
+     - 98.6 fF
+     - 96.3 fF
      - 11.0 fF, 1.01 mS
+     - 151.4 fF
    * - ss
-     - 289.0 fF
-     - 216.6 fF
-     - 210.3 fF
+     - 221.0 fF
+     - 144.5 fF
+     - 141.2 fF
      - 9.4 fF, 1.32 mS
+     - 152.0 fF
 
-Outside the cell, each segment carries three cross-over structures. Each passes
-a 10 um TopMetal1 under-pass 2.8 um beneath the other conductor, taken as a plate
-widened by the gap on each side (2.12 fF), and each conductor sees it twice in
-the odd mode, so every segment adds 12.7 fF. Each base stub runs one segment of
-2 um Metal5 (0.063 pF/mm from the line model, 31.8 fF), and its capacitance is
-added to C' in the round trip.
+4 Loads of the extraction
+=========================
 
-4 Frequency, varactor and segment length
-========================================
-
-A wave passes all 2N segments once per period, so
-f0 = 1 / (2 N sqrt(L' s ((C' + C'stub) s + Cn))), equation (2.19) of the thesis
-with the stub running beside each segment. The segment length s solves this
-equation at typ and mid-tune, and the same s then gives the frequency at every
-corner and tuning. The tuning range is the span over the centre of the two
-ends, (f_max - f_min) / ((f_max + f_min) / 2), as the specification defines it.
-The plan asks 10 % at ss from the pre-layout tune bench. With 12 fingers the
-prediction gave 10.12 % where the tune bench gave 9.36 %, so the varactor is
-sized for 11.5 % predicted. The ladder runs from 8 to 24 fingers of 10 um at
-L = 0.13 um, and the predicted range at ss of each size tried is given below.
+``pemring extract rtwo`` writes designs/rtwo_loads.json with its generator
+line. Capacitance to the other conductor and between stubs counts twice, as
+in the odd mode. Its figures are given below, from the extraction of the core
+drawn at the segment of this commit.
 
 .. list-table::
    :header-rows: 1
 
-   * - Fingers
-     - Tuning range at ss
-   * - 8
-     - 7.35 %
-   * - 10
-     - 8.41 %
-   * - 12
-     - 9.26 %
-   * - 14
-     - 9.97 %
-   * - 16
-     - 10.54 %
-   * - 18
-     - 11.00 %
-   * - 20
-     - 11.38 %
-   * - 22
-     - 11.69 %
+   * - Load
+     - Value
+     - From
+   * - tap wiring, mean of 8
+     - 33.5 fF (32.2 fF to 34.7 fF)
+     - the tap's section less the plain conductor over its length, with the
+       cell's inner nets taken at the tap
+   * - varactor gate wiring, mean of 8
+     - 17.1 fF
+     - every capacitor on the gate net
+   * - conductor with its under-passes
+     - 0.1477 pF/mm
+     - the ring's sections less the tap excess, over the ring's length
+   * - plain TopMetal2 conductor
+     - 0.1033 pF/mm
+     - sections over 20 um with nothing under them (for reference)
+   * - stub
+     - 0.1146 pF/mm
+     - the stubs' sections over their length
+   * - stub length over the segment
+     - 0.685
+     - 344.2 um of stub against 496.3 um of segment
 
-With 22 fingers the segment is 0.503 mm and the loop 2.013 mm. The predicted
-frequencies are given below.
+size rtwo puts the gate wiring into the cell, adds the tap wiring to Cn, and
+takes the conductor's figure as C' of the ring and the stub's figure times its
+share of the segment as C' of the stub. The cross-over plates of the line
+model are then left out, because the drawn conductor holds its under-passes.
+Without a loads file (``-loads none``) the line model's odd-mode C', the
+stub's line model over one segment and the cross-over plates stand in.
+
+5 Frequency, varactor and segment length
+========================================
+
+A wave passes all 2N segments once per period, so
+f0 = 1 / (2 N sqrt(L' s ((C' + C'stub) s + Cn))), equation (2.19) of the thesis
+with the stub running beside each segment. L' is the line model's odd mode,
+C' and C'stub come from section 4, and Cn is the swing-averaged Cn of
+section 3 with the tap wiring. The segment length s solves this equation at
+typ and mid-tune, and the same s then gives the frequency at every corner and
+tuning. The tuning range is the span over the centre of the two ends,
+(f_max - f_min) / ((f_max + f_min) / 2), as the specification defines it.
+
+The varactor is sized for 11.5 % predicted at ss, which leaves the margin of
+the first sizing over the 10 % that the extracted core must reach. The ladder
+takes each varactor length in turn (0.13 um, 0.2 um, 0.25 um and 0.3 um) and,
+at each, fingers of 10 um from 4 upward, and stops a length once the segment
+falls under 490 um. The core's floor plan needs at least 487.4 um, where the
+b stub's detour to equal length meets the channel's corner (case K2 of
+doc/design_review.rst). The steps that the ladder ran are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Length
+     - Fingers
+     - Tuning range at ss
+     - Segment
+   * - 0.13 um
+     - 4, 5, 6, 7, 8, 10
+     - 2.04 %, 2.44 %, 2.80 %, 3.13 %, 3.43 %, 3.96 %
+     - 550.1 um to 484.3 um
+   * - 0.2 um
+     - 4, 5, 6, 7, 8, 10
+     - 5.81 %, 6.85 %, 7.76 %, 8.57 %, 9.28 %, 10.48 %
+     - 543.5 um to 472.9 um
+   * - 0.25 um
+     - 4, 5, 6, 7
+     - 8.34 %, 9.73 %, 10.93 %, 11.97 %
+     - 537.2 um to 496.3 um
+
+At 0.2 um the goal would need about 12 fingers, whose segment of 477 um the
+floor plan cannot hold, so the ladder takes 7 fingers at 0.25 um. The
+segment is 0.4963 mm and the loop 1.985 mm. The predicted frequencies are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -196,26 +280,27 @@ frequencies are given below.
      - f at 1.0 V
      - Tuning range
    * - typ
-     - 15.62 GHz
+     - 15.68 GHz
      - 17.50 GHz
-     - 17.71 GHz
-     - 12.6 %
+     - 17.77 GHz
+     - 12.5 %
    * - ff
-     - 16.15 GHz
-     - 18.34 GHz
-     - 18.60 GHz
-     - 14.1 %
+     - 15.59 GHz
+     - 17.47 GHz
+     - 17.76 GHz
+     - 13.0 %
    * - ss
-     - 15.40 GHz
-     - 17.13 GHz
-     - 17.31 GHz
-     - 11.7 %
+     - 15.77 GHz
+     - 17.45 GHz
+     - 17.78 GHz
+     - 12.0 %
 
 Far below about 12 GHz the base offset of one tap step makes the pair's current
 lead the node voltage, so the cell reads as a negative capacitance, and
-`pemring size rtwo` refuses such an f0 with that reason.
+`pemring size rtwo` refuses such an f0 with that reason. Far above 17.5 GHz no
+varactor leaves a segment that the floor plan holds, which is refused too.
 
-5 Harmonics and phase noise
+6 Harmonics and phase noise
 ===========================
 
 The loaded line's cut-off lies at 2N / pi times f0, equation (2.16), and an odd
@@ -238,7 +323,8 @@ resistor, the base load that its stub carries, and the varactor gate's bias
 resistor, which the coupling capacitor's small reactance puts almost directly
 on the node. The cell's amplitude is current-limited, V0 = 4 / pi Itail / g_node,
 and the whole ring acts as N cells in parallel, Rp = 2 / (N g_node), with
-Q = 2 pi f0 ((C' + C'stub) s + Cn) / g_node. rb is 1 / gx of the pair at typ. The
+Q = 2 pi f0 ((C' + C'stub) s + Cn) / g_node with the loads and the
+swing-averaged Cn of sections 3 and 4. rb is 1 / gx of the pair at typ. The
 varactor's own and the followers' losses and the tail's noise are left out, as
 the thesis leaves out the tail. The figures at typ are given below.
 
@@ -254,15 +340,15 @@ the thesis leaves out the tail. The figures at typ are given below.
    * - gate bias resistance
      - 902 ohm
    * - node resistance 1 / g_node
-     - 127.8 ohm
+     - 128.0 ohm
    * - loaded Q
-     - 4.10
+     - 4.17
    * - tap amplitude V0 / 2
      - 0.231 V
    * - noise factor F
      - 2.28
    * - phase noise at 1 MHz
-     - -105.9 dBc/Hz
+     - -106.0 dBc/Hz
 
 tests/rtwo.test holds the frequency equation (tight enough that dropping the
 factor 2 of the round trip fails, which tests/faults/no_round_trip.patch plants
@@ -270,7 +356,7 @@ in a copy), the harmonic count at four, five and eight cells, the noise factor,
 the amplitude, the cross-over plate and the Leeson estimate against hand
 calculations written in the test.
 
-6 Headroom
+7 Headroom
 ==========
 
 Each corner's operating point of the cell gives the stack below, at the corner's
@@ -314,19 +400,77 @@ their saturation voltage at ss is refused. The edge lies between 1.36 V and
      - 0.230 V
      - 0.098 V
 
-7 Pre-layout model deck
+8 Passes of sizing, layout and extraction
+=========================================
+
+The loads depend on the layout, and the layout on the segment, so sizing,
+``pemring layout rtwo`` and ``pemring extract rtwo`` were repeated until the
+segment moved by less than 1 %. Only the stubs and the conductor follow the
+segment, so each pass moves it by a small part of the one before. The passes
+are given below, each with the loads file of the extraction before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Loads from
+     - Varactor
+     - Segment
+     - Outcome
+   * - 1
+     - the first core (22 x 10 um at 0.13 um, 503.2 um)
+     - 8 x 10 um at 0.25 um
+     - 509.2 um
+     - drawn and extracted; a first try without the floor plan's limit took
+       14 fingers at 0.2 um and 455.7 um, which the layout generator refuses
+   * - 2
+     - pass 1
+     - 12 x 10 um at 0.2 um
+     - 476.5 um
+     - the cut layout joined two stub pieces (case K2), so the limit became
+       490 um and the pass was taken again with 8 x 10 um at 0.25 um,
+       513.1 um
+   * - 3
+     - pass 2
+     - 8 x 10 um at 0.25 um
+     - 513.3 um, +0.04 %
+     - the tap bench on this extraction ran at 16.41, 16.78 and 15.95 GHz at
+       typ, ff and ss, 6.6 % to 9.9 % under the prediction, which led to the
+       swing-averaged Cn of section 3 (case K1)
+   * - 4
+     - pass 3, with the swing-averaged Cn
+     - 7 x 10 um at 0.25 um
+     - 496.6 um
+     - drawn and extracted
+   * - 5
+     - pass 4
+     - 7 x 10 um at 0.25 um
+     - 496.293 um, -0.06 %
+     - drawn (496.291 um on the 5 nm grid) and extracted, which sized to
+       496.273 um; signoff's drc found the plane's bands overlapped (case
+       K3), and the plane was mended
+   * - 6
+     - pass 5 drawn again with the mended plane (496.291 um)
+     - 7 x 10 um at 0.25 um
+     - 496.293 um, +0.004 % from 496.273 um
+     - the committed design point and designs/rtwo_loads.json
+
+9 Pre-layout model deck
 =======================
 
 The model deck draws each conductor as 2N segments of 8 RLGC sections. Each
 section has R' at DC in series with a resistor and inductor in parallel, fitted
 so that the section's resistance matches the line model at f0 and 3 f0, then
 the self inductance, and C' to vss with G'. Facing sections of the two
-conductors share the mutual capacitance and a coupling K, and each cross-over
-structure adds its plate between the facing nodes at the quarter points and the
-middle of every segment. Cell k drives tap k and tap k + N, and its base stubs
-run as ladders from their landings. The benches feed ibias from a 300 uA
-source, set vref to 0.85 V, load y0 with a selected bank path and y1 to y7
-with unselected ones into a shared 125 fF, and kick the ring with damped
+conductors share the mutual capacitance and a coupling K. With a loads file,
+the drawn conductor's excess over the line model's odd-mode C' goes to vss on
+every section, each tap carries its wiring load, the stubs carry the drawn
+stub's C', and the cross-over plates are left out because the drawn C' holds
+them. The gain cells are included in their post-layout form with the gate
+wiring (build/rtwo/rtwo_cell.spice). Cell k drives tap k and tap k + N, and its
+base stubs run as ladders from their landings. The benches feed ibias from a
+300 uA source, set vref to 0.81 V, load y0 with a selected bank path and y1 to
+y7 with unselected ones into a shared 125 fF, and kick the ring with damped
 currents at the taps in the forward phase order. They settle 4 ns and measure
 from 4 ns to 6 ns. The figures are given below.
 
@@ -337,27 +481,52 @@ from 4 ns to 6 ns. The figures are given below.
      - Corner and vtune
      - Figures
    * - tap
-     - typ, 0.6 V
-     - f of the fundamental 16.77 GHz, steps of the fundamental within
-       0.039 degrees of 45 and of the zero crossings within 0.35 degrees,
-       spread 0.006 dB, strongest non-harmonic line -48.5 dBc at 19 GHz,
-       tap amplitude 0.193 V, peak VCE 0.991 V, core current 11.7 mA,
-       direction 1
+     - typ, ff, ss, 0.6 V
+     - f of the fundamental 17.29, 17.83 and 16.66 GHz; steps of the
+       fundamental within 0.037 degrees of 45 and of the zero crossings within
+       0.061 degrees; spread under 0.006 dB; strongest non-harmonic line
+       -48.5 dBc at 19.5 GHz (typ); least tap amplitude 0.191, 0.204 and
+       0.154 V; peak VCE 0.986, 1.006 and 0.923 V; core current 11.7, 12.3
+       and 11.3 mA; direction 1
    * - tune
      - ss, 0.2 V to 1.0 V
-     - 14.73 GHz to 16.43 GHz, range 10.96 %
+     - 15.00 GHz to 16.82 GHz, range 11.47 %
    * - op
      - typ, ff, ss, 0.6 V
      - least tail margin 0.171 V, 0.247 V and 0.096 V; highest thin-oxide
-       voltage 1.008 V, 1.000 V and 1.000 V, each on a varactor
+       voltage 0.982 V, 0.975 V and 0.972 V, each on a varactor
    * - compare
      - typ, 0.6 V
-     - prediction 17.50 GHz against 16.77 GHz, ratio 0.958, within 10 %
+     - prediction 17.50 GHz against 17.29 GHz, ratio 0.988, within 10 %
 
-The tuning range at ss is 0.7 points under its prediction (10.96 % against
-11.69 %), and the frequency at typ lies 4.2 % under it. The predicted tap
-amplitude of 0.231 V is 19 % over the simulated 0.193 V, because the estimate
-leaves out the varactor's own loss and the followers.
+The tuning range at ss is 0.5 points under its prediction (11.47 % against
+11.97 %). The model deck runs 1.5 %, 2.4 % and 0.7 % over the extracted core at
+typ, ff and ss (section 10). Its tune bench prints the range and no longer
+judges it, because the model deck holds no more of the layout than the loads
+file gives it; the tuning_range row is judged on the extracted core.
+
+A longer varactor falls further in capacitance towards vtune_max, so its
+coupling capacitor passes a larger share of the ring swing to its gate there.
+vref was lowered from 0.85 V to 0.81 V for this (case H4 of
+doc/design_review.rst). The startup
+bench at ff, with every source ramped in 100 ps and bursts of seed 1, gives
+the figures below on the model deck of this commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vref
+     - Highest thin-oxide voltage, vtune_max
+     - Start time, vtune_min
+     - Direction
+   * - 0.81 V
+     - 1.291 V (xcell1.varactor_b)
+     - 2.51 ns
+     - 1
+   * - 0.85 V (run by hand with the bench's vref set to 0.85 V)
+     - 1.302 V (xcell1.varactor_b)
+     - 2.51 ns
+     - 1
 
 Before the direction circuit, the symmetric ring at typ carried a second
 oscillation at 47 GHz, -10.7 dBc at the taps, the third mode of section 1.2.1 of
@@ -365,8 +534,128 @@ the plan. It moved the zero crossings, so the phase error from zero crossings
 read 11.6 degrees while the fundamental's steps stayed within 0.063 degrees
 (case P1 of doc/design_review.rst). With the base offset of the direction
 circuit the mode no longer lives, and the two phase errors agree within
-0.31 degrees.
+0.03 degrees.
 
 The model deck's own checks are held by tests/rtwo.test: one segment holds the
-odd-mode L' s and C' s of the line model within 0.1 %, and the deck has 64
-sections, 12 cross-over plates and 4 cells.
+odd-mode L' s of the line model and the drawn conductor's C' s within 0.1 %,
+and the deck has 64 sections, a wiring load on each of the 8 taps, no
+cross-over plate and 4 cells.
+
+10 Extracted core against the prediction
+========================================
+
+``signoff run signoff/rtwo.toml`` judges the core on its own extraction, and
+``pemring compare core`` holds the prediction of section 5 against its f_mid
+at each corner. The figures below come from a signoff run by hand on the
+extraction that wrote the committed designs/rtwo_loads.json (segment
+496.293 um, section 8), and CI repeats both on the layout of the committed
+design point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted f_mid
+     - Extracted f_mid
+     - Ratio
+     - Predicted tuning
+     - Extracted tuning
+   * - typ
+     - 17.50 GHz
+     - 17.03 GHz
+     - 0.973
+     - 12.5 %
+     - 11.93 %
+   * - ff
+     - 17.47 GHz
+     - 17.41 GHz
+     - 0.997
+     - 13.0 %
+     - 12.47 %
+   * - ss
+     - 17.45 GHz
+     - 16.55 GHz
+     - 0.949
+     - 12.0 %
+     - 11.28 %
+
+The prediction runs over the extracted core by up to 5.1 %, at ss. The model
+deck's tap bench lies 1.5 %, 2.4 % and 0.7 % over the extracted core at typ,
+ff and ss, so at ss most of the error lies between the prediction and the
+model deck, which the swing-averaged Cn of section 3 does not close there.
+Its cause was not traced. The other rows of the tap bench stay met: phase
+error 0.73, 0.74 and 0.55 degrees, 4.15 degrees at worst over the 20 mismatch
+samples, spread 0.166 dB, peak VCE 1.031 V, core current 12.31 mA, thin-oxide
+voltage 0.988 V and the systematic check 0.73 degrees, each the worst over
+the corners.
+
+11 Study of the varactors in the NQS form
+=========================================
+
+The benches and sign-off use the kit's quasi-static MOS model, which has no
+channel resistance, so a longer varactor's loss does not show in them. The
+study tests/cases/core/nqs_study.tcl runs the extracted core at ss with the
+eight varactor instances as extracted and with rfmode=1 added, which selects
+the kit's NQS form. Each run ramps every source in 100 ps, starts from the
+start-up bench's bursts of random phase (seed 1) instead of a kick, and runs
+16 ns at 1 ps. The start time is the time to 90 % of the final envelope, and
+the amplitude is half the peak-to-peak of each tap over the last 2 ns. The
+run was made by hand on the extraction that wrote the committed
+designs/rtwo_loads.json (segment 496.293 um), with
+``tclsh tests/cases/core/nqs_study.tcl ss 1 16``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Varactor form
+     - vtune
+     - Start time
+     - f
+     - Tap amplitude, mean and least
+     - Direction
+   * - quasi-static
+     - 0.2 V
+     - 4.96 ns
+     - 14.93 GHz
+     - 0.179 V, 0.178 V
+     - 1
+   * - quasi-static
+     - 0.6 V
+     - 5.21 ns
+     - 16.56 GHz
+     - 0.164 V, 0.163 V
+     - 1
+   * - quasi-static
+     - 1.0 V
+     - 5.51 ns
+     - 16.72 GHz
+     - 0.161 V, 0.160 V
+     - 1
+   * - NQS
+     - 0.2 V
+     - 9.87 ns
+     - 14.90 GHz
+     - 0.119 V, 0.118 V
+     - 1
+   * - NQS
+     - 0.6 V
+     - 7.23 ns
+     - 17.07 GHz
+     - 0.138 V, 0.137 V
+     - 1
+   * - NQS
+     - 1.0 V
+     - 6.37 ns
+     - 17.25 GHz
+     - 0.143 V, 0.142 V
+     - 1
+
+In the NQS form the ring starts from noise at every tuning and keeps its
+swing, in the forward order. The varactor's channel loss costs a third of the
+swing at vtune 0.2 V, where the channel is in strong inversion, and 11 % to
+16 % at 0.6 V and 1.0 V, and it doubles the start time at 0.2 V to 9.9 ns,
+inside the 20 ns of the startup row. The NQS form also takes less
+capacitance at f0 near mid-tune, so the ring runs 3 % faster at 0.6 V and
+1.0 V, and the span over the tuning range grows from 11.3 % to 14.6 %. The
+signed-off netlist stays in the quasi-static form, so these figures are a
+study and no row is judged on them.

@@ -680,3 +680,67 @@ a copy of the project and runs the phase_margin row alone. The run of
 ``make signoff-buffer`` runs both configurations with the fault in 25.1 s on
 2 cores (``taskset -c 0,1``), and tests/loop.test took 3.7 s and 4.4 s in two
 runs.
+
+10 Resized for the post-layout varactor
+=======================================
+
+Sections 4 to 9 give the buffers sized against the bank of the first gain
+cell, whose varactors were 220 um by 0.13 um in 22 fingers with their gates
+at vref 0.85 V (commit fcc0b85). The core sized in its post-layout form
+(doc/rtwo_sizing.rst) carries 70 um by 0.25 um in 7 fingers per varactor with
+vref at 0.81 V, and ``pemring size amp`` sized both buffers again against it.
+The bank with its 0.3 pF of wiring now reads as given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bank at 0.2 V, 0.6 V, 1.0 V out
+   * - typ
+     - 2.240, 1.030, 0.980 pF
+   * - ff
+     - 2.331, 1.031, 0.982 pF
+   * - ss
+     - 2.175, 1.048, 0.982 pF
+
+The lighter load let the sizing shrink both output stages and their Miller
+capacitors (cap_cmim of 19.66 um square against 25.14 um). The two-stage
+buffer's tail fell from 192.4 um to 144.3 um and its input pair from 28.5 um
+to 21.4 um. Its predicted GBW and phase margin at typ and 0.6 V out are
+35.8 MHz and 73.0 degrees, and those of the folded-cascode buffer 46.3 MHz
+and 73.6 degrees.
+
+``signoff run signoff/tune_buffer.toml`` on the resized schematics, for both
+topologies, gave the worst figures below (runs by hand at the commit that
+adds this section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Two-stage
+     - Folded cascode
+     - Limit
+   * - psrr
+     - 46.96 dB (ss, 1.0 V out)
+     - 45.51 dB (ss, 1.0 V out)
+     - at least 40 dB
+   * - phase_margin
+     - 62.56 degrees (ff, 1.0 V out)
+     - 60.25 degrees (ff, 0.2 V out)
+     - at least 60 degrees
+   * - out_low
+     - 0.121 V (ss)
+     - 0.139 V (ss)
+     - at most 0.2 V
+   * - out_high
+     - 1.109 V (ss)
+     - 1.108 V (ss)
+     - at least 1.0 V
+
+The half_miller patch was written again for the new capacitor (19.66 um to
+13.90 um square). It still fails phase_margin, at 47.44 degrees (two-stage)
+and 42.11 degrees (folded cascode) at ff. The folded-cascode margin of
+60.25 degrees at ff and 0.2 V out is 0.25 degrees over the row, closer than
+the 2 degrees to which tests/loop.test holds the probe against the broken
+loop, so this margin is thin.

@@ -184,6 +184,9 @@ class Ring:
         self.cell_y  = self.half - self.lane - CELL_GAP
         if self.cell_y - CHANNEL - STUB_PITCH - 10 < CENTRE:
             raise DesignError(f"{path}: a segment of {self.segment:.1f} um leaves no room for the rails and channel")
+        # the b stub's detour must stay clear of the channel's corner
+        if self.cell_y - CHANNEL - STUB_PITCH - 3.0 < BUMP_AT + BUMP_WIDTH / 2 + 1.0:
+            raise DesignError(f"{path}: a segment of {self.segment:.1f} um brings the channel's corner onto the stubs' detour")
 
     def quarter_x(self):
         """Centre of the straight structure at a quarter of the segment's path."""
@@ -678,8 +681,11 @@ def plane(ring, keepouts):
         while gap - start > 26.0:
             bands.append((start, start + 22.0))
             start += 24.0
-        bands.append((start, gap))
-        start = gap + 2.0
+        # a gap that the listed bands pass already leaves no band, so that
+        # no two bands overlap into a plate wider than the slit rule allows
+        if gap - start >= 2.0:
+            bands.append((start, gap))
+        start = max(start, gap + 2.0)
     if edge > start:
         bands.append((start, edge))
     region = pya.Region()

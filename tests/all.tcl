@@ -92,8 +92,11 @@ if {$mode eq "all"} {
     step layouts    {make layouts}
     step extract    {make extract}
     step check-ring {make check-ring}
+    step check-loads {make check-loads}
     step check-fingers {make check-fingers}
     step signoff    {make signoff} verdict_accepted
+    step check-form {make check-form}
+    step compare-core {make compare-core}
     step buffer     {make signoff-buffer} {verdict_accepted {tune_buffer-twostage tune_buffer-foldedcascode}}
     puts "==== cost of the tap bench on the extracted core, ceiling $ceiling s per simulated ns for a corner run"
     set worst {}

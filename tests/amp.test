@@ -291,15 +291,17 @@ test load-order "the bank's capacitance falls as vtune rises at every corner" -b
     }
 } -result {1 1 1}
 
-# Each varactor at vtune 0.2 V is in inversion: 220 um by 0.13 um of gate
-# (the table's cgg_w at vgs 0.65 V), two per cell. At the buffer's
-# frequencies the gate's bias resistor (0.9 kohm) holds it at vref, far
-# below the coupling capacitor's reactance, so each gate loads vtune in
+# Each varactor at vtune 0.2 V is in inversion: its gate of the design
+# point (the table's cgg_w at vgs of vref less 0.2 V), two per cell. At the
+# buffer's frequencies the gate's bias resistor (0.9 kohm) holds it at vref,
+# far below the coupling capacitor's reactance, so each gate loads vtune in
 # full; the junctions add to this, so the cell's reading lies above it and
 # within 30 % of it
 test load-hand "the cell's load at 0.2 V against its two gates held at vref" -body {
     set table [::pemring::gmid::table sg13_lv_nmos typ]
-    set gate [expr {[::pemring::gmid::lookup $table cgg_w 0.13e-6 0.65 0.05 0] * 220e-6}]
+    set varactor [dict get [::pemring::design::device [::pemring::design::read designs/rtwo_cell.json] varactor_a] params]
+    set gate [expr {[::pemring::gmid::lookup $table cgg_w [dict get $varactor l] [expr {$::pemring::size::vref - 0.2}] 0.05 0] \
+        * [dict get $varactor w]}]
     set hand [expr {2 * $gate}]
     set cell [dict get [dict get $::load typ cell] 0.2]
     list [expr {$cell > $hand}] [expr {$cell < 1.3 * $hand}]

@@ -102,17 +102,22 @@ test cli-size-f0-lowest "size rtwo -f0 1e9 passes the range check and is refused
         [regexp {outside 1 GHz to 100 GHz} $output]
 } -result {1 1 0}
 
-foreach {name arguments} {
-    f0-highest {-f0 100e9}
-    cells-two  {-cells 2 -phases 4}
-} {
-    test cli-size-$name "size rtwo accepts $arguments" -setup {
-        set folder [sandbox]
-    } -body {
-        lassign [pemring $folder size rtwo {*}$arguments] status output
-        list $status [lindex [split [string trim $output] \n] end]
-    } -result {0 {size rtwo: wrote designs/rtwo.json, designs/rtwo_cell.json, cells/rtwo_cell.spice, cells/rtwo_core.spice, build/rtwo/rtwo_model.spice}}
-}
+# At 100 GHz the range check passes, and no varactor leaves a segment that
+# the core's floor plan holds, which is refused with its own reason
+test cli-size-f0-highest "size rtwo -f0 100e9 passes the range check and is refused for the floor plan" -setup {
+    set folder [sandbox]
+} -body {
+    lassign [pemring $folder size rtwo -f0 100e9] status output
+    list $status [regexp {no varactor leaves a segment of at least 0.49 mm for the floor plan} $output] \
+        [regexp {outside 1 GHz to 100 GHz} $output]
+} -result {1 1 0}
+
+test cli-size-cells-two "size rtwo accepts -cells 2 -phases 4" -setup {
+    set folder [sandbox]
+} -body {
+    lassign [pemring $folder size rtwo -cells 2 -phases 4] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {0 {size rtwo: wrote designs/rtwo.json, designs/rtwo_cell.json, cells/rtwo_cell.spice, cells/rtwo_core.spice, build/rtwo/rtwo_model.spice, build/rtwo/rtwo_cell.spice}}
 
 # ---------------------------------------------------------------- normal use
 

@@ -105,6 +105,68 @@ proc drawn {cell {ring ""}} {
     divide $::whole($cell) $::cut($cell) $ring
 }
 
+# ---------------------------------------------------------------- loads for the sizing
+
+# A split by hand: plain TopMetal2 s0 (30 um, 3 fF), the tap's section s1
+# (30 um, 4 fF to vss and 1 fF to vcc, 1 fF of a cell's inner net at its
+# node), a TopMetal1 under-pass s2 (10 um, 2 fF and 1 fF to the other
+# conductor), one stub st0 (40 um, 4 fF and 0.5 fF to other pieces) and one
+# varactor whose gate holds 10 fF to vss and 2 fF to vtune
+proc hand_split {terminals} {
+    set by_name [dict create \
+        s0  {name s0 kind ring layer TopMetal2 length 30 start 0 end 30} \
+        s1  {name s1 kind ring layer TopMetal2 length 30 start 30 end 60} \
+        s2  {name s2 kind ring layer TopMetal1 length 10 start 60 end 70} \
+        st0 {name st0 kind stub layer Metal5 length 40 start 0 end 40 stub x0}]
+    set ring [dict create file hand net ring by_name $by_name terminals $terminals stubs {x0 {name x0}}]
+    set ends {s0 {ring ring__s1} s1 {ring__s1 ring__s2} s2 {ring__s2 ring} st0 {ring__st0 ring__s1}}
+    set result [dict create shares {s0 {vss 3e-15} s1 {vss 4e-15 vcc 1e-15} s2 {vss 2e-15} st0 {vss 4e-15}} \
+        other {s2 1e-15 st0 0.5e-15} ruled 1e-15 ruled_nodes {ring__s1 1e-15 ring__s2 0.5e-15}]
+    set elements [list \
+        [dict create kind X name X1 nodes {vtune g1 vtune vss} model sg13_lv_nmos] \
+        [dict create kind X name X2 nodes {y0 g2 vss vss} model sg13_lv_nmos] \
+        [dict create kind C name C1 nodes {g1 vss} value 10e-15] \
+        [dict create kind C name C2 nodes {vtune g1} value 2e-15] \
+        [dict create kind C name C3 nodes {g2 vss} value 5e-15]]
+    return [dict create ring $ring ends $ends result $result elements $elements]
+}
+
+set ::hand_tap {{xcell0 a} {instance xcell0 port a node tap section s1 s 40}}
+
+# tap: 5 fF less 0.1 fF/um x 30 um plus 1 fF = 3 fF; conductor: (3 + 5 + 2
+# + 2 x 1 - 3 + 1) fF over 70 um; stub: (4 + 2 x 0.5) fF over 40 um, 0.4
+# of a 100 um segment; gate: 12 fF
+test extract-loads-1 {the loads of a split worked by hand} -body {
+    set loads [::pemring::extract::loads_of [hand_split $::hand_tap] 100]
+    list [near [dict get $loads tap_f] 3e-15 1e-9] [near [dict get $loads plain_f_per_m] 1e-10 1e-9] \
+        [near [dict get $loads conductor_f_per_m] [expr {10e-15 / 70e-6}] 1e-9] \
+        [near [dict get $loads stub_f_per_m] 1.25e-10 1e-9] [near [dict get $loads stub_fraction] 0.4 1e-9] \
+        [near [dict get $loads gate_f] 12e-15 1e-9] [dict get $loads gates] [dict get $loads taps]
+} -result {ok ok ok ok ok ok 1 1}
+
+# A second tap on s2 reads its 4 fF less the plain conductor's 1 fF plus
+# 0.5 fF at its node, 3.5 fF; its order among the terminals does not move
+# the least and greatest
+test extract-loads-2 {the least and greatest tap in either order} -body {
+    set other {{xcell0 b} {instance xcell0 port b node tap section s2 s 62}}
+    set found {}
+    foreach terminals [list [concat $::hand_tap $other] [concat $other $::hand_tap]] {
+        set loads [::pemring::extract::loads_of [hand_split $terminals] 100]
+        lappend found [near [dict get $loads tap_min_f] 3e-15 1e-9] [near [dict get $loads tap_max_f] 3.5e-15 1e-9]
+    }
+    set found
+} -result {ok ok ok ok}
+
+test extract-loads-bad {a split without a tap or without a varactor fails} -body {
+    set codes {}
+    set status [catch {::pemring::extract::loads_of [hand_split {}] 100} message options]
+    lappend codes [dict get $options -errorcode]
+    set split [hand_split $::hand_tap]
+    dict set split elements [lrange [dict get $split elements] 1 end]
+    set status [catch {::pemring::extract::loads_of $split 100} message options]
+    lappend codes [dict get $options -errorcode] $message
+} -result {{PEMRING USAGE} {PEMRING USAGE} {the extraction holds no varactor (a MOS device with drain and source on one net)}}
+
 # ---------------------------------------------------------------- signoff's format
 
 test extract-format-1 {devices on the ring of a signoff netlist go to their records' nodes} -body {
@@ -507,7 +569,7 @@ test extract-placed-4 {a cell record with five turns is refused} -body {
 
 test extract-cli-1 {pemring extract rtwo runs Magic and the split, and writes its three files} -body {
     set out [file join [makeDirectory cli_good] pex]
-    lassign [pemring $::project extract rtwo -first $::whole(cell) -sections [file join $::drawn cell_sections.gds] \
+    lassign [pemring $::project extract rtwo -loads none -first $::whole(cell) -sections [file join $::drawn cell_sections.gds] \
         -ring $::record(cell) -out $out] status output
     list $status [file exists [file join $out cell.spice]] [file exists [file join $out cell.fingers.spice]] \
         [file exists [file join $out cell.sections.csv]] [regexp {ring sections\s+11} $output] [regexp {extract rtwo: wrote} $output]
@@ -516,16 +578,16 @@ test extract-cli-1 {pemring extract rtwo runs Magic and the split, and writes it
 test extract-cli-2 {a failed run removes the files of an earlier good run} -body {
     set out [file join [makeDirectory cli_again] pex]
     set arguments [list -sections [file join $::drawn cell_sections.gds] -ring $::record(cell) -out $out]
-    lassign [pemring $::project extract rtwo -first $::whole(cell) {*}$arguments] good
+    lassign [pemring $::project extract rtwo -loads none -first $::whole(cell) {*}$arguments] good
     set before [file exists [file join $out cell.spice]]
-    lassign [pemring $::project extract rtwo -first $::cut(cell) {*}$arguments] bad
+    lassign [pemring $::project extract rtwo -loads none -first $::cut(cell) {*}$arguments] bad
     list $good $before $bad [file exists [file join $out cell.spice]] [file exists [file join $out cell.fingers.spice]] \
         [file exists [file join $out cell.sections.csv]]
 } -result {0 1 1 0 0 0}
 
 test extract-cli-3 {a first netlist without the ring net fails and writes nothing} -body {
     set out [file join [makeDirectory cli_no_ring] pex]
-    lassign [pemring $::project extract rtwo -first $::cut(line) -sections [file join $::drawn line_sections.gds] \
+    lassign [pemring $::project extract rtwo -loads none -first $::cut(line) -sections [file join $::drawn line_sections.gds] \
         -ring $::record(line) -out $out] status output
     list $status [lindex [split $output \n] 0] [file exists [file join $out line.spice]] [file exists [file join $out line.sections.csv]]
 } -match glob -result {1 {pemring: the first extraction * has no net ring} 0 0}
@@ -533,7 +595,7 @@ test extract-cli-3 {a first netlist without the ring net fails and writes nothin
 test extract-cli-4 {a garbled JSON record fails and writes nothing} -body {
     set out [file join [makeDirectory cli_garbled] pex]
     set ring [variant $::record(line) garbled.json {"cell": "line",} {"cell": "line"}]
-    lassign [pemring $::project extract rtwo -first $::whole(line) -sections [file join $::drawn line_sections.gds] \
+    lassign [pemring $::project extract rtwo -loads none -first $::whole(line) -sections [file join $::drawn line_sections.gds] \
         -ring $ring -out $out] status output
     list $status [string match "pemring: ring record * is not valid JSON*" $output] [file exists [file join $out line.spice]]
 } -result {1 1 0}
@@ -541,7 +603,7 @@ test extract-cli-4 {a garbled JSON record fails and writes nothing} -body {
 test extract-cli-5 {without Magic on PATH the command fails and writes nothing} -body {
     set out [file join [makeDirectory cli_no_magic] pex]
     set status [catch {exec env PATH=[file dirname [auto_execok tclsh]] PDK_ROOT=$::env(PDK_ROOT) \
-        tclsh [file join $::project bin pemring] extract rtwo -first $::whole(line) \
+        tclsh [file join $::project bin pemring] extract rtwo -loads none -first $::whole(line) \
         -sections [file join $::drawn line_sections.gds] -ring $::record(line) -out $out 2>@1} output]
     list $status [lindex [split $output \n] 0] [file exists [file join $out line.spice]]
 } -result {1 {pemring: magic is not on PATH} 0}

@@ -223,6 +223,33 @@ test core-5 {a segment too short for the rails and channel is refused, with no f
         [file exists [file join $short build layout rtwo_core.ring.json]]
 } -result {1 1 0 0}
 
+# The b stub's detour to equal length sits 70 um along the channel from
+# the cell's axis; under 487.4 um of segment the channel's corner reaches it
+proc segment_of {folder microns} {
+    set path [file join $folder designs rtwo.json]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regsub {"segment_m"\s*:\s*[0-9.eE+-]+} $text "\"segment_m\": [expr {$microns * 1e-6}]" text]} {
+        error "no segment_m in $path"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+test core-7 {a segment of 487 um brings the channel's corner onto the stubs' detour and is refused; 488 um is drawn} -setup {
+    set near [sandbox]
+    set far [sandbox]
+    segment_of $near 487
+    segment_of $far 488
+} -body {
+    lassign [pemring $near layout rtwo] refused output
+    lassign [pemring $far layout rtwo] drawn
+    list $refused [regexp {brings the channel's corner onto the stubs' detour} $output] \
+        [file exists [file join $near build gds rtwo_core.gds]] $drawn [file exists [file join $far build gds rtwo_core.gds]]
+} -result {1 1 0 0 1}
+
 test core-6 {a garbled design point is refused, with no file written} -setup {
     set garbled [sandbox]
     file copy -force tests/cases/garbled.json [file join $garbled designs rtwo.json]

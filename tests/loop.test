@@ -171,7 +171,7 @@ test probed-cell "the inverting gate moves to its own net, and both sides become
     close $channel
     lassign [::pemring::loop::probed_cell $text tune_buffer_twostage] probed device
     list $device [lsearch -inline -all -regexp [split $probed \n] {^(\.subckt|Xinput_fb|\.ends)}]
-} -result {xinput_fb {{.subckt tune_buffer_twostage_probed in out vbuf vss ibias fb fb_probe} {Xinput_fb mirror fb_probe tail vbuf sg13_lv_pmos w=28.5u l=0.5u ng=6} {.ends tune_buffer_twostage_probed}}}
+} -result {xinput_fb {{.subckt tune_buffer_twostage_probed in out vbuf vss ibias fb fb_probe} {Xinput_fb mirror fb_probe tail vbuf sg13_lv_pmos w=21.4u l=0.5u ng=4} {.ends tune_buffer_twostage_probed}}}
 
 test probed-cell-bad "a netlist without the cell, or with two gates on the feedback net, fails" -body {
     set two ".subckt amp in out fb\nX1 a fb s s sg13_lv_pmos w=1u l=1u\nX2 b fb s s sg13_lv_pmos w=1u l=1u\n.ends amp\n"
@@ -241,8 +241,9 @@ foreach topology {twostage foldedcascode} {
 
 # ---------------------------------------------------------------- bench load
 
-# The sizing read the bank with wiring as 3.687, 2.467 and 2.333 pF at
-# typ, from whole gain cells; the benches keep only the varactors
+# The sizing read the bank with its wiring at typ from whole gain cells
+# (the load of designs/tune_buffer_twostage.json); the benches keep only
+# the varactors
 test bank-load "the benches' bank against the sizing's reading at typ within 1 %" -body {
     set folder [makeDirectory bank_load]
     set lines [list "* varactor bank capacitance at out" ".include [typ_header $folder]" \
@@ -255,7 +256,8 @@ test bank-load "the benches' bank against the sizing's reading at typ within 1 %
     lappend lines .endc .end
     set output [::pemring::ngspice::run $folder bank.spice "[join $lines \n]\n"]
     set values [regexp -all -inline {c = ([-+0-9.eE]+)} $output]
-    lmap {- value} $values expected {3.687e-12 2.467e-12 2.333e-12} {
+    set load [dict get [::pemring::design::json designs/tune_buffer_twostage.json "buffer design point"] load typ]
+    lmap {- value} $values expected [lmap level {0.2 0.6 1.0} {dict get $load $level}] {
         expr {abs($value - $expected) < 0.01 * $expected}
     }
 } -result {1 1 1}

@@ -48,6 +48,28 @@ test netlist-6 {written files are whole} -body {
     list [expr {[slurp $target] eq [slurp [case pair_only.spice]]}] [file exists $target.partial]
 } -result {1 0}
 
+# ---------------------------------------------------------------- post-layout form
+
+# The tail of 20 fingers of 10 um is written as the extraction writes it,
+# one finger with m; the other devices stay as drawn, and the loads follow
+test netlist-post-1 {the post-layout form writes each MOS finger with m and pre_layout=0, and the loads} -body {
+    set design [::pemring::design::read [case pair_only.json]]
+    set lines [split [::pemring::netlist::text $design [case pair_only.json] post_layout {{wire_a a vss 1.5e-14}}] \n]
+    list [lindex [regexp -inline {sg13_lv_nmos\s+.*$} [lsearch -inline -glob $lines Xtail*]] 0] \
+        [regexp {npn13G2\s+Nx=2$} [lsearch -inline -glob $lines Xpair_a*]] \
+        [regexp -all -inline {\S+} [lsearch -inline -glob $lines Cwire_a*]] \
+        [regexp {post-layout form} [lindex $lines 2]]
+} -result {{sg13_lv_nmos w=10u l=0.3u pre_layout=0 m=20} 1 {Cwire_a a vss 1.5e-14} 1}
+
+test netlist-post-2 {one finger takes no m, and the schematic form is unchanged by the option} -body {
+    list [::pemring::netlist::post_layout sg13_lv_nmos {w 4e-6 l 0.13e-6 ng 1}] \
+        [expr {[::pemring::netlist::text [::pemring::design::read [case pair_only.json]] [case pair_only.json] schematic] eq [slurp [case pair_only.spice]]}]
+} -result {{w=4u l=0.13u pre_layout=0} 1}
+
+test netlist-post-bad {a form that is neither schematic nor post_layout is an error} -body {
+    usage_error {::pemring::netlist::text [::pemring::design::read [case pair_only.json]] [case pair_only.json] layout}
+} -result {netlist form layout is neither schematic nor post_layout}
+
 # ---------------------------------------------------------------- bad input
 
 test netlist-bad-1 {a missing key is an error} -body {

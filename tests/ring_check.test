@@ -6,8 +6,14 @@ source [file join [file dirname [info script]] common.tcl]
 
 # ---------------------------------------------------------------- helpers
 
-# The core drawn once in a sandbox; every case reads it or an edited copy
+# The core drawn once in a sandbox from the design points that size rtwo
+# wrote at commit fcc0b85 (0.503 mm segments), kept in tests/cases/ring_check
+# so that the places the cases name stay put when the ring is sized again;
+# every case reads it or an edited copy
 set folder [sandbox]
+foreach name {rtwo.json rtwo_cell.json} {
+    file copy -force [file join tests cases ring_check $name] [file join $folder designs $name]
+}
 lassign [pemring $folder layout rtwo] drawn drawing
 set clean  [file join $folder build gds rtwo_core.gds]
 set record [file join $folder build layout rtwo_core.ring.json]
@@ -155,9 +161,9 @@ test ring-16 {a ring record without the landing shift fails with a message} -set
     check_ring $clean $design $path
 } -match glob -result {1 {*no_shift.json has no landing_shift_um*}}
 
-test ring-17 {check knows only the ring and the fingers} -body {
+test ring-17 {check knows only the ring, the fingers, the form and the loads} -body {
     pemring $folder check core
-} -match glob -result {1 {*pemring check knows ring and fingers, not core*}}
+} -match glob -result {1 {*pemring check knows ring, fingers, form and loads, not core*}}
 
 test ring-18 {an option of the fingers check is refused on the ring check} -body {
     pemring $folder check ring -corner ff

@@ -250,10 +250,6 @@ test limit-lv "lv_peak_v of 1.3199 V passes and 1.3201 V fails" -body {
     verdicts lv_peak_v 1.3199 1.3201 ff
 } -result {pass fail}
 
-test limit-range "a range of 10.01 % passes and 9.99 % fails" -body {
-    verdicts range_pct 10.01 9.99 ss
-} -result {pass fail}
-
 test limit-tail "a tail margin of 1 mV passes and -1 mV fails" -body {
     verdicts tail_margin_v 0.001 -0.001 ss
 } -result {pass fail}
@@ -287,6 +283,85 @@ test compare-garbled "garbled predictions and results fail" -body {
         [lindex [error_code {::pemring::compare::simulated $folder/twice.csv typ f_mid_ghz}] 0]
 } -result {{PEMRING USAGE} {PEMRING USAGE} {PEMRING USAGE} {PEMRING USAGE}}
 
+# ---------------------------------------------------------------- compare with the extracted core
+
+# A signoff run by hand: report.json with its worst f_mid and the table
+# spec/values.csv beside it
+proc signoff_run {values {worst ""} {extra ""}} {
+    set folder [makeDirectory signoff_[clock clicks]]
+    if {$worst eq ""} {
+        set worst [tcl::mathfunc::min {*}[dict values $values]]
+    }
+    spill $folder/report.json "\{\"figures\": \{\"spec.f_mid\": $worst\}\}\n"
+    set rows "row,where,value,unit,netlist\ntuning_range,typ,11.9,%,layout\n"
+    dict for {corner value} $values {
+        append rows "f_mid,$corner,$value,GHz,layout\n"
+    }
+    spill $folder/spec/values.csv "$rows$extra"
+    return $folder/report.json
+}
+
+proc predictions {} {
+    set folder [makeDirectory predicted_[clock clicks]]
+    spill $folder/rtwo.json "\{\"corners\": \{\"typ\": \{\"f_mid_hz\": 17.5e9\}, \"ff\": \{\"f_mid_hz\": 18e9\}, \"ss\": \{\"f_mid_hz\": 17e9\}\}\}\n"
+    return $folder/rtwo.json
+}
+
+test compare-core-inside "every corner 9.9 % away on either side passes" -body {
+    set report [signoff_run {typ 15.7675 ff 19.782 ss 15.317}]
+    list [catch {::pemring::compare::core [predictions] $report} message] $message
+} -result {0 {}}
+
+test compare-core-past "one corner 10.1 % under or over fails, named" -body {
+    set under [signoff_run {typ 17.5 ff 18.0 ss 15.283}]
+    set over [signoff_run {typ 19.2675 ff 18.0 ss 17.0}]
+    list [error_code {::pemring::compare::core [predictions] $under}] [error_code {::pemring::compare::core [predictions] $over}]
+} -result {{{PEMRING CHECK} {the predicted f_mid misses the extracted core at ss}} {{PEMRING CHECK} {the predicted f_mid misses the extracted core at typ}}}
+
+test compare-core-bad "a missing report or table, a garbled row, a missing corner and a worst the table lacks fail" -body {
+    set good [signoff_run {typ 17.0 ff 17.4 ss 16.5}]
+    set codes {}
+    lappend codes [lindex [error_code {::pemring::compare::extracted [file join [makeDirectory none] report.json] typ}] 0]
+    set bare [signoff_run {typ 17.0 ff 17.4 ss 16.5}]
+    file delete [file join [file dirname $bare] spec values.csv]
+    lappend codes [lindex [error_code {::pemring::compare::extracted $bare typ}] 0]
+    lappend codes [lindex [error_code {::pemring::compare::extracted [signoff_run {typ fast ff 17.4 ss 16.5} 16.5] typ}] 0]
+    lappend codes [lindex [error_code {::pemring::compare::extracted [signoff_run {ff 17.4 ss 16.5}] typ}] 0]
+    lappend codes [lindex [error_code {::pemring::compare::extracted [signoff_run {typ 17.0 ff 17.4 ss 16.5} 16.2] typ}] 0]
+    lappend codes [lindex [error_code {::pemring::compare::extracted [signoff_run {typ 17.0 ff 17.4 ss 16.5} "" "f_mid,typ,17.1,GHz,layout\n"] typ}] 0]
+    lappend codes [::pemring::compare::extracted $good ff]
+} -result {{PEMRING USAGE} {PEMRING USAGE} {PEMRING USAGE} {PEMRING USAGE} {PEMRING USAGE} {PEMRING USAGE} 17.4}
+
+# ---------------------------------------------------------------- check of the device form
+
+test form-inside "node swings 9.99 % apart either way pass" -body {
+    list [lindex [::pemring::size::swing_rows 1.0999e-13 1e-13 0.10] 1] [lindex [::pemring::size::swing_rows 0.9001e-13 1e-13 0.10] 1]
+} -result {pass pass}
+
+test form-past "node swings 10.01 % apart either way fail" -body {
+    list [lindex [::pemring::size::swing_rows 1.1001e-13 1e-13 0.10] 1] [lindex [::pemring::size::swing_rows 0.8999e-13 1e-13 0.10] 1]
+} -result {fail fail}
+
+test form-bad "a swing of zero, below zero or a word fails" -body {
+    list [lindex [error_code {::pemring::size::swing_rows 0 1e-13 0.10}] 0] \
+        [lindex [error_code {::pemring::size::swing_rows 1e-13 -1e-13 0.10}] 0] \
+        [lindex [error_code {::pemring::size::swing_rows wide 1e-13 0.10}] 0]
+} -result {{PEMRING CHECK} {PEMRING CHECK} {PEMRING CHECK}}
+
+# ---------------------------------------------------------------- convergence of the loads
+
+test loads-move-inside "a segment that moves by just under 1 % either way passes" -body {
+    list [lindex [::pemring::size::segment_rows 500e-6 504.99e-6 0.01] 1] [lindex [::pemring::size::segment_rows 500e-6 495.01e-6 0.01] 1]
+} -result {pass pass}
+
+test loads-move-past "a segment that moves by 1 % or more either way fails" -body {
+    list [lindex [::pemring::size::segment_rows 500e-6 505.01e-6 0.01] 1] [lindex [::pemring::size::segment_rows 500e-6 494.99e-6 0.01] 1]
+} -result {fail fail}
+
+test loads-move-bad "a segment of zero or a word fails" -body {
+    list [lindex [error_code {::pemring::size::segment_rows 0 5e-4 0.01}] 0] [lindex [error_code {::pemring::size::segment_rows 5e-4 long 0.01}] 0]
+} -result {{PEMRING CHECK} {PEMRING CHECK}}
+
 # ---------------------------------------------------------------- ngspice pool
 
 test pool-order "parallel runs return their outputs in job order" -body {
@@ -307,6 +382,109 @@ test pool-failure "one failing run fails the pool after all have run" -body {
     list $code [file exists $folder/good/deck.log]
 } -result {{PEMRING TOOL} 1}
 
+# ---------------------------------------------------------------- swing-averaged Cn
+
+# Cn = a + b v^2 over one period of v = level + s cos t: the describing
+# function (2 / pi) int_0^pi (a + b (level + s cos t)^2) sin^2 t dt is
+# a + b (level^2 + s^2 / 4), worked by hand
+proc parabola {a b} {
+    set levels {}
+    set values {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set v [expr {-1.0 + $i * 0.01}]
+        lappend levels $v
+        lappend values [expr {$a + $b * $v * $v}]
+    }
+    return [list $levels $values]
+}
+
+test swing-parabola "Cn over a swing against the hand calculation, and no swing gives Cn itself" -body {
+    lassign [parabola 100e-15 200e-15] levels values
+    set swung [::pemring::size::swing_capacitance $levels $values 0.2 0.3]
+    set still [::pemring::size::swing_capacitance $levels $values 0.2 0.0]
+    list [near $swung [expr {100e-15 + 200e-15 * (0.04 + 0.09 / 4)}] 1e-3] [near $still 108e-15 1e-3]
+} -result {1 1}
+
+test swing-outside "a swing that leaves the probe's grid fails" -body {
+    lassign [parabola 100e-15 200e-15] levels values
+    lindex [error_code {::pemring::size::swing_capacitance $levels $values 0.9 0.2}] 0
+} -result {PEMRING MEASURE}
+
+test interpolate-grid "on a grid point, between points, rising and falling neighbours" -body {
+    list [::pemring::size::interpolate {0 0.1 0.2} {5 7 9} 0.1] \
+        [::pemring::size::interpolate {0 0.1 0.2} {5 7 9} 0.15] \
+        [::pemring::size::interpolate {0 0.1 0.2} {9 7 5} 0.15]
+} -result {7.0 8.0 6.0}
+
+test interpolate-bad "a level just past the grid and lists of unequal length fail" -body {
+    list [lindex [error_code {::pemring::size::interpolate {0 0.1 0.2} {5 7 9} 0.2001}] 0] \
+        [lindex [error_code {::pemring::size::interpolate {0 0.1 0.2} {5 7 9} -0.0001}] 0] \
+        [lindex [error_code {::pemring::size::interpolate {0 0.1 0.2} {5 7} 0.1}] 0]
+} -result {{PEMRING MEASURE} {PEMRING MEASURE} {PEMRING MEASURE}}
+
+# For a swing far above 2 VT the pair switches its whole current, whose
+# fundamental is 4 / pi of it, against the small-signal slope 1 / (2 VT):
+# the share is 8 VT / (pi A)
+test pair-share "the pair's large-signal share: 1 for a small swing, 8 VT / (pi A) for a large one" -body {
+    set vt [expr {$::boltzmann * 300.0 / 1.602176634e-19}]
+    list [near [::pemring::size::pair_share 1e-4 300.0] 1.0 1e-3] \
+        [near [::pemring::size::pair_share 1.0 300.0] [expr {8.0 * $vt / acos(-1)}] 0.02] \
+        [::pemring::size::pair_share 0.0 300.0]
+} -result {1 1 1.0}
+
+# ---------------------------------------------------------------- ladder
+
+test ladder-goal "a range just past the goal is chosen, one just short of it is not" -body {
+    list [::pemring::size::ladder_step {7 0.25e-6 11.51 491e-6} 11.5 490e-6] \
+        [::pemring::size::ladder_step {7 0.25e-6 11.49 491e-6} 11.5 490e-6]
+} -result {chosen next}
+
+test ladder-floor-plan "a segment just under the floor plan's least stops the length, one just over does not" -body {
+    list [::pemring::size::ladder_step {8 0.25e-6 12.9 489.9e-6} 11.5 490e-6] \
+        [::pemring::size::ladder_step {8 0.25e-6 12.9 490.1e-6} 11.5 490e-6]
+} -result {short chosen}
+
+test ladder-garbled "an attempt without numbers fails" -body {
+    lindex [error_code {::pemring::size::ladder_step {7 0.25e-6 wide 491e-6} 11.5 490e-6}] 0
+} -result {PEMRING MEASURE}
+
+test ladder-widest "the widest range that fits is kept in either order, the first of equals" -body {
+    list [::pemring::size::widest {{8 1e-7 9.0 5e-4} {10 1e-7 9.5 4.95e-4}} 490e-6] \
+        [::pemring::size::widest {{10 1e-7 9.5 4.95e-4} {8 1e-7 9.0 5e-4}} 490e-6] \
+        [::pemring::size::widest {{10 1e-7 9.5 4.95e-4} {12 1e-7 9.9 4.8e-4}} 490e-6] \
+        [::pemring::size::widest {{8 1e-7 9.5 5e-4} {10 1e-7 9.5 4.95e-4}} 490e-6]
+} -result {{10 1e-7} {10 1e-7} {10 1e-7} {8 1e-7}}
+
+test ladder-none-fits "no attempt that fits fails" -body {
+    lindex [error_code {::pemring::size::widest {{10 1e-7 9.5 4.8e-4}} 490e-6}] 0
+} -result {PEMRING USAGE}
+
+# ---------------------------------------------------------------- loads file
+
+proc loads_file {name pairs} {
+    set path [file join [makeDirectory loads] $name]
+    spill $path "{[join [lmap {key value} $pairs {string cat \" $key "\": " $value}] {, }]}\n"
+    return $path
+}
+
+set ::good_loads {tap_f 3.3e-14 gate_f 1.7e-14 conductor_f_per_m 1.47e-10 stub_f_per_m 1.14e-10 stub_fraction 0.69 segment_m 4.96e-4}
+
+test loads-read "a loads file is read whole, and none asks for the line model" -body {
+    set loads [::pemring::size::loads_read [loads_file good.json $::good_loads]]
+    list [dict get $loads gate_f] [dict get $loads stub_fraction] [::pemring::size::loads_read none]
+} -result {1.7e-14 0.69 {}}
+
+test loads-bad "a missing file or key, a zero, a negative, a word and a stub of over 2 segments fail" -body {
+    set codes {}
+    lappend codes [lindex [error_code {::pemring::size::loads_read [file join [makeDirectory loads] nothing.json]}] 0]
+    lappend codes [lindex [error_code {::pemring::size::loads_read [loads_file nogate.json [dict remove $::good_loads gate_f]]}] 0]
+    foreach value {0 -1e-14 "\"wide\""} {
+        lappend codes [lindex [error_code {::pemring::size::loads_read [loads_file bad.json [dict replace $::good_loads tap_f $value]]}] 0]
+    }
+    lappend codes [lindex [error_code {::pemring::size::loads_read [loads_file long.json [dict replace $::good_loads stub_fraction 2.01]]}] 0]
+    lappend codes [dict get [::pemring::size::loads_read [loads_file short.json [dict replace $::good_loads stub_fraction 1.99]]] stub_fraction]
+} -result {{PEMRING USAGE} {PEMRING USAGE} {PEMRING USAGE} {PEMRING USAGE} {PEMRING USAGE} {PEMRING USAGE} 1.99}
+
 # ---------------------------------------------------------------- size rtwo
 
 set ::sized [sandbox]
@@ -315,7 +493,7 @@ set ::sizing [tool $::sized size rtwo -f0 17.5e9 -cells 4 -phases 8 -vcc 1.5]
 test size-runs "pemring size rtwo exits 0 and names its outputs" -body {
     lassign $::sizing status output
     list $status [lindex [split [string trim $output] \n] end]
-} -result {0 {size rtwo: wrote designs/rtwo.json, designs/rtwo_cell.json, cells/rtwo_cell.spice, cells/rtwo_core.spice, build/rtwo/rtwo_model.spice}}
+} -result {0 {size rtwo: wrote designs/rtwo.json, designs/rtwo_cell.json, cells/rtwo_cell.spice, cells/rtwo_core.spice, build/rtwo/rtwo_model.spice, build/rtwo/rtwo_cell.spice}}
 
 test size-rebuilt "the committed design points and netlists equal the rebuilt ones" -body {
     lmap path {designs/rtwo.json designs/rtwo_cell.json cells/rtwo_cell.spice cells/rtwo_core.spice} {
@@ -330,7 +508,8 @@ test size-figures "every predicted figure is printed with its unit" -body {
         "L' odd mode" nH/mm   "C' odd mode" pF/mm  "line Z0 odd mode" ohm  "R' at f0" ohm/mm
         "G' at f0" S/mm       "Cn cell typ mid-tune" fF  "segment length" mm  "f mid typ" GHz
         "f mid ss" GHz        "tuning range ss" %  "harmonics nh" ""  "noise factor F" ""
-        "phase noise at 1 MHz" dBc/Hz  "headroom ss" V  "varactor fingers" ""  "cross-over load" fF
+        "phase noise at 1 MHz" dBc/Hz  "headroom ss" V  "cross-over load" fF  "ring C' used" pF/mm
+        "stub C' used" pF/mm  "tap load used" fF  "varactor gate wiring" fF  "ladder 0.25 um x 7" %
     } {
         if {![regexp -line "^[string map {' \\'} $label]\\s+\[-0-9.,e ]+\\s*[string map {% \\%} $unit]" $output]} {
             lappend missing $label
@@ -354,16 +533,26 @@ test size-varactor-order "Cn falls as vtune rises at every corner" -body {
     }
 } -result {1 1 1}
 
-# At 12 GHz the segment is longer and the line holds more of the
-# capacitance, so no varactor of the ladder reaches the goal; the widest is
-# kept and the miss is printed
-test size-goal-missed "a tuning goal out of reach is printed with the widest varactor" -body {
+test size-ladder "the ladder prints every step and names the loads file it read" -body {
+    set output [lindex $::sizing 1]
+    list [regexp -line {^ladder 0.13 um x 4 } $output] [regexp -line {^ladder 0.25 um x 7 } $output] \
+        [regexp -line {^ladder 0.25 um x 8 } $output] [regexp -line {^ring C' used .* designs/rtwo_loads.json$} $output] \
+        [regexp -line {^varactor\s+7 x 10 um\s+L 0.25 um} $output]
+} -result {1 1 0 1 1}
+
+test size-post-layout "the model deck's cell is the post-layout form with the gate wiring, cells/ the schematic" -body {
+    set post [slurp [file join $::sized build rtwo rtwo_cell.spice]]
+    set drawn [slurp [file join $::sized cells rtwo_cell.spice]]
+    list [regexp {Xvaractor_a\s.*sg13_lv_nmos\s+w=10u l=0.25u pre_layout=0 m=7} $post] \
+        [regexp {Cwire_gate_a\s+gate_a\s+vss\s+1.71} $post] \
+        [regexp {Xvaractor_a\s.*sg13_lv_nmos\s+w=70u l=0.25u ng=7} $drawn] [regexp {pre_layout|Cwire} $drawn]
+} -result {1 1 1 0}
+
+test size-first-pass "-loads none sizes from the line model and prints no gate wiring" -body {
     set folder [sandbox]
-    lassign [tool $folder size rtwo -f0 12e9] status output
-    set data [::json::json2dict [slurp [file join $folder designs rtwo.json]]]
-    list $status [regexp {no varactor of [0-9/]+ fingers reaches 11.5 % tuning at ss; 24 fingers give the widest} $output] \
-        [dict get $data geometry varactor_fingers]
-} -result {0 1 24}
+    lassign [tool $folder size rtwo -loads none] status output
+    list $status [regexp -line {^ring C' used .* line model$} $output] [regexp {varactor gate wiring} $output]
+} -result {0 1 0}
 
 # ---------------------------------------------------------------- bad input writes nothing
 
@@ -424,6 +613,23 @@ test size-negative-cn "an f0 where the offset base makes Cn negative is refused 
     list $status $written [regexp {reads Cn = -[0-9.]+ fF at typ, not a capacitance} $message]
 } -result {1 0 1}
 
+test size-floor-plan "an f0 whose segments the floor plan cannot hold is refused" -body {
+    lassign [refused {size rtwo -f0 30e9}] status written message
+    list $status $written $message
+} -result {1 0 {pemring: no varactor leaves a segment of at least 0.49 mm for the floor plan}}
+
+test size-loads-missing "a missing loads file is refused with what to run" -body {
+    lassign [refused {size rtwo -loads designs/no_such_loads.json}] status written message
+    list $status $written [regexp {loads file designs/no_such_loads.json is missing; run pemring extract rtwo, or give -loads none} $message]
+} -result {1 0 1}
+
+test size-loads-garbled "a garbled loads file is refused" -body {
+    set folder [sandbox]
+    spill [file join $folder garbled.json] "\{\"tap_f\": 3e-14,"
+    lassign [tool $folder size rtwo -loads garbled.json] status output
+    list $status [regexp {loads file garbled.json is not valid JSON} $output] [file exists [file join $folder build rtwo rtwo_model.spice]]
+} -result {1 1 0}
+
 # ---------------------------------------------------------------- schematic and model deck
 
 # The drawn ring changes lane once in each segment but the last, and every
@@ -437,8 +643,8 @@ test core-schematic "rtwo_core ties every cell to the one ring net, with the dra
 
 # Summed over one segment of the deck, the self inductance, the capacitance
 # to vss and the mutual capacitance give the line model's odd-mode L' s
-# and C' s
-test model-segment "one segment of the model deck holds the odd-mode L' s and C' s" -body {
+# and the drawn conductor's C' s from the loads file
+test model-segment "one segment of the model deck holds the odd-mode L' s and the drawn C' s" -body {
     set text [slurp [file join $::sized build rtwo rtwo_model.spice]]
     set data [::json::json2dict [slurp [file join $::sized designs rtwo.json]]]
     set length [dict get $data geometry segment_m]
@@ -462,14 +668,16 @@ test model-segment "one segment of the model deck holds the odd-mode L' s and C'
     }
     set odd [expr {$inductance * (1 - $coupling)}]
     list [near $odd [expr {[dict get $data line l_odd] * $length}] 0.001] \
-        [near $capacitance [expr {[dict get $data line c_odd] * $length}] 0.001]
+        [near $capacitance [expr {[dict get $data loads line_f_per_m] * $length}] 0.001]
 } -result {1 1}
 
-test model-counts "the model deck has 2N x sections sections, N x 3 cross-overs and 4 cells" -body {
+# With a loads file the cross-overs are in the drawn conductor's C', and
+# each tap carries its wiring
+test model-counts "the model deck has 2N x sections sections, a wiring load on each tap and 4 cells" -body {
     set text [slurp [file join $::sized build rtwo rtwo_model.spice]]
-    list [regexp -all -line {^L\d+ } $text] [regexp -all -line {^Cx\d+ } $text] [regexp -all -line {^Xcell\d } $text] \
-        [regexp -all -line {^K\d+ } $text]
-} -result {64 12 4 32}
+    list [regexp -all -line {^L\d+ } $text] [regexp -all -line {^Cx\d+ } $text] [regexp -all -line {^Cwt\d+ +t\d+ +vss } $text] \
+        [regexp -all -line {^Xcell\d } $text] [regexp -all -line {^K\d+ } $text]
+} -result {64 0 8 4 32}
 
 # ---------------------------------------------------------------- pre-layout benches
 
@@ -503,10 +711,6 @@ test prelayout-frequency "the predicted f0 lies within 10 % of the model deck at
 test prelayout-steps "the fundamental steps at typ are forward and within 1 degree" -body {
     list [lindex [figure $::tap typ direction] 0] [expr {[lindex [figure $::tap typ phase_error_fundamental_deg] 0] < 1.0}]
 } -result {1 1}
-
-test prelayout-tuning "the model deck tunes at least 10 % at ss" -body {
-    lindex [figure $::tune ss range_pct] 3
-} -result pass
 
 test prelayout-tuning-prediction "the predicted tuning range at ss lies within 25 % of the model deck" -body {
     set data [::json::json2dict [slurp [file join $::sized designs rtwo.json]]]

@@ -397,12 +397,13 @@ proc ::pemring::bench::model_inputs {} {
     return [list $cell $design $cells [lmap k [::pemring::ring::range [expr {2 * $cells}]] {string cat t $k}]]
 }
 
-# A fresh run folder holding the model deck and the cell it includes
+# A fresh run folder holding the model deck and the cell it includes, in
+# its post-layout form
 proc ::pemring::bench::model_folder {folder} {
     file delete -force $folder
     file mkdir $folder
     file copy -force build/rtwo/rtwo_model.spice [file join $folder rtwo_model.spice]
-    file copy -force cells/rtwo_cell.spice [file join $folder rtwo_cell.spice]
+    file copy -force build/rtwo/rtwo_cell.spice [file join $folder rtwo_cell.spice]
 }
 
 # Runs the model deck at each {corner vtune} and returns, per run, a dict
@@ -501,10 +502,9 @@ proc ::pemring::bench::design_numbers {data path keys} {
 # ---------------------------------------------------------------- tap, tune and op benches
 
 namespace eval ::pemring::bench {
-    # Pre-layout checks: the plan's tuning target at the corner that
-    # binds it, the thin-oxide limit and the tails in saturation
+    # Pre-layout checks: the thin-oxide limit and the tails in saturation;
+    # the tuning range is printed and judged on the extracted core only
     variable ring_limits {
-        range_pct     {min 10.0}
         lv_peak_v     {max 1.32}
         tail_margin_v {min 0.0}
     }

@@ -8,14 +8,14 @@ namespace eval ::pemring::cli {
         kit     {usage "pemring kit [-kit NAME] [-corner typ|ff|ss]"        options {kit ihp-sg13g2 corner typ}}
         netlist {usage "pemring netlist CELL [-o FILE]"                     options {o ""}}
         layout  {usage "pemring layout CELL|rtwo [-kit NAME]"               options {kit ihp-sg13g2}}
-        size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE] | pemring size amp -topology twostage|foldedcascode -load varactor" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5 itf "" topology "" load varactor}}
+        size    {usage "pemring size rtwo -f0 HZ -cells N -phases N -vcc V [-itf FILE] [-loads FILE|none] | pemring size amp -topology twostage|foldedcascode -load varactor" options {kit ihp-sg13g2 f0 17.5e9 cells 4 phases 8 vcc 1.5 itf "" loads designs/rtwo_loads.json topology "" load varactor}}
         gmid    {usage "pemring gmid [-corner LIST] | pemring gmid benchmark [-corner NAME] [-device NAME]" options {corner default device ""}}
         bench   {usage "pemring bench follower|tap|tune|op|direction|startup [-corner LIST] [-design FILE] [-seed N] [-mc N] [-ramp all|LIST]" options {corner default design designs/rtwo_cell.json seed "" mc 0 ramp all}}
         buffer  {usage "pemring buffer loop|psrr|step|swing|break, as a signoff command bench" options {}}
         core    {usage "pemring core tap|tune, as a signoff command bench of the extracted rtwo_core" options {}}
-        extract {usage "pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER]" options {first "" sections "" ring "" out ""}}
-        check   {usage "pemring check ring [-gds FILE] [-design FILE] [-ring FILE] | pemring check fingers [-corner typ] [-netlist FILE] [-fingers FILE]" options {gds build/gds/rtwo_core.gds design designs/rtwo.json ring build/layout/rtwo_core.ring.json corner typ netlist build/pex/rtwo_core.spice fingers build/pex/rtwo_core.fingers.spice}}
-        compare {usage "pemring compare [-design FILE] [-simulated FILE] | pemring compare gbw [-topology twostage|foldedcascode] [-corner typ] [-design FILE] [-simulated FILE]" options {design designs/rtwo.json simulated build/bench/model/tap.csv topology "" corner typ}}
+        extract {usage "pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER] [-loads FILE|none]" options {first "" sections "" ring "" out "" loads designs/rtwo_loads.json}}
+        check   {usage "pemring check ring [-gds FILE] [-design FILE] [-ring FILE] | pemring check fingers [-corner typ] [-netlist FILE] [-fingers FILE] | pemring check form [-extracted NETLIST] [-cell FILE] [-loads FILE] | pemring check loads [-design FILE] [-loads FILE]" options {gds build/gds/rtwo_core.gds design designs/rtwo.json ring build/layout/rtwo_core.ring.json corner typ netlist build/pex/rtwo_core.spice fingers build/pex/rtwo_core.fingers.spice extracted build/signoff/rtwo/netlists/rtwo_cell.spice cell designs/rtwo_cell.json loads designs/rtwo_loads.json}}
+        compare {usage "pemring compare [-design FILE] [-simulated FILE] | pemring compare core [-design FILE] [-report FILE] | pemring compare gbw [-topology twostage|foldedcascode] [-corner typ] [-design FILE] [-simulated FILE]" options {design designs/rtwo.json simulated build/bench/model/tap.csv report build/signoff/rtwo/report.json topology "" corner typ}}
     }
 }
 
@@ -150,7 +150,7 @@ proc ::pemring::cli::run_size {options words} {
             puts "size rtwo: wrote [join $targets {, }]"
         }
         amp {
-            foreach key {f0 cells phases vcc itf} {
+            foreach key {f0 cells phases vcc itf loads} {
                 if {$key in $given} {
                     error "option -$key belongs to pemring size rtwo, not to size amp" {} {PEMRING USAGE}
                 }
@@ -310,7 +310,7 @@ proc ::pemring::cli::run_extract {options words} {
     }
     set start [clock milliseconds]
     set result [::pemring::extract::rtwo [dict get $options first] [dict get $options sections] \
-        [dict get $options ring] [dict get $options out]]
+        [dict get $options ring] [dict get $options out] [dict get $options loads]]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set summary [dict get $result summary]
     set femto [lmap key {total written ruled kept dropped unmatched} {format %.4g [expr {[dict get $summary $key] * 1e15}]}]
@@ -332,6 +332,19 @@ proc ::pemring::cli::run_extract {options words} {
         [list "between pieces, kept"                  [lindex $femto 3] fF] \
         [list "across cuts, dropped"                  [lindex $femto 4] fF] \
         [list "sectioned, to nets the first lacks"    [lindex $femto 5] fF]]
+    set loads [dict get $result loads]
+    if {$loads ne ""} {
+        table {load value unit} [list \
+            [list "tap wiring, mean"                      [format %.4g [expr {[dict get $loads tap_f] * 1e15}]] fF] \
+            [list "  least and greatest"                  [format "%.4g, %.4g" [expr {[dict get $loads tap_min_f] * 1e15}] [expr {[dict get $loads tap_max_f] * 1e15}]] fF] \
+            [list "varactor gate wiring, mean"            [format %.4g [expr {[dict get $loads gate_f] * 1e15}]] fF] \
+            [list "  least and greatest"                  [format "%.4g, %.4g" [expr {[dict get $loads gate_min_f] * 1e15}] [expr {[dict get $loads gate_max_f] * 1e15}]] fF] \
+            [list "conductor with under-passes"           [format %.4g [expr {[dict get $loads conductor_f_per_m] * 1e9}]] pF/mm] \
+            [list "plain TopMetal2 conductor"             [format %.4g [expr {[dict get $loads plain_f_per_m] * 1e9}]] pF/mm] \
+            [list "stub"                                  [format %.4g [expr {[dict get $loads stub_f_per_m] * 1e9}]] pF/mm] \
+            [list "stub length over the segment"          [format %.4g [dict get $loads stub_fraction]] ""] \
+            [list "segment drawn"                         [format %.6g [expr {[dict get $loads segment_m] * 1e6}]] um]]
+    }
     puts "extract rtwo: the ring capacitance of [dict get $result first] is spread by [dict get $result sectioned]; a cell's inner net goes to its a tap (name ending _a), its b tap (_b) or half to each"
     puts "extract rtwo: inductance from the line model over the ITF stack, not from a field solver"
     puts [format "extract rtwo: wrote %s in %.1f s" [join [dict get $result files] { and }] $seconds]
@@ -341,9 +354,9 @@ proc ::pemring::cli::run_check {options words} {
     variable given
     words check $words 1
     set word [lindex $words 0]
-    set belongs {ring {gds design ring} fingers {corner netlist fingers}}
+    set belongs {ring {gds design ring} fingers {corner netlist fingers} form {extracted cell loads} loads {design loads}}
     if {![dict exists $belongs $word]} {
-        error "pemring check knows ring and fingers, not $word" {} {PEMRING USAGE}
+        error "pemring check knows ring, fingers, form and loads, not $word" {} {PEMRING USAGE}
     }
     foreach key $given {
         if {$key ni [dict get $belongs $word]} {
@@ -352,6 +365,26 @@ proc ::pemring::cli::run_check {options words} {
     }
     if {$word eq "fingers"} {
         check_fingers $options
+        return
+    }
+    if {$word eq "loads"} {
+        lassign [::pemring::size::check_loads [dict get $options design] [dict get $options loads] \
+            [file join build check loads]] rows verdict
+        table {figure design loads difference limit verdict} $rows
+        puts "check loads: the varactor of [dict get $options design] sized again with [dict get $options loads]"
+        if {$verdict ne "pass"} {
+            error "the segment moves by 1 % or more with these loads; size the core again" {} {PEMRING CHECK}
+        }
+        return
+    }
+    if {$word eq "form"} {
+        lassign [::pemring::size::check_form [dict get $options extracted] [dict get $options cell] \
+            [dict get $options loads] [file join build check form]] rows verdict
+        table {figure post_layout extracted difference limit verdict} $rows
+        puts "check form: the cell probe of pemring size rtwo at typ on [dict get $options cell] in its post-layout form with the wiring of [dict get $options loads], and on [dict get $options extracted]"
+        if {$verdict ne "pass"} {
+            error "the post-layout form's node swing misses the extracted cell's" {} {PEMRING CHECK}
+        }
         return
     }
     set start [clock milliseconds]
@@ -393,13 +426,25 @@ proc ::pemring::cli::run_core {options words} {
 proc ::pemring::cli::run_compare {options words} {
     variable given
     if {[llength $words] == 0} {
-        foreach key {topology corner} {
+        foreach key {topology corner report} {
             if {$key in $given} {
-                error "option -$key belongs to pemring compare gbw" {} {PEMRING USAGE}
+                error "option -$key belongs to pemring compare [expr {$key eq "report" ? "core" : "gbw"}]" {} {PEMRING USAGE}
             }
         }
         ::pemring::compare::run [dict get $options design] [dict get $options simulated]
         return
+    }
+    if {$words eq "core"} {
+        foreach key {topology corner simulated} {
+            if {$key in $given} {
+                error "option -$key does not belong to pemring compare core" {} {PEMRING USAGE}
+            }
+        }
+        ::pemring::compare::core [dict get $options design] [dict get $options report]
+        return
+    }
+    if {"report" in $given} {
+        error "option -report belongs to pemring compare core" {} {PEMRING USAGE}
     }
     if {$words ne "gbw"} {
         error "usage: [dict get $::pemring::cli::commands compare usage]" {} {PEMRING USAGE}

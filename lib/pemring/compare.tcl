@@ -86,6 +86,85 @@ proc ::pemring::compare::run {design results} {
     puts "compare: 1 of 1 figures within tolerance"
 }
 
+# ---------------------------------------------------------------- extracted core
+
+# f_mid of the extracted core at a corner, from signoff's run: the row's
+# figures in spec/values.csv beside report.json, whose worst figure must
+# be one of them
+proc ::pemring::compare::extracted {report corner} {
+    set data [::pemring::design::json $report "signoff report" "; run signoff run signoff/rtwo.toml first"]
+    if {[catch {dict get $data figures spec.f_mid} worst] || ![::pemring::ngspice::number $worst]} {
+        error "signoff report $report has no figure spec.f_mid" {} {PEMRING USAGE}
+    }
+    set table [file join [file dirname $report] spec values.csv]
+    if {![file readable $table]} {
+        error "signoff's table $table is missing" {} {PEMRING USAGE}
+    }
+    set channel [open $table]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$table: the header is not row,where,value,unit,netlist" {} {PEMRING USAGE}
+    }
+    set values {}
+    set found {}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$table line $row: cannot read '$line'" {} {PEMRING USAGE}
+        }
+        lassign $fields name where value unit
+        if {$name ne "f_mid"} {
+            continue
+        }
+        if {![::pemring::ngspice::number $value] || $unit ne "GHz"} {
+            error "$table line $row: f_mid = '$value $unit' is no frequency in GHz" {} {PEMRING USAGE}
+        }
+        lappend values $value
+        if {$where eq $corner} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$table holds [llength $found] rows of f_mid at $corner, not one" {} {PEMRING USAGE}
+    }
+    set held 0
+    foreach value $values {
+        if {abs($value - $worst) <= 1e-4 * abs($worst)} {
+            set held 1
+        }
+    }
+    if {!$held} {
+        error "$report gives f_mid $worst GHz, which $table does not hold" {} {PEMRING USAGE}
+    }
+    return [lindex $found 0]
+}
+
+# The prediction at typ, ff and ss against the extracted core's f_mid
+proc ::pemring::compare::core {design report} {
+    variable frequency_tolerance
+    set rows {}
+    set failed {}
+    foreach corner {typ ff ss} {
+        set predicted [expr {[prediction $design $corner] / 1e9}]
+        set measured [extracted $report $corner]
+        lassign [judge $predicted $measured $frequency_tolerance] ratio verdict
+        lappend rows [list "f_mid at $corner" [format %.4g $predicted] [format %.4g $measured] \
+            [format %.4f $ratio] [format "within %g %%" [expr {100 * $frequency_tolerance}]] $verdict]
+        if {$verdict ne "pass"} {
+            lappend failed $corner
+        }
+    }
+    ::pemring::cli::table {figure prediction extracted ratio tolerance verdict} $rows
+    puts "compare: prediction from $design, f_mid of the extracted core from $report"
+    if {[llength $failed] > 0} {
+        error "the predicted f_mid misses the extracted core at [join $failed {, }]" {} {PEMRING CHECK}
+    }
+    puts "compare: 3 of 3 corners within tolerance"
+}
+
 # ---------------------------------------------------------------- buffer GBW
 
 # Predicted GBW and phase margin of a buffer design point at a corner

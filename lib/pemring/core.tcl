@@ -183,13 +183,17 @@ proc ::pemring::core::netlist {text table design ring} {
     return [list [join $lines \n] $fitted $skipped]
 }
 
-# The line model's mutual capacitance between the two conductors: each ring
-# section faces the sections half the ring further on, where the conductor
-# passes on the other lane; the capacitance of each overlap goes half to the
-# start nodes and half to the end nodes of the two sections
-proc ::pemring::core::mutual {ring design} {
+# The line model's mutual capacitance and inductance between the two
+# conductors: each ring section faces the sections half the ring further
+# on, where the conductor passes on the other lane; the capacitance of each
+# overlap goes half to the start nodes and half to the end nodes of the two
+# sections, and the inductance couples the two sections' inductors by the
+# overlap's share of each
+proc ::pemring::core::mutual {ring design table} {
     set line [dict get $design line]
     set c_mutual [expr {([dict get $line c_odd] - [dict get $line c_even]) / 2.0}]
+    set l_mutual [expr {([dict get $line l_even] - [dict get $line l_odd]) / 2.0}]
+    set couplings {}
     set sections [dict get $ring sections]
     set ends [::pemring::extract::nodes $ring]
     set total 0.0
@@ -213,10 +217,40 @@ proc ::pemring::core::mutual {ring design} {
                 lassign [dict get $ends [dict get $one name]] a0 a1
                 lassign [dict get $ends [dict get $other name]] b0 b1
                 lappend lines "Cmut[incr index] $a0 $b0 $value" "Cmut[incr index] $a1 $b1 $value"
+
+                # each overlap once, from the section that comes first
+                set pair [lsort [list [dict get $one name] [dict get $other name]]]
+                if {[lindex $pair 0] ne [dict get $one name]} {
+                    continue
+                }
+                set inductances [lmap name $pair {
+                    if {![dict exists $table R$name]} {
+                        error "section R$name has no row in the section table" {} {PEMRING USAGE}
+                    }
+                    dict get $table R$name l
+                }]
+                set mutual [expr {$l_mutual * ($high - $low) * 1e-6}]
+                dict set couplings $pair [expr {[dict_sum $couplings $pair] + $mutual}]
             }
         }
     }
+    set index 0
+    dict for {pair mutual} $couplings {
+        lassign $pair one other
+        set product [expr {[dict get $table R$one l] * [dict get $table R$other l]}]
+        if {!($product > 0)} {
+            error "sections R$one and R$other need an inductance to couple" {} {PEMRING USAGE}
+        }
+        lappend lines [format "Kmut%d LR%s LR%s %.6g" [incr index] $one $other [expr {$mutual / sqrt($product)}]]
+    }
     return $lines
+}
+
+proc ::pemring::core::dict_sum {dictionary key} {
+    if {[dict exists $dictionary $key]} {
+        return [dict get $dictionary $key]
+    }
+    return 0.0
 }
 
 # ---------------------------------------------------------------- design point
@@ -285,29 +319,40 @@ proc ::pemring::core::tap_deck {context core_file taps pairs nets vtune} {
     set outputs [::pemring::ring::outputs [dict get $design_point cells]]
 
     set lines {}
-    lappend lines "* rtwo_core tap bench, extracted core with the line inductance, vtune $vtune V, kicked forward"
+    lappend lines "* rtwo_core tap bench, extracted core with the line inductance, vtune $vtune V, [expr {[dict exists $context start] && [dict get $context start] eq "bursts" ? "started from bursts" : "kicked forward"}]"
     lappend lines "* written by pemring core tap; rebuilt on every run"
     lappend lines "* [string repeat - 72]"
     lappend lines ""
     lappend lines ".include $header"
     lappend lines ".include $core_file"
     lappend lines ""
+    # a start from noise ramps every source and adds the start-up bench's
+    # bursts of random phase at its end, in place of the kick
+    set bursts [expr {[dict exists $context start] && [dict get $context start] eq "bursts"}]
+    set ramp $::pemring::bench::ramp_time
     lappend lines "* supplies and bias"
-    lappend lines [format "%-8s %-8s %-4s %s" Vcc vcc 0 $vdd]
-    lappend lines [format "%-8s %-8s %-4s %s" Vbuf vccbuf 0 $vbuf]
-    lappend lines [format "%-8s %-8s %-4s %s" Vtune vtune 0 $vtune]
-    lappend lines [format "%-8s %-8s %-4s %s" Vref vref 0 $::pemring::size::vref]
-    lappend lines [format "%-8s %-8s %-4s %s" Ibias 0 ibias $::pemring::size::ibias]
+    foreach {name plus minus value} [list Vcc vcc 0 $vdd Vbuf vccbuf 0 $vbuf Vtune vtune 0 $vtune \
+            Vref vref 0 $::pemring::size::vref Ibias 0 ibias $::pemring::size::ibias] {
+        if {$bursts} {
+            set value "pwl(0 0 $ramp $value)"
+        }
+        lappend lines [format "%-8s %-8s %-4s %s" $name $plus $minus $value]
+    }
     lappend lines [format "%-8s %-8s %-4s %s" Vss vss 0 0]
     lappend lines ""
     lappend lines {*}[::pemring::bench::bank_lines $outputs]
     lappend lines ""
-    lappend lines "* forward kick at the taps y0 to y7"
-    set index 0
-    foreach tap $taps {
-        set phase [expr {-360.0 * $index / [llength $taps]}]
-        lappend lines [format "Ik%-6d 0        %-16s sin(0 %g %g 0 %g %g)" $index $tap $kick $f0 $decay $phase]
-        incr index
+    if {$bursts} {
+        lappend lines "* bursts of random phase at the end of the ramp, seed [dict get $context burst_seed]"
+        lappend lines {*}[::pemring::bench::bursts $taps $::pemring::bench::burst_current $f0 $ramp [dict get $context burst_seed]]
+    } else {
+        lappend lines "* forward kick at the taps y0 to y7"
+        set index 0
+        foreach tap $taps {
+            set phase [expr {-360.0 * $index / [llength $taps]}]
+            lappend lines [format "Ik%-6d 0        %-16s sin(0 %g %g 0 %g %g)" $index $tap $kick $f0 $decay $phase]
+            incr index
+        }
     }
     lappend lines ""
 
@@ -364,7 +409,8 @@ proc ::pemring::core::prepare {context vtunes} {
     lassign [netlist $text $sections $design_point $ring] body fitted skipped
     set lines [list "* rtwo_core at top level, with each section's inductance and skin branch" \
         "* from [file normalize $netlist], $table and $record; written by pemring core" \
-        $body "* mutual capacitance between the conductors, from the line model" {*}[mutual $ring $design_point]]
+        $body "* mutual capacitance and inductance between the conductors, from the line model" \
+        {*}[mutual $ring $design_point $sections]]
     set core_file [file normalize [file join $folder core.spice]]
     set channel [open $core_file w]
     puts $channel [join $lines \n]

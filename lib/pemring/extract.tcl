@@ -792,6 +792,7 @@ proc ::pemring::extract::capacitance {first sectioned ring ends} {
     set caps   {}
     set shares {}
     set ruled  0.0
+    set ruled_nodes {}
     dict for {other total} $totals {
         if {$total == 0} {
             continue
@@ -825,6 +826,7 @@ proc ::pemring::extract::capacitance {first sectioned ring ends} {
         set nodes [inner_nodes $ring $ends $other]
         foreach node $nodes {
             dict set caps [list $node $other] [expr {[dict_value $caps [list [list $node $other]]] + $total / [llength $nodes]}]
+            dict set ruled_nodes $node [expr {[dict_value $ruled_nodes [list $node]] + $total / [llength $nodes]}]
         }
         set ruled [expr {$ruled + $total}]
     }
@@ -867,7 +869,7 @@ proc ::pemring::extract::capacitance {first sectioned ring ends} {
     }
 
     return [dict create caps $caps shares $shares kept $kept other $other_by_section totals $totals \
-        ruled $ruled dropped [expr {$dropped + $self}] unmatched $unmatched]
+        ruled $ruled ruled_nodes $ruled_nodes dropped [expr {$dropped + $self}] unmatched $unmatched]
 }
 
 # ---------------------------------------------------------------- split
@@ -1050,7 +1052,137 @@ proc ::pemring::extract::divide {first_path sectioned_path ring_path itf_path} {
         fingers       $fingers \
         instances     $instances]
     return [dict create netlist [lindex $texts 0] fingers [lindex $texts 1] table "[join $rows \n]\n" summary $summary \
-        ends $ends values $values attached $attached result $result ring $ring]
+        ends $ends values $values attached $attached result $result ring $ring elements $collapsed]
+}
+
+# ---------------------------------------------------------------- loads
+
+# The loads that sizing adds to the cell and the line, from a split: the
+# fixed capacitance of each tap (its section beyond the plain conductor,
+# with the cell's inner nets taken at the tap), that of each varactor gate
+# outside its devices, the conductor's capacitance per metre with the tap
+# excess taken out, and the stub's. Capacitance to the other conductor
+# counts twice, as in the odd mode.
+proc ::pemring::extract::loads_of {split segment} {
+    set ring   [dict get $split ring]
+    set result [dict get $split result]
+    set ends   [dict get $split ends]
+    set net    [dict get $ring net]
+
+    set section_c {}
+    dict for {name entry} [dict get $ring by_name] {
+        set c 0.0
+        if {[dict exists $result shares $name]} {
+            dict for {other value} [dict get $result shares $name] {
+                set c [expr {$c + $value}]
+            }
+        }
+        dict set section_c $name [expr {$c + 2.0 * [dict_value [dict get $result other] [list $name]]}]
+    }
+
+    # taps, and the plain conductor beside them
+    set taps {}
+    dict for {key terminal} [dict get $ring terminals] {
+        if {[dict get $terminal node] eq "tap"} {
+            dict set taps [dict get $terminal section] $terminal
+        }
+    }
+    if {[dict size $taps] == 0} {
+        error "the ring record [dict get $ring file] has no tap terminal" {} {PEMRING USAGE}
+    }
+    set plain_c 0.0
+    set plain_length 0.0
+    dict for {name entry} [dict get $ring by_name] {
+        if {[dict get $entry kind] ne "ring" || [dict exists $taps $name] || [dict get $entry layer] ne "TopMetal2"
+                || [dict_value [dict get $result other] [list $name]] > 0 || [dict get $entry length] < 20} {
+            continue
+        }
+        set plain_c [expr {$plain_c + [dict get $section_c $name]}]
+        set plain_length [expr {$plain_length + [dict get $entry length]}]
+    }
+    if {$plain_length <= 0} {
+        error "the ring record [dict get $ring file] has no plain TopMetal2 section of 20 um or more" {} {PEMRING USAGE}
+    }
+    set plain [expr {$plain_c / $plain_length}]
+
+    set tap_values {}
+    dict for {name terminal} $taps {
+        set node [nearest $ends [dict get $ring by_name] $name [dict get $terminal s]]
+        set excess [expr {[dict get $section_c $name] - $plain * [dict get $ring by_name $name length]
+            + [dict_value [dict get $result ruled_nodes] [list $node]]}]
+        lappend tap_values $excess
+    }
+
+    set ring_c 0.0
+    set ring_length 0.0
+    set stub_c 0.0
+    set stub_length 0.0
+    dict for {name entry} [dict get $ring by_name] {
+        if {[dict get $entry kind] eq "ring"} {
+            set ring_c [expr {$ring_c + [dict get $section_c $name]}]
+            set ring_length [expr {$ring_length + [dict get $entry length]}]
+        } else {
+            set stub_c [expr {$stub_c + [dict get $section_c $name]}]
+            set stub_length [expr {$stub_length + [dict get $entry length]}]
+        }
+    }
+    set tap_sum [::tcl::mathop::+ 0.0 {*}$tap_values]
+    set conductor [expr {($ring_c - $tap_sum + [dict get $result ruled]) / ($ring_length * 1e-6)}]
+    set stubs [dict size [dict get $ring stubs]]
+    if {$stubs == 0 || $stub_length <= 0} {
+        error "the ring record [dict get $ring file] has no stub" {} {PEMRING USAGE}
+    }
+
+    # varactor gates: MOS devices with drain and source on one net
+    set gate_values {}
+    set gates {}
+    foreach element [dict get $split elements] {
+        if {[dict get $element kind] ne "X" || ![dict exists $element model]} {
+            continue
+        }
+        lassign [dict get $element nodes] drain gate source
+        if {[string match sg13_*_nmos [dict get $element model]] && $drain eq $source && $gate ni $gates} {
+            lappend gates $gate
+        }
+    }
+    if {[llength $gates] == 0} {
+        error "the extraction holds no varactor (a MOS device with drain and source on one net)" {} {PEMRING USAGE}
+    }
+    foreach gate $gates {
+        set c 0.0
+        foreach element [dict get $split elements] {
+            if {[dict get $element kind] eq "C" && $gate in [dict get $element nodes]} {
+                set c [expr {$c + [dict get $element value]}]
+            }
+        }
+        lappend gate_values $c
+    }
+
+    set mean [list apply {{values} {expr {[::tcl::mathop::+ 0.0 {*}$values] / [llength $values]}}}]
+    return [dict create \
+        tap_f               [{*}$mean $tap_values] \
+        tap_min_f           [tcl::mathfunc::min {*}$tap_values] \
+        tap_max_f           [tcl::mathfunc::max {*}$tap_values] \
+        gate_f              [{*}$mean $gate_values] \
+        gate_min_f          [tcl::mathfunc::min {*}$gate_values] \
+        gate_max_f          [tcl::mathfunc::max {*}$gate_values] \
+        conductor_f_per_m   $conductor \
+        plain_f_per_m       [expr {$plain / 1e-6}] \
+        stub_f_per_m        [expr {$stub_c / ($stub_length * 1e-6)}] \
+        stub_fraction       [expr {$stub_length / $stubs / $segment}] \
+        segment_m           [expr {$segment * 1e-6}] \
+        ring_length_m       [expr {$ring_length * 1e-6}] \
+        taps                [llength $tap_values] \
+        gates               [llength $gate_values]]
+}
+
+proc ::pemring::extract::loads_json {loads generator} {
+    set pairs [list generator [json::write string $generator] \
+        note [json::write string "capacitance outside the devices, from the own extraction; tap and gate figures are means over the taps and gates, to vss"]]
+    dict for {key value} $loads {
+        lappend pairs $key [expr {[string is integer -strict $value] ? $value : [format %.6g $value]}]
+    }
+    return "[json::write object {*}$pairs]\n"
 }
 
 # ---------------------------------------------------------------- fingers
@@ -1308,7 +1440,7 @@ proc ::pemring::extract::write_outputs {split folder cell} {
 
 # The three steps: signoff's extraction unless a first netlist is given,
 # Magic on the sectioned layout, the split
-proc ::pemring::extract::rtwo {first_path sections_gds ring_path folder} {
+proc ::pemring::extract::rtwo {first_path sections_gds ring_path folder {loads_file designs/rtwo_loads.json}} {
     variable output
     variable config
     variable layout
@@ -1346,5 +1478,27 @@ proc ::pemring::extract::rtwo {first_path sections_gds ring_path folder} {
     set netlist [magic $sections_gds ${cell}_sections [file join $folder ${cell}_sections]]
     set split [divide $first_path $netlist $ring_path $itf]
     set files [write_outputs $split $folder $cell]
+
+    # loads for the next sizing pass, from the layout drawn at this segment
+    if {$loads_file eq "none"} {
+        return [dict merge $split [dict create files $files first $first_path sectioned $netlist loads {}]]
+    }
+    set record [::pemring::design::json $ring_path "ring record"]
+    if {![dict exists $record segment_um] || ![string is double -strict [dict get $record segment_um]]} {
+        error "ring record $ring_path has no segment_um" {} {PEMRING USAGE}
+    }
+    set loads [loads_of $split [dict get $record segment_um]]
+    set target $loads_file
+    file mkdir [file dirname $target]
+    set channel [open $target.partial w]
+    set here "[pwd]/"
+    set sources [lmap path [list $first_path $netlist $ring_path] {
+        expr {[string first $here $path] == 0 ? [string range $path [string length $here] end] : $path}
+    }]
+    puts -nonewline $channel [loads_json $loads "written by pemring extract rtwo from [join $sources {, }]; rebuild it, do not edit"]
+    close $channel
+    file rename -force $target.partial $target
+    lappend files $target
+    dict set split loads $loads
     return [dict merge $split [dict create files $files first $first_path sectioned $netlist]]
 }

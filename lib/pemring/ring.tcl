@@ -93,8 +93,12 @@ proc ::pemring::ring::model_text {cell design} {
     set l_self  [expr {([dict get $line l_even] + [dict get $line l_odd]) / 2.0}]
     set mutual  [expr {([dict get $line l_even] - [dict get $line l_odd]) / 2.0}]
     set coupling [expr {$mutual / $l_self}]
-    set c_ground [dict get $line c_even]
     set c_mutual [expr {([dict get $line c_odd] - [dict get $line c_even]) / 2.0}]
+    set outside  [dict get $design outside]
+    set loaded   [expr {[dict get $design loads] ne ""}]
+
+    # the drawn conductor's excess over the line model's odd mode goes to vss
+    set c_ground [expr {[dict get $line c_even] + [dict get $outside line] - [dict get $line c_odd]}]
     # skin branch fitted at f0 and 3 f0 (the line model stops at 100 GHz);
     # where R' has not risen over its DC value at f0 there is none to fit
     set f_high [expr {min(3.0 * $f0, 100e9)}]
@@ -112,6 +116,11 @@ proc ::pemring::ring::model_text {cell design} {
     lappend lines "* rtwo_model.spice   RTWO core, ring as RLGC sections (pre-layout model)"
     lappend lines "* [dict get $design generator]"
     lappend lines "* line values are a closed-form microstrip model; no field solver is installed"
+    if {$loaded} {
+        lappend lines [format "* loads of %s: conductor %.4g pF/mm with its under-passes, stub %.4g pF/mm of segment, %.4g fF on each tap" \
+            [dict get $design loads file] [expr {[dict get $outside line] * 1e9}] [expr {[dict get $outside stub] * 1e9}] \
+            [expr {[dict get $outside tap] * 1e15}]]
+    }
     lappend lines [format "* segment %.4g um, %d sections each, L' %.4g nH/mm (self), K %.4g, C' %.4g pF/mm to vss, %.4g pF/mm mutual" \
         [expr {$length * 1e6}] $per [expr {$l_self * 1e6}] $coupling [expr {$c_ground * 1e9}] [expr {$c_mutual * 1e9}]]
     lappend lines [format "* R' %.4g ohm/mm at DC, %.4g at f0, %.4g at %.4g GHz; G' %.4g S/mm; skin branch %s" \
@@ -156,6 +165,14 @@ proc ::pemring::ring::model_text {cell design} {
         lappend lines [format "K%-4d L%-4d L%-4d %.6g" $p $p $q $coupling]
     }
     lappend lines ""
+    if {$loaded} {
+        lappend lines "* tap wiring of the last extraction; the cross-overs are in the drawn conductor's C'"
+        foreach tap $taps {
+            lappend lines [format "Cw%-4s %-6s vss   %.6g" $tap $tap [dict get $outside tap]]
+        }
+        lappend lines ".ends rtwo_model"
+        return "[join $lines \n]\n"
+    }
     lappend lines "* cross-over structures at the quarter points and the middle of each segment"
     set plate [dict get $design crossover_single]
     set count 0
@@ -189,7 +206,7 @@ proc ::pemring::ring::stub_lines {design} {
     set lines {}
     lappend lines [format "* base stubs: %s %g um, L' %.4g nH/mm, C' %.4g pF/mm, R' %.4g ohm/mm, %d sections" \
         [dict get $design stub_layer] [expr {[dict get $design stub_width] * 1e6}] [expr {[dict get $stub l] * 1e6}] \
-        [expr {[dict get $stub c] * 1e9}] [expr {[dict get $stub r] * 1e-3}] $per]
+        [expr {[dict get $design outside stub] * 1e9}] [expr {[dict get $stub r] * 1e-3}] $per]
     for {set k 0} {$k < $cells} {incr k} {
         foreach side {a b} landing [landings $k $cells [dict get $design landing_offset]] {
             set name s$side$k
@@ -198,7 +215,7 @@ proc ::pemring::ring::stub_lines {design} {
                 set to [expr {$i == $per - 1 ? $name : "${name}_[expr {$i + 1}]"}]
                 lappend lines [format "R%s_%-3d %-8s %sm%-3d %.6g" $name $i $from $name $i [expr {[dict get $stub r] * $piece}]]
                 lappend lines [format "L%s_%-3d %sm%-3d %-8s %.6g" $name $i $name $i $to [expr {[dict get $stub l] * $piece}]]
-                lappend lines [format "C%s_%-3d %-8s vss %.6g" $name $i $to [expr {[dict get $stub c] * $piece}]]
+                lappend lines [format "C%s_%-3d %-8s vss %.6g" $name $i $to [expr {[dict get $design outside stub] * $piece}]]
             }
         }
     }

@@ -23,10 +23,11 @@ namespace eval ::pemring::size {
     variable stub_sections 8
     variable landing_offset 1
 
-    # Bias and tuning; vref stays at 0.85 V so that the varactor gate keeps
-    # under 1.32 V while the ring overshoots during start-up
+    # Bias and tuning; vref is 0.81 V so that the varactor gate keeps under
+    # 1.32 V while the ring overshoots during start-up, with the larger
+    # share of the ring swing that a longer varactor passes at vtune_max
     variable vtune        {min 0.2 mid 0.6 max 1.0}
-    variable vref         0.85
+    variable vref         0.81
     variable ibias        300e-6
     variable reference    {w 20e-6 l 0.3e-6 ng 2}
 
@@ -38,12 +39,25 @@ namespace eval ::pemring::size {
     # Offset of the phase-noise estimate
     variable noise_offset 1e6
 
-    # Varactor per side: fingers of 10 um at L = 0.13 um
+    # Varactor per side: fingers of 10 um; the ladder takes each length in
+    # turn and, at each, the finger counts upward
     variable finger_width 10e-6
-    variable fingers      {8 10 12 14 16 18 20 22 24}
+    variable varactor_lengths {0.13e-6 0.2e-6 0.25e-6 0.3e-6}
+    variable fingers      {4 5 6 7 8 10 12 14 16 18 20 22 24}
+
+    # Grid of vtune for the swing-averaged Cn: step and reach beyond the
+    # tuning range, which must exceed the largest gate swing
+    variable grid_step    0.05
+    variable grid_reach   0.4
+
+    # Shortest segment that the core's floor plan holds: the cells, rails,
+    # the stub channel with its detour clear of the channel's corner, and
+    # the centre kept free for phase_select; klayout/rtwo_core.py refuses
+    # under 487 um, and this keeps 3 um for the next pass's loads
+    variable least_segment 490e-6
 
     # Gain cell sizes that the tail, follower and varactor probes set; the
-    # varactor's finger count is filled in by the sizing
+    # varactor's length and finger count are filled in by the sizing
     variable cell_ports {a b base_a base_b vcc vccbuf vss vtune vbias vref ya yb}
     variable cell_devices {
         pair_a           npn13G2      {a pair_base_a emitter vss}        {Nx 2}
@@ -110,7 +124,7 @@ proc ::pemring::size::supplies {corner vcc} {
 
 # ---------------------------------------------------------------- gain cell
 
-proc ::pemring::size::cell_design {fingers generator} {
+proc ::pemring::size::cell_design {fingers length generator} {
     variable cell_ports
     variable cell_devices
     variable finger_width
@@ -118,7 +132,7 @@ proc ::pemring::size::cell_design {fingers generator} {
     set devices {}
     foreach {name model nodes params} $cell_devices {
         if {$params eq "varactor"} {
-            set params [dict create w [expr {$fingers * $finger_width}] l 0.13e-6 ng $fingers]
+            set params [dict create w [expr {$fingers * $finger_width}] l $length ng $fingers]
         }
         lappend devices [dict create name $name model $model nodes $nodes params $params]
     }
@@ -187,8 +201,9 @@ proc ::pemring::size::cell_json {design} {
 # Operating point and the node admittance of one cell at f0: antiphase AC
 # currents into a and b, Y = I / V(a), Cn = Im(Y) / (2 pi f0), at each
 # tuning voltage; the followers carry the bank load of the follower bench
-proc ::pemring::size::probe_deck {corner supplies netlist f0} {
+proc ::pemring::size::probe_deck {corner supplies netlist f0 {devices 1}} {
     variable vtune
+    variable device_names
 
     set lines [::pemring::bench::deck_head "rtwo_cell node capacitance and operating point, $corner corner" \
         "pemring size rtwo" $corner $supplies $netlist [dict get $vtune mid] vbias]
@@ -240,8 +255,40 @@ proc ::pemring::size::probe_deck {corner supplies netlist f0} {
         feed_current i(vcc)
         bias_resistance 0.1/abs(i(vbias_r))
     } {
+        # an extracted cell names its devices otherwise
+        if {!$devices && $name in $device_names} {
+            continue
+        }
         lappend lines "let $name = $expression"
         lappend lines "echo $name = \$&$name"
+    }
+    # the varactor's bias across the ring swing: vtune stepped over a grid,
+    # which moves the gate-to-channel voltage as the gate's swing does
+    if {$devices} {
+        foreach key [grid_keys] level [grid] {
+            lappend lines "alter vtune dc = $level"
+            lappend lines "ac lin 1 $f0 $f0"
+            lappend lines "let cn_$key = (imag(1 / v(a)) - imag(i(ea2) / v(base_a))) / (2 * pi * $f0)"
+            lappend lines "let kg_$key = abs(v(xcell.gate_a) / v(a))"
+            lappend lines "echo cn_$key = \$&cn_$key"
+            lappend lines "echo kg_$key = \$&kg_$key"
+            lappend lines "destroy ac1"
+        }
+    }
+    # the bases held at the ring's common mode, for the share of Cn that the
+    # pair's transconductance gives through the base drive
+    if {$devices} {
+        lappend lines "alter vtune dc = [dict get $vtune mid]"
+        foreach {source gain} {ea1 0.5 ea2 0 eb1 -0.5 eb2 0} {
+            lappend lines "alter $source gain = $gain"
+        }
+        lappend lines "ac lin 1 $f0 $f0"
+        lappend lines "let cn_held = imag(1 / v(a)) / (2 * pi * $f0)"
+        lappend lines "echo cn_held = \$&cn_held"
+        lappend lines "destroy ac1"
+        foreach {source gain} [list ea1 $in_phase ea2 $quadrature eb1 [expr {-$in_phase}] eb2 [expr {-$quadrature}]] {
+            lappend lines [format "alter %s gain = %.6f" $source $gain]
+        }
     }
     foreach key {min mid max} {
         lappend lines "alter vtune dc = [dict get $vtune $key]"
@@ -289,37 +336,112 @@ proc ::pemring::size::reference_words {} {
 }
 
 namespace eval ::pemring::size {
+    variable device_names {emitter gate vbe ic_pair gx_pair tail_vds tail_vdsat tail_current}
     variable probe_names {
         ring_dc emitter gate vbe ic_pair gx_pair tail_vds tail_vdsat tail_current feed_current bias_resistance
         cn_min g_min cn_mid g_mid cn_max g_max cb_min gb_min cb_mid gb_mid cb_max gb_max
     }
 }
 
-# Runs the probe for every finger count at every corner; returns a dict
-# fingers -> corner -> figures
-proc ::pemring::size::probe {fingers_list vcc f0 generator} {
+# Wiring loads that the post-layout cell carries inside: each varactor
+# gate's fixed capacitance, to vss
+proc ::pemring::size::cell_loads {loads} {
+    if {$loads eq ""} {
+        return {}
+    }
+    set gate [dict get $loads gate_f]
+    return [list [list wire_gate_a gate_a vss $gate] [list wire_gate_b gate_b vss $gate]]
+}
+
+# Levels of vtune at which the probe takes Cn, from a swing's reach below
+# vtune_min to above vtune_max, and their names
+proc ::pemring::size::grid {} {
+    variable vtune
+    variable grid_reach
+    variable grid_step
+    set levels {}
+    set count [expr {int(round(([dict get $vtune max] - [dict get $vtune min] + 2 * $grid_reach) / $grid_step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend levels [format %.4f [expr {[dict get $vtune min] - $grid_reach + $i * $grid_step}]]
+    }
+    return $levels
+}
+
+proc ::pemring::size::grid_keys {} {
+    set keys {}
+    for {set i 0} {$i < [llength [grid]]} {incr i} {
+        lappend keys g$i
+    }
+    return $keys
+}
+
+# Cn over one period of a gate swing of amplitude swing about level, the
+# describing function of a charge that follows the small-signal Cn:
+# (2 / pi) times the integral over 0 to pi of Cn(level + swing cos t) sin^2 t
+proc ::pemring::size::swing_capacitance {levels values level swing} {
+    set steps 64
+    set pi [expr {acos(-1)}]
+    set sum 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set t [expr {($i + 0.5) * $pi / $steps}]
+        set at [expr {$level + $swing * cos($t)}]
+        set sum [expr {$sum + [interpolate $levels $values $at] * pow(sin($t), 2)}]
+    }
+    return [expr {2.0 / $pi * $sum * $pi / $steps}]
+}
+
+# Linear interpolation in a rising list of levels; a level outside it fails
+proc ::pemring::size::interpolate {levels values at} {
+    set last [expr {[llength $levels] - 1}]
+    if {$last < 1 || [llength $values] != [llength $levels]} {
+        error "the probe's grid holds [llength $levels] levels and [llength $values] values" {} {PEMRING MEASURE}
+    }
+    if {$at < [lindex $levels 0] - 1e-9 || $at > [lindex $levels end] + 1e-9} {
+        error [format "vtune %.4f V lies outside the probe's grid of %s V to %s V" $at [lindex $levels 0] [lindex $levels end]] {} {PEMRING MEASURE}
+    }
+    for {set i 0} {$i < $last} {incr i} {
+        if {$at <= [lindex $levels $i+1] || $i == $last - 1} {
+            set low [lindex $levels $i]
+            set high [lindex $levels $i+1]
+            set share [expr {($at - $low) / ($high - $low)}]
+            return [expr {[lindex $values $i] + $share * ([lindex $values $i+1] - [lindex $values $i])}]
+        }
+    }
+}
+
+# Runs the probe for every varactor {fingers length} at every corner, on
+# the cell in its post-layout form; returns a dict variant -> corner ->
+# figures
+proc ::pemring::size::probe {variants vcc f0 generator loads} {
     variable build
     variable probe_names
 
     set jobs {}
     set keys {}
-    foreach fingers $fingers_list {
-        set design [cell_design $fingers $generator]
+    foreach variant $variants {
+        lassign $variant fingers length
+        set design [cell_design $fingers $length $generator]
+        set name ng${fingers}_l[format %g [expr {$length * 1e9}]]
         foreach corner {typ ff ss} {
-            set folder [file join $build probe ng$fingers $corner]
+            set folder [file join $build probe $name $corner]
             file delete -force $folder
             set netlist [file join $folder rtwo_cell.spice]
-            ::pemring::netlist::write $design "pemring size rtwo" $netlist
+            ::pemring::netlist::write $design "pemring size rtwo" $netlist post_layout [cell_loads $loads]
             set supplies [supplies $corner $vcc]
             lappend jobs [list $folder probe.spice [probe_deck $corner $supplies rtwo_cell.spice $f0]]
-            lappend keys [list $fingers $corner]
+            lappend keys [list $variant $corner $name]
         }
     }
     set logs [::pemring::ngspice::run_many $jobs]
     set result [dict create]
+    set names $probe_names
+    foreach key [grid_keys] {
+        lappend names cn_$key kg_$key
+    }
+    lappend names cn_held
     foreach key $keys log $logs {
-        lassign $key fingers corner
-        set figures [::pemring::ngspice::values $log $probe_names "cell probe ng$fingers at $corner"]
+        lassign $key variant corner name
+        set figures [::pemring::ngspice::values $log $names "cell probe $name at $corner"]
 
         # each tap carries its own collector side and, through a stub, the
         # base of the next cell downstream
@@ -327,7 +449,7 @@ proc ::pemring::size::probe {fingers_list vcc f0 generator} {
             dict set figures cn_collector_$key [dict get $figures cn_$key]
             dict set figures cn_$key [expr {[dict get $figures cn_$key] + [dict get $figures cb_$key]}]
         }
-        dict set result $fingers $corner $figures
+        dict set result $variant $corner $figures
     }
     return $result
 }
@@ -343,18 +465,78 @@ proc ::pemring::size::crossover_load {stack} {
     return [list $single [expr {2.0 * $structures * $single}]]
 }
 
-# The base stub runs one segment, so its capacitance adds to C' of the
-# line in the round trip
-proc ::pemring::size::ring_figures {line stub cn_cell crossover cells length} {
-    set cn [expr {$cn_cell + $crossover}]
-    set capacitance [expr {[dict get $line c_odd] + [dict get $stub c]}]
+# Capacitance of the ring outside the cell: per unit length of the
+# conductor, of the stub (which runs along each segment), and fixed on each
+# tap. Without loads the line model gives the first two and the cross-over
+# plates the third; with them the drawn conductor (with its under-passes),
+# the drawn stub and the tap's wiring.
+proc ::pemring::size::ring_loads {line stub crossover loads} {
+    if {$loads eq ""} {
+        return [dict create line [dict get $line c_odd] stub [dict get $stub c] tap $crossover]
+    }
+    return [dict create line [dict get $loads conductor_f_per_m] \
+        stub [expr {[dict get $loads stub_f_per_m] * [dict get $loads stub_fraction]}] \
+        tap [dict get $loads tap_f]]
+}
+
+proc ::pemring::size::ring_figures {line outside cn_cell cells length} {
+    set cn [expr {$cn_cell + [dict get $outside tap]}]
+    set capacitance [expr {[dict get $outside line] + [dict get $outside stub]}]
     return [::pemring::rtwo::frequency [dict get $line l_odd] $capacitance $length $cn $cells]
 }
 
-# Predictions of one finger count: segment length from f0 at typ
-# mid-tune, then the frequencies of every corner at the three tunings
-proc ::pemring::size::predict {line stub probe crossover cells f0} {
-    set cn_typ [expr {[dict get $probe typ cn_mid] + $crossover}]
+# The tap amplitude of a corner, current-limited into the node's loss:
+# the line's over one segment, the feed, the base and the gate bias
+proc ::pemring::size::tap_amplitude {line figures supply length} {
+    set tail [dict get $figures tail_current]
+    set feed [expr {($supply - [dict get $figures ring_dc]) / ($tail / 2.0)}]
+    set node [expr {[::pemring::rtwo::node_conductance [dict get $line r] [dict get $line g] \
+        [dict get $line z0_odd] $length $feed] + [dict get $figures gb_mid] + 1.0 / [dict get $figures bias_resistance]}]
+    return [expr {[::pemring::rtwo::amplitude $tail $node] / 2.0}]
+}
+
+# Cn of one corner at each tuning, averaged over the gate's swing
+proc ::pemring::size::swing_cn {figures amplitude} {
+    variable vtune
+    set levels [grid]
+    set cn [lmap key [grid_keys] {dict get $figures cn_$key}]
+    set share [lmap key [grid_keys] {dict get $figures kg_$key}]
+    set result {}
+    foreach key {min mid max} {
+        set level [dict get $vtune $key]
+        set swing [expr {[interpolate $levels $share $level] * $amplitude}]
+        dict set result $key [swing_capacitance $levels $cn $level $swing]
+        dict set result swing_$key $swing
+    }
+    return $result
+}
+
+# Large-signal over small-signal transconductance of the pair, whose
+# differential input is a sine of amplitude swing: the fundamental of
+# tanh(v / 2 VT) against its slope at zero
+proc ::pemring::size::pair_share {swing kelvin} {
+    set thermal [expr {1.380649e-23 * $kelvin / 1.602176634e-19}]
+    if {!($swing > 0)} {
+        return 1.0
+    }
+    set steps 256
+    set pi [expr {acos(-1)}]
+    set sum 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set t [expr {($i + 0.5) * 2.0 * $pi / $steps}]
+        set sum [expr {$sum + tanh($swing * cos($t) / (2.0 * $thermal)) * cos($t)}]
+    }
+    set fundamental [expr {$sum * 2.0 / $steps}]
+    return [expr {$fundamental / ($swing / (2.0 * $thermal))}]
+}
+
+# Predictions of one varactor: segment length from f0 at typ mid-tune,
+# then the frequencies of every corner at the three tunings. The small-
+# signal Cn gives a first segment, whose line loss sets each corner's
+# amplitude; Cn averaged over that swing then gives the segment and the
+# frequencies.
+proc ::pemring::size::predict {line outside probe cells f0 vcc} {
+    set cn_typ [expr {[dict get $probe typ cn_mid] + [dict get $outside tap]}]
 
     # The base lands one tap step upstream, so far below the f0 that the
     # base resistor's lag was chosen for, the pair's current leads the node
@@ -363,12 +545,37 @@ proc ::pemring::size::predict {line stub probe crossover cells f0} {
         error [format "at f0 %.4g GHz the cell with its base offset of one tap step reads Cn = %.4g fF at typ, not a capacitance; the direction circuit (base resistor and stub) is drawn for f0 near 17.5 GHz" \
             [expr {$f0 / 1e9}] [expr {$cn_typ * 1e15}]] {} {PEMRING USAGE}
     }
-    set capacitance [expr {[dict get $line c_odd] + [dict get $stub c]}]
+    set capacitance [expr {[dict get $outside line] + [dict get $outside stub]}]
+    set first [::pemring::rtwo::segment_length [dict get $line l_odd] $capacitance $cn_typ $cells $f0]
+
+    set large {}
+    foreach corner {typ ff ss} {
+        set supply [dict get [supplies $corner $vcc] vcc]
+        set figures [dict get $probe $corner]
+        set amplitude [tap_amplitude $line $figures $supply $first]
+        set averaged [swing_cn $figures $amplitude]
+
+        # the bases of a pair sit on antiphase taps one step either way, so
+        # their difference swings 2 cos(step) times the tap
+        set kelvin [expr {[dict get [::pemring::kit::corner $corner] temp] + 273.15}]
+        set share [pair_share [expr {2.0 * cos(acos(-1) / $cells) * $amplitude}] $kelvin]
+        set drive [expr {[dict get $figures cn_collector_mid] - [dict get $figures cn_held]}]
+        foreach key {min mid max} {
+            dict set averaged $key [expr {[dict get $averaged $key] - (1.0 - $share) * $drive}]
+        }
+        dict set large $corner [dict merge $averaged [dict create amplitude $amplitude pair_share $share pair_drive $drive]]
+    }
+    set cn_typ [expr {[dict get $large typ mid] + [dict get $outside tap]}]
     set length [::pemring::rtwo::segment_length [dict get $line l_odd] $capacitance $cn_typ $cells $f0]
-    set result [dict create length $length]
+    set result [dict create length $length small_signal_length $first]
     foreach corner {typ ff ss} {
         foreach key {min mid max} {
-            dict set result $corner f_$key [ring_figures $line $stub [dict get $probe $corner cn_$key] $crossover $cells $length]
+            dict set result $corner f_$key [ring_figures $line $outside [dict get $large $corner $key] $cells $length]
+            dict set result $corner cn_$key [dict get $large $corner $key]
+            dict set result $corner swing_$key [dict get $large $corner swing_$key]
+        }
+        foreach key {amplitude pair_share pair_drive} {
+            dict set result $corner $key [dict get $large $corner $key]
         }
         set span [::pemring::rtwo::tuning_range [dict get $result $corner f_min] [dict get $result $corner f_max]]
         dict set result $corner range $span
@@ -376,10 +583,77 @@ proc ::pemring::size::predict {line stub probe crossover cells f0} {
     return $result
 }
 
+# ---------------------------------------------------------------- ladder
+
+# One step of the ladder for an attempt {fingers length range segment}:
+# chosen where the range at ss reaches the goal on a segment that the
+# floor plan holds, short where the segment is shorter (more fingers only
+# shorten it), next otherwise
+proc ::pemring::size::ladder_step {attempt goal least} {
+    lassign $attempt fingers length range segment
+    foreach value [list $range $segment] {
+        if {![string is double -strict $value]} {
+            error "ladder attempt '$attempt' holds no number for the range or the segment" {} {PEMRING MEASURE}
+        }
+    }
+    if {$segment < $least} {
+        return short
+    }
+    if {$range >= $goal} {
+        return chosen
+    }
+    return next
+}
+
+# The variant {fingers length} of the widest range among the attempts whose
+# segment the floor plan holds; the first of equal ranges
+proc ::pemring::size::widest {attempts least} {
+    set best ""
+    foreach attempt $attempts {
+        lassign $attempt fingers length range segment
+        if {$segment < $least} {
+            continue
+        }
+        if {$best eq "" || $range > [lindex $best 2]} {
+            set best $attempt
+        }
+    }
+    if {$best eq ""} {
+        error [format "no varactor leaves a segment of at least %.4g mm for the floor plan" [expr {$least * 1e3}]] {} {PEMRING USAGE}
+    }
+    return [lrange $best 0 1]
+}
+
+# ---------------------------------------------------------------- loads
+
+# The loads file of the last extraction, or none; every figure must be a
+# positive number
+proc ::pemring::size::loads_read {path} {
+    if {$path eq "none"} {
+        return ""
+    }
+    set data [::pemring::design::json $path "loads file" "; run pemring extract rtwo, or give -loads none for a first pass"]
+    set loads [dict create file $path]
+    foreach key {tap_f gate_f conductor_f_per_m stub_f_per_m stub_fraction segment_m} {
+        if {![dict exists $data $key]} {
+            error "loads file $path has no $key" {} {PEMRING USAGE}
+        }
+        set value [dict get $data $key]
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "loads file $path: $key is '$value', not a positive number" {} {PEMRING USAGE}
+        }
+        dict set loads $key $value
+    }
+    if {[dict get $loads stub_fraction] > 2} {
+        error "loads file $path: stub_fraction [dict get $loads stub_fraction] is not the stub's share of a segment" {} {PEMRING USAGE}
+    }
+    return $loads
+}
+
 # ---------------------------------------------------------------- sizing
 
 proc ::pemring::size::generator_line {options} {
-    return "written by pemring size rtwo -f0 [dict get $options f0] -cells [dict get $options cells] -phases [dict get $options phases] -vcc [dict get $options vcc]; rebuild it, do not edit"
+    return "written by pemring size rtwo -f0 [dict get $options f0] -cells [dict get $options cells] -phases [dict get $options phases] -vcc [dict get $options vcc] -loads [dict get $options loads]; rebuild it, do not edit"
 }
 
 proc ::pemring::size::rtwo {options} {
@@ -388,6 +662,8 @@ proc ::pemring::size::rtwo {options} {
     variable spacing
     variable loss_tangent
     variable fingers
+    variable varactor_lengths
+    variable least_segment
     variable tuning_goal
     variable noise_offset
     variable sections
@@ -416,25 +692,41 @@ proc ::pemring::size::rtwo {options} {
     set stub_stack [::pemring::line::stack $itf $stub_layer]
     set stub [::pemring::line::model $stub_stack $stub_width $spacing $f0 $loss_tangent]
 
-    # cell probes at every corner for each varactor size
-    set probes [probe $fingers $vcc $f0 $generator]
+    set loads [loads_read [dict get $options loads]]
+    set outside [ring_loads $line $stub $crossover $loads]
 
-    # headroom at ss decides whether VCC is usable at all
-    set ss [dict get $probes [lindex $fingers 0] ss]
-    set margin [expr {[dict get $ss tail_vds] - [dict get $ss tail_vdsat]}]
-    if {$margin < 0} {
-        error [format "-vcc %s leaves the tails out of saturation at ss: VDS %.3f V against VDSAT %.3f V" \
-            $vcc [dict get $ss tail_vds] [dict get $ss tail_vdsat]] {} {PEMRING USAGE}
-    }
-
-    # smallest varactor with the tuning goal at ss
+    # the ladder: at each varactor length in turn, the cell probed at every
+    # corner for each finger count, until the smallest varactor with the
+    # tuning goal at ss is found
     set chosen ""
     set attempts {}
-    foreach count $fingers {
-        set prediction [predict $line $stub [dict get $probes $count] $crossover $cells $f0]
-        lappend attempts [list $count [dict get $prediction ss range]]
-        if {[dict get $prediction ss range] >= $tuning_goal} {
-            set chosen $count
+    set probes [dict create]
+    foreach length $varactor_lengths {
+        set variants [lmap count $fingers {list $count $length}]
+        set probes [dict merge $probes [probe $variants $vcc $f0 $generator $loads]]
+
+        # headroom at ss decides whether VCC is usable at all
+        if {[llength $attempts] == 0} {
+            set ss [dict get $probes [lindex $variants 0] ss]
+            set margin [expr {[dict get $ss tail_vds] - [dict get $ss tail_vdsat]}]
+            if {$margin < 0} {
+                error [format "-vcc %s leaves the tails out of saturation at ss: VDS %.3f V against VDSAT %.3f V" \
+                    $vcc [dict get $ss tail_vds] [dict get $ss tail_vdsat]] {} {PEMRING USAGE}
+            }
+        }
+        foreach variant $variants {
+            set prediction [predict $line $outside [dict get $probes $variant] $cells $f0 $vcc]
+            set attempt [list {*}$variant [dict get $prediction ss range] [dict get $prediction length]]
+            lappend attempts $attempt
+            set step [ladder_step $attempt $tuning_goal $least_segment]
+            if {$step eq "chosen"} {
+                set chosen $variant
+            }
+            if {$step ne "next"} {
+                break
+            }
+        }
+        if {$chosen ne ""} {
             break
         }
     }
@@ -442,10 +734,11 @@ proc ::pemring::size::rtwo {options} {
     # is printed
     set shortfall ""
     if {$chosen eq ""} {
-        set chosen [lindex [lsort -real -decreasing -index 1 $attempts] 0 0]
-        set prediction [predict $line $stub [dict get $probes $chosen] $crossover $cells $f0]
-        set shortfall [format "no varactor of %s fingers reaches %.1f %% tuning at ss; %d fingers give the widest, %.2f %%" \
-            [join $fingers /] $tuning_goal $chosen [dict get $prediction ss range]]
+        set chosen [widest $attempts $least_segment]
+        set prediction [predict $line $outside [dict get $probes $chosen] $cells $f0 $vcc]
+        set shortfall [format "no varactor of %s fingers at %s um reaches %.1f %% tuning at ss; %d fingers at %g um give the widest, %.2f %%" \
+            [join $fingers /] [join [lmap length $varactor_lengths {format %g [expr {$length * 1e6}]}] /] \
+            $tuning_goal [lindex $chosen 0] [expr {[lindex $chosen 1] * 1e6}] [dict get $prediction ss range]]
     }
     set probe [dict get $probes $chosen]
     set length [dict get $prediction length]
@@ -461,7 +754,7 @@ proc ::pemring::size::rtwo {options} {
     # because the coupling capacitor's reactance is small beside it
     set node [expr {[::pemring::rtwo::node_conductance [dict get $line r] [dict get $line g] \
         [dict get $line z0_odd] $length $feed] + [dict get $typ gb_mid] + 1.0 / [dict get $typ bias_resistance]}]
-    set capacitance [expr {([dict get $line c_odd] + [dict get $stub c]) * $length + [dict get $typ cn_mid] + $crossover}]
+    set capacitance [expr {([dict get $outside line] + [dict get $outside stub]) * $length + [dict get $prediction typ cn_mid] + [dict get $outside tap]}]
     set quality [expr {2.0 * acos(-1) * $f0 * $capacitance / $node}]
     set amplitude [::pemring::rtwo::amplitude $tail $node]
     set resistance [expr {2.0 / ($cells * $node)}]
@@ -471,7 +764,8 @@ proc ::pemring::size::rtwo {options} {
     set design [dict create \
         f0 $f0 cells $cells phases [dict get $options phases] vcc $vcc \
         width $width spacing $spacing length $length sections $sections structures $structures \
-        loss_tangent $loss_tangent fingers $chosen attempts $attempts \
+        loss_tangent $loss_tangent fingers [lindex $chosen 0] varactor_length [lindex $chosen 1] attempts $attempts \
+        loads $loads outside $outside \
         stack $stack line $line crossover_single $crossover_single crossover $crossover \
         probe $probe prediction $prediction harmonics $nh \
         stub $stub stub_layer $stub_layer stub_width $stub_width stub_sections $stub_sections \
@@ -485,10 +779,12 @@ proc ::pemring::size::rtwo {options} {
     set staging [file join $build staging]
     file delete -force $staging
     file mkdir $staging
-    set cell [cell_design $chosen $generator]
+    set cell [cell_design {*}$chosen $generator]
     write_file [file join $staging rtwo_cell.json] [cell_json $cell]
     ::pemring::design::read [file join $staging rtwo_cell.json]
     ::pemring::netlist::write $cell designs/rtwo_cell.json [file join $staging rtwo_cell.spice]
+    ::pemring::netlist::write $cell designs/rtwo_cell.json [file join $staging post_layout rtwo_cell.spice] \
+        post_layout [cell_loads $loads]
     write_file [file join $staging rtwo_core.spice] [::pemring::ring::core_text $cell $design]
     write_file [file join $staging rtwo_model.spice] [::pemring::ring::model_text $cell $design]
     write_file [file join $staging rtwo.json] [design_json $design]
@@ -500,6 +796,7 @@ proc ::pemring::size::rtwo {options} {
         rtwo_cell.spice  cells/rtwo_cell.spice
         rtwo_core.spice  cells/rtwo_core.spice
         rtwo_model.spice build/rtwo/rtwo_model.spice
+        post_layout/rtwo_cell.spice build/rtwo/rtwo_cell.spice
     } {
         file mkdir [file dirname $target]
         file copy -force [file join $staging $name] $target
@@ -548,6 +845,8 @@ proc ::pemring::size::design_json {design} {
             cn_cell_max_f [dict get $figures cn_max] ring_dc_v [dict get $figures ring_dc] \
             vbe_v [dict get $figures vbe] tail_vds_v [dict get $figures tail_vds] \
             tail_vdsat_v [dict get $figures tail_vdsat] \
+            cn_swing_mid_f [dict get $predicted cn_mid] tap_amplitude_v [dict get $predicted amplitude] \
+            pair_share [dict get $predicted pair_share] \
             tail_margin_v [expr {[dict get $figures tail_vds] - [dict get $figures tail_vdsat]}] \
             tail_current_a [dict get $figures tail_current]]]
     }
@@ -556,10 +855,17 @@ proc ::pemring::size::design_json {design} {
     set geometry [json_object [dict create width_m [dict get $design width] spacing_m [dict get $design spacing] \
         segment_m [dict get $design length] loop_m [expr {[dict get $design cells] * [dict get $design length]}] \
         sections_per_segment [dict get $design sections] crossover_structures_per_segment [dict get $design structures] \
-        varactor_fingers [dict get $design fingers]]]
+        varactor_fingers [dict get $design fingers] varactor_length_m [dict get $design varactor_length]]]
     set tried [json::write array {*}[lmap attempt [dict get $design attempts] {
-        json::write object fingers [lindex $attempt 0] tuning_range_ss_pct [format %.6g [lindex $attempt 1]]
+        lassign $attempt fingers length range segment
+        json::write object fingers $fingers length_m [format %.6g $length] \
+            tuning_range_ss_pct [format %.6g $range] segment_m [format %.6g $segment]
     }]]
+    set outside [dict get $design outside]
+    set source [expr {[dict get $design loads] eq "" ? "line model and cross-over plates, no loads file" : [dict get $design loads file]}]
+    set ring_loads [json_object [dict create source $source \
+        line_f_per_m [dict get $outside line] stub_f_per_m [dict get $outside stub] tap_f [dict get $outside tap] \
+        gate_f [expr {[dict get $design loads] eq "" ? 0 : [dict get $design loads gate_f]}]]]
     set model [json_object [dict merge [dict create note "closed-form microstrip model; no field solver is installed" \
         loss_tangent [dict get $design loss_tangent] crossover_f [dict get $design crossover_single] \
         crossover_load_per_segment_f [dict get $design crossover] \
@@ -572,7 +878,7 @@ proc ::pemring::size::design_json {design} {
         landing "each pair's base at the tap one segment upstream on the opposite conductor"]]
     set noise [json_object [dict merge [dict create harmonics [dict get $design harmonics]] [dict get $design noise]]]
     return "[json::write object generator [json::write string [dict get $design generator]] \
-        inputs $inputs geometry $geometry varactor_attempts $tried line $model stub $stub \
+        inputs $inputs geometry $geometry varactor_attempts $tried loads $ring_loads line $model stub $stub \
         stack [json_object [dict get $design stack]] \
         corners [json::write object {*}$corners] phase_noise $noise]\n"
 }
@@ -618,9 +924,31 @@ proc ::pemring::size::report {design} {
     lappend rows [list "stub C'"                [format %.4g [expr {[dict get $stub c] * 1e9}]] pF/mm "line model"]
     lappend rows [list "stub R' at f0"          [format %.4g [expr {[dict get $stub r] * 1e-3}]] ohm/mm "line model"]
     lappend rows [list "base stub"              [format %.4g [expr {[dict get $stub c] * [dict get $design length] * 1e15}]] fF "one segment, on each tap"]
-    lappend rows [list "varactor fingers"       [dict get $design fingers] "" "11.5 % predicted tuning at ss"]
+    set outside [dict get $design outside]
+    set loads [dict get $design loads]
+    set source [expr {$loads eq "" ? "line model" : [dict get $loads file]}]
+    lappend rows [list "ring C' used"           [format %.4g [expr {[dict get $outside line] * 1e9}]] pF/mm "$source"]
+    lappend rows [list "stub C' used"           [format %.4g [expr {[dict get $outside stub] * 1e9}]] pF/mm "$source, per mm of segment"]
+    lappend rows [list "tap load used"          [format %.4g [expr {[dict get $outside tap] * 1e15}]] fF [expr {$loads eq "" ? "cross-over plates" : "$source, tap wiring"}]]
+    if {$loads ne ""} {
+        lappend rows [list "varactor gate wiring" [format %.4g [expr {[dict get $loads gate_f] * 1e15}]] fF "$source, in the cell probe"]
+    }
+    foreach attempt [dict get $design attempts] {
+        lassign $attempt fingers length range segment
+        lappend rows [list "ladder [format %g [expr {$length * 1e6}]] um x $fingers" [format %.3g $range] % \
+            [format "tuning at ss, segment %.4g mm" [expr {$segment * 1e3}]]]
+    }
+    lappend rows [list "varactor"               "[dict get $design fingers] x [format %g [expr {$::pemring::size::finger_width * 1e6}]] um" "" \
+        [format "L %g um, %.1f %% goal at ss" [expr {[dict get $design varactor_length] * 1e6}] $::pemring::size::tuning_goal]]
     foreach corner {typ ff ss} {
-        lappend rows [list "Cn cell $corner mid-tune" [format %.4g [expr {[dict get $probe $corner cn_mid] * 1e15}]] fF "ngspice AC at f0"]
+        lappend rows [list "Cn cell $corner mid-tune" [format %.4g [expr {[dict get $probe $corner cn_mid] * 1e15}]] fF "ngspice AC at f0, post-layout form"]
+    }
+    foreach corner {typ ff ss} {
+        lappend rows [list "tap amplitude $corner" [format %.3g [dict get $prediction $corner amplitude]] V "current limited, first segment"]
+        lappend rows [list "pair share $corner" [format %.3g [dict get $prediction $corner pair_share]] "" \
+            [format "large over small signal, of %.3g fF" [expr {[dict get $prediction $corner pair_drive] * 1e15}]]]
+        lappend rows [list "Cn swing $corner mid-tune" [format %.4g [expr {[dict get $prediction $corner cn_mid] * 1e15}]] fF \
+            [format "over %.3g V at the gate, with the pair's share" [dict get $prediction $corner swing_mid]]]
     }
     lappend rows [list "segment length"         [format %.4g [expr {[dict get $design length] * 1e3}]] mm "round trip, (2.19)"]
     lappend rows [list "loop length"            [format %.4g [expr {$cells * [dict get $design length] * 1e3}]] mm "$cells segments"]
@@ -651,4 +979,111 @@ proc ::pemring::size::report {design} {
     }
     ::pemring::cli::table {quantity value unit source} $rows
     puts "line figures come from a closed-form microstrip model; no field solver is installed"
+}
+
+# ---------------------------------------------------------------- device form
+
+# The node's swing over the tuning range, Cn at vtune_min less Cn at
+# vtune_max, of the probe on the cell in its post-layout form and on an
+# extracted cell; rows {figure post_layout extracted difference limit
+# verdict} and the verdict
+proc ::pemring::size::swing_rows {post_layout extracted tolerance} {
+    foreach value [list $post_layout $extracted] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "a node swing of '$value' F is no capacitance swing" {} {PEMRING CHECK}
+        }
+    }
+    set difference [expr {($post_layout - $extracted) / $extracted}]
+    set verdict [expr {abs($difference) <= $tolerance ? "pass" : "fail"}]
+    set row [list "node swing at typ, fF" [format %.2f [expr {$post_layout * 1e15}]] [format %.2f [expr {$extracted * 1e15}]] \
+        [format "%+.2f %%" [expr {100 * $difference}]] [format "%g %%" [expr {100 * $tolerance}]] $verdict]
+    return [list [list $row] $verdict]
+}
+
+# Both probes at typ: the committed cell written in its post-layout form
+# with the loads file's wiring, and the extracted netlist as it is
+proc ::pemring::size::check_form {extracted design_path loads_path folder {tolerance 0.10}} {
+    variable vtune
+    if {![file isfile $extracted]} {
+        error "extracted cell netlist $extracted is missing; run signoff run signoff/rtwo.toml first" {} {PEMRING USAGE}
+    }
+    set cell [::pemring::design::read $design_path]
+    set loads [loads_read $loads_path]
+    set rtwo [::pemring::bench::rtwo_design designs/rtwo.json]
+    set supplies [supplies typ [dict get $rtwo vcc]]
+    set f0 [dict get $rtwo f0]
+    file delete -force $folder
+    set jobs {}
+    foreach form {post_layout extracted} devices {1 0} {
+        set place [file join $folder $form]
+        file mkdir $place
+        if {$form eq "post_layout"} {
+            ::pemring::netlist::write $cell $design_path [file join $place rtwo_cell.spice] post_layout [cell_loads $loads]
+        } else {
+            file copy -force $extracted [file join $place rtwo_cell.spice]
+        }
+        lappend jobs [list $place probe.spice [probe_deck typ $supplies rtwo_cell.spice $f0 $devices]]
+    }
+    set logs [::pemring::ngspice::run_many $jobs]
+    set swings {}
+    foreach form {post_layout extracted} log $logs {
+        set figures [::pemring::ngspice::values $log {cn_min cb_min cn_max cb_max} "cell probe, $form"]
+        lappend swings [expr {[dict get $figures cn_min] + [dict get $figures cb_min] - [dict get $figures cn_max] - [dict get $figures cb_max]}]
+    }
+    return [swing_rows {*}$swings $tolerance]
+}
+
+# ---------------------------------------------------------------- convergence
+
+# The segment of a design point against the segment that its varactor gets
+# with a loads file; rows {figure design loads difference limit verdict}
+proc ::pemring::size::segment_rows {designed found tolerance} {
+    foreach value [list $designed $found] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "a segment of '$value' m is no length" {} {PEMRING CHECK}
+        }
+    }
+    set move [expr {($found - $designed) / $designed}]
+    set verdict [expr {abs($move) < $tolerance ? "pass" : "fail"}]
+    set row [list "segment, um" [format %.3f [expr {$designed * 1e6}]] [format %.3f [expr {$found * 1e6}]] \
+        [format "%+.3f %%" [expr {100 * $move}]] [format "under %g %%" [expr {100 * $tolerance}]] $verdict]
+    return [list [list $row] $verdict]
+}
+
+# The committed varactor sized again on a loads file, to hold the design
+# point to the extraction of its own layout
+proc ::pemring::size::check_loads {design_path loads_path folder {tolerance 0.01}} {
+    variable build
+    variable width
+    variable spacing
+    variable loss_tangent
+    variable stub_layer
+    variable stub_width
+    set data [::pemring::design::json $design_path "design point" "; run pemring size rtwo first"]
+    set numbers [::pemring::bench::design_numbers $data $design_path {
+        f0 {inputs f0_hz} cells {inputs cells} vcc {inputs vcc_v} segment {geometry segment_m}
+        fingers {geometry varactor_fingers} length {geometry varactor_length_m}
+    }]
+    dict with numbers {}
+    set loads [loads_read $loads_path]
+    if {$loads eq ""} {
+        error "pemring check loads needs a loads file, not none" {} {PEMRING USAGE}
+    }
+    set itf   [::pemring::line::itf_read [::pemring::line::itf_path]]
+    set stack [::pemring::line::stack $itf]
+    set line  [::pemring::line::model $stack $width $spacing $f0 $loss_tangent]
+    lassign [crossover_load $stack] single crossover
+    set stub  [::pemring::line::model [::pemring::line::stack $itf $stub_layer] $stub_width $spacing $f0 $loss_tangent]
+    set outside [ring_loads $line $stub $crossover $loads]
+
+    # the probe writes under build/rtwo/probe; it runs in a folder of its own
+    set saved $build
+    set build $folder
+    set status [catch {probe [list [list $fingers $length]] $vcc $f0 "pemring check loads" $loads} probes options]
+    set build $saved
+    if {$status} {
+        return -options $options $probes
+    }
+    set prediction [predict $line $outside [dict get $probes [list $fingers $length]] $cells $f0 $vcc]
+    return [segment_rows $segment [dict get $prediction length] $tolerance]
 }
