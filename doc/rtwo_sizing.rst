@@ -6,7 +6,7 @@ RTWO core sizing and pre-layout model
 ========
 
 ``pemring size rtwo -f0 17.5e9 -cells 4 -phases 8 -vcc 1.5`` sizes the core in
-about 5 s on 8 cores. It reads the metal stack from the kit's ITF file, computes
+about 25 s on 8 cores. It reads the metal stack from the kit's ITF file, computes
 the line model, reads the loads of the last extraction from
 designs/rtwo_loads.json, and runs the gain cell in ngspice at typ, ff and ss in
 its post-layout form for each varactor of the ladder. It picks the smallest
@@ -241,8 +241,8 @@ tuning. The tuning range is the span over the centre of the two ends,
 The varactor is sized for 11.5 % predicted at ss, which leaves the margin of
 the first sizing over the 10 % that the extracted core must reach. The ladder
 takes each varactor length in turn (0.13 um, 0.2 um, 0.25 um and 0.3 um) and,
-at each, fingers of 10 um from 4 upward, and stops a length once the segment
-falls under 490 um. The core's floor plan needs at least 487.4 um, where the
+at each, fingers of 10 um from 4 upward, probed four finger counts at a time,
+and stops a length once the segment falls under 490 um. The core's floor plan needs at least 487.4 um, where the
 b stub's detour to equal length meets the channel's corner (case K2 of
 doc/design_review.rst). The steps that the ladder ran are given below.
 
@@ -548,8 +548,8 @@ cross-over plate and 4 cells.
 ``pemring compare core`` holds the prediction of section 5 against its f_mid
 at each corner. The figures below come from a signoff run by hand on the
 extraction that wrote the committed designs/rtwo_loads.json (segment
-496.293 um, section 8), and CI repeats both on the layout of the committed
-design point.
+496.293 um, section 8). .ci/run at commit 37c84b0, on the layout of the
+committed design point, read the same figures to the printed digits.
 
 .. list-table::
    :header-rows: 1

@@ -97,24 +97,10 @@ proc ::pemring::compare::extracted {report corner} {
         error "signoff report $report has no figure spec.f_mid" {} {PEMRING USAGE}
     }
     set table [file join [file dirname $report] spec values.csv]
-    if {![file readable $table]} {
-        error "signoff's table $table is missing" {} {PEMRING USAGE}
-    }
-    set channel [open $table]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$table: the header is not row,where,value,unit,netlist" {} {PEMRING USAGE}
-    }
     set values {}
     set found {}
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$table line $row: cannot read '$line'" {} {PEMRING USAGE}
-        }
+    foreach entry [::pemring::extract::csv_rows $table "values table" row,where,value,unit,netlist] {
+        lassign $entry row fields
         lassign $fields name where value unit
         if {$name ne "f_mid"} {
             continue

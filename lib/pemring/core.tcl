@@ -73,19 +73,9 @@ proc ::pemring::core::device_form {text kind where} {
 
 # The sections table: resistor name to {layer length l}
 proc ::pemring::core::sections_table {path} {
-    set text [::pemring::extract::slurp $path "sections table"]
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines 0] ne "resistor,layer,length_um,c_ground_f,c_other_f,l_h"} {
-        error "$path: the first line is not the sections table's header" {} {PEMRING USAGE}
-    }
     set rows {}
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set fields [split $line ,]
-        if {[llength $fields] != 6} {
-            error "$path line $row: cannot read '$line'" {} {PEMRING USAGE}
-        }
+    foreach entry [::pemring::extract::csv_rows $path "sections table" resistor,layer,length_um,c_ground_f,c_other_f,l_h] {
+        lassign $entry row fields
         lassign $fields name layer length ground other inductance
         foreach value [list $length $ground $other $inductance] {
             ::pemring::extract::value $value "$path line $row"

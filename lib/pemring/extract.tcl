@@ -67,6 +67,27 @@ proc ::pemring::extract::slurp {path what} {
     return $text
 }
 
+# Rows {line_number fields} of a comma-separated table whose first line
+# must be its header; a row with another count of fields fails
+proc ::pemring::extract::csv_rows {path what header} {
+    set lines [split [string trim [slurp $path $what]] \n]
+    if {[lindex $lines 0] ne $header} {
+        error "$path: the first line is not the $what's header" {} {PEMRING USAGE}
+    }
+    set count [llength [split $header ,]]
+    set rows {}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [split $line ,]
+        if {[llength $fields] != $count} {
+            error "$path line $row: cannot read '$line'" {} {PEMRING USAGE}
+        }
+        lappend rows [list $row $fields]
+    }
+    return $rows
+}
+
 # ---------------------------------------------------------------- netlists
 
 # Dict of file, cell, ports (empty without a .subckt) and elements, each

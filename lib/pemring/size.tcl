@@ -45,6 +45,10 @@ namespace eval ::pemring::size {
     variable varactor_lengths {0.13e-6 0.2e-6 0.25e-6 0.3e-6}
     variable fingers      {4 5 6 7 8 10 12 14 16 18 20 22 24}
 
+    # Finger counts probed at a time, so that the ladder stops probing a
+    # length soon after its segment falls under the floor plan's least
+    variable probe_batch  4
+
     # Grid of vtune for the swing-averaged Cn: step and reach beyond the
     # tuning range, which must exceed the largest gate swing
     variable grid_step    0.05
@@ -663,6 +667,7 @@ proc ::pemring::size::rtwo {options} {
     variable loss_tangent
     variable fingers
     variable varactor_lengths
+    variable probe_batch
     variable least_segment
     variable tuning_goal
     variable noise_offset
@@ -702,28 +707,32 @@ proc ::pemring::size::rtwo {options} {
     set attempts {}
     set probes [dict create]
     foreach length $varactor_lengths {
-        set variants [lmap count $fingers {list $count $length}]
-        set probes [dict merge $probes [probe $variants $vcc $f0 $generator $loads]]
+        set step next
+        for {set first 0} {$first < [llength $fingers] && $step eq "next"} {incr first $probe_batch} {
+            set counts [lrange $fingers $first [expr {$first + $probe_batch - 1}]]
+            set variants [lmap count $counts {list $count $length}]
+            set probes [dict merge $probes [probe $variants $vcc $f0 $generator $loads]]
 
-        # headroom at ss decides whether VCC is usable at all
-        if {[llength $attempts] == 0} {
-            set ss [dict get $probes [lindex $variants 0] ss]
-            set margin [expr {[dict get $ss tail_vds] - [dict get $ss tail_vdsat]}]
-            if {$margin < 0} {
-                error [format "-vcc %s leaves the tails out of saturation at ss: VDS %.3f V against VDSAT %.3f V" \
-                    $vcc [dict get $ss tail_vds] [dict get $ss tail_vdsat]] {} {PEMRING USAGE}
+            # headroom at ss decides whether VCC is usable at all
+            if {[llength $attempts] == 0} {
+                set ss [dict get $probes [lindex $variants 0] ss]
+                set margin [expr {[dict get $ss tail_vds] - [dict get $ss tail_vdsat]}]
+                if {$margin < 0} {
+                    error [format "-vcc %s leaves the tails out of saturation at ss: VDS %.3f V against VDSAT %.3f V" \
+                        $vcc [dict get $ss tail_vds] [dict get $ss tail_vdsat]] {} {PEMRING USAGE}
+                }
             }
-        }
-        foreach variant $variants {
-            set prediction [predict $line $outside [dict get $probes $variant] $cells $f0 $vcc]
-            set attempt [list {*}$variant [dict get $prediction ss range] [dict get $prediction length]]
-            lappend attempts $attempt
-            set step [ladder_step $attempt $tuning_goal $least_segment]
-            if {$step eq "chosen"} {
-                set chosen $variant
-            }
-            if {$step ne "next"} {
-                break
+            foreach variant $variants {
+                set prediction [predict $line $outside [dict get $probes $variant] $cells $f0 $vcc]
+                set attempt [list {*}$variant [dict get $prediction ss range] [dict get $prediction length]]
+                lappend attempts $attempt
+                set step [ladder_step $attempt $tuning_goal $least_segment]
+                if {$step eq "chosen"} {
+                    set chosen $variant
+                }
+                if {$step ne "next"} {
+                    break
+                }
             }
         }
         if {$chosen ne ""} {
