@@ -8,11 +8,12 @@ pemring CI time budget
 The plan budgets 60 minutes for .ci/run on a machine of 2 cores, with at
 least 10 % of the hour held free. The table below gives the wall time of
 each step that tests/all.tcl printed in one run of .ci/run on a fresh clone
-of main at commit 7712f90, with an empty HOME, held to 2 cores of an 8-core
+of main at commit 524a01a, with an empty HOME, held to 2 cores of an 8-core
 machine by ``taskset -c 0,1`` (nproc then reports 2, so the ngspice pool and
-signoff run two jobs at a time). The run took 1520 s, or 25.3 minutes, of
-which 7 s went to the package install, and ended with 501 passed and 0
-failed.
+signoff run two jobs at a time). The run took 1867 s, or 31.1 minutes, of
+which 7 s went to the package install, and ended with 535 passed and 0
+failed. The run at commit 7712f90 before it took 1520 s; the column on the
+right gives its times.
 
 .. list-table::
    :header-rows: 1
@@ -20,84 +21,136 @@ failed.
    * - Step
      - Contents
      - Wall time (s)
+     - At 7712f90 (s)
    * - amp.test
      - gm/ID tables at three corners, both buffer topologies sized, the
        varactor load and the GBW comparison
+     - 87.9
      - 88.1
    * - cli.test
      - command line, errors and written files, with runs of pemring size rtwo
+     - 176.0
      - 22.5
    * - core.test
      - tap measurement cases, the bench's netlist with the line, the skin
        branch by an AC run, tune figures, run kinds and the check of the
        collapse
+     - 15.1
      - 12.6
    * - direction.test
      - travelling-wave measurement on synthetic taps
+     - 3.0
      - 2.1
    * - extract.test
-     - the splitter on drawn cases with six Magic runs, the finger cases
+     - the splitter on drawn cases with six Magic runs, the finger cases,
+       the loads worked by hand
+     - 8.7
      - 8.5
    * - follower.test
      - follower bench at three corners and its measurement code
+     - 20.9
      - 18.8
    * - gmid.test
      - gm/ID interpolation, one table point against a direct operating point
+     - 23.5
      - 20.8
    * - kit.test
      - kit root, corners and run folders
+     - 0.1
      - 0.2
    * - layout.test
      - layout check cases, the gain-cell generator and the core generator
+     - 153.1
      - 122.5
    * - line.test
      - line model against hand calculations and scikit-rf
      - 1.1
+     - 1.1
    * - loop.test
      - loop-gain measurement, the probe against a broken loop and a hand
        calculation
+     - 3.4
      - 3.2
    * - netlist.test
      - design points and the netlist writer
      - 0.2
+     - 0.2
    * - ring_check.test
      - the readback checks of the drawn ring on the clean core and on edited
        copies
+     - 24.6
      - 21.7
    * - rtwo.test
      - equations, tap measurement, compare, runs of pemring size rtwo and of
        the model deck
+     - 518.4
      - 299.5
    * - netlists
      - cells/rtwo_cell.spice rebuilt into build/cells
      - 0.1
+     - 0.1
    * - layouts
      - build/gds/rtwo_cell.gds, rtwo_core.gds, its sectioned copy and the
        ring record
+     - 15.6
      - 15.3
    * - extract
      - pemring extract rtwo: signoff extract, Magic on the sectioned copy,
-       the split and the collapse of the fingers
+       the split, the collapse of the fingers and the loads file
+     - 16.6
      - 20.6
    * - check-ring
      - pemring check ring on the drawn core
      - 0.6
+     - 0.6
+   * - check-loads
+     - pemring check loads: the committed varactor sized again on the loads
+       just extracted
+     - 3.9
+     -
    * - check-fingers
      - pemring check fingers: the tap bench's corner run at typ on the
        collapsed netlist and with the fingers apart, side by side
+     - 101.4
      - 144.0
    * - signoff
-     - signoff run signoff/rtwo.toml whole: drc (95 s), lvs, pex, the spec
-       check (665 s: the tap bench at three corners and 20 mismatch samples,
-       the tune bench at three corners) and the two double_emitter fault
-       entries (refused in 27 s)
+     - signoff run signoff/rtwo.toml whole: drc, lvs, pex, the spec check
+       (the tap bench at three corners and 20 mismatch samples, the tune
+       bench at three corners) and the two double_emitter fault entries
+       (refused)
+     - 665.3
      - 693.3
+   * - check-form
+     - pemring check form: the cell probe on the post-layout form and on
+       signoff's extraction of rtwo_cell
+     - 1.0
+     -
+   * - compare-core
+     - pemring compare core against signoff's report
+     - 0.2
+     -
    * - buffer
      - signoff run signoff/tune_buffer.toml for both topologies, with the
        half_miller fault, on the schematic
+     - 19.0
      - 16.6
 
-The run at commit 6945b7b, before the changes of this page, took 3222 s
+The runs of pemring size rtwo grew from about 4 s to about 35 s each on
+2 cores, because the cell is now probed at 33 levels of vtune for the
+swing-averaged Cn and the ladder covered four varactor lengths; rtwo.test
+and cli.test run it eight times between them. The commit after 524a01a took
+three steps out of that run's time. The ladder no longer tries 0.13 um,
+which cuts a full sizing from 60 probe runs to 36 (17 s against 30 s on
+6 cores, runs by hand). A ladder ends at the first length whose fewest
+fingers leave too short a segment, so the two refused f0 of 30 GHz and
+100 GHz probe 12 cells instead of 48 (5.6 s against about 20 s). The check
+of the collapse runs at the sample timing, 2.5 ns at 1.25 ps (44 s of
+ngspice analysis on 6 cores, run by hand, against 101 s of wall time on 2
+cores). Counted at the run's rate, the three bring the 1867 s to about
+1660 s. The closing note of the stop that made them gives the 2-core time
+of the commit that holds them.
+
+The run at commit 6945b7b, before the collapse of the fingers, took 3222 s
 on the same machine and pinning, of which 2545 s went to signoff.
 
 2 The benches on the extracted core
@@ -125,12 +178,15 @@ the run at commit 6945b7b the tap runs, finger by finger without KLU, took
 2.2 Check of the collapse
 -------------------------
 
-``pemring check fingers`` runs the tap bench's corner run at typ on
+``pemring check fingers`` runs the tap bench at typ on
 build/pex/rtwo_core.spice and on build/pex/rtwo_core.fingers.spice, which
 the extraction writes with the fingers apart, and holds the frequency within
 0.01 GHz, each adjacent-tap step within 0.05 degree and the direction alike.
-In the run of section 1 both read 14.34551 GHz and the same eight steps to
-three decimals (44.801 to 45.510 degrees).
+It ran at the corner timing until commit 524a01a, when both read
+14.34551 GHz on the first core (commit 7712f90) and the same eight steps to
+three decimals (44.801 to 45.510 degrees). It now runs at the sample timing
+of section 2.3; on the core of commit 524a01a both read 17.02226 GHz and the
+same steps to three decimals, in a run by hand.
 
 A mismatch sample does not run the extraction's fingers but the collapsed
 instances written out again, m fingers each with the instance's averaged
@@ -228,11 +284,12 @@ read the same 1.42 to 4.14 degrees on phase_error_mc.
 ============================
 
 The runs that the remaining core rows and faults need are counted below at
-the costs of section 2: 6.6 s per simulated ns for a corner run and 16.4 s
-for a mismatch sample, the highest of the run of section 1. Each bench is
-counted in whole rounds of two runs, so that an odd run costs a whole
-round, and a fault entry adds its rebuild (layouts and extraction, 36 s)
-to the runs of its row.
+7.5 s per simulated ns for a corner run (the tune bench's highest in the run
+of section 1) and 16.4 s for a mismatch sample (the highest at commit
+7712f90; the run of section 1 reached 15.7 s). Each bench is counted in whole
+rounds of two runs, so that an odd run costs a whole round, and a fault
+entry adds its rebuild (layouts and extraction, 36 s) to the runs of its
+row.
 
 .. list-table::
    :header-rows: 1
@@ -243,51 +300,54 @@ to the runs of its row.
      - Estimated wall time (s)
    * - startup at three corners and both tuning ends, stopped near 10 ns
      - 6 corner runs of 10 ns
-     - 3 of 66 s
-     - 198
+     - 3 of 75 s
+     - 225
    * - direction at three corners
      - 6 corner runs of 3 ns
-     - 3 of 20 s
-     - 60
+     - 3 of 22.5 s
+     - 68
    * - direction on 5 mismatch samples
      - 10 sample runs of 3 ns
      - 5 of 49 s
      - 245
    * - second_crossover on f_mid and on amplitude_spread
      - 2 rebuilds, 2 x 3 corner runs of 6 ns
-     - 2 x 2 of 40 s
-     - 232
+     - 2 x 2 of 45 s
+     - 252
    * - double_emitter on phase_error and on the systematic row
      - 2 rebuilds, 3 and 1 corner runs of 6 ns
-     - 2 and 1 of 40 s
-     - 192
+     - 2 and 1 of 45 s
+     - 207
    * - no_round_trip on pemring compare
-     - the model deck's tap run and sizing
+     - the model deck's tap run and a sizing
      - 1
-     - 60
+     - 70
    * - select at typ, 8 codes
      - 8 corner runs of 6 ns
-     - 4 of 40 s
-     - 160
+     - 4 of 45 s
+     - 180
    * - push at typ
      - 2 corner runs of 6 ns
-     - 1 of 40 s
-     - 40
+     - 1 of 45 s
+     - 45
    * - pnoise at typ
      - 1 corner run of 20 ns, counted at twice the cost for its noise sources
      - 1
-     - 264
+     - 300
    * - total
      -
      -
-     - 1451
+     - 1592
 
-Added to the 1520 s of section 1, less the 27 s of the two double_emitter
-entries that are refused today, the total comes to 2944 s, or 49.1 minutes,
-which leaves 10.9 minutes (18 %) of the hour free. The check of the collapse
-(144 s) is the largest single step that no row needs, and can run at the
-sample timing if the margin shrinks. The KLayout runs of layout.test,
-ring_check.test and the layouts step run one at a time under the project's
-lock (flock /tmp/pemring-klayout.lock), because the kit's PCell library
-writes a fixed file under /tmp while it loads; signoff's own KLayout deck
-runs under the same lock from the Makefile.
+Added to the 1660 s that section 1 expects of the commit after 524a01a,
+less the 25 s of the two double_emitter entries that are refused today, the
+total comes to 3227 s, or 53.8 minutes, which leaves 6.2 minutes (10.3 %)
+of the hour free. This is near the plan's 10 %, so the next step that adds
+runs must take time out first: the sizing's probe can take its grid of vtune
+in a second small deck of the varactor branch alone, and the check of the
+collapse, the largest single step that no row needs, can run on fewer
+sections. The KLayout runs of layout.test, ring_check.test and the layouts
+step run one at a time under the project's lock (flock
+/tmp/pemring-klayout.lock), because the kit's PCell library writes a fixed
+file under /tmp while it loads; signoff's own KLayout deck runs under the
+same lock from the Makefile.

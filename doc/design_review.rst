@@ -93,15 +93,17 @@ signoff/pending row that holds it is named.
        tests/cases/varactor_probe.spice at ss and 17.5 GHz gave 191 fF,
        131 fF and 121 fF of effective capacitance, with a Q of 59 to 71, at
        vtune of 0.2 V, 0.6 V and 1.0 V.
-     - pemring size rtwo now sizes the varactor: the smallest of the ladder
-       that reaches 10 % at ss in the prediction, 12 fingers of 10 um
-       (doc/rtwo_sizing.rst, section 4). tests/rtwo.test holds the
-       prediction (size-prediction) and the pre-layout tune bench on the model
-       deck at ss (prelayout-tuning, 11.3 %), and the prediction within 25 %
-       of the bench (prelayout-tuning-prediction). On the extracted core the
-       tune bench reads 5.55 % at ss, 5.78 % at typ and 5.98 % at ff, under
-       the 8 % row (doc/rtwo_core_layout.rst section 10); the row stands in
-       signoff/pending (rtwo:spec:tuning_range).
+     - pemring size rtwo sizes the varactor: the smallest of a ladder of
+       lengths and finger counts that reaches 11.5 % at ss in the prediction
+       on the cell in its post-layout form with the loads of the extraction,
+       7 fingers of 10 um at 0.25 um (doc/rtwo_sizing.rst, section 5).
+       tests/rtwo.test holds the prediction (size-prediction) and the
+       prediction within 25 % of the model deck's tune bench at ss
+       (prelayout-tuning-prediction); the model deck is no longer a gate
+       (case H3). On the extracted core the tuning_range row reads 11.93 %,
+       12.47 % and 11.28 % at typ, ff and ss (.ci/run at commit 37c84b0).
+       The first core, sized on the schematic form, read 5.55 % at ss
+       (doc/rtwo_core_layout.rst section 10).
    * - R7
      - The headroom stack at ss and ff was wrong, and a varactor gate at 1.15 V
        exceeds 1.32 V with the swing.
@@ -138,9 +140,10 @@ signoff/pending row that holds it is named.
        layer (TopVia2 pieces at the TopMetal2 value).
      - tests/extract.test extract-underpass-1 and extract-underpass-2, on a
        drawn TopMetal1 under-pass between two TopVia2 stacks, against a hand
-       sum. On the drawn core, ``pemring extract rtwo`` writes 1.439 nH for the
-       ring from the table. The benches' insertion waits for the tap bench
-       (rtwo:spec:f_mid).
+       sum. On the first drawn core, ``pemring extract rtwo`` wrote 1.439 nH
+       for the ring from the table. The tap and tune benches put each
+       section's inductance from the table in series with its resistor
+       (tests/core.test), and the f_mid row is met on the extracted core.
 
 2 Cases of the second review
 ============================

@@ -6,7 +6,7 @@ RTWO core sizing and pre-layout model
 ========
 
 ``pemring size rtwo -f0 17.5e9 -cells 4 -phases 8 -vcc 1.5`` sizes the core in
-about 25 s on 8 cores. It reads the metal stack from the kit's ITF file, computes
+about 17 s on 6 cores. It reads the metal stack from the kit's ITF file, computes
 the line model, reads the loads of the last extraction from
 designs/rtwo_loads.json, and runs the gain cell in ngspice at typ, ff and ss in
 its post-layout form for each varactor of the ladder. It picks the smallest
@@ -240,11 +240,15 @@ tuning. The tuning range is the span over the centre of the two ends,
 
 The varactor is sized for 11.5 % predicted at ss, which leaves the margin of
 the first sizing over the 10 % that the extracted core must reach. The ladder
-takes each varactor length in turn (0.13 um, 0.2 um, 0.25 um and 0.3 um) and,
-at each, fingers of 10 um from 4 upward, probed four finger counts at a time,
-and stops a length once the segment falls under 490 um. The core's floor plan needs at least 487.4 um, where the
+takes each varactor length in turn (0.2 um, 0.25 um and 0.3 um) and, at
+each, fingers of 10 um from 4 upward, probed four finger counts at a time. It
+stops a length once the segment falls under 490 um, and ends where the
+fewest fingers of a length already do, since a longer varactor only
+shortens the segment. The core's floor plan needs at least 487.4 um, where the
 b stub's detour to equal length meets the channel's corner (case K2 of
-doc/design_review.rst). The steps that the ladder ran are given below.
+doc/design_review.rst). The steps that the ladder ran are given below. The
+row of 0.13 um comes from the ladder of commit 37c84b0, which still began
+there; 0.13 um is no longer tried.
 
 .. list-table::
    :header-rows: 1

@@ -129,6 +129,52 @@ test netlist-line {each section resistor takes its inductor and skin branch, and
         [llength [lsearch -all -regexp $lines {_skin }]]
 } -result {2 0 0 {Rring_s000 ring Rring_s000_l 0.5} {LRring_s000 Rring_s000_l Rring_s000_s 1.6e-11} 4}
 
+# Four sections of 10 um close a ring of 40 um, so s000 faces s002 and s001
+# faces s003 over their whole length. By hand: each overlap puts half its
+# mutual capacitance on each pair of ends, and couples its two inductors by
+# l_mutual x 10 um over the geometric mean of their inductances
+test mutual-hand {facing sections take the line model's mutual capacitance and one coupling each} -body {
+    set sections {}
+    foreach index {0 1 2 3} {
+        lappend sections [dict create name ring_s00$index start [expr {10.0 * $index}] end [expr {10.0 * $index + 10}] length 10.0]
+    }
+    set ring [dict create net ring sections $sections stubs {}]
+    set table {}
+    foreach index {0 1 2 3} {
+        dict set table Rring_s00$index [dict create layer TopMetal2 length 10e-6 l [expr {$index % 2 ? 4.0e-12 : 3.6e-12}]]
+    }
+    set lines [::pemring::core::mutual $ring $::design $table]
+    set line [dict get $::design line]
+    set c_mutual [expr {([dict get $line c_odd] - [dict get $line c_even]) / 2.0}]
+    set l_mutual [expr {([dict get $line l_even] - [dict get $line l_odd]) / 2.0}]
+    set capacitors [lsearch -all -inline -regexp $lines {^Cmut}]
+    set couplings [lsearch -all -inline -regexp $lines {^Kmut}]
+    list [llength $capacitors] [expr {abs([lindex $capacitors 0 3] - $c_mutual * 10e-6 / 2) < 1e-6 * $c_mutual * 10e-6}] \
+        [lmap coupling $couplings {lrange $coupling 1 2}] \
+        [expr {abs([lindex $couplings 0 3] - $l_mutual * 10e-6 / 3.6e-12) < 1e-5}] \
+        [expr {abs([lindex $couplings 1 3] - $l_mutual * 10e-6 / 4.0e-12) < 1e-5}]
+} -result {8 1 {{LRring_s000 LRring_s002} {LRring_s001 LRring_s003}} 1 1}
+
+test mutual-missing {a facing section without a row in the table is refused} -body {
+    set sections {}
+    foreach index {0 1 2 3} {
+        lappend sections [dict create name ring_s00$index start [expr {10.0 * $index}] end [expr {10.0 * $index + 10}] length 10.0]
+    }
+    set ring [dict create net ring sections $sections stubs {}]
+    usage_error {::pemring::core::mutual $ring $::design {Rring_s000 {layer TopMetal2 length 1e-5 l 3.6e-12}}}
+} -result {section Rring_s002 has no row in the section table}
+
+test deck-start {a start from bursts ramps every source and leaves out the kick; the default kicks} -body {
+    set context [::pemring::core::kit_context [makeDirectory deck_start] typ "" designs/rtwo.json corner]
+    set kicked [lindex [::pemring::core::tap_deck $context core.spice {t0 t1} {} {} 0.6] 0]
+    dict set context start bursts
+    dict set context burst_seed 3
+    set started [lindex [::pemring::core::tap_deck $context core.spice {t0 t1} {} {} 0.6] 0]
+    list [regexp -line {^Vcc +vcc +0 +pwl\(0 0 100e-12 1.5\)$} $started] [regexp -line {^Vtune +vtune +0 +pwl\(0 0 100e-12 0.6\)$} $started] \
+        [regexp {bursts of random phase at the end of the ramp, seed 3} $started] [regexp {forward kick} $started] \
+        [regexp -line {^Vcc +vcc +0 +1.5$} $kicked] [regexp {forward kick} $kicked] [regexp {pwl} $kicked]
+} -result {1 1 1 0 1 1 0}
+
 test netlist-missing {a section of the table with no resistor in the netlist is refused} -body {
     set table [::pemring::core::sections_table [section_table {
         {Rring_s000 TopMetal2 45 1e-15 0 1.6e-11}

@@ -535,10 +535,11 @@ test size-varactor-order "Cn falls as vtune rises at every corner" -body {
 
 test size-ladder "the ladder prints every step and names the loads file it read" -body {
     set output [lindex $::sizing 1]
-    list [regexp -line {^ladder 0.13 um x 4 } $output] [regexp -line {^ladder 0.25 um x 7 } $output] \
+    list [regexp -line {^ladder 0.2 um x 4 } $output] [regexp -line {^ladder 0.2 um x 10 } $output] \
+        [regexp -line {^ladder 0.2 um x 12 } $output] [regexp -line {^ladder 0.25 um x 7 } $output] \
         [regexp -line {^ladder 0.25 um x 8 } $output] [regexp -line {^ring C' used .* designs/rtwo_loads.json$} $output] \
         [regexp -line {^varactor\s+7 x 10 um\s+L 0.25 um} $output]
-} -result {1 1 0 1 1}
+} -result {1 1 0 1 0 1 1}
 
 test size-post-layout "the model deck's cell is the post-layout form with the gate wiring, cells/ the schematic" -body {
     set post [slurp [file join $::sized build rtwo rtwo_cell.spice]]

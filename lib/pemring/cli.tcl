@@ -404,7 +404,7 @@ proc ::pemring::cli::check_fingers {options} {
     lassign [::pemring::core::check_forms $corner [dict get $options netlist] [dict get $options fingers] \
         [file join build check fingers $corner]] rows verdict seconds
     table {figure collapsed fingers difference limit verdict} $rows
-    puts [format "check fingers: tap bench at %s, mid-tune, %s s of ngspice analysis" $corner \
+    puts [format "check fingers: tap bench at %s, mid-tune, at the sample timing, %s s of ngspice analysis" $corner \
         [expr {$seconds eq "" ? "unknown" : [format %.1f $seconds]}]]
     if {$verdict ne "pass"} {
         set failed [lmap row [lsearch -all -inline -exact -index 5 $rows fail] {lindex $row 0}]

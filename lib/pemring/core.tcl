@@ -15,9 +15,12 @@ namespace eval ::pemring::core {
     # A corner run settles 4 ns and measures 2 ns at 1 ps. A mismatch
     # sample runs finger by finger at a third of that cost, which held the
     # tap figures within 0.01 GHz and 0.05 degrees of the corner timing.
+    # The check of the collapse runs both netlists at the sample timing,
+    # each as written.
     variable timing {
         corner {step 1e-12    settle 4e-9   stop 6e-9}
         sample {step 1.25e-12 settle 1.5e-9 stop 2.5e-9}
+        check  {step 1.25e-12 settle 1.5e-9 stop 2.5e-9}
     }
 
     # Largest differences between the collapsed and the finger-by-finger
@@ -665,7 +668,8 @@ proc ::pemring::core::compare_forms {collapsed fingers} {
 }
 
 # The tap bench at one corner on both netlists, run side by side in
-# folders of their own, with the kit's corner sections as the header
+# folders of their own at the sample timing, with the kit's corner
+# sections as the header
 proc ::pemring::core::check_forms {corner collapsed fingers folder} {
     ::pemring::kit::corner $corner
     foreach path [list $collapsed $fingers] {
@@ -675,7 +679,7 @@ proc ::pemring::core::check_forms {corner collapsed fingers folder} {
     }
     file delete -force $folder
     set contexts [lmap name {collapsed fingers} path [list $collapsed $fingers] {
-        kit_context [file join $folder $name] $corner "" $path corner
+        kit_context [file join $folder $name] $corner "" $path check
     }]
     set found [run_sets $contexts [list [dict get $::pemring::size::vtune mid]]]
     set figures [lmap one $found {lindex $one 0 0}]

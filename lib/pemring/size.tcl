@@ -40,9 +40,11 @@ namespace eval ::pemring::size {
     variable noise_offset 1e6
 
     # Varactor per side: fingers of 10 um; the ladder takes each length in
-    # turn and, at each, the finger counts upward
+    # turn and, at each, the finger counts upward. 0.13 um is left out: in
+    # the post-layout form it reached at most 3.96 % at ss before its
+    # segment fell under the floor plan's least (commit 37c84b0).
     variable finger_width 10e-6
-    variable varactor_lengths {0.13e-6 0.2e-6 0.25e-6 0.3e-6}
+    variable varactor_lengths {0.2e-6 0.25e-6 0.3e-6}
     variable fingers      {4 5 6 7 8 10 12 14 16 18 20 22 24}
 
     # Finger counts probed at a time, so that the ladder stops probing a
@@ -52,7 +54,7 @@ namespace eval ::pemring::size {
     # Grid of vtune for the swing-averaged Cn: step and reach beyond the
     # tuning range, which must exceed the largest gate swing
     variable grid_step    0.05
-    variable grid_reach   0.4
+    variable grid_reach   0.3
 
     # Shortest segment that the core's floor plan holds: the cells, rails,
     # the stub channel with its detour clear of the channel's corner, and
@@ -735,7 +737,9 @@ proc ::pemring::size::rtwo {options} {
                 }
             }
         }
-        if {$chosen ne ""} {
+        # a longer varactor of as few fingers only shortens the segment, so
+        # a length whose fewest fingers leave too short a segment ends it
+        if {$chosen ne "" || ($step eq "short" && [lindex $attempts end 0] == [lindex $fingers 0])} {
             break
         }
     }

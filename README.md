@@ -60,7 +60,8 @@ source in either order) are written as one instance with m, carrying the
 fingers' summed junction areas and perimeters divided by m; a finger written
 with as=0 first takes the areas that the kit's model computes for it. The
 fingers apart go to build/pex/rtwo_core.fingers.spice, and
-`pemring check fingers` runs the tap bench at typ on both netlists and holds
+`pemring check fingers` runs the tap bench at typ on both netlists, at the
+mismatch sample's timing, and holds
 the frequency within 0.01 GHz and each adjacent-tap step within 0.05 degrees.
 doc/rtwo_core_layout.rst describes the layout, the sections and the extracted
 capacitance, and doc/ci_budget.rst the cost of the benches.
@@ -117,7 +118,7 @@ step bench runs with `signoff sim signoff/tune_buffer.toml step --schematic`.
 | pemring layout rtwo | draws rtwo_cell, then the core build/gds/rtwo_core.gds, its sectioned copy build/gds/rtwo_core_sections.gds and the ring record build/layout/rtwo_core.ring.json |
 | pemring extract rtwo [-first NETLIST] [-sections GDS] [-ring FILE] [-out FOLDER] [-loads FILE\|none] | runs signoff extract with -D pex= (or takes -first), Magic on build/gds/rtwo_core_sections.gds, splits net ring into the sections of build/layout/rtwo_core.ring.json and collapses the MOS fingers; writes build/pex/rtwo_core.spice, build/pex/rtwo_core.fingers.spice, build/pex/rtwo_core.sections.csv and the loads designs/rtwo_loads.json |
 | pemring check ring [-gds FILE] [-design FILE] [-ring FILE] | reads the ring back from build/gds/rtwo_core.gds and holds its length, cross-overs, structure places and stub landings to the design point |
-| pemring check fingers [-corner typ] [-netlist FILE] [-fingers FILE] | runs the tap bench's corner run on the collapsed netlist and on the fingers apart, side by side, and holds f_mid within 0.01 GHz, each step within 0.05 degrees and the direction alike |
+| pemring check fingers [-corner typ] [-netlist FILE] [-fingers FILE] | runs the tap bench at the sample timing on the collapsed netlist and on the fingers apart, side by side, and holds f_mid within 0.01 GHz, each step within 0.05 degrees and the direction alike |
 | pemring check form [-extracted NETLIST] [-cell FILE] [-loads FILE] | runs the sizing's cell probe at typ on the cell in its post-layout form and on signoff's extraction of rtwo_cell, and holds the node swing over the tuning range within 10 % |
 | pemring kit [-corner typ,ff,ss] | prints the kit folder and the corner's model sections |
 
