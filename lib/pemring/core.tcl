@@ -223,7 +223,7 @@ proc ::pemring::core::mutual {ring design table} {
                     dict get $table R$name l
                 }]
                 set mutual [expr {$l_mutual * ($high - $low) * 1e-6}]
-                dict set couplings $pair [expr {[dict_sum $couplings $pair] + $mutual}]
+                dict set couplings $pair [expr {[::pemring::extract::dict_value $couplings [list $pair]] + $mutual}]
             }
         }
     }
@@ -237,13 +237,6 @@ proc ::pemring::core::mutual {ring design table} {
         lappend lines [format "Kmut%d LR%s LR%s %.6g" [incr index] $one $other [expr {$mutual / sqrt($product)}]]
     }
     return $lines
-}
-
-proc ::pemring::core::dict_sum {dictionary key} {
-    if {[dict exists $dictionary $key]} {
-        return [dict get $dictionary $key]
-    }
-    return 0.0
 }
 
 # ---------------------------------------------------------------- design point
@@ -311,18 +304,19 @@ proc ::pemring::core::tap_deck {context core_file taps pairs nets vtune} {
     set f0 [dict get $design_point f0]
     set outputs [::pemring::ring::outputs [dict get $design_point cells]]
 
+    # a start from noise ramps every source and adds the start-up bench's
+    # bursts of random phase at its end, in place of the kick
+    set bursts [expr {[dict exists $context start] && [dict get $context start] eq "bursts"}]
+    set ramp $::pemring::bench::ramp_time
+
     set lines {}
-    lappend lines "* rtwo_core tap bench, extracted core with the line inductance, vtune $vtune V, [expr {[dict exists $context start] && [dict get $context start] eq "bursts" ? "started from bursts" : "kicked forward"}]"
+    lappend lines "* rtwo_core tap bench, extracted core with the line inductance, vtune $vtune V, [expr {$bursts ? "started from bursts" : "kicked forward"}]"
     lappend lines "* written by pemring core tap; rebuilt on every run"
     lappend lines "* [string repeat - 72]"
     lappend lines ""
     lappend lines ".include $header"
     lappend lines ".include $core_file"
     lappend lines ""
-    # a start from noise ramps every source and adds the start-up bench's
-    # bursts of random phase at its end, in place of the kick
-    set bursts [expr {[dict exists $context start] && [dict get $context start] eq "bursts"}]
-    set ramp $::pemring::bench::ramp_time
     lappend lines "* supplies and bias"
     foreach {name plus minus value} [list Vcc vcc 0 $vdd Vbuf vccbuf 0 $vbuf Vtune vtune 0 $vtune \
             Vref vref 0 $::pemring::size::vref Ibias 0 ibias $::pemring::size::ibias] {
