@@ -141,7 +141,7 @@ The small-signal Cn is corrected in two ways for the ring's swing of about
 0.23 V at each tap.
 
 - The varactor's capacitance falls steeply between vtune 0.3 V and 0.6 V.
-  The probe also steps vtune from -0.2 V to 1.4 V in 50 mV, which moves the
+  The probe also steps vtune from -0.1 V to 1.3 V in 50 mV, which moves the
   gate-to-channel voltage as the gate's swing does, and takes the describing
   function of that curve, (2 / pi) times the integral over 0 to pi of
   Cn(v + A cos t) sin^2 t, with A the gate's swing (the probe's gate-to-tap
