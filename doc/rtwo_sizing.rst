@@ -272,6 +272,9 @@ there; 0.13 um is no longer tried.
 
 At 0.2 um the goal would need about 12 fingers, whose segment of 477 um the
 floor plan cannot hold, so the ladder takes 7 fingers at 0.25 um. The
+coupling capacitor stays at 25 um square, which the ladder does not vary; a
+smaller one would pass less of the varactor's swing to the node and take
+tuning range from a floor plan that has none to spare. The
 segment is 0.4963 mm and the loop 1.985 mm. The predicted frequencies are
 given below.
 
