@@ -146,9 +146,11 @@ fingers leave too short a segment, so the two refused f0 of 30 GHz and
 100 GHz probe 12 cells instead of 48 (5.6 s against about 20 s). The check
 of the collapse runs at the sample timing, 2.5 ns at 1.25 ps (44 s of
 ngspice analysis on 6 cores, run by hand, against 101 s of wall time on 2
-cores). Counted at the run's rate, the three bring the 1867 s to about
-1660 s. The closing note of the stop that made them gives the 2-core time
-of the commit that holds them.
+cores). The run of .ci/run at commit d9b0193, which holds the three, on the
+same machine and pinning took 1580 s, or 26.3 minutes, and ended with 538
+passed and 0 failed: cli.test 104.3 s, rtwo.test 401.6 s, check-fingers
+30.2 s and signoff 629.9 s, the other steps within a few seconds of the
+table.
 
 The run at commit 6945b7b, before the collapse of the fingers, took 3222 s
 on the same machine and pinning, of which 2545 s went to signoff.
@@ -339,14 +341,13 @@ row.
      -
      - 1592
 
-Added to the 1660 s that section 1 expects of the commit after 524a01a,
-less the 25 s of the two double_emitter entries that are refused today, the
-total comes to 3227 s, or 53.8 minutes, which leaves 6.2 minutes (10.3 %)
-of the hour free. This is near the plan's 10 %, so the next step that adds
-runs must take time out first: the sizing's probe can take its grid of vtune
-in a second small deck of the varactor branch alone, and the check of the
-collapse, the largest single step that no row needs, can run on fewer
-sections. The KLayout runs of layout.test, ring_check.test and the layouts
+Added to the 1580 s of the run at commit d9b0193 (section 1), less the
+25 s of the two double_emitter entries that are refused today, the total
+comes to 3147 s, or 52.5 minutes, which leaves 7.5 minutes (12.5 %) of the
+hour free. The margin is small, so a step that adds runs takes time out
+where it can: the sizing's probe can take its grid of vtune in a second
+small deck of the varactor branch alone, and the check of the collapse can
+run on fewer sections. The KLayout runs of layout.test, ring_check.test and the layouts
 step run one at a time under the project's lock (flock
 /tmp/pemring-klayout.lock), because the kit's PCell library writes a fixed
 file under /tmp while it loads; signoff's own KLayout deck runs under the
