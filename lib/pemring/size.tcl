@@ -418,9 +418,12 @@ proc ::pemring::size::interpolate {levels values at} {
 # Runs the probe for every varactor {fingers length} at every corner, on
 # the cell in its post-layout form; returns a dict variant -> corner ->
 # figures
-proc ::pemring::size::probe {variants vcc f0 generator loads} {
+proc ::pemring::size::probe {variants vcc f0 generator loads {folder ""}} {
     variable build
     variable probe_names
+    if {$folder eq ""} {
+        set folder $build
+    }
 
     set jobs {}
     set keys {}
@@ -429,12 +432,12 @@ proc ::pemring::size::probe {variants vcc f0 generator loads} {
         set design [cell_design $fingers $length $generator]
         set name ng${fingers}_l[format %g [expr {$length * 1e9}]]
         foreach corner {typ ff ss} {
-            set folder [file join $build probe $name $corner]
-            file delete -force $folder
-            set netlist [file join $folder rtwo_cell.spice]
+            set place [file join $folder probe $name $corner]
+            file delete -force $place
+            set netlist [file join $place rtwo_cell.spice]
             ::pemring::netlist::write $design "pemring size rtwo" $netlist post_layout [cell_loads $loads]
             set supplies [supplies $corner $vcc]
-            lappend jobs [list $folder probe.spice [probe_deck $corner $supplies rtwo_cell.spice $f0]]
+            lappend jobs [list $place probe.spice [probe_deck $corner $supplies rtwo_cell.spice $f0]]
             lappend keys [list $variant $corner $name]
         }
     }
@@ -471,6 +474,22 @@ proc ::pemring::size::crossover_load {stack} {
     return [list $single [expr {2.0 * $structures * $single}]]
 }
 
+# The line and stub models over the ITF stack at f0, with the cross-over
+# plate: a dict of stack, line, stub, crossover_single and crossover
+proc ::pemring::size::models {itf_path f0} {
+    variable width
+    variable spacing
+    variable loss_tangent
+    variable stub_layer
+    variable stub_width
+    set itf   [::pemring::line::itf_read $itf_path]
+    set stack [::pemring::line::stack $itf]
+    lassign [crossover_load $stack] single crossover
+    return [dict create stack $stack line [::pemring::line::model $stack $width $spacing $f0 $loss_tangent] \
+        stub [::pemring::line::model [::pemring::line::stack $itf $stub_layer] $stub_width $spacing $f0 $loss_tangent] \
+        crossover_single $single crossover $crossover]
+}
+
 # Capacitance of the ring outside the cell: per unit length of the
 # conductor, of the stub (which runs along each segment), and fixed on each
 # tap. Without loads the line model gives the first two and the cross-over
@@ -494,11 +513,19 @@ proc ::pemring::size::ring_figures {line outside cn_cell cells length} {
 # The tap amplitude of a corner, current-limited into the node's loss:
 # the line's over one segment, the feed, the base and the gate bias
 proc ::pemring::size::tap_amplitude {line figures supply length} {
-    set tail [dict get $figures tail_current]
-    set feed [expr {($supply - [dict get $figures ring_dc]) / ($tail / 2.0)}]
+    lassign [node_loss $line $figures $supply $length] feed node
+    return [expr {[::pemring::rtwo::amplitude [dict get $figures tail_current] $node] / 2.0}]
+}
+
+# The feed resistance and the node's conductance at a corner: the line's
+# loss over one segment, the feed, the base load and the varactor gate's
+# bias resistor, which the coupling capacitor's small reactance puts
+# almost directly on the node
+proc ::pemring::size::node_loss {line figures supply length} {
+    set feed [expr {($supply - [dict get $figures ring_dc]) / ([dict get $figures tail_current] / 2.0)}]
     set node [expr {[::pemring::rtwo::node_conductance [dict get $line r] [dict get $line g] \
         [dict get $line z0_odd] $length $feed] + [dict get $figures gb_mid] + 1.0 / [dict get $figures bias_resistance]}]
-    return [expr {[::pemring::rtwo::amplitude $tail $node] / 2.0}]
+    return [list $feed $node]
 }
 
 # Cn of one corner at each tuning, averaged over the gate's swing
@@ -692,12 +719,8 @@ proc ::pemring::size::rtwo {options} {
     if {$itf_path eq ""} {
         set itf_path [::pemring::line::itf_path [dict get $options kit]]
     }
-    set itf   [::pemring::line::itf_read $itf_path]
-    set stack [::pemring::line::stack $itf]
-    set line  [::pemring::line::model $stack $width $spacing $f0 $loss_tangent]
-    lassign [crossover_load $stack] crossover_single crossover
-    set stub_stack [::pemring::line::stack $itf $stub_layer]
-    set stub [::pemring::line::model $stub_stack $stub_width $spacing $f0 $loss_tangent]
+    set models [models $itf_path $f0]
+    dict with models {}
 
     set loads [loads_read [dict get $options loads]]
     set outside [ring_loads $line $stub $crossover $loads]
@@ -762,11 +785,7 @@ proc ::pemring::size::rtwo {options} {
     set nh [::pemring::rtwo::harmonics $cells]
     set tail [dict get $typ tail_current]
     set base_resistance [expr {1.0 / [dict get $typ gx_pair]}]
-    set feed [expr {([dict get [supplies typ $vcc] vcc] - [dict get $typ ring_dc]) / ($tail / 2.0)}]
-    # the varactor gate's bias resistor loads the node almost directly,
-    # because the coupling capacitor's reactance is small beside it
-    set node [expr {[::pemring::rtwo::node_conductance [dict get $line r] [dict get $line g] \
-        [dict get $line z0_odd] $length $feed] + [dict get $typ gb_mid] + 1.0 / [dict get $typ bias_resistance]}]
+    lassign [node_loss $line $typ [dict get [supplies typ $vcc] vcc] $length] feed node
     set capacitance [expr {([dict get $outside line] + [dict get $outside stub]) * $length + [dict get $prediction typ cn_mid] + [dict get $outside tap]}]
     set quality [expr {2.0 * acos(-1) * $f0 * $capacitance / $node}]
     set amplitude [::pemring::rtwo::amplitude $tail $node]
@@ -1066,12 +1085,6 @@ proc ::pemring::size::segment_rows {designed found tolerance} {
 # The committed varactor sized again on a loads file, to hold the design
 # point to the extraction of its own layout
 proc ::pemring::size::check_loads {design_path loads_path folder {tolerance 0.01}} {
-    variable build
-    variable width
-    variable spacing
-    variable loss_tangent
-    variable stub_layer
-    variable stub_width
     set data [::pemring::design::json $design_path "design point" "; run pemring size rtwo first"]
     set numbers [::pemring::bench::design_numbers $data $design_path {
         f0 {inputs f0_hz} cells {inputs cells} vcc {inputs vcc_v} segment {geometry segment_m}
@@ -1082,21 +1095,10 @@ proc ::pemring::size::check_loads {design_path loads_path folder {tolerance 0.01
     if {$loads eq ""} {
         error "pemring check loads needs a loads file, not none" {} {PEMRING USAGE}
     }
-    set itf   [::pemring::line::itf_read [::pemring::line::itf_path]]
-    set stack [::pemring::line::stack $itf]
-    set line  [::pemring::line::model $stack $width $spacing $f0 $loss_tangent]
-    lassign [crossover_load $stack] single crossover
-    set stub  [::pemring::line::model [::pemring::line::stack $itf $stub_layer] $stub_width $spacing $f0 $loss_tangent]
+    set models [models [::pemring::line::itf_path] $f0]
+    dict with models {}
     set outside [ring_loads $line $stub $crossover $loads]
-
-    # the probe writes under build/rtwo/probe; it runs in a folder of its own
-    set saved $build
-    set build $folder
-    set status [catch {probe [list [list $fingers $length]] $vcc $f0 "pemring check loads" $loads} probes options]
-    set build $saved
-    if {$status} {
-        return -options $options $probes
-    }
+    set probes [probe [list [list $fingers $length]] $vcc $f0 "pemring check loads" $loads $folder]
     set prediction [predict $line $outside [dict get $probes [list $fingers $length]] $cells $f0 $vcc]
     return [segment_rows $segment [dict get $prediction length] $tolerance]
 }
