@@ -1,8 +1,10 @@
 * rtwo_cell.spice    RTWO gain cell with tap followers
 * written by pemring netlist from designs/rtwo_cell.json; rebuild it, do not edit
 .subckt rtwo_cell a b base_a base_b vcc vccbuf vss vtune vbias vref ya yb
-Xpair_a           a           pair_base_a     emitter vss npn13G2      Nx=2
-Xpair_b           b           pair_base_b     emitter vss npn13G2      Nx=2
+Xpair_a           a           pair_base_a     emitter vss npn13G2      Nx=1
+Xpair_outer_a     a           pair_base_a     emitter vss npn13G2      Nx=1
+Xpair_b           b           pair_base_b     emitter vss npn13G2      Nx=1
+Xpair_outer_b     b           pair_base_b     emitter vss npn13G2      Nx=1
 Xbase_resistor_a  base_a      pair_base_a     vss         rppd         w=1u l=1.3u b=0
 Xbase_resistor_b  base_b      pair_base_b     vss         rppd         w=1u l=1.3u b=0
 Xtail             emitter     vbias           vss     vss sg13_lv_nmos w=200u l=0.3u ng=20

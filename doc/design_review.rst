@@ -125,9 +125,9 @@ signoff/pending row that holds it is named.
      - medium
      - Two fault entries, one on spec:phase_error and one on the systematic
        row at typ (systematic_phase, at most 1 degree on the clean core).
-     - The tap bench by hand on the faulty extraction gives 6.66 degrees and
-       1.11 dB at typ against 0.51 degree and 0.108 dB clean
-       (doc/rtwo_core_layout.rst section 9, commit 7712f90). Both entries stand as listed
+     - The tap bench by hand on the faulty extraction gives 6.23 degrees and
+       1.34 dB at typ against 0.65 degree and 0.140 dB clean
+       (doc/rtwo_core_layout.rst section 11). Both entries stand as listed
        misses (rtwo:faults:double_emitter_phase_error and _systematic),
        because signoff refuses an extraction that differs from the schematic
        before it runs the row.
@@ -630,7 +630,7 @@ sized again. Each is kept with the test or run that covers it.
      - high
      - vref is 0.81 V instead of 0.85 V.
      - test prelayout-startup-ff: the startup bench at ff and vtune_max on
-       the model deck in its post-layout form reads 1.291 V (1.302 V with
+       the model deck in its post-layout form reads 1.290 V (1.302 V with
        vref 0.85 V, doc/rtwo_sizing.rst section 9); the lv_peak row on the
        extracted core.
    * - G1
@@ -667,3 +667,22 @@ sized again. Each is kept with the test or run that covers it.
      - medium
      - A band that the listed ones pass already is left out.
      - signoff's drc on rtwo_core in CI.
+
+12 Case of the mismatch tail
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The pair's area spread, drawn once per npn13G2, set a 5.19 degree
+       step in one of 60 samples.
+     - medium
+     - Each pair side is two Nx = 1 units.
+     - Row phase_error_mc_tail, 60 samples, in CI.

@@ -392,43 +392,7 @@ amplitude_spread, vce_peak, core_current and lv_peak run once at each
 corner, phase_error_mc 20 times at typ, and the systematic row shares the
 typ run.
 
-The double_emitter fault doubles the emitter area of the pair on the a tap of
-cell 0 in the own extraction (tests/faults/double_emitter.patch). signoff
-compares the extracted netlist with the schematic before it simulates, finds
-emitters=4 where the schematic has 2, and refuses the run, so neither fault
-entry reaches its row; both stand as listed misses. The tap bench run by hand
-at typ on that netlist, built from commit 7712f90 with the patch applied and
-run with signoff's typ header, gives the figures in the table below; the
-clean column is the signoff run of this section.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Clean core, typ
-     - Doubled emitter, typ
-     - Row
-   * - phase_error_deg
-     - 0.51
-     - 6.66
-     - at most 5; systematic at most 1
-   * - phase_error_fundamental_deg
-     - 0.55
-     - 6.86
-     -
-   * - spread_db
-     - 0.108
-     - 1.111
-     - at most 1
-   * - f_mid_ghz
-     - 14.35
-     - 14.24
-     -
-
-The faulty core would fail phase_error, the systematic row and
-amplitude_spread, so the fault is visible to the rows that R8 and E1 of the
-review expect; only the place where it is planted keeps signoff from
-running them.
+The double_emitter fault is described with the present core in section 11.
 
 10 Tune bench on the extracted core
 -----------------------------------
@@ -502,8 +466,8 @@ of the 101 fF, and the rest is not yet placed.
 
 doc/rtwo_sizing.rst sizes the core on the cell in its post-layout form with
 the loads of the last extraction. The layout below is the one that wrote the
-committed designs/rtwo_loads.json (pass 6 of section 8 of that document),
-drawn from a segment of 496.293 um (496.291 um on the 5 nm grid) with varactors of 7 fingers of 10 um at
+committed designs/rtwo_loads.json (pass 8 of section 8 of that document),
+drawn from a segment of 494.354 um with varactors of 7 fingers of 10 um at
 0.25 um. The floor plan is that of section 1, shrunk with the segment. Its
 figures are given below.
 
@@ -513,26 +477,41 @@ figures are given below.
    * - Item
      - Value
    * - Centre line half side
-     - 227.435 um
+     - 226.465 um
    * - Gain cell origin
-     - 127.435 um from the centre
+     - 126.465 um from the centre
    * - Conductor length
-     - 3970.33 um
+     - 3954.81 um
    * - Stub length
-     - 344.17 um
+     - 342.18 um
    * - Cell area
-     - 307881 um2 (signoff's figure rtwo_core.area_um2)
+     - 305732 um2 (signoff's figure rtwo_core.area_um2)
 
-Two changes of the generator came with the shorter segment. The b stub's
+Each side of the gain cell's pair is two npn13G2 of Nx = 1 in parallel, side
+by side on one base strip, emitter bar and collector rail, because the kit
+draws the npn13G2's area spread (10 % at one sigma) once per instance
+whatever its Nx. The base resistor sits beside the tail, so that its stub
+runs down between the vbias and vccbuf access columns, and the generator
+refuses a cell whose base stub would come within 1.5 um of either.
+``tclsh tests/cases/core/mismatch_study.tcl classes`` runs the tap bench at
+typ with the mismatch of one class of device at a time (HBT, MOS, resistors,
+MIM capacitors), and ``hbt`` with the HBT mismatch on the pairs or on the
+followers alone.
+
+Three changes of the generator came with the shorter segment. The b stub's
 detour to equal length sits 70 um along the channel from the cell's axis, and
 under 487.4 um of segment the channel's corner reaches it, so the generator
 refuses such a segment (case K2 of doc/design_review.rst). The ground plane's
 listed bands ended at 192 um while the band under the inner conductor started
 at 191.6 um, and the two merged into a plate wider than the kit's slit rule
 allows; a band that the listed ones pass already is now left out (case K3).
+At the segment of pass 9 the cells' lower edge lies 0.46 um over the end of
+the listed band at 126 um, under Metal1's 0.6 um space to wide metal (M1.f);
+a band that ends less than 0.7 um under that edge now ends 0.7 um under it.
 
 The extracted capacitance of the pieces is given below, from
-``pemring extract rtwo`` on that layout.
+``pemring extract rtwo`` on that layout (the sections table
+build/pex/rtwo_core.sections.csv, ground and other pieces summed).
 
 .. list-table::
    :header-rows: 1
@@ -542,10 +521,10 @@ The extracted capacitance of the pieces is given below, from
      - Extracted capacitance
    * - TopMetal2 sections over 20 um, nothing under them
      - 50
-     - 0.097 to 0.127 fF/um, mean 0.103 fF/um
+     - 0.097 to 0.126 fF/um, mean 0.105 fF/um
    * - TopMetal2 sections over 20 um with capacitance to another piece
      - 22
-     - 0.093 to 0.148 fF/um, mean 0.114 fF/um
+     - 0.093 to 0.148 fF/um, mean 0.115 fF/um
    * - TopMetal1 under-passes
      - 12
      - 0.27 to 0.32 fF/um
@@ -554,16 +533,17 @@ The extracted capacitance of the pieces is given below, from
      - 0.079 to 0.098 fF/um, mean 0.084 fF/um
    * - a taps (feeder, ballast and the cell's node metal)
      - 4
-     - 24.4 to 25.8 fF
+     - 25.4 to 27.2 fF
    * - b taps
      - 4
-     - 25.8 to 26.5 fF
+     - 26.5 to 27.2 fF
 
-The ring's pieces hold 721.7 fF (0.182 fF/um along the conductor) and the
-whole ring net of the first extraction 977.1 fF. ``signoff run
-signoff/rtwo.toml`` passed drc, lvs and pex for rtwo_cell and rtwo_core on
-this layout. Every row of the tap and tune benches was met in a signoff run
-by hand on its extraction, with the worst figures below.
+The ring's pieces hold 726.8 fF (0.184 fF/um along the conductor) and the
+whole ring net of the first extraction 984.1 fF. ``signoff run
+signoff/rtwo.toml --only spec`` on this extraction (8 cores, 337 s) met every
+row of the tap and tune benches, with the worst figures below. drc and lvs
+passed for rtwo_cell and rtwo_core in ``--only drc,lvs`` on the layout of the
+committed design point (pass 9, 494.337 um), with the plane's band mended.
 
 .. list-table::
    :header-rows: 1
@@ -573,23 +553,27 @@ by hand on its extraction, with the worst figures below.
      - Where
      - Limit
    * - f_mid
-     - 16.55 GHz (17.03 GHz at typ, 17.41 GHz at ff)
+     - 16.52 GHz (16.99 GHz at typ, 17.37 GHz at ff)
      - ss
      - 15 to 20 GHz
    * - tuning_range
-     - 11.28 %
+     - 11.21 % (11.84 % at typ, 12.38 % at ff)
      - ss
      - at least 8 %
    * - phase_error
-     - 0.74 degrees
+     - 0.67 degrees
      - ff
      - at most 5 degrees
    * - phase_error_mc
-     - 4.15 degrees
-     - typ sample 15
+     - 2.80 degrees
+     - typ sample 10
+     - at most 5 degrees
+   * - phase_error_mc_tail (project row)
+     - 3.29 degrees; mean 1.88, standard deviation 0.63
+     - typ sample 30 of 60
      - at most 5 degrees
    * - amplitude_spread
-     - 0.166 dB
+     - 0.143 dB
      - ff
      - at most 1 dB
    * - vce_peak
@@ -597,11 +581,11 @@ by hand on its extraction, with the worst figures below.
      - ff
      - at most 1.5 V
    * - core_current
-     - 12.31 mA
+     - 12.30 mA
      - ff
      - at most 15 mA
    * - systematic_phase
-     - 0.73 degrees
+     - 0.65 degrees
      - typ
      - at most 1 degree
    * - lv_peak
@@ -609,12 +593,49 @@ by hand on its extraction, with the worst figures below.
      - typ
      - at most 1.32 V
 
-The tap and tune benches now also couple facing sections of the two
-conductors by the line model's mutual inductance (0.0138 nH/mm), in the
-overlap's share of each section's inductance. On the first layout this
-raised f at typ from 14.35 GHz to 14.68 GHz. The systematic check reads
-0.73 degrees against 0.51 degrees on the first layout. Its steps are 44.27 to
-45.38 degrees at typ, the same pattern at every corner, and the tap wiring
-spreads from 32.2 fF to 34.7 fF over the eight taps, which is the likeliest
-source; it was not traced further.
+The tap and tune benches also couple facing sections of the two conductors
+by the line model's mutual inductance (0.0138 nH/mm), in the overlap's share
+of each section's inductance. On the first layout this raised f at typ from
+14.35 GHz to 14.68 GHz. The systematic check reads 0.65 degrees against
+0.51 degrees on the first layout. Its steps are 44.35 to 45.38 degrees at
+typ, the same pattern at every corner, and the tap wiring spreads from
+33.6 fF to 35.7 fF over the eight taps, which is the likeliest source; it
+was not traced further.
 
+The double_emitter fault doubles the emitter area of the pair side on the a
+tap of cell 0 in the own extraction (tests/faults/double_emitter.patch, both
+unit transistors written with nx=2). signoff compares the extracted netlist
+with the schematic before it simulates and refuses the run, so neither fault
+entry reaches its row; both stand as listed misses. A run by hand of the tap
+bench's code (::pemring::core::tap) at typ, with the kit's typ sections, on
+the extraction of this layout with the patch applied gives the figures in
+the table below; the clean column is the signoff run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean core, typ
+     - Doubled emitter, typ
+     - Row
+   * - phase_error_deg
+     - 0.65
+     - 6.23
+     - at most 5; systematic at most 1
+   * - phase_error_fundamental_deg
+     - 0.67
+     - 6.97
+     -
+   * - spread_db
+     - 0.140
+     - 1.342
+     - at most 1
+   * - f_mid_ghz
+     - 16.99
+     - 16.84
+     -
+
+The faulty core would fail phase_error, the systematic row and
+amplitude_spread, so the fault is visible to the rows that R8 and E1 of the
+review expect; only the place where it is planted keeps signoff from
+running them.

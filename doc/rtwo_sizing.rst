@@ -147,7 +147,7 @@ The small-signal Cn is corrected in two ways for the ring's swing of about
   Cn(v + A cos t) sin^2 t, with A the gate's swing (the probe's gate-to-tap
   ratio, about 0.9, times the tap amplitude).
 - Through the base drive, the pair's small-signal transconductance reads as
-  a capacitance of -20.3 fF at typ, -53.9 fF at ff and +0.5 fF at ss (the
+  a capacitance of about -20 fF at typ, -53.5 fF at ff and +0.8 fF at ss (the
   probe with both bases held at the ring's common mode against the probe
   with the drive). A pair that switches its whole tail current gives only
   the fundamental of tanh(v / 2 VT) against its slope at zero, 0.20, 0.16 and
@@ -167,23 +167,23 @@ the segment that the small-signal Cn gives. The figures of the chosen cell
      - Base load at 0.6 V
      - Cn at 0.6 V over the swing
    * - typ
-     - 208.6 fF
-     - 127.4 fF
-     - 125.1 fF
-     - 10.4 fF, 1.16 mS
-     - 150.2 fF
+     - 209.2 fF
+     - 128.0 fF
+     - 125.7 fF
+     - 10.4 fF, 1.17 mS
+     - 150.5 fF
    * - ff
-     - 183.3 fF
-     - 98.6 fF
-     - 96.3 fF
+     - 183.9 fF
+     - 99.2 fF
+     - 96.8 fF
      - 11.0 fF, 1.01 mS
-     - 151.4 fF
+     - 151.7 fF
    * - ss
-     - 221.0 fF
-     - 144.5 fF
-     - 141.2 fF
+     - 221.6 fF
+     - 145.0 fF
+     - 141.8 fF
      - 9.4 fF, 1.32 mS
-     - 152.0 fF
+     - 152.4 fF
 
 4 Loads of the extraction
 =========================
@@ -200,7 +200,7 @@ drawn at the segment of this commit.
      - Value
      - From
    * - tap wiring, mean of 8
-     - 33.5 fF (32.2 fF to 34.7 fF)
+     - 34.8 fF (33.6 fF to 35.7 fF)
      - the tap's section less the plain conductor over its length, with the
        cell's inner nets taken at the tap
    * - varactor gate wiring, mean of 8
@@ -213,11 +213,11 @@ drawn at the segment of this commit.
      - 0.1033 pF/mm
      - sections over 20 um with nothing under them (for reference)
    * - stub
-     - 0.1146 pF/mm
+     - 0.1149 pF/mm
      - the stubs' sections over their length
    * - stub length over the segment
-     - 0.685
-     - 344.2 um of stub against 496.3 um of segment
+     - 0.684
+     - 342.2 um of stub against 494.4 um of segment
 
 size rtwo puts the gate wiring into the cell, adds the tap wiring to Cn, and
 takes the conductor's figure as C' of the ring and the stub's figure times its
@@ -263,19 +263,19 @@ there; 0.13 um is no longer tried.
      - 550.1 um to 484.3 um
    * - 0.2 um
      - 4, 5, 6, 7, 8, 10
-     - 5.81 %, 6.85 %, 7.76 %, 8.57 %, 9.28 %, 10.48 %
-     - 543.5 um to 472.9 um
+     - 5.79 %, 6.82 %, 7.73 %, 8.53 %, 9.25 %, 10.44 %
+     - 541.2 um to 471.1 um
    * - 0.25 um
      - 4, 5, 6, 7
-     - 8.34 %, 9.73 %, 10.93 %, 11.97 %
-     - 537.2 um to 496.3 um
+     - 8.30 %, 9.69 %, 10.89 %, 11.93 %
+     - 535.0 um to 494.3 um
 
 At 0.2 um the goal would need about 12 fingers, whose segment of 477 um the
 floor plan cannot hold, so the ladder takes 7 fingers at 0.25 um. The
 coupling capacitor stays at 25 um square, which the ladder does not vary; a
 smaller one would pass less of the varactor's swing to the node and take
 tuning range from a floor plan that has none to spare. The
-segment is 0.4963 mm and the loop 1.985 mm. The predicted frequencies are
+segment is 0.4943 mm and the loop 1.977 mm. The predicted frequencies are
 given below.
 
 .. list-table::
@@ -287,20 +287,20 @@ given below.
      - f at 1.0 V
      - Tuning range
    * - typ
-     - 15.68 GHz
+     - 15.69 GHz
      - 17.50 GHz
      - 17.77 GHz
-     - 12.5 %
+     - 12.4 %
    * - ff
-     - 15.59 GHz
+     - 15.60 GHz
      - 17.47 GHz
      - 17.76 GHz
      - 13.0 %
    * - ss
-     - 15.77 GHz
+     - 15.78 GHz
      - 17.45 GHz
      - 17.78 GHz
-     - 12.0 %
+     - 11.9 %
 
 Far below about 12 GHz the base offset of one tap step makes the pair's current
 lead the node voltage, so the cell reads as a negative capacitance, and
@@ -331,7 +331,8 @@ resistor, which the coupling capacitor's small reactance puts almost directly
 on the node. The cell's amplitude is current-limited, V0 = 4 / pi Itail / g_node,
 and the whole ring acts as N cells in parallel, Rp = 2 / (N g_node), with
 Q = 2 pi f0 ((C' + C'stub) s + Cn) / g_node with the loads and the
-swing-averaged Cn of sections 3 and 4. rb is 1 / gx of the pair at typ. The
+swing-averaged Cn of sections 3 and 4. rb is 1 / gx of the pair's side (its
+two unit transistors in parallel) at typ. The
 varactor's own and the followers' losses and the tail's noise are left out, as
 the thesis leaves out the tail. The figures at typ are given below.
 
@@ -341,21 +342,21 @@ the thesis leaves out the tail. The figures at typ are given below.
    * - Quantity
      - Value
    * - base resistance rb
-     - 28.5 ohm
+     - 27.6 ohm
    * - feed resistance
      - 199 ohm
    * - gate bias resistance
      - 902 ohm
    * - node resistance 1 / g_node
-     - 128.0 ohm
+     - 127.9 ohm
    * - loaded Q
-     - 4.17
+     - 4.18
    * - tap amplitude V0 / 2
      - 0.231 V
    * - noise factor F
-     - 2.28
+     - 2.26
    * - phase noise at 1 MHz
-     - -106.0 dBc/Hz
+     - -106.1 dBc/Hz
 
 tests/rtwo.test holds the frequency equation (tight enough that dropping the
 factor 2 of the round trip fails, which tests/faults/no_round_trip.patch plants
@@ -387,23 +388,23 @@ their saturation voltage at ss is refused. The edge lies between 1.36 V and
      - 0.282 V
      - 1.218 V
      - 0.840 V
-     - 0.358 V
+     - 0.357 V
      - 0.185 V
      - 0.172 V
    * - ff
      - 1.575 V
      - 0.266 V
      - 1.309 V
-     - 0.885 V
+     - 0.886 V
      - 0.406 V
      - 0.159 V
-     - 0.248 V
+     - 0.247 V
    * - ss
      - 1.425 V
      - 0.303 V
      - 1.122 V
-     - 0.769 V
-     - 0.328 V
+     - 0.770 V
+     - 0.327 V
      - 0.230 V
      - 0.098 V
 
@@ -460,7 +461,23 @@ are given below, each with the loads file of the extraction before it.
      - pass 5 drawn again with the mended plane (496.291 um)
      - 7 x 10 um at 0.25 um
      - 496.293 um, +0.004 % from 496.273 um
-     - the committed design point and designs/rtwo_loads.json
+     - drawn and extracted
+   * - 7
+     - pass 6, with each pair side as two unit transistors
+     - 7 x 10 um at 0.25 um
+     - 495.905 um
+     - drawn and extracted; the longer collector rail raised the tap wiring
+       from 33.5 fF to 34.8 fF
+   * - 8
+     - pass 7
+     - 7 x 10 um at 0.25 um
+     - 494.354 um, -0.31 %
+     - drawn and extracted; the committed designs/rtwo_loads.json
+   * - 9
+     - pass 8
+     - 7 x 10 um at 0.25 um
+     - 494.337 um, -0.003 %
+     - the committed design point
 
 9 Pre-layout model deck
 =======================
@@ -489,25 +506,25 @@ from 4 ns to 6 ns. The figures are given below.
      - Figures
    * - tap
      - typ, ff, ss, 0.6 V
-     - f of the fundamental 17.29, 17.83 and 16.66 GHz; steps of the
-       fundamental within 0.037 degrees of 45 and of the zero crossings within
+     - f of the fundamental 17.28, 17.82 and 16.65 GHz; steps of the
+       fundamental within 0.039 degrees of 45 and of the zero crossings within
        0.061 degrees; spread under 0.006 dB; strongest non-harmonic line
        -48.5 dBc at 19.5 GHz (typ); least tap amplitude 0.191, 0.204 and
-       0.154 V; peak VCE 0.986, 1.006 and 0.923 V; core current 11.7, 12.3
+       0.154 V; peak VCE 0.986, 1.006 and 0.9225 V; core current 11.7, 12.3
        and 11.3 mA; direction 1
    * - tune
      - ss, 0.2 V to 1.0 V
-     - 15.00 GHz to 16.82 GHz, range 11.47 %
+     - 15.00 GHz to 16.81 GHz, range 11.42 %
    * - op
      - typ, ff, ss, 0.6 V
-     - least tail margin 0.171 V, 0.247 V and 0.096 V; highest thin-oxide
-       voltage 0.982 V, 0.975 V and 0.972 V, each on a varactor
+     - least tail margin 0.171 V, 0.246 V and 0.096 V; highest thin-oxide
+       voltage 0.981 V, 0.975 V and 0.971 V, each on a varactor
    * - compare
      - typ, 0.6 V
-     - prediction 17.50 GHz against 17.29 GHz, ratio 0.988, within 10 %
+     - prediction 17.50 GHz against 17.28 GHz, ratio 0.987, within 10 %
 
-The tuning range at ss is 0.5 points under its prediction (11.47 % against
-11.97 %). The model deck runs 1.5 %, 2.4 % and 0.7 % over the extracted core at
+The tuning range at ss is 0.5 points under its prediction (11.42 % against
+11.93 %). The model deck runs 1.7 %, 2.6 % and 0.8 % over the extracted core at
 typ, ff and ss (section 10). Its tune bench prints the range and no longer
 judges it, because the model deck holds no more of the layout than the loads
 file gives it; the tuning_range row is judged on the extracted core.
@@ -527,7 +544,7 @@ the figures below on the model deck of this commit.
      - Start time, vtune_min
      - Direction
    * - 0.81 V
-     - 1.291 V (xcell1.varactor_b)
+     - 1.290 V (xcell1.varactor_b)
      - 2.51 ns
      - 1
    * - 0.85 V (run by hand with the bench's vref set to 0.85 V)
@@ -553,10 +570,10 @@ cross-over plate and 4 cells.
 
 ``signoff run signoff/rtwo.toml`` judges the core on its own extraction, and
 ``pemring compare core`` holds the prediction of section 5 against its f_mid
-at each corner. The figures below come from a signoff run by hand on the
-extraction that wrote the committed designs/rtwo_loads.json (segment
-496.293 um, section 8). .ci/run at commit 37c84b0, on the layout of the
-committed design point, read the same figures to the printed digits.
+at each corner. The figures below come from ``signoff run signoff/rtwo.toml
+--only spec`` by hand on the extraction that wrote the committed
+designs/rtwo_loads.json (segment 494.354 um, pass 8 of section 8), and
+``pemring compare core`` on its report.
 
 .. list-table::
    :header-rows: 1
@@ -569,32 +586,33 @@ committed design point, read the same figures to the printed digits.
      - Extracted tuning
    * - typ
      - 17.50 GHz
-     - 17.03 GHz
-     - 0.973
-     - 12.5 %
-     - 11.93 %
+     - 16.99 GHz
+     - 0.971
+     - 12.4 %
+     - 11.84 %
    * - ff
      - 17.47 GHz
-     - 17.41 GHz
-     - 0.997
+     - 17.37 GHz
+     - 0.995
      - 13.0 %
-     - 12.47 %
+     - 12.38 %
    * - ss
      - 17.45 GHz
-     - 16.55 GHz
-     - 0.949
-     - 12.0 %
-     - 11.28 %
+     - 16.52 GHz
+     - 0.947
+     - 11.9 %
+     - 11.21 %
 
-The prediction runs over the extracted core by up to 5.1 %, at ss. The model
-deck's tap bench lies 1.5 %, 2.4 % and 0.7 % over the extracted core at typ,
+The prediction runs over the extracted core by up to 5.3 %, at ss. The model
+deck's tap bench lies 1.7 %, 2.6 % and 0.8 % over the extracted core at typ,
 ff and ss, so at ss most of the error lies between the prediction and the
 model deck, which the swing-averaged Cn of section 3 does not close there.
 Its cause was not traced. The other rows of the tap bench stay met: phase
-error 0.73, 0.74 and 0.55 degrees, 4.15 degrees at worst over the 20 mismatch
-samples, spread 0.166 dB, peak VCE 1.031 V, core current 12.31 mA, thin-oxide
-voltage 0.988 V and the systematic check 0.73 degrees, each the worst over
-the corners.
+error 0.65, 0.67 and 0.46 degrees, 2.80 degrees at worst over the 20 mismatch
+samples of phase_error_mc and 3.29 degrees over the 60 of the project row
+phase_error_mc_tail, spread 0.143 dB, peak VCE 1.031 V, core current
+12.30 mA, thin-oxide voltage 0.988 V and the systematic check 0.65 degrees,
+each the worst over the corners.
 
 11 Study of the varactors in the NQS form
 =========================================
@@ -607,9 +625,10 @@ the kit's NQS form. Each run ramps every source in 100 ps, starts from the
 start-up bench's bursts of random phase (seed 1) instead of a kick, and runs
 16 ns at 1 ps. The start time is the time to 90 % of the final envelope, and
 the amplitude is half the peak-to-peak of each tap over the last 2 ns. The
-run was made by hand on the extraction that wrote the committed
-designs/rtwo_loads.json (segment 496.293 um), with
-``tclsh tests/cases/core/nqs_study.tcl ss 1 16``.
+run was made by hand on the extraction of pass 6 of section 8 (segment
+496.293 um, each pair side one npn13G2 of Nx = 2, the design point of commit
+4723c2b), with ``tclsh tests/cases/core/nqs_study.tcl ss 1 16``; it was not
+run again on the core of pass 8.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,8 @@ from drawing import Canvas, DesignError, boxes, device, devices, fail, key, micr
 # ---------------------------------------------------------------- plan (um)
 
 AXIS_GAP    = 0.6    # pair outline to the axis
-TAP_GAP     = 2.0    # pair outline to the follower's, a tie between
+UNIT_GAP    = 0.6    # between the outlines of a pair's two unit transistors
+TAP_GAP     = 2.0    # outer pair outline to the follower's, a tie between
 NPN_GAP     = 0.6    # follower outline to the feed's
 MOS_GAP     = 1.5    # between transistor actives
 MOS_Y       = 4.0    # bottom of the transistor row
@@ -71,9 +72,11 @@ ACCESS_VTUNE    = 22.5   # Metal4, up to the vtune bus
 ACCESS_VCC      = 26.0   # Metal5, up to the vcc bus
 ACCESS_VREF     = 31.0   # Metal3, down from the vref bus
 ACCESS_OUTPUT_Y = 12.3   # follower output via, between the vtune and vccbuf buses
+COLUMN_GAP      = 1.5    # base stub to the access columns beside it
 
 SIDE_DEVICES = {
     "pair":           ("npn13G2",      ["Nx"],           ["{x}", "*pair_base_{x}", "*emitter", "vss"]),
+    "pair_outer":     ("npn13G2",      ["Nx"],           ["{x}", "*pair_base_{x}", "*emitter", "vss"]),
     "base_resistor":  ("rppd",         ["w", "l", "b"],  ["base_{x}", "*pair_base_{x}", "vss"]),
     "feed":           ("rppd",         ["w", "l", "b"],  ["vcc", "{x}", "vss"]),
     "coupling":       ("cap_cmim",     ["w", "l"],       ["{x}", "*gate_{x}"]),
@@ -123,7 +126,7 @@ def wired(entry, nodes, inner, path):
 
 
 def pcell(canvas, role, params):
-    if role in ("pair", "follower"):
+    if role in ("pair", "pair_outer", "follower"):
         return canvas.pcell("npn13G2", {"Nx": int(params["Nx"])})
     if role in ("feed", "base_resistor", "bias", "follower_bias", "sink_feed"):
         return canvas.pcell("rppd", {"w": microns(params["w"]), "l": microns(params["l"]), "b": int(params["b"])})
@@ -235,7 +238,8 @@ def build(design_path):
     cells = {role: pcell(side, role, params) for role, params in chosen.items()}
 
     # -------------------------------------------------------- placement
-    pair_cell, follower_cell, feed_cell = cells["pair"], cells["follower"], cells["feed"]
+    pair_cell, outer_cell = cells["pair"], cells["pair_outer"]
+    follower_cell, feed_cell = cells["follower"], cells["feed"]
     tail_cell, sink_cell, varactor_cell = cells["tail"], cells["sink"], cells["varactor"]
     reference_cell, sink_feed_cell, follower_bias_cell = cells["sink_reference"], cells["sink_feed"], cells["follower_bias"]
     base_cell       = cells["base_resistor"]
@@ -245,9 +249,15 @@ def build(design_path):
     reference_width = boxes(reference_cell, "Activ")[0].width()
     tail_left = -tail_width / 2 + tail_cell.dbbox().left - boxes(tail_cell, "Activ")[0].left
     pair_x    = -AXIS_GAP - pair_cell.dbbox().right
-    tie_x     = min(pair_x + pair_cell.dbbox().left - TAP_GAP / 2,
+    outer_x   = pair_x + pair_cell.dbbox().left - UNIT_GAP - outer_cell.dbbox().right
+    tie_x     = min(outer_x + outer_cell.dbbox().left - TAP_GAP / 2,
                     tail_left - 2 * RES_GAP - base_cell.dbbox().width() - TIE / 2)
-    base_x    = snap((tie_x + TIE / 2 + tail_left) / 2 - base_cell.dbbox().center().x)
+    # the base resistor beside the tail, so that its stub runs down between
+    # the vbias and vccbuf access columns
+    base_x    = snap(tail_left - RES_GAP - base_cell.dbbox().right)
+    base_port = base_x + base_cell.dbbox().center().x
+    if base_port - STUB / 2 < -ACCESS_VCCBUF + COLUMN_GAP or base_port + STUB / 2 > -ACCESS_VBIAS - COLUMN_GAP:
+        raise DesignError(f"{design_path}: the base stub would meet the vbias or the vccbuf access column")
 
     # npn row: tie, follower bias resistor, follower; transistor row: base
     # resistor, tie, sink feed resistor, sink reference, sink under the follower
@@ -286,12 +296,19 @@ def build(design_path):
     vccbuf_y   = bus_bottom + VCCBUF / 2
     npn_y    = bus_top + BASE_RISE - strips_of(pair_cell)[0].bottom
     pair     = bipolar(side, pair_cell, pair_x, npn_y)
+    outer    = bipolar(side, outer_cell, outer_x, npn_y)
     follower = bipolar(side, follower_cell, follower_x, npn_y, mirror=True)
     feed_y   = max(npn_y - boxes(feed_cell, "PolyRes")[0].center().y, bus_bottom - ends_of(feed_cell)[0].bottom)
     side.place(feed_cell, feed_x, feed_y)
     feed_ends   = [found.moved(feed_x, feed_y) for found in ends_of(feed_cell)]
     feed_centre = feed_ends[0].center().x
     pair_centre = pair["e"].center().x
+    outer_centre = outer["e"].center().x
+
+    # -------------------------------------------------------- pair units
+    # The outer unit's base strip and emitter join the inner unit's
+    for layer, near, far in (("Metal1", pair["b"], outer["b"]), ("Metal2", pair["e"], outer["e"])):
+        side.box(layer, far.right - 0.1, max(near.bottom, far.bottom), near.left + 0.1, min(near.top, far.top))
 
     # -------------------------------------------------------- sink feed resistor
     # Upper end on the vccbuf bus, lower end across to the reference's drain
@@ -321,17 +338,17 @@ def build(design_path):
     # -------------------------------------------------------- substrate ties
     low_top = min(tail["active"].top, sink["active"].top) - 0.5
     low     = tie(side, tie_x, MOS_Y + 0.5, low_top)
-    high    = tie(side, tie_x, pair["outline"].bottom + 0.3, pair["c"].top)
+    high    = tie(side, tie_x, outer["outline"].bottom + 0.3, outer["c"].top)
     side.box("Metal1", low.left, BUS_TOP - 0.1, low.right, low.bottom + 0.1)
     bottom = side.stack("Metal1", "Metal2", tie_x, low.top - 0.4)
     upper  = side.stack("Metal1", "Metal2", tie_x, high.bottom + 0.4)
     side.box("Metal2", tie_x - WIRE / 2, bottom.bottom, tie_x + WIRE / 2, upper.top)
 
     # -------------------------------------------------------- rail
-    rail_bottom = max(pair["c"].top, base_strip.top, feed_ends[1].top, follower_bias_ends[1].top) + RAIL_GAP
+    rail_bottom = max(pair["c"].top, outer["c"].top, base_strip.top, feed_ends[1].top, follower_bias_ends[1].top) + RAIL_GAP
     rail_y      = rail_bottom + RAIL / 2
     side.box("Metal2", feed_centre - 0.8, rail_bottom, pair_centre + 0.8, rail_bottom + RAIL)
-    for x, found, columns in ((pair_centre, pair["c"], 4), (feed_centre, feed_ends[1], 4)):
+    for x, found, columns in ((pair_centre, pair["c"], 4), (outer_centre, outer["c"], 4), (feed_centre, feed_ends[1], 4)):
         pad = side.stack("Metal1", "Metal2", x, rail_y, columns, 2)
         side.box("Metal1", pad.left, found.top - 0.1, pad.right, pad.top)
 
@@ -359,12 +376,13 @@ def build(design_path):
         band_m5 += found
     if band_m5.right > -SPINE / 2 - M5_SPACE or shunt_plate.left < right:
         raise DesignError(f"{design_path}: tap_shunt does not fit between the landing and the vss riser at the axis")
-    side.box("Metal5", band_m5.left, band_m5.bottom, band_m5.right, band_m5.bottom + M5_ENCLOSE)
     band_tm1 = max(tap_plate.top, shunt_plate.top)
 
-    # follower base: up from the bias resistor's upper end to the shared plate
+    # follower base: up from the bias resistor's upper end to the shared
+    # plate, whose Metal5 strip runs over to the riser
     riser = side.stack("Metal1", "Metal5", follower_bias_centre, band_m5.bottom + STACK)
     side.box("Metal1", riser.left, follower_bias_ends[1].bottom, riser.right, riser.top)
+    side.box("Metal5", min(band_m5.left, riser.left), band_m5.bottom, band_m5.right, band_m5.bottom + M5_ENCLOSE)
 
     # vss to the shunt's top plate: a strap on TopMetal1 to the axis
     side.box("TopMetal1", shunt_plate.left, shunt_plate.bottom, 0.0, shunt_plate.top)
@@ -441,7 +459,7 @@ def build(design_path):
     # Between the tie and the tail, its lower end clear of vtune
     base_ends = ends_of(base_cell)
     base_y    = snap(vtune_y + WIRE / 2 + CLEAR + STACK - base_ends[0].center().y)
-    if base_y + base_cell.dbbox().top + RES_GAP > pair["outline"].bottom:
+    if base_y + base_cell.dbbox().top + RES_GAP > min(pair["outline"].bottom, outer["outline"].bottom):
         raise DesignError(f"{design_path}: base_resistor does not fit between the vtune bus and the pair")
     side.place(base_cell, base_x, base_y)
     base_ends   = [found.moved(base_x, base_y) for found in base_ends]

@@ -73,6 +73,7 @@ TRACK        = 1.0
 # ground plane: square annuli, inner and outer half sides, bridged radially
 PLANE_BANDS  = [(62, 82), (84, 104), (106, 126), (128, 148), (150, 170), (172, 192)]
 PLANE_KEEP   = 1.5    # plane to the cells' sides and tops
+PLANE_UNDER  = 0.7    # a band's end under a cell's lower edge, over M1.f's 0.6 um
 BRIDGES      = [-200.0, -160.0, -100.0, -50.0, 50.0, 100.0, 160.0, 200.0]
 BRIDGE       = 4.0
 
@@ -688,6 +689,11 @@ def plane(ring, keepouts):
         start = max(start, gap + 2.0)
     if edge > start:
         bands.append((start, edge))
+    # a band that ends just under the cells' lower edge would face their vss
+    # bus closer than Metal1's space to wide metal; it ends further down
+    floor = ring.cell_y
+    bands = [(low, floor - PLANE_UNDER) if floor - PLANE_UNDER < high < floor and low < floor - PLANE_UNDER - 2.0
+             else (low, high) for low, high in bands]
     region = pya.Region()
     for low, high in bands:
         region += pya.Region(pya.Box(units(-high), units(-high), units(high), units(high))) - \

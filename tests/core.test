@@ -175,6 +175,22 @@ test deck-start {a start from bursts ramps every source and leaves out the kick;
         [regexp -line {^Vcc +vcc +0 +1.5$} $kicked] [regexp {forward kick} $kicked] [regexp {pwl} $kicked]
 } -result {1 1 1 0 1 1 0}
 
+# Two unit transistors on one base and emitter are one side of a pair; a
+# unit on another emitter is a side of its own, and a follower off the ring
+# is no pair transistor
+test pair-sides {unit transistors in parallel count as one pair side} -body {
+    set text [join {
+        {X1 ring__ring_s000 base_a emitter vss npn13g2 nx=1}
+        {X2 ring__ring_s000 base_a emitter vss npn13g2 nx=1}
+        {X3 ring__ring_s003 base_b emitter vss npn13g2 nx=1}
+        {X4 ring__ring_s003 base_b emitter_other vss npn13g2 nx=1}
+        {X5 vccbuf follower_base_a y0 vss npn13g2 nx=4}
+    } \n]
+    set pairs [lindex [::pemring::core::devices $text ring] 0]
+    list [llength $pairs] [::pemring::core::pair_sides [lrange $pairs 0 2]] [::pemring::core::pair_sides $pairs] \
+        [lindex $pairs 0]
+} -result {4 2 3 {X1 ring__ring_s000 emitter base_a}}
+
 test netlist-missing {a section of the table with no resistor in the netlist is refused} -body {
     set table [::pemring::core::sections_table [section_table {
         {Rring_s000 TopMetal2 45 1e-15 0 1.6e-11}

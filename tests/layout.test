@@ -132,7 +132,7 @@ test generator-5 {other sizes are read from the design point} -body {
     set design [::pemring::design::read tests/cases/rtwo_cell_resized.json]
     lassign [check $target rtwo_cell [dict get $design ports]] checked report
     list $code $checked [regexp {mirror_xor_um2 GatPoly = 0\.000000} $report] [emitters $target] [emitters_wanted $design]
-} -result {0 0 1 10 10}
+} -result {0 0 1 16 16}
 
 test generator-6 {halves of unequal size are refused} -body {
     set target [file join [temporaryDirectory] unequal.gds]
@@ -151,6 +151,30 @@ test generator-8 {a base resistor that would meet the pair is refused} -body {
     lassign [klayout -rd design=tests/cases/rtwo_cell_long_base.json -rd out=$target -r klayout/rtwo_cell.py] code output
     list [expr {$code ne "0"}] [regexp {base_resistor does not fit} $output] [file exists $target]
 } -result {1 1 0}
+
+# The base resistor sits beside the tail, so the tail's width moves the base
+# stub between the vbias column (4 um from the axis) and the vccbuf column
+# (12 um); 14 and 24 fingers of 10 um bring it within 1.5 um of one of them
+proc tail_case {fingers} {
+    set text [::pemring::extract::slurp tests/cases/rtwo_cell_tail.json "tail case"]
+    set count [regsub {("name": "tail",[^\n]*"params": )\{[^\}]*\}} $text \
+        "\\1{\"w\": [expr {$fingers * 10}]e-6, \"l\": 0.3e-6, \"ng\": $fingers}" text]
+    if {$count != 1} {
+        error "tests/cases/rtwo_cell_tail.json has no tail line to edit"
+    }
+    return [makeFile $text tail_$fingers.json]
+}
+
+test generator-9 {a base stub within 1.5 um of an access column is refused, on either side} -body {
+    set found {}
+    foreach fingers {14 15 23 24} {
+        set target [file join [temporaryDirectory] tail_$fingers.gds]
+        lassign [klayout -rd design=[tail_case $fingers] -rd out=$target -r klayout/rtwo_cell.py] code output
+        lappend found $fingers [expr {$code ne "0"}] [regexp {base stub would meet} $output] [file exists $target]
+        file delete -force $target
+    }
+    set found
+} -result {14 1 1 0 15 0 0 1 23 0 0 1 24 1 1 0}
 
 # ---------------------------------------------------------------- the core
 

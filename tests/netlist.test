@@ -33,10 +33,12 @@ test netlist-3 {the gain cell uses kit devices only} -body {
     lsort -unique [lmap device [dict get $design devices] {dict get $device model}]
 } -result {cap_cmim npn13G2 rppd sg13_lv_nmos}
 
-test netlist-4 {each pair base reaches its own base port through a base resistor} -body {
+test netlist-4 {both unit transistors of each pair side reach its base port through one base resistor} -body {
     set design [::pemring::design::read designs/rtwo_cell.json]
-    lmap name {pair_a pair_b base_resistor_a base_resistor_b} {dict get [::pemring::design::device $design $name] nodes}
-} -result {{a pair_base_a emitter vss} {b pair_base_b emitter vss} {base_a pair_base_a vss} {base_b pair_base_b vss}}
+    lmap name {pair_a pair_outer_a pair_b pair_outer_b base_resistor_a base_resistor_b} {
+        dict get [::pemring::design::device $design $name] nodes
+    }
+} -result {{a pair_base_a emitter vss} {a pair_base_a emitter vss} {b pair_base_b emitter vss} {b pair_base_b emitter vss} {base_a pair_base_a vss} {base_b pair_base_b vss}}
 
 test netlist-5 {lengths print in microns without rounding noise} -body {
     list [::pemring::netlist::microns 0.3e-6] [::pemring::netlist::microns 2.8e-6] [::pemring::netlist::microns 200e-6]

@@ -7,9 +7,10 @@ source [file join [file dirname [info script]] common.tcl]
 # ---------------------------------------------------------------- helpers
 
 # The core drawn once in a sandbox from the design points that size rtwo
-# wrote at commit fcc0b85 (0.503 mm segments), kept in tests/cases/ring_check
-# so that the places the cases name stay put when the ring is sized again;
-# every case reads it or an edited copy
+# wrote at commit fcc0b85 (0.503 mm segments), with the pair's outer unit
+# transistors added that the gain cell's generator now needs, kept in
+# tests/cases/ring_check so that the places the cases name stay put when the
+# ring is sized again; every case reads it or an edited copy
 set folder [sandbox]
 foreach name {rtwo.json rtwo_cell.json} {
     file copy -force [file join tests cases ring_check $name] [file join $folder designs $name]

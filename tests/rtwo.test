@@ -544,8 +544,9 @@ test size-ladder "the ladder prints every step and names the loads file it read"
 test size-post-layout "the model deck's cell is the post-layout form with the gate wiring, cells/ the schematic" -body {
     set post [slurp [file join $::sized build rtwo rtwo_cell.spice]]
     set drawn [slurp [file join $::sized cells rtwo_cell.spice]]
+    set gate [dict get [::pemring::design::json designs/rtwo_loads.json "loads file"] gate_f]
     list [regexp {Xvaractor_a\s.*sg13_lv_nmos\s+w=10u l=0.25u pre_layout=0 m=7} $post] \
-        [regexp {Cwire_gate_a\s+gate_a\s+vss\s+1.71} $post] \
+        [expr {[regexp -line {^Cwire_gate_a\s+gate_a\s+vss\s+(\S+)$} $post - value] && abs($value / $gate - 1) < 1e-5}] \
         [regexp {Xvaractor_a\s.*sg13_lv_nmos\s+w=70u l=0.25u ng=7} $drawn] [regexp {pre_layout|Cwire} $drawn]
 } -result {1 1 1 0}
 

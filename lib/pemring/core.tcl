@@ -261,8 +261,9 @@ proc ::pemring::core::design {path} {
 
 # ---------------------------------------------------------------- devices
 
-# Pairs (npn13g2 with its collector on a ring node) and every thin-oxide
-# device of the netlist, with the nets of their terminals
+# Pair transistors (npn13g2 with its collector on a ring node), as
+# {name collector emitter base}, and every thin-oxide device of the
+# netlist, with the nets of their terminals
 proc ::pemring::core::devices {text net} {
     set pairs {}
     set thin {}
@@ -276,7 +277,7 @@ proc ::pemring::core::devices {text net} {
         if {$index == 5} {
             lassign [lrange $words 1 4] collector base emitter substrate
             if {$collector eq $net || [string match "${net}__*" $collector]} {
-                lappend pairs [list [lindex $words 0] $collector $emitter]
+                lappend pairs [list [lindex $words 0] $collector $emitter $base]
             }
             continue
         }
@@ -286,6 +287,12 @@ proc ::pemring::core::devices {text net} {
         }
     }
     return [list $pairs $thin]
+}
+
+# Sides of the pairs: a side is its unit transistors on one emitter and
+# one base
+proc ::pemring::core::pair_sides {pairs} {
+    return [llength [lsort -unique [lmap pair $pairs {lrange $pair 2 3}]]]
 }
 
 proc ::pemring::core::vector {net} {
@@ -411,8 +418,9 @@ proc ::pemring::core::prepare {context vtunes} {
     }
 
     lassign [devices $body $net] pairs thin
-    if {[llength $pairs] != 2 * [dict get $design_point cells]} {
-        error "the netlist has [llength $pairs] npn13g2 with a collector on $net, not [expr {2 * [dict get $design_point cells]}]" {} {PEMRING MEASURE}
+    set sides [pair_sides $pairs]
+    if {$sides != 2 * [dict get $design_point cells]} {
+        error "the netlist has [llength $pairs] npn13g2 with a collector on $net in $sides pair sides, not [expr {2 * [dict get $design_point cells]}]" {} {PEMRING MEASURE}
     }
     set nets {}
     foreach pair $pairs {

@@ -425,7 +425,7 @@ proc ::pemring::measure::ring {data taps} {
     set nominal [expr {360.0 / $count}]
     set none [dict create f_ghz 0.0 f_crossing_ghz 0.0 phase_error_deg 180.0 phase_error_fundamental_deg 180.0 \
         spread_db 99.0 spur_dbc -999.0 spur_ghz 0.0 direction 0 amplitude_min_v 0.0 amplitude_max_v 0.0 \
-        steps {} fundamental_steps {} wave 0]
+        amplitudes {} steps {} fundamental_steps {} wave 0]
 
     set edges {}
     foreach tap $taps {
@@ -516,7 +516,7 @@ proc ::pemring::measure::ring {data taps} {
         phase_error_deg $error_crossing phase_error_fundamental_deg $error_fundamental \
         spread_db [expr {20.0 * log10($largest / $smallest)}] spur_dbc $spur_dbc \
         spur_ghz [expr {$spur_frequency / 1e9}] direction $direction \
-        amplitude_min_v $smallest amplitude_max_v $largest steps $steps \
+        amplitude_min_v $smallest amplitude_max_v $largest amplitudes $amplitudes steps $steps \
         fundamental_steps $fundamental_steps wave 1]
 }
 

@@ -63,11 +63,17 @@ namespace eval ::pemring::size {
     variable least_segment 490e-6
 
     # Gain cell sizes that the tail, follower and varactor probes set; the
-    # varactor's length and finger count are filled in by the sizing
+    # varactor's length and finger count are filled in by the sizing. Each
+    # side of the pair is two unit transistors in parallel, because the
+    # kit draws the npn13G2's area spread (10 %) once per instance whatever
+    # its Nx, so two units halve the spread's variance between the cells.
     variable cell_ports {a b base_a base_b vcc vccbuf vss vtune vbias vref ya yb}
+    variable pair_units {pair_a pair_outer_a}
     variable cell_devices {
-        pair_a           npn13G2      {a pair_base_a emitter vss}        {Nx 2}
-        pair_b           npn13G2      {b pair_base_b emitter vss}        {Nx 2}
+        pair_a           npn13G2      {a pair_base_a emitter vss}        {Nx 1}
+        pair_outer_a     npn13G2      {a pair_base_a emitter vss}        {Nx 1}
+        pair_b           npn13G2      {b pair_base_b emitter vss}        {Nx 1}
+        pair_outer_b     npn13G2      {b pair_base_b emitter vss}        {Nx 1}
         base_resistor_a  rppd         {base_a pair_base_a vss}           {w 1e-6 l 1.3e-6 b 0}
         base_resistor_b  rppd         {base_b pair_base_b vss}           {w 1e-6 l 1.3e-6 b 0}
         tail             sg13_lv_nmos {emitter vbias vss vss}            {w 200e-6 l 0.3e-6 ng 20}
@@ -248,19 +254,23 @@ proc ::pemring::size::probe_deck {corner supplies netlist f0 {devices 1}} {
     lappend lines ".control"
     lappend lines "set num_threads=1"
     lappend lines "op"
-    foreach {name expression} {
-        ring_dc      v(a)
-        emitter      v(xcell.emitter)
-        gate         v(xcell.gate_a)
-        vbe          @q.xcell.xpair_a.qnpn13g2[vbe]
-        ic_pair      @q.xcell.xpair_a.qnpn13g2[ic]
-        gx_pair      @q.xcell.xpair_a.qnpn13g2[gx]
-        tail_vds     @n.xcell.xtail.nsg13_lv_nmos[vds]
-        tail_vdsat   @n.xcell.xtail.nsg13_lv_nmos[vdss]
-        tail_current @n.xcell.xtail.nsg13_lv_nmos[ids]
-        feed_current i(vcc)
-        bias_resistance 0.1/abs(i(vbias_r))
-    } {
+    # the a side's collector current and base conductance summed over its
+    # unit transistors
+    variable pair_units
+    set units [lmap unit $pair_units {string cat "@q.xcell.x$unit.qnpn13g2"}]
+    foreach {name expression} [list \
+        ring_dc      v(a) \
+        emitter      v(xcell.emitter) \
+        gate         v(xcell.gate_a) \
+        vbe          "[lindex $units 0]\[vbe\]" \
+        ic_pair      [join [lmap unit $units {string cat $unit {[ic]}}] " + "] \
+        gx_pair      [join [lmap unit $units {string cat $unit {[gx]}}] " + "] \
+        tail_vds     {@n.xcell.xtail.nsg13_lv_nmos[vds]} \
+        tail_vdsat   {@n.xcell.xtail.nsg13_lv_nmos[vdss]} \
+        tail_current {@n.xcell.xtail.nsg13_lv_nmos[ids]} \
+        feed_current i(vcc) \
+        bias_resistance 0.1/abs(i(vbias_r)) \
+    ] {
         # an extracted cell names its devices otherwise
         if {!$devices && $name in $device_names} {
             continue
