@@ -2,7 +2,7 @@
 # mismatch_study.tcl  which devices set the tap phase steps under mismatch
 # ------------------------------------------------------------------------
 #
-# tclsh tests/cases/core/mismatch_study.tcl classes|hbt|split ?first? ?count?
+# tclsh tests/cases/core/mismatch_study.tcl classes|hbt ?first? ?count?
 #
 # Runs the tap bench of pemring core on build/pex/rtwo_core.spice at typ
 # and mid-tune in build/study/mismatch/, at the sample timing, with the
@@ -14,9 +14,6 @@
 # does. hbt: the kit's HBT mismatch on the pairs alone (pair) or on the
 # followers alone (follower), the followers taking a copy of the kit's
 # npn13G2 under another name, written into the study's folder.
-# split: the kit's HBT mismatch alone on the netlist as extracted (pair
-# nx2) and with each pair transistor written as two (split2) or four
-# (split4) parallel npn13G2 of nx=1, the drawn parasitics unchanged.
 # Prints, per class, the spread of the eight steps about 45 degrees, the
 # worst step of each seed and the spread of the tap amplitudes.
 
@@ -26,8 +23,8 @@ lappend auto_path [file join $project lib]
 package require pemring
 
 lassign $argv mode first count
-if {$mode ni {classes hbt split}} {
-    error "give classes, hbt or split"
+if {$mode ni {classes hbt}} {
+    error "give classes or hbt"
 }
 if {$first eq ""} { set first 1 }
 if {$count eq ""} { set count 24 }
@@ -58,7 +55,7 @@ proc header {path class seed} {
 }
 
 # a copy of the kit's npn13G2 under another name, from its plain or its
-# mismatch model file, and the netlist with the followers (nx=4) on it
+# mismatch model file, and the netlist with the eight followers on it
 proc model_copy {folder file name} {
     set text [::pemring::extract::slurp [file join [::pemring::kit::models] $file] "HBT models"]
     set start [string first ".subckt npn13G2 " $text]
@@ -71,11 +68,16 @@ proc model_copy {folder file name} {
 }
 proc follower_netlist {folder collapsed name} {
     set lines {}
+    set count 0
     foreach line [split [::pemring::extract::slurp $collapsed "collapsed netlist"] \n] {
-        if {[regexp -nocase {npn13g2 nx=4\s*$} $line]} {
+        if {[regexp -nocase {^Xcell\d+_Xfollower_[ab]\s.*npn13g2 nx=} $line]} {
             regsub -nocase {npn13g2 nx=} $line "$name nx=" line
+            incr count
         }
         lappend lines $line
+    }
+    if {$count != 8} {
+        error "$collapsed holds $count followers, not 8"
     }
     set path [file join $folder followers_$name.spice]
     set channel [open $path w]
@@ -84,38 +86,8 @@ proc follower_netlist {folder collapsed name} {
     return $path
 }
 
-# each pair transistor (nx=2) as count parallel instances of nx=1
-proc split_netlist {folder collapsed count} {
-    set lines {}
-    foreach line [split [::pemring::extract::slurp $collapsed "collapsed netlist"] \n] {
-        if {[regexp -nocase {^(X\S+)(\s.*npn13g2) nx=2\s*$} $line - name rest]} {
-            for {set k 0} {$k < $count} {incr k} {
-                lappend lines "${name}_$k$rest nx=1"
-            }
-            continue
-        }
-        lappend lines $line
-    }
-    set path [file join $folder split$count.spice]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
-}
-
 set runs {}
-if {$mode eq "split"} {
-    set classes {nx2 split2 split4}
-    foreach class $classes netlist [list $collapsed [split_netlist $folder $collapsed 2] [split_netlist $folder $collapsed 4]] {
-        foreach seed $seeds {
-            set run [file join $folder ${class}_$seed]
-            set context [::pemring::core::kit_context $run typ "" $netlist collapsed_sample]
-            header [dict get $context header] hbt $seed
-            dict set context seed $seed
-            lappend runs ${class}_$seed $context
-        }
-    }
-} elseif {$mode eq "classes"} {
+if {$mode eq "classes"} {
     set classes {hbt mos res cap}
     foreach class $classes {
         foreach seed $seeds {
