@@ -692,8 +692,12 @@ def plane(ring, keepouts):
     # a band that ends just under the cells' lower edge would face their vss
     # bus closer than Metal1's space to wide metal; it ends further down
     floor = ring.cell_y
-    bands = [(low, floor - PLANE_UNDER) if floor - PLANE_UNDER < high < floor and low < floor - PLANE_UNDER - 2.0
-             else (low, high) for low, high in bands]
+    for index, (low, high) in enumerate(bands):
+        if floor - PLANE_UNDER < high < floor:
+            if floor - PLANE_UNDER - low < 2.0:
+                raise DesignError(f"the plane's band from {low} um ends {floor - high:.3f} um under the cells' lower edge, "
+                                  "and cut back it would be under 2 um wide")
+            bands[index] = (low, floor - PLANE_UNDER)
     region = pya.Region()
     for low, high in bands:
         region += pya.Region(pya.Box(units(-high), units(-high), units(high), units(high))) - \

@@ -68,7 +68,6 @@ namespace eval ::pemring::size {
     # kit draws the npn13G2's area spread (10 %) once per instance whatever
     # its Nx, so two units halve the spread's variance between the cells.
     variable cell_ports {a b base_a base_b vcc vccbuf vss vtune vbias vref ya yb}
-    variable pair_units {pair_a pair_outer_a}
     variable cell_devices {
         pair_a           npn13G2      {a pair_base_a emitter vss}        {Nx 1}
         pair_outer_a     npn13G2      {a pair_base_a emitter vss}        {Nx 1}
@@ -256,8 +255,7 @@ proc ::pemring::size::probe_deck {corner supplies netlist f0 {devices 1}} {
     lappend lines "op"
     # the a side's collector current and base conductance summed over its
     # unit transistors
-    variable pair_units
-    set units [lmap unit $pair_units {string cat "@q.xcell.x$unit.qnpn13g2"}]
+    set units [lmap unit [pair_units] {string cat "@q.xcell.x$unit.qnpn13g2"}]
     foreach {name expression} [list \
         ring_dc      v(a) \
         emitter      v(xcell.emitter) \
@@ -324,6 +322,22 @@ proc ::pemring::size::probe_deck {corner supplies netlist f0 {devices 1}} {
     lappend lines ".endc"
     lappend lines ".end"
     return "[join $lines \n]\n"
+}
+
+# The unit transistors of the pair's a side: every npn13G2 with its
+# collector on a
+proc ::pemring::size::pair_units {} {
+    variable cell_devices
+    set units {}
+    foreach {name model nodes params} $cell_devices {
+        if {$model eq "npn13G2" && [lindex $nodes 0] eq "a"} {
+            lappend units $name
+        }
+    }
+    if {[llength $units] == 0} {
+        error "the cell has no pair transistor on a" {} {PEMRING USAGE}
+    }
+    return $units
 }
 
 proc ::pemring::size::base_resistor {} {
