@@ -620,8 +620,8 @@ sized again. Each is kept with the test or run that covers it.
        designs/rtwo_loads.json), adds the extraction's tap, conductor and
        stub loads, and chooses the varactor's length as well as its
        fingers. The model deck's tune bench is no longer a gate.
-     - ``pemring check form`` in CI (node swing 83.47 fF against 83.45 fF on
-       signoff's extraction of rtwo_cell); the tuning_range row, 11.28 % at
+     - ``pemring check form`` in CI (node swing 83.48 fF against 83.46 fF on
+       signoff's extraction of rtwo_cell); the tuning_range row, 11.21 % at
        ss on the extracted core; tests size-post-layout, loads-read,
        extract-loads-1 and netlist-post-1.
    * - H4
@@ -640,7 +640,7 @@ sized again. Each is kept with the test or run that covers it.
      - The loads file of the last extraction feeds the sizing, and sizing,
        layout and extraction are repeated until the segment moves by less
        than 1 %.
-     - ``pemring compare core`` in CI: ratios 0.973, 0.997 and 0.949 at typ,
+     - ``pemring compare core`` in CI: ratios 0.971, 0.995 and 0.947 at typ,
        ff and ss; doc/rtwo_sizing.rst section 8 lists the passes.
    * - K1
      - The cell probe takes the pair's small-signal transconductance through

@@ -593,6 +593,11 @@ committed design point (pass 9, 494.337 um), with the plane's band mended.
      - typ
      - at most 1.32 V
 
+.ci/run at commit 39aa65c, on the layout of the committed design point,
+read the same corner figures to the printed digits. Its 60 samples reached
+2.96 degrees at worst (sample 15, which phase_error_mc shares), with a mean
+of 1.89 and a standard deviation of 0.56 degrees.
+
 The tap and tune benches also couple facing sections of the two conductors
 by the line model's mutual inductance (0.0138 nH/mm), in the overlap's share
 of each section's inductance. On the first layout this raised f at typ from

@@ -132,10 +132,11 @@ kit's MOS model keeps more bias-dependent gate charge in a multi-finger
 device with pre_layout=1, so the schematic form overstated the varactor's
 swing by half at L = 0.13 um. ``pemring check form`` runs the same probe on
 signoff's extraction of rtwo_cell after a signoff run and holds the node swing
-over vtune 0.2 V to 1.0 V at typ within 10 %. On the cell of this commit it
-read 83.47 fF in the post-layout form against 83.45 fF extracted. The
-extracted cell holds 24 fF more at every tuning, most of it the a node's own
-metal, which the core's extraction counts at the tap (section 4).
+over vtune 0.2 V to 1.0 V at typ within 10 %. In .ci/run at commit 39aa65c it
+read 83.48 fF in the post-layout form against 83.46 fF extracted. On the
+cell of commit 4723c2b the extracted cell held 24 fF more at every tuning,
+most of it the a node's own metal, which the core's extraction counts at the
+tap (section 4).
 
 The small-signal Cn is corrected in two ways for the ring's swing of about
 0.23 V at each tap.
@@ -573,7 +574,10 @@ cross-over plate and 4 cells.
 at each corner. The figures below come from ``signoff run signoff/rtwo.toml
 --only spec`` by hand on the extraction that wrote the committed
 designs/rtwo_loads.json (segment 494.354 um, pass 8 of section 8), and
-``pemring compare core`` on its report.
+``pemring compare core`` on its report. .ci/run at commit 39aa65c, on the
+layout of the committed design point (pass 9), read the same figures to the
+printed digits, but for the mismatch samples (section 11 of
+doc/rtwo_core_layout.rst).
 
 .. list-table::
    :header-rows: 1
