@@ -335,7 +335,11 @@ Q = 2 pi f0 ((C' + C'stub) s + Cn) / g_node with the loads and the
 swing-averaged Cn of sections 3 and 4. rb is 1 / gx of the pair's side (its
 two unit transistors in parallel) at typ. The
 varactor's own and the followers' losses and the tail's noise are left out, as
-the thesis leaves out the tail. The figures at typ are given below.
+the thesis leaves out the tail. Noise on vtune, which the tuning buffer adds
+and Kvco turns into phase noise, is also left out, so the estimate holds only
+for a quiet vtune. V0 is the current-limited bound. The tap bench of the
+model deck gives less (section 9), so the estimate is optimistic by
+20 log10 of their ratio. The figures at typ are given below.
 
 .. list-table::
    :header-rows: 1

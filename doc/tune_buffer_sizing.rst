@@ -743,4 +743,5 @@ The half_miller patch was written again for the new capacitor (19.66 um to
 and 42.11 degrees (folded cascode) at ff. The folded-cascode margin of
 60.25 degrees at ff and 0.2 V out is 0.25 degrees over the row, closer than
 the 2 degrees to which tests/loop.test holds the probe against the broken
-loop, so this margin is thin.
+loop, so this margin is thin. With the extracted core's tuning net as its
+load, the folded-cascode buffer misses the row at ff and 0.2 V out.
